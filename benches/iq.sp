@@ -1,0 +1,26 @@
+* lectia active supply current at 24 uA, sequencer in transistors
+.param iin_prog=24u t_release=0.2u
+.include $ROOT/cells/lectia.sp
+.include $ROOT/build/seq/lectia_seq_gates.sp
+.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/steady_bias.inc
+.include $ROOT/benches/input_mirror.inc
+.include $ROOT/benches/pins.inc
+
+xdut   vdd 0 pd clk vref ibias iin out ready lectia
+cload  out    0      2p
+
+.options method=gear
+.control
+save v(ready) v(vdd) i(vdd)
+tran 0.1n 2.0u 0 0.5n
+
+* ---- 20 whole clock cycles after ready
+let ready_level = v(ready)/v(vdd)
+meas tran ready_rise when ready_level=0.5 rise=1
+meas tran supply_a avg i(vdd) from=1.6u to=2.0u
+let supply_ua = -supply_a*1e6
+let ready_us = ready_rise - 0.2u
+print ready_us supply_ua
+.endc
+.end

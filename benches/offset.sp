@@ -1,0 +1,22 @@
+* lectia output offset, one mismatch sample
+.include $ROOT/cells/lectia.sp
+.include $ROOT/build/seq/lectia_seq_gates.sp
+.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/steady_bias.inc
+
+* ---- no input current, pin loaded by the line only
+cline  iin    0      1p
+vmeas  iin    nc     0
+rnc    nc     0      1g
+
+vpd    pd     0      0
+vclk   clk    0      0
+xdut   vdd 0 pd clk vref ibias iin out ready lectia
+cload  out    0      2p
+
+.control
+op
+let output_mv = (v(out) - v(vref))*1000
+print output_mv
+.endc
+.end

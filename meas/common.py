@@ -1,0 +1,56 @@
+# ============================================================================
+# common.py : run folder, errors and figure output
+# ============================================================================
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasError(Exception):
+    pass
+
+
+def folder_parser(program):
+    parser = argparse.ArgumentParser(prog=program)
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    return parser
+
+
+def run_folder(argument):
+    name = argument or os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise MeasError("no run folder: give it as the first argument or set SIGNOFF_DIR")
+    folder = Path(name)
+    if not folder.is_dir():
+        raise MeasError(f"run folder {folder} does not exist")
+    return folder
+
+
+def run(parser, compute, argv=None):
+    args = parser.parse_args(argv)
+    try:
+        figures = compute(run_folder(args.folder), args)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasError(f"{name} is not a finite number ({value})")
+    except MeasError as error:
+        print(f"{parser.prog}: {error}", file=sys.stderr)
+        return 1
+
+    # Print only once every figure exists, so a failure never leaves a partial set.
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def crossing(x0, x1, y0, y1, level):
+    return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+
+
+def check_scale(name, scale, strict=True):
+    steps = scale[1:] - scale[:-1]
+    bad = (steps <= 0) if strict else (steps < 0)
+    if scale.size < 2 or bad.any() or scale[-1] <= scale[0]:
+        raise MeasError(f"{name}: the scale column does not increase from row to row")

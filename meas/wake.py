@@ -1,0 +1,80 @@
+# ============================================================================
+# wake.py : output settling and ready timing after release
+# ============================================================================
+import sys
+
+import numpy as np
+
+from meas.common import MeasError, check_scale, crossing, folder_parser, run
+from meas.readers import read_table
+
+FILES   = ("wake_1ua.dat", "wake_24ua.dat")
+COLUMNS = ("time", "pd", "out", "ready", "vdd")
+TAIL    = 50e-9     # s, window for the final value
+BAND    = 0.01      # of |final|
+
+
+def timing(folder, filename):
+    """Settle and ready times (s) after release for one wake record."""
+    table = read_table(folder, filename, COLUMNS)
+    time, out = table["time"], table["out"]
+    check_scale(filename, time, strict=False)
+    half = table["vdd"] / 2
+
+    # release, the last fall of pd through vdd/2
+    pd = table["pd"] - half
+    falls = np.flatnonzero((pd[:-1] > 0) & (pd[1:] <= 0)) + 1
+    if falls.size == 0:
+        raise MeasError(f"{filename}: pd never falls through vdd/2")
+    k = falls[-1]
+    release = crossing(time[k - 1], time[k], pd[k - 1], pd[k], 0.0)
+
+    # final value, a time average over the tail
+    start = time[-1] - TAIL
+    if start <= release:
+        raise MeasError(f"{filename}: the record ends less than 50 ns after release")
+    tail_time = np.concatenate(([start], time[time > start]))
+    tail_out = np.concatenate(([np.interp(start, time, out)], out[time > start]))
+    final = np.sum(np.diff(tail_time) * (tail_out[1:] + tail_out[:-1]) / 2) / TAIL
+
+    # settle, the last exit from the 1% band
+    band = BAND * abs(final)
+    outside = (np.abs(out - final) > band) & (time >= release)
+    if (outside & (time >= start)).any():
+        raise MeasError(f"{filename}: out is outside final +-1% within the last 50 ns")
+    late = np.flatnonzero(outside)
+    if late.size == 0:
+        settle = 0.0
+    else:
+        k = late[-1]
+        edge = final + np.sign(out[k] - final) * band
+        settle = crossing(time[k], time[k + 1], out[k], out[k + 1], edge) - release
+
+    # ready, the first rise through vdd/2 after release
+    ready = table["ready"] - half
+    rises = np.flatnonzero((ready[:-1] <= 0) & (ready[1:] > 0)) + 1
+    times = [crossing(time[k - 1], time[k], ready[k - 1], ready[k], 0.0) for k in rises]
+    after = [(k, moment) for k, moment in zip(rises, times) if moment >= release]
+    if not after:
+        raise MeasError(f"{filename}: ready never rises after release")
+    k, rise = after[0]
+    if (ready[k:] <= 0).any():
+        raise MeasError(f"{filename}: ready falls again after it rose")
+    return settle, rise - release
+
+
+def figures(folder):
+    results = [timing(folder, filename) for filename in FILES]
+    return {
+        "settle_us":       max(settle for settle, _ in results) * 1e6,
+        "ready_us":        max(ready for _, ready in results) * 1e6,
+        "ready_margin_us": min(ready - settle for settle, ready in results) * 1e6,
+    }
+
+
+def main(argv=None):
+    return run(folder_parser("meas.wake"), lambda folder, args: figures(folder), argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
