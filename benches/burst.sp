@@ -5,7 +5,11 @@
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/switched_bias.inc
 .include $ROOT/benches/input_mirror.inc
-.include $ROOT/benches/pins.inc
+.include $ROOT/benches/clock.inc
+
+* ---- pd through 100 Ohm with a 200 ps edge, released at t_release
+vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
+rpd    pds    pd     100
 
 * ---- burst: 3, 24, 1 and 15 uA, each judged at its end
 iburst vbench ndio   pwl(0 3u 2.5u 3u 2.51u 24u 3.5u 24u 3.51u 1u 4.5u 1u 4.51u 15u)
@@ -46,7 +50,7 @@ if abs(d4) > worst
   let worst = abs(d4)
 end
 let error_pct = 100*worst/fs_v
-let ready_before_first_end = 2.49u - ready_rise
-print fs_v ready_before_first_end error_pct
+let ready_lead_us = (2.49u - ready_rise)*1e6
+print fs_v ready_lead_us error_pct
 .endc
 .end

@@ -2,6 +2,7 @@
 .param iin_prog=12u
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
+.include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc

@@ -5,7 +5,11 @@
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
-.include $ROOT/benches/pins.inc
+.include $ROOT/benches/clock.inc
+
+* ---- pd through 100 Ohm with a 200 ps edge, released at t_release
+vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
+rpd    pds    pd     100
 
 xdut   vdd 0 pd clk vref ibias iin out ready lectia
 cload  out    0      2p
@@ -13,14 +17,14 @@ cload  out    0      2p
 .options method=gear
 .control
 save v(ready) v(vdd) i(vdd)
-tran 0.1n 2.0u 0 0.5n
+tran 0.1n 2.0u 0 1n
 
 * ---- 20 whole clock cycles after ready
 let ready_level = v(ready)/v(vdd)
 meas tran ready_rise when ready_level=0.5 rise=1
 meas tran supply_a avg i(vdd) from=1.6u to=2.0u
 let supply_ua = -supply_a*1e6
-let ready_us = ready_rise - 0.2u
+let ready_us = (ready_rise - 0.2u)*1e6
 print ready_us supply_ua
 .endc
 .end

@@ -1,6 +1,7 @@
 * lectia input-referred noise current
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
+.include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 

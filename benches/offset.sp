@@ -1,6 +1,7 @@
 * lectia output offset, one mismatch sample
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
+.include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 
@@ -14,6 +15,7 @@ vclk   clk    0      0
 xdut   vdd 0 pd clk vref ibias iin out ready lectia
 cload  out    0      2p
 
+.options method=gear
 .control
 op
 let output_mv = (v(out) - v(vref))*1000

@@ -4,7 +4,11 @@
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/input_mirror.inc
-.include $ROOT/benches/pins.inc
+.include $ROOT/benches/clock.inc
+
+* ---- pd through 100 Ohm with a 200 ps edge, released at t_release
+vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
+rpd    pds    pd     100
 
 * ---- reference and bias off
 rvref  vref   0      1k
@@ -18,7 +22,7 @@ cload  out    0      2p
 set filetype=ascii
 
 * ---- the last two clock cycles of 10 us of sleep are kept
-tran 0.1n 10u 9.96u 0.5n
+tran 0.1n 10u 9.96u 1n
 meas tran supply_a avg i(vdd) from=9.96u to=10u
 let supply_ua = -supply_a*1e6
 print supply_ua

@@ -4,6 +4,6 @@
 .subckt lectia_feedback out inn vss
 * 154.5 um at 2 um wide gives 20.0 kOhm at the typical sheet
 xrf   inn  out  vss rppd w=2u l=154.5u b=0
-* Cf 1.0 pF puts the feedback zero near 8 MHz; bottom plate on out
-xcf   inn  out  cap_cmim w=25.8u l=25.8u
+* Cf 1.2 pF puts the feedback zero near 6.6 MHz; bottom plate on out
+xcf   inn  out  cap_cmim w=28.3u l=28.3u
 .ends lectia_feedback

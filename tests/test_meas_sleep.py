@@ -134,3 +134,30 @@ def test_non_numeric_value_fails(tmp_path):
     path.write_text(path.read_text().replace("1.200000000000000e+00", "1.2e+0x", 1))
     with pytest.raises(MeasError, match="not a number"):
         sleep.figures(tmp_path)
+
+
+CELL_VECTORS = [("time", "time"), ("v(vdd)", "voltage"), ("v(xdut.xseq.net)", "voltage"),
+                ("v(xdut.xseq.x_1_.net1)", "voltage"), ("v(xdut.xota.n1)", "voltage"),
+                ("v(xdut.xseq2.x_1_.net1)", "voltage")]
+
+
+def test_cell_internal_nodes_are_counted_apart(tmp_path):
+    # one net of the sequencer, one node inside a kit cell, one analog node, one look-alike path
+    write_raw(tmp_path, CELL_VECTORS, [[0, 1.2, 0.6, 0.6, 0.6, 0.6]])
+    assert sleep.figures(tmp_path)["floating_nodes"] == 4
+    figures = sleep.figures(tmp_path, cells=["xdut.xseq"])
+    assert figures == {"floating_nodes": 3, "cell_internal_nodes": 1}
+    write_raw(tmp_path, CELL_VECTORS, [[0, 1.2, 0, 0.6, 0, 0]])
+    assert sleep.figures(tmp_path, cells=["xdut.xseq"]) == {"floating_nodes": 0,
+                                                          "cell_internal_nodes": 1}
+    write_raw(tmp_path, CELL_VECTORS, [[0, 1.2, 0.6, 1.2, 0, 0]])
+    assert sleep.figures(tmp_path, cells=["xdut.xseq"]) == {"floating_nodes": 1,
+                                                          "cell_internal_nodes": 0}
+
+
+def test_command_line_cells(tmp_path, capsys):
+    write_raw(tmp_path, CELL_VECTORS, [[0, 1.2, 0, 0.6, 0, 0]])
+    assert sleep.main([str(tmp_path), "--cells", "xdut.xseq", "-v"]) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "floating_nodes = 0\ncell_internal_nodes = 1\n"
+    assert "inside a kit cell: xdut.xseq.x_1_.net1" in captured.err

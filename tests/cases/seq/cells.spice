@@ -1,0 +1,10 @@
+* cells.spice  port order of a few sg13g2 cells, bodies left out
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_nor2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B
++ VDD VSS
+.ends
+.subckt sg13g2_tiehi L_HI VDD VSS
+.ends

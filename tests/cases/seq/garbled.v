@@ -1,0 +1,6 @@
+module tiny(a, y);
+  input a;
+  output y;
+  sg13g2_inv_1 cut (
+    .A(a),
+    .Y(
