@@ -2,7 +2,7 @@
 * lectia_bias.sp  gated bias mirror giving vbp
 * ------------------------------------------------------------------------
 .subckt lectia_bias vdd vss ibias pdi pdb vbp
-* diode at the 10 uA input, i_f about 5; stays connected in sleep
+* diode at the 10 uA input, i_f 25 for a V_GS near 0.45 V; stays connected in sleep
 xmn0  ibias ibias vss vss sg13_lv_nmos w=4u  l=2u    ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
 
 * ---- gate switch
@@ -11,7 +11,7 @@ xsw2  nbm  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 
 * ---- mirror to the PMOS diode
 xmn1  vbp  nbm  vss  vss  sg13_lv_nmos w=4u  l=2u    ng=1 as=1.36p ad=1.36p ps=4.68u pd=4.68u
-* PMOS bias unit: 10 uA in 8/0.5, copied by M5, M7 and M8
+* PMOS bias unit: 10 uA in 8/0.5 at i_f 12, copied by M5, M7 and M8
 xmp0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=8u  l=0.5u  ng=2 as=2.72p ad=1.52p ps=9.36u pd=0.76u
 xsw3  vbp  pdb  vdd  vdd  sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 

@@ -4,7 +4,7 @@
 .subckt lectia_ota vdd vss inp inn out vbp pdi pdb
 
 * ---- first stage
-* tail is two bias units, 20 uA at i_f 16
+* tail is two bias units, 20 uA at i_f 12
 xm5   tail vbp  vdd  vdd  sg13_lv_pmos w=16u  l=0.5u ng=4  as=4.24p ad=3.04p ps=10.1u pd=1.52u
 * pair at 10 uA and i_f 3: gm/ID 21 sets the first stage's gain against the mirror's short VA;
 * 60 um2 each for offset

@@ -33,3 +33,13 @@ fast_1p32V_125C, where the feedback network's pole and zero lie closest to the c
 raised to 1.5 pF, Cf to 1.2 pF and M7 to 200 uA (the replica's share kept at one tenth). The
 margin became 58 degrees there and 63 degrees at typ_1p20V_27C, and the bandwidth stayed above
 6 MHz at every corner.
+
+1.4 Wake-up slowed by a long kick
+---------------------------------
+
+The first kick pulled vbp down for about 150 ns through a 0.5 um by 1 um NMOS. The wake bench read
+a settling time of 0.38 us at slow_1p08V_125C, against 0.14 us with the kick disabled, because
+vbp reaches its bias within about 45 ns from the 10 uA mirror alone and the kick then held it up
+to 0.2 V below, so M7 and the tail ran far above their currents until the pulse ended. The pulse
+was cut to 20 to 70 ns over the corners (delay NMOS 6 um long) and the pull-down to about 10 uA
+(0.3 um by 4 um). Settling became 0.11 us at typ_1p20V_27C and 0.15 us at slow_1p08V_125C.
