@@ -43,9 +43,55 @@ still rising at release would leave out short of its final value when ready rise
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/lectia.toml` on the schematic netlists of
+`cells/` (no layout is drawn yet). The sequencer runs under d_cosim in the wake and burst benches,
+and as the kit's standard cells in transistors in the dc, ac, noise, offset, iq and pd benches; the
+loop bench opens the loop between the analog blocks and has no sequencer. The worst corner is the worst of the five
+corners, or of 30 mismatch samples where the row says so.
 
-## 4 Use
+| Row | Limit | typ_1p20V_27C | Worst, corner | Bench |
+|-----|-------|---------------|---------------|-------|
+| transimpedance_error | within +-0.3 % | -0.188 % | -0.268 %, fast_1p32V_125C | dc |
+| bandwidth | at least 4 MHz | 7.83 MHz | 6.12 MHz, slow_1p08V_125C | ac |
+| peaking | at most 1 dB | 0 dB | 0.00003 dB, fast_1p32V_125C | ac |
+| phase_margin | at least 55 deg | 63.6 deg | 58.2 deg, fast_1p32V_125C | loop |
+| wake_settle | at most 1.0 us | 0.108 us | 0.147 us, slow_1p08V_125C | wake |
+| ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake |
+| ready_after_settle | at least 0 us | 0.957 us | 0.918 us, slow_1p08V_125C | wake |
+| function_typical | at most 1 % of full scale | 0.275 % | typical corner only | burst |
+| function | at most 1 % of full scale | 0.275 % | 0.315 %, slow_1p08V_m40C | burst |
+| powerdown_current | at most 2 uA | | 1.39 uA, fast_1p32V_125C | pd |
+| sleep_nodes_held | 0 | 0 | 0, every corner | pd |
+| active_current | at most 1200 uA | 282 uA | typical corner only | iq |
+| offset_sigma | at most 4 mV | 0.87 mV | 0.90 mV, slow_1p08V_m40C | offset, 30 samples |
+| input_noise (stretch) | at most 2 pA/rtHz | 1.51 pA/rtHz | typical corner only | noise |
+
+The dc bench also prints the resistance of M6d beside 1/(n gm6), with n taken as 1 + gmb/gm:
+232 Ohm against 262 Ohm at typ_1p20V_27C. At 25 uA the output reaches 0.80 V there and 0.86 V at
+slow_1p08V_125C, and the M6d gate stays 0.20 V under vdd at slow_1p08V_m40C. In the noise bench
+Rf's own share is 0.91 pA/rtHz of the 1.51 pA/rtHz total. The pd bench counts every node of the
+analog blocks and every net of the sequencer, but not the nodes inside the kit's standard cells
+(between series transistors), which it reports apart as `cell_internal_nodes`. Between 21 and 59
+of those, depending on the corner, sit more than 50 mV from both rails, held by leakage alone and
+up to 0.19 V from a rail at slow_1p08V_m40C.
+
+The model, the logic's own bench, reset test and flow, the layout of the core and its extracted
+runs are not built yet. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN, which is not
+a sign-off.
+
+## 4 Sequencer
+
+`lectia_seq` gates clk with pd in its first cell (an OR2 that sits high in sleep and can only fall
+at release), resets every register asynchronously with pd, passes the release through two
+registers on the gated clock and then counts 52 rising edges. Ready therefore rises 53 to 54 clock
+periods after pd falls, 1.06 to 1.08 us at 50 MHz. A release within a few tenths of a nanosecond
+of a rising clk edge can take the later edge, which gives up to 1.0805 us on transistors. Nothing may be placed
+between the clk pin and the clock gate: the synthesis script stops on a buffer or a second cell on
+clk, and the place-and-route flow must keep that rule, since one buffer toggling at 50 MHz in sleep
+would draw about 1.3 uA. The pd and iq benches run the synthesised netlist; the routed netlist is
+not built yet.
+
+## 5 Use
 
 The project needs the `signoff` command, which judges the built design against the
 specification's limits; only a run whose last line reads SIGNOFF PASS is signed off. The two
@@ -59,7 +105,7 @@ commands below install what they need on a fresh machine.
 `.ci/run` runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the
 pending list `signoff/pending`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Content |
 |--------|---------|
