@@ -2,7 +2,8 @@ meas samples of known answer
 * ============================================================================
 * samples.cir : ngspice samples of known answer for meas
 * ============================================================================
-* Regenerate with 'ngspice -b samples.cir' run in this folder.
+* Regenerate the tables with 'ngspice -b samples.cir' run in this folder; the raw files
+* are rebuilt by the test session and never committed.
 
 * ----------------------------------------------------------------------------
 * dc: 20.04k against a 20k copy, zt_error_pct = 0.2
