@@ -6,10 +6,7 @@
 .include $ROOT/benches/switched_bias.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
-
-* ---- pd through 100 Ohm with a 200 ps edge, released at t_release
-vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
-rpd    pds    pd     100
+.include $ROOT/benches/release.inc
 
 * ---- burst: 3, 24, 1 and 15 uA, each judged at its end
 iburst vbench ndio   pwl(0 3u 2.5u 3u 2.51u 24u 3.5u 24u 3.51u 1u 4.5u 1u 4.51u 15u)

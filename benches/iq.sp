@@ -6,10 +6,7 @@
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
-
-* ---- pd through 100 Ohm with a 200 ps edge, released at t_release
-vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
-rpd    pds    pd     100
+.include $ROOT/benches/release.inc
 
 xdut   vdd 0 pd clk vref ibias iin out ready lectia
 cload  out    0      2p

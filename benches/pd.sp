@@ -5,10 +5,7 @@
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
-
-* ---- pd through 100 Ohm with a 200 ps edge, released at t_release
-vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0)
-rpd    pds    pd     100
+.include $ROOT/benches/release.inc
 
 * ---- reference and bias off
 rvref  vref   0      1k
