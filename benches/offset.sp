@@ -15,7 +15,6 @@ vclk   clk    0      0
 xdut   vdd 0 pd clk vref ibias iin out ready lectia
 cload  out    0      2p
 
-.options method=gear
 .control
 op
 let output_mv = (v(out) - v(vref))*1000
