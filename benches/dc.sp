@@ -13,6 +13,12 @@ vclk   clk    0      0
 xdut   vdd 0 pd clk vref ibias iin out ready lectia
 cload  out    0      2p
 
+* ---- twin of M6 and the test current into nz
+etwing twing  0      xdut.xota.n1 0 1
+etwind twind  0      xdut.xota.nc 0 1
+xm6twin twind twing 0 0 sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=16.7u pd=6.08u
+itest  0      xdut.xota.nz dc 0 ac 1
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,10 +37,14 @@ let gate_room = v(vdd) - v(xdut.xota.rtop)
 meas dc m6d_gate_below_vdd_v find gate_room when iin=25u
 
 * ---- nulling device against 1/(n gm6) at 12.5 uA
+* The core may be extracted, where devices have no names to probe. R(M6d) comes from a test
+* current into nz at 10 Hz, where Cc is open, and n gm6 from a twin of M6 held at the core's
+* own node-1 and cascode-node voltages.
 alter iprog dc = 12.5u
-op
-let rz_m6d_ohm = 1/@n.xdut.xota.xm6d.nsg13_lv_nmos[gds]
-let rz_target_ohm = 1/(@n.xdut.xota.xm6.nsg13_lv_nmos[gm] + @n.xdut.xota.xm6.nsg13_lv_nmos[gmb])
-print rz_m6d_ohm rz_target_ohm
+ac lin 1 10 10
+let rz_m6d_ohm = real(v(xdut.xota.nz) - v(xdut.xota.n1))
+let rz_target_ohm = 1/(@n.xm6twin.nsg13_lv_nmos[gm] + @n.xm6twin.nsg13_lv_nmos[gmb])
+let rz_ratio = rz_m6d_ohm/rz_target_ohm
+print rz_m6d_ohm rz_target_ohm rz_ratio
 .endc
 .end

@@ -1,5 +1,10 @@
 * lectia TIA loop gain by two injections at the OTA output
 .param iin_prog=1u
+.include $ROOT/cells/lectia_pdctl.sp
+.include $ROOT/cells/lectia_bias.sp
+.include $ROOT/cells/lectia_kick.sp
+.include $ROOT/cells/lectia_feedback.sp
+.include $ROOT/cells/lectia_clamp.sp
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
@@ -9,7 +14,7 @@ vpd    pd     0      0
 xpdctl vdd 0 pd pdi pdb                       lectia_pdctl
 xbias  vdd 0 ibias pdi pdb vbp                lectia_bias
 xkick  vdd 0 pdb vbp                          lectia_kick
-xota   vdd 0 vref iin oa vbp pdi pdb          lectia_ota
+xota   vdd 0 vref iin oa vbp pdi              lectia_ota
 vinj   oa     out    0
 iinj   0      out    0
 xfb    out iin 0                              lectia_feedback
@@ -27,7 +32,7 @@ foreach level 1u 24u
   * voltage injection: tv = -v(oa)/v(out)
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   let tv = -v(oa)/v(out)
   let tv_re = real(tv)
   let tv_im = imag(tv)
@@ -35,7 +40,7 @@ foreach level 1u 24u
   * current injection: ti = -i(driver)/i(load)
   alter @vinj[acmag] = 0
   alter @iinj[acmag] = 1
-  ac dec 40 1k 1g
+  ac dec 40 10 1g
   let ti = -i(vinj)/(i(vinj) + 1)
   let ti_re = real(ti)
   let ti_im = imag(ti)

@@ -23,8 +23,6 @@ noise v(out) isrc lin 1 100k 100k 1
 let zt_ohm = onoise_spectrum/inoise_spectrum
 let input_pa = inoise_spectrum*1e12
 let rf_input_pa = onoise_n.xdut.xfb.xrf.nr1/zt_ohm*1e12
-let pair_input_pa = sqrt(onoise_n.xdut.xota.xm1.nsg13_lv_pmos^2 + onoise_n.xdut.xota.xm2.nsg13_lv_pmos^2)/zt_ohm*1e12
-let mirror_input_pa = sqrt(onoise_n.xdut.xota.xm3.nsg13_lv_nmos^2 + onoise_n.xdut.xota.xm4.nsg13_lv_nmos^2)/zt_ohm*1e12
-print input_pa rf_input_pa pair_input_pa mirror_input_pa zt_ohm
+print input_pa rf_input_pa zt_ohm
 .endc
 .end

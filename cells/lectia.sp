@@ -5,7 +5,7 @@
 xpdctl vdd vss pd pdi pdb                       lectia_pdctl
 xbias  vdd vss ibias pdi pdb vbp                lectia_bias
 xkick  vdd vss pdb vbp                          lectia_kick
-xota   vdd vss vref iin out vbp pdi pdb         lectia_ota
+xota   vdd vss vref iin out vbp pdi             lectia_ota
 xfb    out iin vss                              lectia_feedback
 xclamp vss out pdi                              lectia_clamp
 xseq   clk pd ready vdd vss                     lectia_seq

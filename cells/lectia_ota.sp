@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * lectia_ota.sp  two-stage Miller OTA with replica-biased nulling device
 * ------------------------------------------------------------------------
-.subckt lectia_ota vdd vss inp inn out vbp pdi pdb
+.subckt lectia_ota vdd vss inp inn out vbp pdi
 
 * ---- first stage
 * tail is two bias units, 20 uA at i_f 12
@@ -10,27 +10,40 @@ xm5   tail vbp  vdd  vdd  sg13_lv_pmos w=16u  l=0.5u ng=4  as=4.24p ad=3.04p ps=
 * 60 um2 each for offset
 xm1   mir  inn  tail vdd  sg13_lv_pmos w=60u  l=1u   ng=6  as=14.4p ad=11.4p ps=22.9u pd=2.28u
 xm2   n1   inp  tail vdd  sg13_lv_pmos w=60u  l=1u   ng=6  as=14.4p ad=11.4p ps=22.9u pd=2.28u
-* mirror at i_f 9, so its V_GS equals V_GS6 and node 1 sits where M6 wants it;
-* L = 2 um keeps the mirror pole near 60 MHz
-xm3   mir  mir  vss  vss  sg13_lv_nmos w=12u  l=2u   ng=2  as=3.84p ad=2.28p ps=13.4u pd=0.76u
-xm4   n1   mir  vss  vss  sg13_lv_nmos w=12u  l=2u   ng=2  as=3.84p ad=2.28p ps=13.4u pd=0.76u
+* mirror at 1 um puts its pole-zero pair above 200 MHz; 5 um brings V_GS3 to V_GS6, which
+* holds the systematic offset under 0.3 mV at typical
+xm3   mir  mir  vss  vss  sg13_lv_nmos w=5u   l=1u   ng=2  as=1.7p  ad=0.95p ps=6.36u pd=0.76u
+xm4   n1   mir  vss  vss  sg13_lv_nmos w=5u   l=1u   ng=2  as=1.7p  ad=0.95p ps=6.36u pd=0.76u
 
 * ---- second stage
 * M6 at i_f 7: gm6 near 3.4 mS, and V_GS6 stays under 0.42 V at slow -40 C
-xm6   out  n1   vss  vss  sg13_lv_nmos w=80u  l=0.5u ng=16 as=16.7p ad=15.2p ps=16.7u pd=6.08u
+xm6   nc   n1   vss  vss  sg13_lv_nmos w=80u  l=0.5u ng=16 as=16.7p ad=15.2p ps=16.7u pd=6.08u
+* Cascode Mc, because the LV NMOS at 0.5 um has an Early voltage near 2 V and M6 alone held the
+* second stage near 27 dB. At M6's width it keeps out working down to vref at 0 uA.
+xmc   out  vcn  nc   vss  sg13_lv_nmos w=80u  l=0.5u ng=16 as=16.7p ad=15.2p ps=16.7u pd=6.08u
 * M7 twenty bias units (200 uA) for gm6 and the second pole; i_f 9 for 0.22 V of headroom at slow 125 C
 xm7   out  vbp  vdd  vdd  sg13_lv_pmos w=160u l=0.5u ng=40 as=31.6p ad=30.4p ps=23.8u pd=15.2u
+
+* ---- cascode bias
+* one bias unit; Mcb at Mc's density, M6b in triode sets M6's V_DS near 0.18 V
+xm9   vcn  vbp  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.52p ps=9.36u pd=0.76u
+xmcb  vcn  vcn  cb   vss  sg13_lv_nmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=4.68u pd=4.68u
+xm6b  cb   vcn  vss  vss  sg13_lv_nmos w=1u   l=1u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- nulling device and its replica
 * M8 two bias units (20 uA), one tenth of M7, so the replica runs at M6's density
 xm8   rtop vbp  vdd  vdd  sg13_lv_pmos w=16u  l=0.5u ng=4  as=4.24p ad=3.04p ps=10.1u pd=1.52u
-* M6r is one tenth of M6 and sits at V_GS6
-xm6r  rmid rmid vss  vss  sg13_lv_nmos w=8u   l=0.5u ng=2  as=2.72p ad=1.52p ps=9.36u pd=0.76u
+* M6r is one tenth of M6 and sits at V_GS6; Mcr gives it M6's drain voltage
+xm6r  rcs  rmid vss  vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u
+xmcr  rmid vcn  rcs  vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u
 * MB matches M6r, so its V_GS above rmid gives M6d the overdrive of a device at M6's i_f
-xmb   rtop rtop rmid vss  sg13_lv_nmos w=8u   l=0.5u ng=2  as=2.72p ad=1.52p ps=9.36u pd=0.76u
-* M6d ten MB wide at zero drain current: g = 10 n gm_B = n gm6
-xm6d  nz   rtop n1   vss  sg13_lv_nmos w=80u  l=0.5u ng=16 as=16.7p ad=15.2p ps=16.7u pd=6.08u
-* Miller capacitor, 1.5 pF for a GBW near 25 MHz; bottom plate on out
+xmb   bd   rtop rmid vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u
+* Mbc holds MB's drain at vdd - V_GS when that is below rtop. At slow -40 C MB would sit at
+* V_DS = 0.46 V against M6's 0.16 V, and its drain-induced V_T shift put R(M6d) 25 % high.
+xmbc  rtop vdd  bd   vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u
+* M6d near ten MB wide at zero drain current, g = n gm6; 82.4 um centres R n gm6 over the corners
+xm6d  nz   rtop n1   vss  sg13_lv_nmos w=82.4u l=0.5u ng=16 as=17.2p ad=15.7p ps=17u pd=6.08u
+* Miller capacitor, 1.5 pF for a loop crossover near 12 MHz; bottom plate on out
 xcc   nz   out  cap_cmim w=31.6u l=31.6u
 
 * ---- sleep holds
@@ -41,9 +54,9 @@ xs3   mir  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xs4   rtop pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 xs5   rmid pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 xs6   nz   pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+xs7   vcn  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+xs8   nc   pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+xs9   cb   pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+xs10  rcs  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 
-* ---- estimated wire loads
-cw1   n1   vss  5f
-cw2   nz   vss  5f
-cw3   rtop vss  3f
 .ends lectia_ota

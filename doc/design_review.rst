@@ -6,9 +6,12 @@ lectia design review
 ==========
 
 The plan was reviewed before design work by working concrete cases through it, and reviewed a
-second time by reading the plan against the specification. Each finding is listed below with its
-failing case, severity, fix and the test or run that covers it. The status column says whether
-that run has been made on the current design, and where.
+second time by reading the plan against the specification. Findings 11 to 15 come from a third
+review of the first cut's sign-off figures. Each finding is listed below with its failing case,
+severity, fix and the test or run that covers it. The status column says whether that run has
+been made on the current design, and where. Figures marked extracted come from
+``signoff run signoff/lectia.toml`` with lectia_ota drawn and extracted (capacitance only) and the
+other blocks as schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -71,8 +74,10 @@ that run has been made on the current design, and where.
        be high while out is at vss.
      - minor
      - pd must be high while the supply ramps, as the port table states.
-     - supply-ramp run and the Icarus reset test
-     - still to run
+     - ramp bench (vdd from 0 to the corner's supply in 10 us with pd high, the sequencer in
+       transistors) and the Icarus reset test
+     - ramp bench run at all corners: ready stays under 27.6 % of the supply and out under
+       11.7 mV through the ramp; the reset test is still to write
    * - 8
      - The rows held on extracted transistors (transimpedance, bandwidth, phase margin) are
        judged on the schematic in a configuration of kind models, so drawn wiring on node 1 and
@@ -82,8 +87,9 @@ that run has been made on the current design, and where.
      - The drawn lectia_ota gets a configuration of kind analog that requires DRC and LVS and runs
        dc, ac and loop at every corner with the extracted core inside the TIA; the model's
        bandwidth is compared with that result.
-     - analog configuration of the drawn OTA
-     - still to run; the layout is not drawn yet and stands on the pending list
+     - analog configuration of the drawn OTA, and every bench of the models configuration with
+       the core extracted
+     - run: lectia_ota is drawn, DRC-clean and LVS-matched; every bench simulates it extracted
    * - 9
      - The pd bench runs the synthesised netlist, but the flow later adds port, clock and hold
        buffers. One buffer between the clk pin and the clock gate would draw about 1.3 uA at
@@ -104,3 +110,44 @@ that run has been made on the current design, and where.
        exactly 0.5 us before release.
      - wake and burst benches
      - run
+   * - 11
+     - The DC loop gain is 50.7 dB at slow_1p08V_125C and 51.8 dB at fast_1p32V_125C, against the
+       plan's 63 dB, and the slope error reads -0.268 % at fast_1p32V_125C. M4 sits 25 mV from
+       triode there, and M6 at 0.5 um has an Early voltage near 2 V.
+     - serious
+     - M6 gets an NMOS cascode (Mc) with its own bias branch, and the replica the same cascode
+       (Mcr). The mirror moves to 5 um by 1 um, which also gives M4 48 mV more drain voltage.
+     - dc bench (transimpedance_error_margin, +-0.15 %) and the loop bench's dc_gain_db
+     - met, extracted: -0.136 % at fast_1p32V_125C; loop gain 55.6 to 66.9 dB
+   * - 12
+     - The phase margin is 58.2 deg at fast_1p32V_125C on the schematic, which leaves 3 deg for
+       the drawn wiring on node 1, nz and the M6d gate.
+     - serious
+     - Cf rises to 1.5 pF, the mirror to 1 um length, and Cc stays 1.5 pF.
+     - loop bench at every corner, and phase_margin_mismatch (10 fixed-seed samples at
+       fast_1p32V_125C, each at least 55 deg)
+     - met, extracted: 61.4 deg at fast_1p32V_125C, samples 61.2 to 61.5 deg
+   * - 13
+     - R(M6d) times n gm6 reads 0.78 at fast_1p32V_125C and 1.06 at slow_1p08V_m40C, and the
+       worst phase margin sits where the ratio is lowest.
+     - serious
+     - The replica is cascoded and at M6's density, MB's drain is held by Mbc at low supply, and
+       M6d is 82.4 um. The dc bench reads the ratio from a test current into nz and a twin of M6.
+     - dc bench (rz_tracking, 0.9 to 1.1), and the ratio over temperature at tt, ss and ff
+     - met, extracted: 0.924 to 1.067; at the slow 1.32 V -40 C crossings 1.105 to 1.116,
+       pending
+   * - 14
+     - The offset samples at typ_1p20V_27C have a mean near +1.3 mV, which makes almost all of the
+       burst error there.
+     - minor
+     - The mirror's width sets V_GS3 against V_GS6 (5 um at 1 um length).
+     - offset bench without mismatch (offset_nominal, +-1 mV at every corner, and
+       offset_nominal_typical, +-0.3 mV)
+     - met, extracted: +0.21 mV at typ_1p20V_27C, -0.56 to +0.61 mV over the corners
+   * - 15
+     - Sleep current reads 1.39 uA at fast_1p32V_125C against 2 uA, with no margin kept for the
+       layout and the routed logic.
+     - minor
+     - The main leakage paths are named in the README; 0.4 uA of margin is kept.
+     - pd bench at fast_1p32V_125C
+     - met, extracted: 1.43 uA

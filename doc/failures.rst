@@ -43,3 +43,67 @@ vbp reaches its bias within about 45 ns from the 10 uA mirror alone and the kick
 to 0.2 V below, so M7 and the tail ran far above their currents until the pulse ended. The pulse
 was cut to 20 to 70 ns over the corners (delay NMOS 6 um long) and the pull-down to about 10 uA
 (0.3 um by 4 um). Settling became 0.11 us at typ_1p20V_27C and 0.15 us at slow_1p08V_125C.
+
+1.5 Loop gain held near 51 dB by the NMOS Early voltage
+-------------------------------------------------------
+
+The loop bench read a DC loop gain of 50.7 dB at slow_1p08V_125C and 51.8 dB at fast_1p32V_125C,
+and the dc bench a slope error of -0.27 % at fast_1p32V_125C. An operating point at 25 uA and
+fast_1p32V_125C showed M6 with gm/gds of 27 (Early voltage near 2 V at 0.5 um) and M4 only 25 mV
+from triode with gm/gds of 20, so each stage gave little more than 25. The kit's gm/ID tables
+show that the LV NMOS stays under gm/gds of 42 even at 2 um, so longer devices could not close
+the gap without a second pole far too low. M6 was given an NMOS cascode (Mc, at M6's width),
+biased by a unit branch whose triode device M6b holds M6's drain near 0.2 V. The replica got the
+same cascode (Mcr) so that M6r sees M6's drain voltage. The loop gain became 55 to 70 dB over
+the corners and levels, and the worst slope error -0.136 % (fast_1p32V_125C).
+
+1.6 Phase margin lost to the cascode and the mirror
+---------------------------------------------------
+
+With the cascode in place and the mirror still 12 um by 2 um, the loop bench read 55.7 degrees at
+fast_1p32V_125C and 1 uA, against 58.2 degrees before. A larger Cc (1.8 pF) gave back only
+1.2 degrees, because the crossover then moves into the dip of the feedback factor, and a
+narrower M6d (64 um) only 1 degree. Two changes gave back the margin. Cf was raised to 1.5 pF,
+which makes the feedback network's dip shallower (+4 degrees) and leaves the bandwidth at 4.9 MHz
+at slow_1p08V_125C. The mirror was shortened to 1 um, which moves its pole-zero pair above
+200 MHz (+3 degrees). The margin became 62.9 degrees at fast_1p32V_125C and at least 66 degrees
+elsewhere on the schematic, and 61.4 degrees at fast_1p32V_125C with the core extracted.
+
+1.7 Mirror geometry against systematic offset and matching
+----------------------------------------------------------
+
+A mirror at M6's length and density (4.3 um by 0.5 um) matched V_GS3 to V_GS6 at every corner
+but raised the offset sigma from 0.87 mV to 3.0 mV at typ_1p20V_27C. At 1 um the width sets the
+systematic offset: 6 um gave +0.74 mV at typ_1p20V_27C and +1.05 mV at slow_1p08V_m40C, 5 um gave
++0.21 mV and +0.61 mV, and at 1.5 um a 5.8 um width gave +0.10 mV and -0.88 mV with a sigma of
+1.18 mV but 1.1 degrees less margin. The 5 um by 1 um mirror was kept (offset sigma 1.63 mV at
+typ_1p20V_27C with the core extracted, within the specification's 4 mV), since the phase margin
+is the tighter row.
+
+1.8 Tracking of M6d over temperature
+------------------------------------
+
+R(M6d) times n gm6 read 0.78 at fast_1p32V_125C and 1.06 at slow_1p08V_m40C with the first
+replica, a spread of a factor of 1.36 over the corners. The dc bench reads the ratio at 12.5 uA
+(rz_tracking, 0.9 to 1.1). Four attempts were made.
+
+1. The cascoded replica, with M6r, Mcr and MB at M6's current density at mid-scale (8.5 um).
+   The hot corners rose (0.91 at fast_1p32V_125C with M6d at 80 um), but the spread stayed 1.37,
+   with 1.32 at slow_1p08V_m40C.
+2. MB and M6d at 1 um (17 um and 160 um): the spread grew to 1.47 (1.06 to 1.56). MB alone at
+   0.75 or 1 um moved the ratio to between 1.17 and 3.84, because its threshold then differs
+   from that of M6d at 0.5 um.
+3. M6d at 85 um to centre the spread: 0.906 at fast_1p32V_125C and 1.246 at slow_1p08V_m40C.
+4. The cause was found by holding MB's drain 0.25 V below its gate with an ideal source at
+   slow_1p08V_m40C, which moved the ratio from 1.246 to 1.045. MB, as a diode, sits at
+   V_DS = V_GS_B (0.46 V there, against 0.28 V at fast_1p32V_125C), and the drain-induced
+   lowering of its threshold sets rtop too low for M6d, which conducts at zero drain voltage.
+   Tying the bulks of MB and M6d to their sources changed the spread only from 1.37 to 1.28, so
+   body effect is the smaller part. An NMOS cascode Mbc with its gate on vdd now holds MB's
+   drain at vdd minus V_GS when that is lower than rtop, which is the case at 1.08 V and -40 C.
+   With M6d at 82.4 um the ratio reads 0.924 to 1.067 over the five corners, extracted.
+
+The cascode acts only where vdd minus V_GS of Mbc falls below rtop. At slow transistors with
+1.32 V and -40 C the ratio reads 1.105 to 1.116 (lectia crossing corners, section 4.2), and that
+crossing stays on the pending list. A drain bias referred to rtop through a resistor carrying
+one bias unit would hold MB's drain voltage at every supply, at the cost of one more branch.

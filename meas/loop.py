@@ -13,7 +13,7 @@ COLUMNS = ("frequency", "tv_re", "tv_im", "ti_re", "ti_im")
 
 
 def margin(folder, filename):
-    """Crossover frequency (Hz) and phase margin (deg) of one loop sweep."""
+    """Crossover frequency (Hz), phase margin (deg) and low-frequency |T| of one loop sweep."""
     table = read_table(folder, filename, COLUMNS)
     frequency = table["frequency"]
     check_scale(filename, frequency)
@@ -43,13 +43,15 @@ def margin(folder, filename):
     x0, x1 = np.log10(frequency[k - 1]), np.log10(frequency[k])
     x = crossing(x0, x1, np.log10(magnitude[k - 1]), np.log10(magnitude[k]), 0.0)
     phase_at = np.interp(x, [x0, x1], [phase[k - 1], phase[k]])
-    return 10 ** x, 180 + phase_at
+    return 10 ** x, 180 + phase_at, magnitude[0]
 
 
 def figures(folder):
     results = [margin(folder, filename) for filename in FILES]
-    crossover, phase_margin = min(results, key=lambda result: result[1])
-    return {"pm_deg": phase_margin, "crossover_mhz": crossover / 1e6}
+    crossover, phase_margin, _ = min(results, key=lambda result: result[1])
+    low_gain = min(result[2] for result in results)
+    return {"pm_deg": phase_margin, "crossover_mhz": crossover / 1e6,
+            "dc_gain_db": 20 * np.log10(low_gain)}
 
 
 def main(argv=None):

@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases" / "meas"
 FIGURES = {
     "dc":    ["zt_error_pct"],
     "ac":    ["bw_mhz", "peaking_db"],
-    "loop":  ["pm_deg", "crossover_mhz"],
+    "loop":  ["pm_deg", "crossover_mhz", "dc_gain_db"],
     "wake":  ["settle_us", "ready_us", "ready_margin_us"],
     "sleep": ["floating_nodes"],
 }

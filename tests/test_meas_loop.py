@@ -84,6 +84,16 @@ def test_worse_file_is_reported(tmp_path, order):
     assert figures["crossover_mhz"] * 1e6 == pytest.approx(crossover, rel=5e-3)
 
 
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_lower_gain_is_reported(tmp_path, order):
+    # 60 dB and 70 dB at DC; the poles sit far above the first point at 10 Hz
+    low, high = [1000, [1e5, 20e6]], [3162.3, [1e5, 20e6]]
+    pair = (low, high) if order == "first" else (high, low)
+    write_loop(tmp_path, "loop_1ua.dat", gain(FREQUENCY, *pair[0]))
+    write_loop(tmp_path, "loop_24ua.dat", gain(FREQUENCY, *pair[1]))
+    assert loop.figures(tmp_path)["dc_gain_db"] == pytest.approx(60.0, abs=0.01)
+
+
 def test_ngspice_sample():
     # Zs = 1k, Zl = 3k, so T = 0.75 G with the deck's poles
     figures = loop.figures(CASES / "ngspice")

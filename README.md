@@ -7,9 +7,10 @@ input, into `out = vref + iin * Rf` with Rf = 20 kOhm, for the chip's ADC. It ru
 clock-counting sequencer once the output has settled.
 
 The signal path is a PMOS-input two-stage Miller OTA closed by an rppd resistor shunted by a
-cap_cmim capacitor. Its nulling resistor is a triode NMOS (M6d) that carries no drain current. A
-replica of the second stage (M8, MB and M6r) sets its gate so that it conducts like 1/(n gm6) and
-tracks M6 over process and temperature.
+cap_cmim capacitor. Its second stage is an NMOS common source (M6) under a cascode (Mc), because
+the kit's LV NMOS has an Early voltage near 2 V at 0.5 um. The nulling resistor is a triode NMOS
+(M6d) that carries no drain current. A replica of the second stage (M8, MB, Mcr and M6r) sets its
+gate so that it conducts like 1/(n gm6) and tracks M6 over process and temperature.
 
 ## 1 Block diagram
 
@@ -43,43 +44,112 @@ still rising at release would leave out short of its final value when ready rise
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/lectia.toml` on the schematic netlists of
-`cells/` (no layout is drawn yet). The sequencer runs under d_cosim in the wake and burst benches,
-and as the kit's standard cells in transistors in the dc, ac, noise, offset, iq and pd benches; the
-loop bench opens the loop between the analog blocks and has no sequencer. The worst corner is the worst of the five
-corners, or of 30 mismatch samples where the row says so.
+The figures below come from `signoff run signoff/lectia.toml`, in which every bench simulates
+lectia_ota drawn and extracted (capacitance only, the netlist that `signoff extract` writes) and
+the other blocks and the sequencer from their schematic netlists. The column Source says so row by
+row. The sequencer runs under d_cosim in the wake and burst benches, and as the kit's standard
+cells in transistors in the dc, ac, noise, offset, iq, pd and ramp benches. The loop bench opens
+the loop between the analog blocks and has no sequencer. The worst corner is the worst of the five
+corners, or of the mismatch samples where the row says so.
 
-| Row | Limit | typ_1p20V_27C | Worst, corner | Bench |
-|-----|-------|---------------|---------------|-------|
-| transimpedance_error | within +-0.3 % | -0.188 % | -0.268 %, fast_1p32V_125C | dc |
-| bandwidth | at least 4 MHz | 7.83 MHz | 6.12 MHz, slow_1p08V_125C | ac |
-| peaking | at most 1 dB | 0 dB | 0.00003 dB, fast_1p32V_125C | ac |
-| phase_margin | at least 55 deg | 63.6 deg | 58.2 deg, fast_1p32V_125C | loop |
-| wake_settle | at most 1.0 us | 0.108 us | 0.147 us, slow_1p08V_125C | wake |
-| ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake |
-| ready_after_settle | at least 0 us | 0.957 us | 0.918 us, slow_1p08V_125C | wake |
-| function_typical | at most 1 % of full scale | 0.275 % | typical corner only | burst |
-| function | at most 1 % of full scale | 0.275 % | 0.315 %, slow_1p08V_m40C | burst |
-| powerdown_current | at most 2 uA | | 1.39 uA, fast_1p32V_125C | pd |
-| sleep_nodes_held | 0 | 0 | 0, every corner | pd |
-| active_current | at most 1200 uA | 282 uA | typical corner only | iq |
-| offset_sigma | at most 4 mV | 0.87 mV | 0.90 mV, slow_1p08V_m40C | offset, 30 samples |
-| input_noise (stretch) | at most 2 pA/rtHz | 1.51 pA/rtHz | typical corner only | noise |
+| Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
+|-----|-------|---------------|---------------|-------|--------|
+| transimpedance_error | within +-0.3 % | -0.090 % | -0.136 %, fast_1p32V_125C | dc | extracted core |
+| bandwidth | at least 4 MHz | 6.22 MHz | 4.96 MHz, slow_1p08V_125C | ac | extracted core |
+| peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted core |
+| phase_margin | at least 55 deg | 66.5 deg | 61.4 deg, fast_1p32V_125C | loop | extracted core |
+| wake_settle | at most 1.0 us | 0.130 us | 0.170 us, slow_1p08V_125C | wake | extracted core |
+| ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted core |
+| ready_after_settle | at least 0 us | 0.935 us | 0.895 us, slow_1p08V_125C | wake | extracted core |
+| function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted core |
+| function | at most 1 % of full scale | 0.042 % | 0.252 %, fast_1p32V_125C | burst | extracted core |
+| powerdown_current | at most 2 uA | | 1.43 uA, fast_1p32V_125C | pd | extracted core |
+| sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted core |
+| active_current | at most 1200 uA | 293 uA | typical corner only | iq | extracted core |
+| offset_sigma | at most 4 mV | 1.63 mV | 1.64 mV, slow_1p08V_m40C | offset, 30 samples | extracted core |
+| input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted core |
 
-The dc bench also prints the resistance of M6d beside 1/(n gm6), with n taken as 1 + gmb/gm:
-232 Ohm against 262 Ohm at typ_1p20V_27C. At 25 uA the output reaches 0.80 V there and 0.86 V at
-slow_1p08V_125C, and the M6d gate stays 0.20 V under vdd at slow_1p08V_m40C. In the noise bench
-Rf's own share is 0.91 pA/rtHz of the 1.51 pA/rtHz total. The pd bench counts every node of the
-analog blocks and every net of the sequencer, but not the nodes inside the kit's standard cells
-(between series transistors), which it reports apart as `cell_internal_nodes`. Between 21 and 59
-of those, depending on the corner, sit more than 50 mV from both rails, held by leakage alone and
-up to 0.19 V from a rail at slow_1p08V_m40C.
+The project holds the circuit to the rows of its own in the following table as well. They are
+judged in the same run, except open_loop_gain, which `signoff run signoff/lectia_ota.toml` judges
+at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS of the core.
 
-The model, the logic's own bench, reset test and flow, the layout of the core and its extracted
-runs are not built yet. They stand in `signoff/pending`, so the run ends SIGNOFF OPEN, which is not
-a sign-off.
+| Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
+|-----|-------|---------------|---------------|-------|--------|
+| transimpedance_error_margin | within +-0.15 % | -0.090 % | -0.136 %, fast_1p32V_125C | dc | extracted core |
+| rz_tracking | 0.9 to 1.1 | 1.048 | 0.924, fast_1p32V_125C; 1.067, fast_1p32V_m40C | dc | extracted core |
+| offset_nominal | within +-1 mV | +0.21 mV | +0.61 mV, slow_1p08V_m40C | offset, no mismatch | extracted core |
+| offset_nominal_typical | within +-0.3 mV | +0.21 mV | typical corner only | offset, no mismatch | extracted core |
+| phase_margin_mismatch | at least 55 deg | | 61.2 deg, fast_1p32V_125C, 10 samples | loop | extracted core |
+| open_loop_gain | at least 50 dB | 63.8 dB | 55.6 dB, slow_1p08V_125C | loop | extracted core |
+| ramp_ready_low | at most 30 % of vdd | 14.5 % | 27.6 %, slow_1p08V_m40C | ramp | extracted core |
+| ramp_out_held | at most 50 mV | 0.68 mV | 11.7 mV, fast_1p32V_125C | ramp | extracted core |
+| pulse_ready_low | at most 5 % of vdd | 0.15 % | 0.20 %, fast_1p32V_125C | ramp | extracted core |
+| pulse_out_held | at most 50 mV | 0.005 mV | 0.15 mV, fast_1p32V_125C | ramp | extracted core |
+| ramp_settle | at most 1.0 us | 0.094 us | 0.109 us, fast_1p32V_125C | ramp | extracted core |
+| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_m40C | ramp | extracted core |
+| ramp_ready_after_settle | at least 0 us | 0.971 us | 0.957 us, fast_1p32V_125C | ramp | extracted core |
+| overload_recovery (stretch) | at most 0.5 us | 0.169 us | 0.218 us, slow_1p08V_m40C | overload | extracted core |
 
-## 4 Sequencer
+The loop bench prints the DC loop gain, read at 10 Hz, the lower of 1 and 24 uA: 63.8 dB at
+typ_1p20V_27C, 61.8 dB at slow_1p08V_m40C, 55.6 dB at slow_1p08V_125C, 59.7 dB at
+fast_1p32V_125C and 66.9 dB at fast_1p32V_m40C. The lowest figure is at 24 uA, where M7 has least
+headroom. The dc bench reads R(M6d) from a 10 Hz test current into nz and n gm6 from a twin of M6
+held at the core's node-1 and cascode-node voltages, since the extracted core has no device names
+to probe: 274.7 Ohm against 262.1 Ohm at typ_1p20V_27C. At 25 uA the output reaches 0.80 V there
+and 0.86 V at slow_1p08V_125C. In the noise bench Rf's own share is 0.91 pA/rtHz of the
+1.76 pA/rtHz total.
+
+The ratio and the phase margin over temperature are plotted below at tt (1.20 V), ss (1.08 V) and
+ff (1.32 V), from `make tracking` on the extracted core.
+
+![R(M6d) n gm6 and phase margin over temperature](doc/img/rz_tracking.png)
+
+The ramp bench ramps vdd from 0 to the corner's supply in 10 us with pd high and the sequencer in
+transistors, releases pd, pulses it high for 100 ns half a microsecond into the count and releases
+it again. While the supply is below the logic's threshold voltage ready is not driven and follows
+about 0.6 vdd, which at slow_1p08V_m40C lasts until vdd reaches 0.48 V. Ready then stays low, and
+rises 1.065 us after the second release, so the pulse restarts the count. The overload bench
+holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and then steps back to
+12 uA. Out is within 1 % of its final value 0.08 to 0.22 us after the step back.
+
+In sleep the pd bench draws 1.43 uA at fast_1p32V_125C, which leaves 0.57 uA of the 2 uA row for
+what the routed sequencer adds. A copy of that bench with the sequencer on a supply of its own
+puts 0.93 uA in the sequencer's standard cells and 0.50 uA in the analog blocks. A schematic run
+with the device currents printed names the analog paths: M7, the 160 um PMOS source of the second
+stage, leaks 0.18 uA with its gate at vdd, the bias block's switch that holds vbp at vdd carries
+0.14 uA into the two NMOS devices that hang from vbp (the bias mirror's output and the kick's
+pull-down), and M5, M8, M9, the bias diode and the pdctl and kick inverters leak 0.09 uA together.
+The pd bench counts every node of the analog blocks and every net of
+the sequencer, but not the nodes inside the kit's standard cells (between series transistors),
+which it reports apart as `cell_internal_nodes`. Up to 59 of those, depending on the corner, sit
+more than 50 mV from both rails, held by leakage alone.
+
+The crossing corners (slow transistors with fast passives and the reverse, at both ends of supply
+and temperature, fast transistors at 1.08 V and 125 C, slow ones at 1.32 V and -40 C) are run by
+`make crossings` outside CI, and their figures stand in `doc/crossings.rst`. Every limit of the
+specification is met there. Two rows of the project's own are missed: rz_tracking reads 1.105 and
+1.116 with slow transistors at 1.32 V and -40 C, and transimpedance_error_margin reads -0.156 %
+with fast transistors at 1.08 V and 125 C. Both stand in the pending list.
+
+The model, the logic's own bench, reset test and flow, and the routed sequencer are not built yet.
+They stand in `signoff/pending`, so the run of `signoff/lectia.toml` ends SIGNOFF OPEN, which is
+not a sign-off. `signoff run signoff/lectia_ota.toml` ends SIGNOFF PASS.
+
+## 4 Layout of the core
+
+lectia_ota is drawn by `layout/lectia_ota.py` from the kit's PCells, 110 um by 57 um (6291 um2)
+with Cc beside the devices. The rows are, from the bottom, the mirror with the cascode bias and the
+sleep switches, then M6, Mc, M6r, Mcr, MB, Mbc and M6d side by side in one orientation, then the
+input pair in an ABBA common-centroid with dummies, and the PMOS bias units M5, M7, M8 and M9 in
+one row at the top. Substrate and well ties surround the core. The kit's DRC deck finds no error,
+LVS matches, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on the drawn core
+with no violation. It checks the spacing with shielding off. A small KLayout script written in the
+form of the kit deck's M1.e check, with its default shielding, found nothing between two 0.31 um
+Metal1 lines 0.21 um apart, so the own script does not rely on the deck for that case. The GDS is built in `build/` and never committed.
+
+![lectia_ota layout](doc/img/lectia_ota_layout.png)
+
+## 5 Sequencer
 
 `lectia_seq` gates clk with pd in its first cell (an OR2 that sits high in sleep and can only fall
 at release), resets every register asynchronously with pd, passes the release through two
@@ -91,30 +161,36 @@ clk, and the place-and-route flow must keep that rule, since one buffer toggling
 would draw about 1.3 uA. The pd and iq benches run the synthesised netlist; the routed netlist is
 not built yet.
 
-## 5 Use
+## 6 Use
 
 The project needs the `signoff` command, which judges the built design against the
-specification's limits; only a run whose last line reads SIGNOFF PASS is signed off. The two
+specification's limits; only a run whose last line reads SIGNOFF PASS is signed off. The
 commands below install what they need on a fresh machine.
 
 | Command | What it does |
 |---------|--------------|
-| `make burst` | builds the sequencer, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
-| `make test` | installs the Python packages, builds the sequencer and runs the project's own tests |
+| `make burst` | builds the sequencer and the core's layout, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
+| `make test` | installs the Python packages, builds the sequencer and the core's layout, measures LU.b and the wide-metal spacing on the core and runs the project's own tests |
+| `make layout` | draws lectia_ota into `build/layout/lectia_ota.gds` |
+| `make layout-plot` | redraws `doc/img/lectia_ota_layout.png` from the GDS |
+| `make tracking` | runs the dc and loop benches from -40 to 125 C at tt, ss and ff and redraws `doc/img/rz_tracking.png` (about a minute on 8 cores) |
+| `make crossings` | runs the dc, ac, loop, wake and pd benches at the ten crossing corners and writes `doc/crossings.rst` (about 20 minutes on 8 cores, outside CI) |
 
-`.ci/run` runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the
+`.ci/run` runs `make test`, then `signoff run` on every configuration in `signoff/`
+(`lectia.toml` of kind models, `lectia_ota.toml` of kind analog for the drawn core), and prints the
 pending list `signoff/pending`.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Folder | Content |
 |--------|---------|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `lectia` |
+| `layout/` | the layout script of lectia_ota, its plot script and the project's own rule measurement |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `sim/` | the sequencer under d_cosim, its synthesis script and the script that types its gate netlist as kit cells |
 | `benches/` | plain ngspice decks, one a bench |
 | `meas/` | the measurements that the benches leave to Python |
 | `sizing/` | gm/ID tables generated in ngspice, and the sizing lookup |
-| `signoff/` | the sign-off configuration, its copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and in `crossings/` the crossing corners with their table script |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design notes, the crossing table and the plots in `img/` |
