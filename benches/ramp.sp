@@ -24,7 +24,8 @@ rpd    pds    pd     100
 xdut   vdd 0 pd clk vref ibias iin out ready lectia
 cload  out    0      2p
 
-.options method=gear
+* reltol 1e-4: the default stopped on a too-small timestep at slow_1p08V_m40C, 0.17 us into the count
+.options method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

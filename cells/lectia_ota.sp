@@ -4,8 +4,9 @@
 .subckt lectia_ota vdd vss inp inn out vbp pdi
 
 * ---- first stage
-* tail is two bias units, 20 uA at i_f 12
-xm5   tail vbp  vdd  vdd  sg13_lv_pmos w=16u  l=0.5u ng=4  as=4.24p ad=3.04p ps=10.1u pd=1.52u
+* tail is two bias units (20 uA); every PMOS source is at 0.7 um, where M7's Early voltage
+* keeps the slope error inside 0.15 % at fast transistors, 1.08 V and 125 C
+xm5   tail vbp  vdd  vdd  sg13_lv_pmos w=22.4u l=0.7u ng=4  as=5.94p ad=4.26p ps=13.3u pd=1.52u
 * pair at 10 uA and i_f 3: gm/ID 21 sets the first stage's gain against the mirror's short VA;
 * 60 um2 each for offset
 xm1   mir  inn  tail vdd  sg13_lv_pmos w=60u  l=1u   ng=6  as=14.4p ad=11.4p ps=22.9u pd=2.28u
@@ -21,18 +22,18 @@ xm6   nc   n1   vss  vss  sg13_lv_nmos w=80u  l=0.5u ng=16 as=16.7p ad=15.2p ps=
 * Cascode Mc, because the LV NMOS at 0.5 um has an Early voltage near 2 V and M6 alone held the
 * second stage near 27 dB. At M6's width it keeps out working down to vref at 0 uA.
 xmc   out  vcn  nc   vss  sg13_lv_nmos w=80u  l=0.5u ng=16 as=16.7p ad=15.2p ps=16.7u pd=6.08u
-* M7 twenty bias units (200 uA) for gm6 and the second pole; i_f 9 for 0.22 V of headroom at slow 125 C
-xm7   out  vbp  vdd  vdd  sg13_lv_pmos w=160u l=0.5u ng=40 as=31.6p ad=30.4p ps=23.8u pd=15.2u
+* M7 twenty bias units (200 uA) for gm6 and the second pole
+xm7   out  vbp  vdd  vdd  sg13_lv_pmos w=224u l=0.7u ng=40 as=44.2p ad=42.6p ps=27u pd=15.2u
 
 * ---- cascode bias
 * one bias unit; Mcb at Mc's density, M6b in triode sets M6's V_DS near 0.18 V
-xm9   vcn  vbp  vdd  vdd  sg13_lv_pmos w=8u   l=0.5u ng=2  as=2.72p ad=1.52p ps=9.36u pd=0.76u
+xm9   vcn  vbp  vdd  vdd  sg13_lv_pmos w=11.2u l=0.7u ng=2  as=3.81p ad=2.13p ps=12.6u pd=0.76u
 xmcb  vcn  vcn  cb   vss  sg13_lv_nmos w=4u   l=0.5u ng=1  as=1.36p ad=1.36p ps=4.68u pd=4.68u
 xm6b  cb   vcn  vss  vss  sg13_lv_nmos w=1u   l=1u   ng=1  as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---- nulling device and its replica
 * M8 two bias units (20 uA), one tenth of M7, so the replica runs at M6's density
-xm8   rtop vbp  vdd  vdd  sg13_lv_pmos w=16u  l=0.5u ng=4  as=4.24p ad=3.04p ps=10.1u pd=1.52u
+xm8   rtop vbp  vdd  vdd  sg13_lv_pmos w=22.4u l=0.7u ng=4  as=5.94p ad=4.26p ps=13.3u pd=1.52u
 * M6r is one tenth of M6 and sits at V_GS6; Mcr gives it M6's drain voltage
 xm6r  rcs  rmid vss  vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u
 xmcr  rmid vcn  rcs  vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u

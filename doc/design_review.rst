@@ -77,7 +77,7 @@ other blocks as schematic netlists.
      - ramp bench (vdd from 0 to the corner's supply in 10 us with pd high, the sequencer in
        transistors) and the Icarus reset test
      - ramp bench run at all corners: ready stays under 27.6 % of the supply and out under
-       11.7 mV through the ramp; the reset test is still to write
+       10.9 mV through the ramp; the reset test is still to write
    * - 8
      - The rows held on extracted transistors (transimpedance, bandwidth, phase margin) are
        judged on the schematic in a configuration of kind models, so drawn wiring on node 1 and
@@ -116,9 +116,11 @@ other blocks as schematic netlists.
        triode there, and M6 at 0.5 um has an Early voltage near 2 V.
      - serious
      - M6 gets an NMOS cascode (Mc) with its own bias branch, and the replica the same cascode
-       (Mcr). The mirror moves to 5 um by 1 um, which also gives M4 48 mV more drain voltage.
+       (Mcr). The mirror moves to 5 um by 1 um, which also gives M4 48 mV more drain voltage, and
+       every PMOS current source to 0.7 um.
      - dc bench (transimpedance_error_margin, +-0.15 %) and the loop bench's dc_gain_db
-     - met, extracted: -0.136 % at fast_1p32V_125C; loop gain 55.6 to 66.9 dB
+     - met, extracted: -0.129 % at fast_1p32V_125C (-0.146 % at the crossings); loop gain
+       56.9 to 68.4 dB
    * - 12
      - The phase margin is 58.2 deg at fast_1p32V_125C on the schematic, which leaves 3 deg for
        the drawn wiring on node 1, nz and the M6d gate.
@@ -126,7 +128,7 @@ other blocks as schematic netlists.
      - Cf rises to 1.5 pF, the mirror to 1 um length, and Cc stays 1.5 pF.
      - loop bench at every corner, and phase_margin_mismatch (10 fixed-seed samples at
        fast_1p32V_125C, each at least 55 deg)
-     - met, extracted: 61.4 deg at fast_1p32V_125C, samples 61.2 to 61.5 deg
+     - met, extracted: 61.2 deg at fast_1p32V_125C, samples 61.0 to 61.4 deg
    * - 13
      - R(M6d) times n gm6 reads 0.78 at fast_1p32V_125C and 1.06 at slow_1p08V_m40C, and the
        worst phase margin sits where the ratio is lowest.
@@ -134,8 +136,7 @@ other blocks as schematic netlists.
      - The replica is cascoded and at M6's density, MB's drain is held by Mbc at low supply, and
        M6d is 82.4 um. The dc bench reads the ratio from a test current into nz and a twin of M6.
      - dc bench (rz_tracking, 0.9 to 1.1), and the ratio over temperature at tt, ss and ff
-     - met, extracted: 0.924 to 1.067; at the slow 1.32 V -40 C crossings 1.105 to 1.116,
-       pending
+     - met, extracted: 0.923 to 1.057, and 0.905 to 1.092 at the crossing corners
    * - 14
      - The offset samples at typ_1p20V_27C have a mean near +1.3 mV, which makes almost all of the
        burst error there.
@@ -143,11 +144,11 @@ other blocks as schematic netlists.
      - The mirror's width sets V_GS3 against V_GS6 (5 um at 1 um length).
      - offset bench without mismatch (offset_nominal, +-1 mV at every corner, and
        offset_nominal_typical, +-0.3 mV)
-     - met, extracted: +0.21 mV at typ_1p20V_27C, -0.56 to +0.61 mV over the corners
+     - met, extracted: +0.18 mV at typ_1p20V_27C, -0.58 to +0.58 mV over the corners
    * - 15
      - Sleep current reads 1.39 uA at fast_1p32V_125C against 2 uA, with no margin kept for the
        layout and the routed logic.
      - minor
      - The main leakage paths are named in the README; 0.4 uA of margin is kept.
      - pd bench at fast_1p32V_125C
-     - met, extracted: 1.43 uA
+     - met, extracted: 1.45 uA, of which 0.93 uA in the sequencer

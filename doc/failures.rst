@@ -77,8 +77,8 @@ but raised the offset sigma from 0.87 mV to 3.0 mV at typ_1p20V_27C. At 1 um the
 systematic offset: 6 um gave +0.74 mV at typ_1p20V_27C and +1.05 mV at slow_1p08V_m40C, 5 um gave
 +0.21 mV and +0.61 mV, and at 1.5 um a 5.8 um width gave +0.10 mV and -0.88 mV with a sigma of
 1.18 mV but 1.1 degrees less margin. The 5 um by 1 um mirror was kept (offset sigma 1.63 mV at
-typ_1p20V_27C with the core extracted, within the specification's 4 mV), since the phase margin
-is the tighter row.
+typ_1p20V_27C with the core extracted, 2.01 mV after the change of section 1.9, within the
+specification's 4 mV), since the phase margin is the tighter row.
 
 1.8 Tracking of M6d over temperature
 ------------------------------------
@@ -101,9 +101,23 @@ replica, a spread of a factor of 1.36 over the corners. The dc bench reads the r
    Tying the bulks of MB and M6d to their sources changed the spread only from 1.37 to 1.28, so
    body effect is the smaller part. An NMOS cascode Mbc with its gate on vdd now holds MB's
    drain at vdd minus V_GS when that is lower than rtop, which is the case at 1.08 V and -40 C.
-   With M6d at 82.4 um the ratio reads 0.924 to 1.067 over the five corners, extracted.
+   With M6d at 82.4 um the ratio reads 0.923 to 1.057 over the five corners, extracted.
 
 The cascode acts only where vdd minus V_GS of Mbc falls below rtop. At slow transistors with
-1.32 V and -40 C the ratio reads 1.105 to 1.116 (lectia crossing corners, section 4.2), and that
-crossing stays on the pending list. A drain bias referred to rtop through a resistor carrying
-one bias unit would hold MB's drain voltage at every supply, at the cost of one more branch.
+1.32 V and -40 C the ratio first read 1.105 to 1.116, which section 1.9 brings to 1.08 to 1.09. A
+gate for Mbc referred to rtop instead of vdd would have to stand about 0.25 V above rtop, which
+sits only 0.18 V under vdd at slow_1p08V_m40C, so vdd is the only such gate that works at the
+low supply.
+
+1.9 Slope margin and tracking at the crossing corners
+-----------------------------------------------------
+
+The first run of the crossing corners met every limit of the specification but missed two rows
+of the project's own. With fast transistors at 1.08 V and 125 C the slope error read -0.156 %
+against +-0.15 %, because M7 at 0.5 um has the lowest output resistance where its drain voltage
+is smallest. With slow transistors at 1.32 V and -40 C R(M6d) times n gm6 read 1.116, where Mbc
+no longer limits MB's drain voltage. Every PMOS current source (the bias unit MP0, M5, M7, M8 and
+M9) was moved to 0.7 um at the same W/L, so the mirror ratios stay as they were. The slope error
+became -0.146 % and the ratio 1.092 at those corners, with the phase margin unchanged (61.2
+degrees at fast_1p32V_125C, extracted). The ramp bench then stopped on a too-small timestep at
+slow_1p08V_m40C, 0.17 us into the count; a relative tolerance of 1e-4 lets it finish there.

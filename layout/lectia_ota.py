@@ -19,18 +19,18 @@ TOP = "lectia_ota"
 # Sizes follow the schematic of lectia_ota; w is the total width over ng fingers.
 #   name  model          w     l     ng  drain  gate   source  bulk
 DEVICES = """
-  m5    sg13_lv_pmos   16    0.5    4  tail   vbp    vdd     vdd
+  m5    sg13_lv_pmos   22.4  0.7    4  tail   vbp    vdd     vdd
   m1    sg13_lv_pmos   60    1      6  mir    inn    tail    vdd
   m2    sg13_lv_pmos   60    1      6  n1     inp    tail    vdd
   m3    sg13_lv_nmos    5    1      2  mir    mir    vss     vss
   m4    sg13_lv_nmos    5    1      2  n1     mir    vss     vss
   m6    sg13_lv_nmos   80    0.5   16  nc     n1     vss     vss
   mc    sg13_lv_nmos   80    0.5   16  out    vcn    nc      vss
-  m7    sg13_lv_pmos  160    0.5   40  out    vbp    vdd     vdd
-  m9    sg13_lv_pmos    8    0.5    2  vcn    vbp    vdd     vdd
+  m7    sg13_lv_pmos  224    0.7   40  out    vbp    vdd     vdd
+  m9    sg13_lv_pmos   11.2  0.7    2  vcn    vbp    vdd     vdd
   mcb   sg13_lv_nmos    4    0.5    1  vcn    vcn    cb      vss
   m6b   sg13_lv_nmos    1    1      1  cb     vcn    vss     vss
-  m8    sg13_lv_pmos   16    0.5    4  rtop   vbp    vdd     vdd
+  m8    sg13_lv_pmos   22.4  0.7    4  rtop   vbp    vdd     vdd
   m6r   sg13_lv_nmos    8.5  0.5    2  rcs    rmid   vss     vss
   mcr   sg13_lv_nmos    8.5  0.5    2  rmid   vcn    rcs     vss
   mb    sg13_lv_nmos    8.5  0.5    2  bd     rtop   rmid    vss

@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 
 class MeasError(Exception):
     pass
@@ -54,3 +56,12 @@ def check_scale(name, scale, strict=True):
     bad = (steps <= 0) if strict else (steps < 0)
     if scale.size < 2 or bad.any() or scale[-1] <= scale[0]:
         raise MeasError(f"{name}: the scale column does not increase from row to row")
+
+
+def edges(time, signal, rising):
+    """Times at which signal passes through zero, upward or downward."""
+    if rising:
+        found = np.flatnonzero((signal[:-1] <= 0) & (signal[1:] > 0)) + 1
+    else:
+        found = np.flatnonzero((signal[:-1] > 0) & (signal[1:] <= 0)) + 1
+    return [crossing(time[k - 1], time[k], signal[k - 1], signal[k], 0.0) for k in found]

@@ -6,19 +6,10 @@ import sys
 import numpy as np
 
 from meas import wake
-from meas.common import MeasError, check_scale, crossing, folder_parser, run
+from meas.common import MeasError, check_scale, edges, folder_parser, run
 from meas.readers import read_table
 
 FILE = "ramp.dat"
-
-
-def crossings(time, signal, rising):
-    """Times at which signal passes through zero, upward or downward."""
-    if rising:
-        found = np.flatnonzero((signal[:-1] <= 0) & (signal[1:] > 0)) + 1
-    else:
-        found = np.flatnonzero((signal[:-1] > 0) & (signal[1:] <= 0)) + 1
-    return [crossing(time[k - 1], time[k], signal[k - 1], signal[k], 0.0) for k in found]
 
 
 def window_max(time, signal, start, stop):
@@ -38,11 +29,11 @@ def figures(folder):
 
     # first release, the pulse and the second release
     pd = table["pd"] - vdd / 2
-    falls = crossings(time, pd, rising=False)
+    falls = edges(time, pd, rising=False)
     if len(falls) != 2:
         raise MeasError(f"{FILE}: pd falls through vdd/2 {len(falls)} times, expected 2")
     first, second = falls
-    rises = [moment for moment in crossings(time, pd, rising=True) if moment > first]
+    rises = [moment for moment in edges(time, pd, rising=True) if moment > first]
     if len(rises) != 1 or not first < rises[0] < second:
         raise MeasError(f"{FILE}: pd does not rise exactly once between the two releases")
 

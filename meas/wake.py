@@ -5,13 +5,36 @@ import sys
 
 import numpy as np
 
-from meas.common import MeasError, check_scale, crossing, folder_parser, run
+from meas.common import MeasError, check_scale, crossing, edges, folder_parser, run
 from meas.readers import read_table
 
 FILES   = ("wake_1ua.dat", "wake_24ua.dat")
 COLUMNS = ("time", "pd", "out", "ready", "vdd")
 TAIL    = 50e-9     # s, window for the final value
 BAND    = 0.01      # of |final|
+
+
+def settling(filename, time, out, event, name):
+    """Time (s) from event until out last leaves +-1% of its final value, the tail's average."""
+    start = time[-1] - TAIL
+    if start <= event:
+        raise MeasError(f"{filename}: the record ends less than 50 ns after {name}")
+    tail = time > start
+    tail_time = np.concatenate(([start], time[tail]))
+    tail_out = np.concatenate(([np.interp(start, time, out)], out[tail]))
+    final = np.sum(np.diff(tail_time) * (tail_out[1:] + tail_out[:-1]) / 2) / TAIL
+
+    # the last exit from the band
+    band = BAND * abs(final)
+    outside = (np.abs(out - final) > band) & (time >= event)
+    if (outside & (time >= start)).any():
+        raise MeasError(f"{filename}: out is outside final +-1% within the last 50 ns")
+    late = np.flatnonzero(outside)
+    if late.size == 0:
+        return 0.0
+    k = late[-1]
+    edge = final + np.sign(out[k] - final) * band
+    return crossing(time[k], time[k + 1], out[k], out[k + 1], edge) - event
 
 
 def timing(folder, filename):
@@ -22,33 +45,12 @@ def timing(folder, filename):
     half = table["vdd"] / 2
 
     # release, the last fall of pd through vdd/2
-    pd = table["pd"] - half
-    falls = np.flatnonzero((pd[:-1] > 0) & (pd[1:] <= 0)) + 1
-    if falls.size == 0:
+    falls = edges(time, table["pd"] - half, rising=False)
+    if not falls:
         raise MeasError(f"{filename}: pd never falls through vdd/2")
-    k = falls[-1]
-    release = crossing(time[k - 1], time[k], pd[k - 1], pd[k], 0.0)
+    release = falls[-1]
 
-    # final value, a time average over the tail
-    start = time[-1] - TAIL
-    if start <= release:
-        raise MeasError(f"{filename}: the record ends less than 50 ns after release")
-    tail_time = np.concatenate(([start], time[time > start]))
-    tail_out = np.concatenate(([np.interp(start, time, out)], out[time > start]))
-    final = np.sum(np.diff(tail_time) * (tail_out[1:] + tail_out[:-1]) / 2) / TAIL
-
-    # settle, the last exit from the 1% band
-    band = BAND * abs(final)
-    outside = (np.abs(out - final) > band) & (time >= release)
-    if (outside & (time >= start)).any():
-        raise MeasError(f"{filename}: out is outside final +-1% within the last 50 ns")
-    late = np.flatnonzero(outside)
-    if late.size == 0:
-        settle = 0.0
-    else:
-        k = late[-1]
-        edge = final + np.sign(out[k] - final) * band
-        settle = crossing(time[k], time[k + 1], out[k], out[k + 1], edge) - release
+    settle = settling(filename, time, out, release, "release")
 
     # ready, the first rise through vdd/2 after release
     ready = table["ready"] - half

@@ -10,7 +10,8 @@ The signal path is a PMOS-input two-stage Miller OTA closed by an rppd resistor 
 cap_cmim capacitor. Its second stage is an NMOS common source (M6) under a cascode (Mc), because
 the kit's LV NMOS has an Early voltage near 2 V at 0.5 um. The nulling resistor is a triode NMOS
 (M6d) that carries no drain current. A replica of the second stage (M8, MB, Mcr and M6r) sets its
-gate so that it conducts like 1/(n gm6) and tracks M6 over process and temperature.
+gate so that it conducts like 1/(n gm6) and tracks M6 over process and temperature, and a
+cascode on vdd (Mbc) keeps MB's drain voltage near M6's at low supply.
 
 ## 1 Block diagram
 
@@ -54,19 +55,19 @@ corners, or of the mismatch samples where the row says so.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error | within +-0.3 % | -0.090 % | -0.136 %, fast_1p32V_125C | dc | extracted core |
-| bandwidth | at least 4 MHz | 6.22 MHz | 4.96 MHz, slow_1p08V_125C | ac | extracted core |
+| transimpedance_error | within +-0.3 % | -0.084 % | -0.129 %, fast_1p32V_125C | dc | extracted core |
+| bandwidth | at least 4 MHz | 6.25 MHz | 4.98 MHz, slow_1p08V_125C | ac | extracted core |
 | peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted core |
-| phase_margin | at least 55 deg | 66.5 deg | 61.4 deg, fast_1p32V_125C | loop | extracted core |
-| wake_settle | at most 1.0 us | 0.130 us | 0.170 us, slow_1p08V_125C | wake | extracted core |
+| phase_margin | at least 55 deg | 66.3 deg | 61.2 deg, fast_1p32V_125C | loop | extracted core |
+| wake_settle | at most 1.0 us | 0.135 us | 0.176 us, slow_1p08V_125C | wake | extracted core |
 | ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted core |
-| ready_after_settle | at least 0 us | 0.935 us | 0.895 us, slow_1p08V_125C | wake | extracted core |
+| ready_after_settle | at least 0 us | 0.930 us | 0.890 us, slow_1p08V_125C | wake | extracted core |
 | function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted core |
-| function | at most 1 % of full scale | 0.042 % | 0.252 %, fast_1p32V_125C | burst | extracted core |
-| powerdown_current | at most 2 uA | | 1.43 uA, fast_1p32V_125C | pd | extracted core |
+| function | at most 1 % of full scale | 0.042 % | 0.251 %, fast_1p32V_125C | burst | extracted core |
+| powerdown_current | at most 2 uA | | 1.45 uA, fast_1p32V_125C | pd | extracted core |
 | sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted core |
-| active_current | at most 1200 uA | 293 uA | typical corner only | iq | extracted core |
-| offset_sigma | at most 4 mV | 1.63 mV | 1.64 mV, slow_1p08V_m40C | offset, 30 samples | extracted core |
+| active_current | at most 1200 uA | 294 uA | typical corner only | iq | extracted core |
+| offset_sigma | at most 4 mV | 2.01 mV | 2.04 mV, slow_1p08V_m40C | offset, 30 samples | extracted core |
 | input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted core |
 
 The project holds the circuit to the rows of its own in the following table as well. They are
@@ -75,27 +76,27 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error_margin | within +-0.15 % | -0.090 % | -0.136 %, fast_1p32V_125C | dc | extracted core |
-| rz_tracking | 0.9 to 1.1 | 1.048 | 0.924, fast_1p32V_125C; 1.067, fast_1p32V_m40C | dc | extracted core |
-| offset_nominal | within +-1 mV | +0.21 mV | +0.61 mV, slow_1p08V_m40C | offset, no mismatch | extracted core |
-| offset_nominal_typical | within +-0.3 mV | +0.21 mV | typical corner only | offset, no mismatch | extracted core |
-| phase_margin_mismatch | at least 55 deg | | 61.2 deg, fast_1p32V_125C, 10 samples | loop | extracted core |
-| open_loop_gain | at least 50 dB | 63.8 dB | 55.6 dB, slow_1p08V_125C | loop | extracted core |
+| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.129 %, fast_1p32V_125C | dc | extracted core |
+| rz_tracking | 0.9 to 1.1 | 1.038 | 0.923, fast_1p32V_125C; 1.057, fast_1p32V_m40C | dc | extracted core |
+| offset_nominal | within +-1 mV | +0.18 mV | -0.58 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted core |
+| offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted core |
+| phase_margin_mismatch | at least 55 deg | | 61.0 deg, fast_1p32V_125C, 10 samples | loop | extracted core |
+| open_loop_gain | at least 50 dB | 65.2 dB | 56.9 dB, slow_1p08V_125C | loop | extracted core |
 | ramp_ready_low | at most 30 % of vdd | 14.5 % | 27.6 %, slow_1p08V_m40C | ramp | extracted core |
-| ramp_out_held | at most 50 mV | 0.68 mV | 11.7 mV, fast_1p32V_125C | ramp | extracted core |
-| pulse_ready_low | at most 5 % of vdd | 0.15 % | 0.20 %, fast_1p32V_125C | ramp | extracted core |
-| pulse_out_held | at most 50 mV | 0.005 mV | 0.15 mV, fast_1p32V_125C | ramp | extracted core |
-| ramp_settle | at most 1.0 us | 0.094 us | 0.109 us, fast_1p32V_125C | ramp | extracted core |
-| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_m40C | ramp | extracted core |
-| ramp_ready_after_settle | at least 0 us | 0.971 us | 0.957 us, fast_1p32V_125C | ramp | extracted core |
-| overload_recovery (stretch) | at most 0.5 us | 0.169 us | 0.218 us, slow_1p08V_m40C | overload | extracted core |
+| ramp_out_held | at most 50 mV | 0.75 mV | 10.9 mV, fast_1p32V_125C | ramp | extracted core |
+| pulse_ready_low | at most 5 % of vdd | 0.36 % | 0.36 %, typ_1p20V_27C | ramp | extracted core |
+| pulse_out_held | at most 50 mV | 0.003 mV | 0.16 mV, fast_1p32V_125C | ramp | extracted core |
+| ramp_settle | at most 1.0 us | 0.102 us | 0.114 us, fast_1p32V_125C | ramp | extracted core |
+| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_125C | ramp | extracted core |
+| ramp_ready_after_settle | at least 0 us | 0.964 us | 0.951 us, fast_1p32V_125C | ramp | extracted core |
+| overload_recovery (stretch) | at most 0.5 us | 0.164 us | 0.212 us, slow_1p08V_m40C | overload | extracted core |
 
-The loop bench prints the DC loop gain, read at 10 Hz, the lower of 1 and 24 uA: 63.8 dB at
-typ_1p20V_27C, 61.8 dB at slow_1p08V_m40C, 55.6 dB at slow_1p08V_125C, 59.7 dB at
-fast_1p32V_125C and 66.9 dB at fast_1p32V_m40C. The lowest figure is at 24 uA, where M7 has least
+The loop bench prints the DC loop gain, read at 10 Hz, the lower of 1 and 24 uA: 65.2 dB at
+typ_1p20V_27C, 63.4 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 60.3 dB at
+fast_1p32V_125C and 68.4 dB at fast_1p32V_m40C. The lowest figure is at 24 uA, where M7 has least
 headroom. The dc bench reads R(M6d) from a 10 Hz test current into nz and n gm6 from a twin of M6
 held at the core's node-1 and cascode-node voltages, since the extracted core has no device names
-to probe: 274.7 Ohm against 262.1 Ohm at typ_1p20V_27C. At 25 uA the output reaches 0.80 V there
+to probe: 272.8 Ohm against 262.7 Ohm at typ_1p20V_27C. At 25 uA the output reaches 0.80 V there
 and 0.86 V at slow_1p08V_125C. In the noise bench Rf's own share is 0.91 pA/rtHz of the
 1.76 pA/rtHz total.
 
@@ -110,15 +111,16 @@ it again. While the supply is below the logic's threshold voltage ready is not d
 about 0.6 vdd, which at slow_1p08V_m40C lasts until vdd reaches 0.48 V. Ready then stays low, and
 rises 1.065 us after the second release, so the pulse restarts the count. The overload bench
 holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and then steps back to
-12 uA. Out is within 1 % of its final value 0.08 to 0.22 us after the step back.
+12 uA. Out is within 1 % of its final value 0.08 to 0.21 us after the step back.
 
-In sleep the pd bench draws 1.43 uA at fast_1p32V_125C, which leaves 0.57 uA of the 2 uA row for
-what the routed sequencer adds. A copy of that bench with the sequencer on a supply of its own
-puts 0.93 uA in the sequencer's standard cells and 0.50 uA in the analog blocks. A schematic run
-with the device currents printed names the analog paths: M7, the 160 um PMOS source of the second
-stage, leaks 0.18 uA with its gate at vdd, the bias block's switch that holds vbp at vdd carries
-0.14 uA into the two NMOS devices that hang from vbp (the bias mirror's output and the kick's
-pull-down), and M5, M8, M9, the bias diode and the pdctl and kick inverters leak 0.09 uA together.
+In sleep the pd bench draws 1.45 uA at fast_1p32V_125C, which leaves 0.55 uA of the 2 uA row for
+what the routed sequencer adds. A run of that bench at that corner with the sequencer on a supply
+of its own puts 0.93 uA in the sequencer's standard cells and 0.52 uA in the analog blocks. A
+schematic run with the device currents printed names the analog paths: M7, the 224 um PMOS
+source of the second stage, leaks 0.19 uA with its gate at vdd, the bias block's switch that
+holds vbp at vdd carries 0.14 uA into the two NMOS devices that hang from vbp (the bias mirror's
+output and the kick's pull-down), and M5, M8, M9, the bias diode and the pdctl and kick inverters
+leak 0.09 uA together.
 The pd bench counts every node of the analog blocks and every net of
 the sequencer, but not the nodes inside the kit's standard cells (between series transistors),
 which it reports apart as `cell_internal_nodes`. Up to 59 of those, depending on the corner, sit
@@ -127,9 +129,9 @@ more than 50 mV from both rails, held by leakage alone.
 The crossing corners (slow transistors with fast passives and the reverse, at both ends of supply
 and temperature, fast transistors at 1.08 V and 125 C, slow ones at 1.32 V and -40 C) are run by
 `make crossings` outside CI, and their figures stand in `doc/crossings.rst`. Every limit of the
-specification is met there. Two rows of the project's own are missed: rz_tracking reads 1.105 and
-1.116 with slow transistors at 1.32 V and -40 C, and transimpedance_error_margin reads -0.156 %
-with fast transistors at 1.08 V and 125 C. Both stand in the pending list.
+specification and every row of the project's own that those benches print is met there. The
+closest are a phase margin of 61.0 deg and a slope error of -0.146 % with fast transistors at
+1.08 V and 125 C, and R(M6d) n gm6 of 1.092 with slow transistors at 1.32 V and -40 C.
 
 The model, the logic's own bench, reset test and flow, and the routed sequencer are not built yet.
 They stand in `signoff/pending`, so the run of `signoff/lectia.toml` ends SIGNOFF OPEN, which is
@@ -137,7 +139,7 @@ not a sign-off. `signoff run signoff/lectia_ota.toml` ends SIGNOFF PASS.
 
 ## 4 Layout of the core
 
-lectia_ota is drawn by `layout/lectia_ota.py` from the kit's PCells, 110 um by 57 um (6291 um2)
+lectia_ota is drawn by `layout/lectia_ota.py` from the kit's PCells, 111 um by 59 um (6515 um2)
 with Cc beside the devices. The rows are, from the bottom, the mirror with the cascode bias and the
 sleep switches, then M6, Mc, M6r, Mcr, MB, Mbc and M6d side by side in one orientation, then the
 input pair in an ABBA common-centroid with dummies, and the PMOS bias units M5, M7, M8 and M9 in
