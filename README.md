@@ -87,7 +87,7 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 | pulse_ready_low | at most 5 % of vdd | 0.36 % | 0.36 %, typ_1p20V_27C | ramp | extracted core |
 | pulse_out_held | at most 50 mV | 0.003 mV | 0.16 mV, fast_1p32V_125C | ramp | extracted core |
 | ramp_settle | at most 1.0 us | 0.102 us | 0.114 us, fast_1p32V_125C | ramp | extracted core |
-| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_125C | ramp | extracted core |
+| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_m40C | ramp | extracted core |
 | ramp_ready_after_settle | at least 0 us | 0.964 us | 0.951 us, fast_1p32V_125C | ramp | extracted core |
 | overload_recovery (stretch) | at most 0.5 us | 0.164 us | 0.212 us, slow_1p08V_m40C | overload | extracted core |
 
