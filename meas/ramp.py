@@ -49,7 +49,7 @@ def figures(folder):
     high_vdd = vdd[high].max(initial=0.0)
 
     # settling and ready after the second release
-    settle, ready_delay = wake.timing(folder, FILE)
+    settle, ready_delay = wake.record_timing(FILE, table)
     return {
         "ready_ramp_max_pct":  100 * ready_ramp / supply,
         "ready_high_vdd_v":    high_vdd,

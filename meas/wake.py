@@ -39,7 +39,11 @@ def settling(filename, time, out, event, name):
 
 def timing(folder, filename):
     """Settle and ready times (s) after release for one wake record."""
-    table = read_table(folder, filename, COLUMNS)
+    return record_timing(filename, read_table(folder, filename, COLUMNS))
+
+
+def record_timing(filename, table):
+    """Settle and ready times (s) after the last release of a record already read."""
     time, out = table["time"], table["out"]
     check_scale(filename, time, strict=False)
     half = table["vdd"] / 2
