@@ -18,6 +18,8 @@ FIGURES = {
     "wake":  ["settle_us", "ready_us", "ready_margin_us"],
     "sleep": ["floating_nodes"],
 }
+# these write their own records in their tests, and have garbled cases here only
+GARBLED = [*FIGURES, "ramp", "overload"]
 
 
 def post(module, *arguments, folder=None):
@@ -38,7 +40,7 @@ def test_figures_from_signoff_dir(module):
         float(line.split(" = ")[1])
 
 
-@pytest.mark.parametrize("module", FIGURES)
+@pytest.mark.parametrize("module", GARBLED)
 def test_garbled_input_fails_without_figures(module):
     result = post(module, str(CASES / "garbled"))
     assert result.returncode != 0

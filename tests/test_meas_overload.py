@@ -1,8 +1,6 @@
 # ============================================================================
 # test_meas_overload.py : overload recovery measurement
 # ============================================================================
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import overload
 from meas.common import MeasError
+from test_meas_cli import post
 
 CASES = ROOT / "tests" / "cases" / "meas"
 TIME  = np.arange(0, 55001) * 0.1e-9
@@ -129,22 +128,9 @@ def test_garbled_file_fails():
 # as signoff runs it
 # ----------------------------------------------------------------------------
 
-def post(*arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "meas.overload", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
-
-
 def test_command_prints_figures(tmp_path):
     write_overload(tmp_path, recovering(100e-9))
-    result = post(str(tmp_path))
+    result = post("overload", str(tmp_path))
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == \
         ["recovery_us", "out_peak_v"]
-
-
-def test_command_fails_without_figures():
-    result = post(str(CASES / "garbled"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "meas.overload:" in result.stderr

@@ -1,8 +1,6 @@
 # ============================================================================
 # test_meas_ramp.py : supply ramp and pd pulse measurement
 # ============================================================================
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import ramp
 from meas.common import MeasError
+from test_meas_cli import post
 
 CASES   = ROOT / "tests" / "cases" / "meas"
 VDD     = 1.2
@@ -187,24 +186,11 @@ def test_garbled_file_fails():
 # as signoff runs it
 # ----------------------------------------------------------------------------
 
-def post(*arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    return subprocess.run([sys.executable, "-m", "meas.ramp", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
-
-
 def test_command_prints_every_figure(tmp_path):
     write_ramp(tmp_path)
-    result = post(str(tmp_path))
+    result = post("ramp", str(tmp_path))
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["ready_ramp_max_pct", "ready_high_vdd_v", "out_ramp_max_mv",
                      "ready_pulse_max_pct", "out_pulse_end_mv", "settle_us", "ready_us",
                      "ready_margin_us"]
-
-
-def test_command_fails_without_figures():
-    result = post(str(CASES / "garbled"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "meas.ramp:" in result.stderr
