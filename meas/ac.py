@@ -16,7 +16,11 @@ DROP      = 20 * np.log10(1 / np.sqrt(2))  # dB
 def response(folder, filename):
     """Bandwidth (Hz) and peaking (dB) of one closed-loop sweep."""
     table = read_table(folder, filename, ("frequency", "zt"))
-    frequency, zt = table["frequency"], table["zt"]
+    return closed_loop(filename, table["frequency"], table["zt"])
+
+
+def closed_loop(filename, frequency, zt):
+    """Bandwidth (Hz) and peaking (dB) of |zt| against frequency."""
     check_scale(filename, frequency)
     if frequency[0] <= 0 or (zt <= 0).any():
         raise MeasError(f"{filename}: frequency and |zt| must be positive")

@@ -1,0 +1,31 @@
+* lectia sleep, wake-up and one short burst for the model fit
+.param iin_prog=0 t_release=1.5u t_lead=0.5u t_burst=2u
+.include $ROOT/cells/lectia.sp
+.include $ROOT/model/lectia_model.sp
+.include {sequencer}
+.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/switched_bias.inc
+.include $ROOT/benches/input_mirror.inc
+.include $ROOT/benches/clock.inc
+
+* ---- one burst at mid-scale, input current on 200 ns before release
+vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0
++                        {t_release+t_burst} 0 {t_release+t_burst+200p} {vdd})
+rpd    pds    pd     100
+iburst vbench ndio   pwl(0 0 {t_release-200n} 0 {t_release-190n} 12.5u
++                        {t_release+t_burst} 12.5u {t_release+t_burst+10n} 0)
+
+xdut   vdd 0 pd clk vref ibias iin out ready {dut}
+cload  out    0      2p
+
+.options method=gear
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(out) v(ready) i(vdd) i(vmeas)
+tran 0.2n 4.1u 0 1n
+let supply = -i(vdd)
+let input = i(vmeas)
+wrdata wake.dat v(pd) v(out) v(ready) supply input
+.endc
+.end

@@ -1,0 +1,434 @@
+# ============================================================================
+# model.py : block fits, model parameters and the model's bandwidth
+# ============================================================================
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares, minimize
+
+from meas.common import MeasError, check_scale, edges, run_folder
+from meas.ac import closed_loop
+from meas.readers import read_table
+from meas.wake import settling
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ngspice lines that void a run
+FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                   r"unable to open|undefined parameter|could not be simulated", re.I | re.M)
+
+
+# ----------------------------------------------------------------------------
+# decks
+# ----------------------------------------------------------------------------
+
+def compose(deck, dut, includes, sequencer=None):
+    """A run deck: the bench with its device under test and sequencer view named, after the
+    given includes."""
+    text = (ROOT / deck).read_text()
+    title, _, body = text.partition("\n")
+    sequencer = sequencer or ROOT / "build" / "seq" / "lectia_seq_gates.sp"
+    body = body.replace("$ROOT", str(ROOT)).replace("{dut}", dut).replace("{sequencer}", str(sequencer))
+    lines = [title] + [f'.include "{path}"' for path in includes] + [body]
+    return "\n".join(lines)
+
+
+def simulate(folder, name, text):
+    """Run one deck in the run folder; any ngspice error fails the fit."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                              text=True)
+    except FileNotFoundError:
+        raise MeasError("ngspice not found") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    faults = [line.strip() for line in log.splitlines() if FAULT.search(line)]
+    if done.returncode != 0 or faults:
+        detail = faults[0] if faults else f"exit {done.returncode}"
+        raise MeasError(f"{name}: ngspice failed ({detail}), see {folder / name}.log")
+
+
+def cosim_view(folder):
+    """A copy of the RTL sequencer's ngspice view in the run folder, its paths filled in.
+
+    ngspice lowers the case of a path in sim_args, so the compiled sequencer is reached through a
+    link with a lower-case name."""
+    compiled = ROOT / "build" / "seq" / "lectia_seq.vvp"
+    if not compiled.is_file():
+        raise MeasError(f"{compiled} is missing (make seq)")
+    link = Path(folder) / "lectia_seq.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(compiled)
+    text = (ROOT / "sim" / "lectia_seq_cosim.sp").read_text()
+    if "$ROOT/build/seq/lectia_seq.vvp" not in text:
+        raise MeasError("sim/lectia_seq_cosim.sp no longer names $ROOT/build/seq/lectia_seq.vvp")
+    view = Path(folder) / "lectia_seq_cosim.sp"
+    view.write_text(text.replace("$ROOT/build/seq/lectia_seq.vvp", "./lectia_seq.vvp"))
+    return view
+
+
+# ----------------------------------------------------------------------------
+# readers
+# ----------------------------------------------------------------------------
+
+def read_complex(folder, filename):
+    """Node voltages and branch currents of one closed-loop sweep, as complex arrays."""
+    names = ("out", "ref", "inn", "pin", "source")
+    columns = ["frequency"] + [f"{name}_{part}" for name in names for part in ("re", "im")]
+    table = read_table(folder, filename, columns)
+    check_scale(filename, table["frequency"])
+    result = {"frequency": table["frequency"]}
+    for name in names:
+        result[name] = table[f"{name}_re"] + 1j * table[f"{name}_im"]
+    return result
+
+
+def deck_parameters(deck):
+    """Values of the first .param line of a bench, in SI units."""
+    text = (ROOT / deck).read_text()
+    match = re.search(r"(?m)^\.param\s+(.*)$", text)
+    if not match:
+        raise MeasError(f"{deck} has no .param line")
+    values = {}
+    for name, word in re.findall(r"(\w+)\s*=\s*(\S+)", match[1]):
+        values[name] = si_number(word, deck)
+    return values
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def si_number(word, where):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", word.lower())
+    if not match:
+        raise MeasError(f"{where}: '{word}' is not a number")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def read_wake(folder, filename="wake.dat"):
+    table = read_table(folder, filename, ("time", "pd", "out", "ready", "supply", "input"))
+    check_scale(filename, table["time"])
+    return table
+
+
+# ----------------------------------------------------------------------------
+# fits
+# ----------------------------------------------------------------------------
+
+GAIN_BAND = (1e3, 20e6)     # Hz; above it Cf's feed-forward shapes out/(vref - iin)
+CIN_BAND  = (1e5, 30e6)     # Hz
+CF_BAND   = (1e5, 20e6)     # Hz
+GAIN_MISS = 0.05            # rms of the log-domain residual, about 5 %
+
+
+def two_pole(a0, f1, f2, fz, frequency):
+    """A0 (1 + s/z) / ((1 + s/p1) (1 + s/p2)) at s = j f, poles and zero in Hz.
+
+    A negative fz is a zero in the right half-plane."""
+    s = 1j * np.asarray(frequency)
+    return a0 * (1 + s / fz) / ((1 + s / f1) * (1 + s / f2))
+
+
+def fit_gain(sweeps):
+    """A0, p1, p2 and the zero of the OTA gain, fitted to every sweep at once.
+
+    Each sweep is (frequency, complex gain). The sweeps share the gain-bandwidth product, p2 and
+    the zero, and each keeps its own A0, since the output current moves the second stage's output
+    resistance and with it A0 and p1 together. The model takes the geometric mean of the A0. The
+    residual is the complex logarithm of the ratio, so magnitude and phase weigh alike."""
+    chosen = []
+    for frequency, gain in sweeps:
+        band = (frequency >= GAIN_BAND[0]) & (frequency <= GAIN_BAND[1])
+        if band.sum() < 20:
+            raise MeasError("fewer than 20 points of the gain sweep lie in 1 kHz to 20 MHz")
+        if not np.all(np.isfinite(gain[band])) or np.any(gain[band] == 0):
+            raise MeasError("the gain sweep holds a zero or a value that is not finite")
+        chosen.append((frequency[band], gain[band]))
+
+    # starting point from the lowest frequency and the gain-bandwidth product at 1 MHz
+    frequency, gain = chosen[0]
+    gbw = abs(np.interp(1e6, frequency, np.abs(gain))) * 1e6
+    start = [np.log(gbw), np.log(5 * gbw), 0.0] + [np.log(abs(gain[0])) for _, gain in chosen]
+
+    def response(x, a0, frequency):
+        product, f2 = np.exp(x[:2])
+        s = 1j * frequency
+        return a0 * (1 + s * x[2] / gbw) / ((1 + s * a0 / product) * (1 + s / f2))
+
+    def residual(x):
+        parts = []
+        for (frequency, gain), log_a0 in zip(chosen, x[3:]):
+            ratio = np.log(response(x, np.exp(log_a0), frequency) / gain)
+            parts += [ratio.real, ratio.imag]
+        return np.concatenate(parts)
+
+    solution = least_squares(residual, start, max_nfev=400)
+    miss = np.sqrt(np.mean(solution.fun ** 2))
+    if not solution.success or miss > GAIN_MISS:
+        raise MeasError(f"the two-pole fit of the OTA gain misses by {miss:.3g} (rms, log)")
+    product, f2 = np.exp(solution.x[:2])
+    a0 = float(np.exp(np.mean(solution.x[3:])))
+    inverse = solution.x[2] / gbw
+    f1 = product / a0
+    if f2 < f1:
+        raise MeasError(f"the fitted second pole ({f2:.4g} Hz) lies below the first ({f1:.4g} Hz)")
+    fz = 1 / inverse if inverse != 0 else np.inf
+    return {"a0": a0, "f1": f1, "f2": f2, "fz": fz, "miss": miss}
+
+
+def fit_feedback(folder, filename="feedback.dat"):
+    """Rf from the conductance at the lowest frequency, Cf from the susceptance's slope."""
+    table = read_table(folder, filename, ("frequency", "yre", "yim"))
+    frequency = table["frequency"]
+    check_scale(filename, frequency)
+    if frequency[0] > 10e3:
+        raise MeasError(f"{filename}: the sweep starts above 10 kHz")
+    if table["yre"][0] <= 0:
+        raise MeasError(f"{filename}: the feedback conductance is not positive")
+    band = (frequency >= CF_BAND[0]) & (frequency <= CF_BAND[1])
+    if band.sum() < 10:
+        raise MeasError(f"{filename}: fewer than 10 points lie in 100 kHz to 20 MHz")
+    omega = 2 * np.pi * frequency[band]
+    cf = np.sum(omega * table["yim"][band]) / np.sum(omega ** 2)
+    if cf <= 0:
+        raise MeasError(f"{filename}: the feedback capacitance is not positive")
+    admittance = lambda f: (np.interp(np.log(f), np.log(frequency), table["yre"])
+                            + 1j * np.interp(np.log(f), np.log(frequency), table["yim"]))
+    return 1 / table["yre"][0], cf, admittance
+
+
+def fit_input(sweep, admittance):
+    """Capacitance of the input node to vss, line excluded.
+
+    The pin current less the current into the feedback block leaves what the OTA's input, the
+    wiring and the block's own parasitics draw."""
+    frequency = sweep["frequency"]
+    band = (frequency >= CIN_BAND[0]) & (frequency <= CIN_BAND[1])
+    if band.sum() < 10:
+        raise MeasError("fewer than 10 points of the closed-loop sweep lie in 100 kHz to 30 MHz")
+    inn, out, pin = sweep["inn"][band], sweep["out"][band], sweep["pin"][band]
+    other = -(pin + (inn - out) * admittance(frequency[band])) / inn
+    cin = float(np.median(other.imag / (2 * np.pi * frequency[band])))
+    if cin <= 0:
+        raise MeasError("the input capacitance came out negative")
+    return cin
+
+
+def average(time, value, start, stop):
+    """Time average of value from start to stop (s), by the trapezoid rule."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (stop - start))
+
+
+def release_time(table):
+    """The first time pd falls through half the supply."""
+    level = table["pd"] - table["pd"][0] / 2
+    falls = edges(table["time"], level, rising=False)
+    if table["pd"][0] <= 0 or not falls:
+        raise MeasError("pd does not start high and fall")
+    return falls[0]
+
+
+def supply_currents(table, timing):
+    """Sleep current before the bias comes up, and the active current at the end of the burst
+    less the input current, which the output sources from vdd."""
+    time, release = table["time"], release_time(table)
+    bias_on = release - timing["t_lead"] - 100e-9
+    isleep = average(time, table["supply"], bias_on - 40e-9, bias_on)
+    end = release + timing["t_burst"] - 20e-9
+    iactive = average(time, table["supply"] - table["input"], end - 400e-9, end)
+    if isleep < 0 or iactive <= isleep:
+        raise MeasError(f"supply currents out of order: sleep {isleep:.4g} A, active {iactive:.4g} A")
+    return isleep, iactive
+
+
+def burst_charge(table, timing):
+    """Supply charge (C) from release to 0.5 us after pd rises again."""
+    time, release = table["time"], release_time(table)
+    stop = release + timing["t_burst"] + 0.5e-6
+    return average(time, table["supply"], release, stop) * (stop - release)
+
+
+def wake_settling(table, timing):
+    """Time (s) from release until out stays within 1 % of its value at the end of the burst."""
+    release = release_time(table)
+    kept = table["time"] <= release + timing["t_burst"]
+    return settling("wake", table["time"][kept], table["out"][kept], release, "release")
+
+
+def output_miss(reference, trial, timing):
+    """Rms difference (V) of out from release to 0.5 us after it, on the reference's time points."""
+    start = release_time(reference)
+    window = (reference["time"] >= start) & (reference["time"] <= start + 0.5e-6)
+    if window.sum() < 20:
+        raise MeasError("fewer than 20 points of out lie within 0.5 us of release")
+    shifted = np.interp(reference["time"][window] - start + release_time(trial), trial["time"], trial["out"])
+    return float(np.sqrt(np.mean((shifted - reference["out"][window]) ** 2)))
+
+
+# ----------------------------------------------------------------------------
+# model parameters
+# ----------------------------------------------------------------------------
+
+def write_parameters(path, parameters, corner):
+    """The model card lectia_fit, one parameter a line."""
+    lines = [f"* lectia model parameters at {corner}, written by meas/model.py from that corner's",
+             "* transistor runs (the OTA core extracted)",
+             ".model lectia_fit lectia_va ("]
+    for name, value in parameters.items():
+        lines.append(f"+ {name:<8} = {value:.6g}")
+    lines.append("+ )")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# bench
+# ----------------------------------------------------------------------------
+
+WAKE_DECK = "benches/model_wake.sp"
+WAKE_STEPS = 30                     # evaluations of the model in the wake-up search
+
+
+def transistor_runs(folder, includes):
+    simulate(folder, "feedback", compose("benches/model_feedback.sp", "lectia", includes))
+    simulate(folder, "ac", compose("benches/model_ac.sp", "lectia", includes))
+    simulate(folder, "wake", compose(WAKE_DECK, "lectia", includes))
+
+
+def model_run(folder, deck, name, includes, parameters, corner, sequencer=None):
+    """One run of the model with the given parameters; its tables land in folder/name/."""
+    place = Path(folder) / name
+    place.mkdir(exist_ok=True)
+    card = place / "model_parameters.inc"
+    write_parameters(card, parameters, corner)
+    view = cosim_view(place) if sequencer == "rtl" else None
+    simulate(place, name, compose(deck, "lectia_model", [*includes, card], view))
+    return place
+
+
+def bandwidth(folder):
+    """The lower of the two closed-loop bandwidths (Hz) and the sweeps."""
+    sweeps = [read_complex(folder, filename) for filename in ("ac_1ua.dat", "ac_24ua.dat")]
+    widths = [closed_loop(name, sweep["frequency"], np.abs(sweep["out"] / sweep["source"]))[0]
+              for name, sweep in zip(("1 uA", "24 uA"), sweeps)]
+    return min(widths), sweeps
+
+
+def fit(folder, includes, corner):
+    folder = Path(folder)
+    timing = deck_parameters(WAKE_DECK)
+    rf, cf, admittance = fit_feedback(folder)
+    width, sweeps = bandwidth(folder)
+    gain = fit_gain([(sweep["frequency"], sweep["out"] / (sweep["ref"] - sweep["inn"])) for sweep in sweeps])
+    cin = float(np.mean([fit_input(sweep, admittance) for sweep in sweeps]))
+    reference = read_wake(folder)
+    isleep, iactive = supply_currents(reference, timing)
+    parameters = {"a0": gain["a0"], "f1": gain["f1"], "f2": gain["f2"], "fz": gain["fz"],
+                  "rf": rf, "cf": cf, "cin": cin, "twake": 50e-9, "isleep": isleep, "iactive": iactive}
+
+    # wake constant and input range: the model's out against the transistors' after release
+    def miss(point):
+        trial = dict(parameters, twake=float(np.exp(point[0])), vlin=float(np.exp(point[1])))
+        place = model_run(folder, WAKE_DECK, "wake_model", includes, trial, corner, sequencer="rtl")
+        return output_miss(reference, read_wake(place), timing)
+
+    search = minimize(miss, [np.log(10e-9), np.log(0.1)], method="Nelder-Mead",
+                      options={"maxfev": WAKE_STEPS, "xatol": 0.02, "fatol": 1e-5,
+                               "initial_simplex": [[np.log(10e-9), np.log(0.1)],
+                                                   [np.log(30e-9), np.log(0.1)],
+                                                   [np.log(10e-9), np.log(0.2)]]})
+    parameters["twake"] = float(np.exp(search.x[0]))
+    parameters["vlin"] = float(np.exp(search.x[1]))
+    place = model_run(folder, WAKE_DECK, "wake_model", includes, parameters, corner, sequencer="rtl")
+    model_wake = read_wake(place)
+    write_parameters(folder / "model_parameters.inc", parameters, corner)
+
+    # the model in the closed-loop deck, and through one telemetry period
+    place = model_run(folder, "benches/model_ac.sp", "ac_model", includes, parameters, corner)
+    model_width, _ = bandwidth(place)
+    place = model_run(folder, "benches/model_duty.sp", "duty_model", includes, parameters, corner)
+    duty = printed(place / "duty_model.log", ("average_ua", "burst_ua"))
+
+    charge = burst_charge(reference, timing)
+    settle, model_settle = (wake_settling(table, timing) for table in (reference, model_wake))
+    return {
+        "bw_error_pct":    100 * (model_width - width) / width,
+        "bw_mhz":          width / 1e6,
+        "bw_model_mhz":    model_width / 1e6,
+        "a0_db":           20 * np.log10(gain["a0"]),
+        "p1_khz":          gain["f1"] / 1e3,
+        "p2_mhz":          gain["f2"] / 1e6,
+        "zero_mhz":        gain["fz"] / 1e6,
+        "gain_fit_miss":   gain["miss"],
+        "rf_kohm":         rf / 1e3,
+        "cf_pf":           cf * 1e12,
+        "cin_pf":          cin * 1e12,
+        "twake_ns":        parameters["twake"] * 1e9,
+        "vlin_mv":         parameters["vlin"] * 1e3,
+        "wake_fit_mv":     search.fun * 1e3,
+        "settle_us":       settle * 1e6,
+        "settle_model_us": model_settle * 1e6,
+        "isleep_ua":       isleep * 1e6,
+        "iactive_ua":      iactive * 1e6,
+        "charge_error_pct": 100 * (burst_charge(model_wake, timing) - charge) / charge,
+        "duty_average_ua": duty["average_ua"],
+        "duty_burst_ua":   duty["burst_ua"],
+    }
+
+
+def printed(path, names):
+    """Values that a deck printed as 'name = number'."""
+    text = Path(path).read_text()
+    values = {}
+    for name in names:
+        match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if not match:
+            raise MeasError(f"{path} does not print {name}")
+        values[name] = si_number(match[1], path)
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="meas.model")
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--fit-only", action="store_true",
+                        help="fit from transistor tables already in the folder")
+    args = parser.parse_args(argv)
+    try:
+        folder = run_folder(args.folder)
+        includes = []
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            path = os.environ.get(name) or str(folder / {"SIGNOFF_HEADER": "header.spice",
+                                                         "SIGNOFF_NETLIST": "cells.spice"}[name])
+            if not Path(path).is_file():
+                raise MeasError(f"{path} is missing (${name})")
+            includes.append(path)
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
+        if not args.fit_only:
+            transistor_runs(folder, includes)
+        figures = fit(folder, includes, corner)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasError(f"{name} is not a finite number ({value})")
+    except MeasError as error:
+        print(f"meas.model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+* header stand-in for the fit-only tests
