@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= typ_1p20V_27C
 BURST    = build/signoff/lectia.sim.burst/spec/burst/$(CORNER)
 
-.PHONY: all burst test deps seq model model-params model-records sizing layout layout-rules layout-plot tracking clean
+.PHONY: all burst test deps seq model model-params model-records datasheet sizing layout layout-rules layout-plot tracking clean
 
 all: test
 
@@ -75,9 +75,18 @@ tracking: deps seq layout
 	signoff extract signoff/lectia.toml lectia_ota
 	$(PYTHON) benches/plot_tracking.py signoff/lectia.toml doc/img/rz_tracking.png
 
+# ---------------------------------------------------------------- datasheet
+# Curves and tables from the last whole run, signoff run signoff/lectia.toml
+
+SIGNOFF_RUN ?= build/signoff/lectia
+
+datasheet: deps
+	$(PYTHON) benches/plot_datasheet.py $(SIGNOFF_RUN) doc/img
+	$(PYTHON) benches/datasheet_tables.py $(SIGNOFF_RUN) doc/datasheet.rst
+
 # ---------------------------------------------------------------- tests
 
-test: deps seq model sizing layout-rules
+test: deps seq model flow-netlist sizing layout-rules
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -118,5 +127,5 @@ build/crossings/%.log:
 
 # ---------------------------------------------------------------- logic and flow
 
--include sim/logic.mk
--include flow/flow.mk
+include sim/logic.mk
+include flow/flow.mk

@@ -1,7 +1,7 @@
 * lectia active supply current at 24 uA, sequencer in transistors
 .param iin_prog=24u t_release=0.2u
 .include $ROOT/cells/lectia.sp
-.include $ROOT/build/seq/lectia_seq_gates.sp
+.include $ROOT/build/flow/lectia_seq_routed.sp
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc

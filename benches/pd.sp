@@ -1,7 +1,7 @@
 * lectia sleep current and held nodes, sequencer in transistors
 .param iin_prog=0 t_release=1
 .include $ROOT/cells/lectia.sp
-.include $ROOT/build/seq/lectia_seq_gates.sp
+.include $ROOT/build/flow/lectia_seq_routed.sp
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc

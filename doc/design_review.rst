@@ -7,7 +7,8 @@ lectia design review
 
 The plan was reviewed before design work by working concrete cases through it, and reviewed a
 second time by reading the plan against the specification. Findings 11 to 15 come from a third
-review of the first cut's sign-off figures. Each finding is listed below with its failing case,
+review of the first cut's sign-off figures, and findings 16 to 20 from a review of the model, the
+sequencer's bench and its flow. Each finding is listed below with its failing case,
 severity, fix and the test or run that covers it. The status column says whether that run has
 been made on the current design, and where. Figures marked extracted come from
 ``signoff run signoff/lectia.toml`` with lectia_ota drawn and extracted (capacitance only) and the
@@ -76,8 +77,9 @@ other blocks as schematic netlists.
      - pd must be high while the supply ramps, as the port table states.
      - ramp bench (vdd from 0 to the corner's supply in 10 us with pd high, the sequencer in
        transistors) and the Icarus reset test
-     - ramp bench run at all corners: ready stays under 27.6 % of the supply and out under
-       10.9 mV through the ramp; the reset test is still to write
+     - run: the ramp bench at all corners keeps ready under 27.6 % of the supply and out under
+       10.9 mV through the ramp; the reset test counts 0 unknowns on ready from the second
+       rising clk edge with pd high, at eight clock phases
    * - 8
      - The rows held on extracted transistors (transimpedance, bandwidth, phase margin) are
        judged on the schematic in a configuration of kind models, so drawn wiring on node 1 and
@@ -89,7 +91,8 @@ other blocks as schematic netlists.
        bandwidth is compared with that result.
      - analog configuration of the drawn OTA, and every bench of the models configuration with
        the core extracted
-     - run: lectia_ota is drawn, DRC-clean and LVS-matched; every bench simulates it extracted
+     - run: lectia_ota is drawn, DRC-clean and LVS-matched; every bench simulates it extracted,
+       and the model bench compares the model's bandwidth with it at every corner
    * - 9
      - The pd bench runs the synthesised netlist, but the flow later adds port, clock and hold
        buffers. One buffer between the clk pin and the clock gate would draw about 1.3 uA at
@@ -98,8 +101,9 @@ other blocks as schematic netlists.
      - The flow must place nothing between the clk pin and the clock gate, and the pd and iq
        benches must run the routed netlist from the flow with its clock tree and every inserted
        buffer.
-     - pd and iq benches on the routed netlist
-     - still to run; the flow is not built yet and stands on the pending list
+     - pd and iq benches on the routed netlist, and the flow's own check of the clk net
+     - run: the routed netlist has no cell between clk and the gate; the pd bench reads 1.62 uA at fast_1p32V_125C (1.45 uA on the
+       synthesised netlist) and the iq bench 297 uA
    * - 10
      - The sleep current is defined with bias and reference off, so an SoC may switch them on
        only as pd falls; ready counts from pd alone and could rise while out still follows a
@@ -151,4 +155,46 @@ other blocks as schematic netlists.
      - minor
      - The main leakage paths are named in the README; 0.4 uA of margin is kept.
      - pd bench at fast_1p32V_125C
-     - met, extracted: 1.45 uA, of which 0.93 uA in the sequencer
+     - met, extracted: 1.62 uA with the routed sequencer, 0.38 uA under the row (1.45 uA with
+       the synthesised one, of which 0.93 uA in the sequencer)
+   * - 16
+     - A model that settles faster than the transistors lets the logic bench's check that ready
+       follows settling pass whatever the sequencer does; the first model's output jumped to 0.3 V
+       at release.
+     - serious
+     - The model's stage variables start from vss like the transistors' output, and the wake
+       constant and the input pair's linear range are fitted to the transistors' output rise.
+     - model bench (settle_us against settle_model_us, wake_fit_mv)
+     - run: settling 0.087 to 0.114 us on transistors and 0.096 to 0.133 us on the model, the
+       rise matched to 6 to 12 mV rms
+   * - 17
+     - The model's currents taken with the synthesised sequencer miss the cells that the flow
+       adds, 0.17 uA of sleep current at fast_1p32V_125C.
+     - minor
+     - The model bench's wake-up deck runs the routed netlist, as the pd and iq benches do.
+     - model bench (isleep_ua) against the pd bench
+     - run: 1.60 uA in the model bench against 1.62 uA in the pd bench at fast_1p32V_125C
+   * - 18
+     - dont_touch on the clock gate makes the flow's power grid skip its supply pins, so the
+       routed netlist would hold a gate with no supply while timing and routing still pass.
+     - serious
+     - The flow connects the gate's VDD and VSS after the grid is built and keeps dont_touch, and
+       its final check fails on an unconnected supply pin or any other cell on clk.
+     - the flow's clock-gate check, and the pd and iq benches on the routed netlist
+     - run: the check passes on the routed design and failed on two altered copies
+   * - 19
+     - A reset test whose clock is known from time 0 misses a clock that is unknown at power-up,
+       where the OR2 gate passes X to every register.
+     - minor
+     - Half of the eight sequencers in the reset test start with clk unknown for three periods,
+       and pd starts unknown too.
+     - logic bench (reset_unknowns)
+     - run: 0 unknowns after the bound of two rising clk edges with pd high
+   * - 20
+     - A sequencer checked only at 50 MHz says nothing of the +-5 % clock, and an 18 ns
+       constraint with no check of ready's timing at 52.5 MHz could hide a count off by one.
+     - minor
+     - The logic bench runs at 47.5, 50 and 52.5 MHz and requires ready with the 54th rising
+       edge within 2 ns; the flow is timed at 18 ns, 1 ns inside 52.5 MHz, with a 5 % derate.
+     - logic bench (failures) and the flow's slack rows
+     - run: 0 failures; worst setup slack 4.209 ns (slow) and hold slack 0.125 ns (fast)

@@ -121,3 +121,47 @@ M9) was moved to 0.7 um at the same W/L, so the mirror ratios stay as they were.
 became -0.146 % and the ratio 1.092 at those corners, with the phase margin unchanged (61.2
 degrees at fast_1p32V_125C, extracted). The ramp bench then stopped on a too-small timestep at
 slow_1p08V_m40C, 0.17 us into the count; a relative tolerance of 1e-4 lets it finish there.
+
+1.10 Model operating point at zero supply
+-----------------------------------------
+
+The first build of ``model/lectia.va`` gave no operating point, with every node reported as nan.
+The smooth threshold on pd divided by a width proportional to V(vdd, vss), which is zero at the
+first Newton step, when every node starts at 0 V. The width now uses the supply floored at 0.1 V.
+
+1.11 Model output at release
+----------------------------
+
+The first model placed its stage variables around vref, so at release the output jumped to 0.3 V
+within the wake constant, while the transistors' output slews up from vss over about 30 ns. The
+wake fit then pressed the wake constant to its 1 ns bound and still missed the output's rise by
+60 mV rms at typ_1p20V_27C. The stage variables are now output voltages to vss, held at vss in
+sleep, and the input pair's linear range (vlin), which sets the slew rate, is fitted together with
+the wake constant. The rise is matched to 11 mV rms there.
+
+1.12 One A0 for two output currents
+-----------------------------------
+
+Fitting one A0, p1, p2 and zero to the OTA's gain at 1 and 24 uA together missed by 5.4 % rms at
+fast_1p32V_125C, above the fit's 5 % bound, because A0 there is 20 % lower at 24 uA. The output
+current changes M7's and M6's output resistance, which moves A0 and p1 together and leaves the
+gain-bandwidth product in place. Each sweep now keeps its own A0 while they share the
+gain-bandwidth product, p2 and the zero, and the model takes the geometric mean of the two A0. The
+fit misses by 0.3 to 0.7 % rms at the five corners.
+
+1.13 A fit that stopped the bench
+---------------------------------
+
+The model bench first stopped with an error when the two-pole fit of the OTA's gain missed by more
+than 5 % rms. Under the planted fault that narrows the bias unit, the OTA runs at about seven
+times its current, the fit missed by 8.7 % at fast_1p32V_125C, and that corner gave no figure, so
+the fault's row could not be judged. The miss is now printed as a figure and held by the row
+model_gain_fit, and every other figure is still printed.
+
+1.14 Timestep in the model bench's wake-up with the routed sequencer
+--------------------------------------------------------------------
+
+With the routed sequencer in its wake-up deck, the model bench stopped at fast_1p32V_125C on a
+too-small timestep at a rising clock edge 0.83 us into the count. The routed netlist had run only
+in sleep (pd bench) and at the typical corner (iq bench) before. A relative tolerance of 1e-4, as
+in the ramp bench, lets the deck finish at every corner.

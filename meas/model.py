@@ -126,7 +126,6 @@ def read_wake(folder, filename="wake.dat"):
 GAIN_BAND = (1e3, 20e6)     # Hz; above it Cf's feed-forward shapes out/(vref - iin)
 CIN_BAND  = (1e5, 30e6)     # Hz
 CF_BAND   = (1e5, 20e6)     # Hz
-GAIN_MISS = 0.05            # rms of the log-domain residual, about 5 %
 
 
 def two_pole(a0, f1, f2, fz, frequency):
@@ -172,8 +171,10 @@ def fit_gain(sweeps):
 
     solution = least_squares(residual, start, max_nfev=400)
     miss = np.sqrt(np.mean(solution.fun ** 2))
-    if not solution.success or miss > GAIN_MISS:
-        raise MeasError(f"the two-pole fit of the OTA gain misses by {miss:.3g} (rms, log)")
+    # The miss is printed and judged by a row, so that a circuit the two poles do not describe
+    # still gives every other figure.
+    if not solution.success:
+        raise MeasError(f"the two-pole fit of the OTA gain did not converge: {solution.message}")
     product, f2 = np.exp(solution.x[:2])
     a0 = float(np.exp(np.mean(solution.x[3:])))
     inverse = solution.x[2] / gbw
@@ -255,9 +256,9 @@ def supply_currents(table, timing):
 
 
 def burst_charge(table, timing):
-    """Supply charge (C) from release to 0.5 us after pd rises again."""
+    """Supply charge (C) from release to the end of the tail after pd rises again."""
     time, release = table["time"], release_time(table)
-    stop = release + timing["t_burst"] + 0.5e-6
+    stop = release + timing["t_burst"] + timing["t_tail"]
     return average(time, table["supply"], release, stop) * (stop - release)
 
 
@@ -301,10 +302,16 @@ WAKE_DECK = "benches/model_wake.sp"
 WAKE_STEPS = 30                     # evaluations of the model in the wake-up search
 
 
+ROUTED = ROOT / "build" / "flow" / "lectia_seq_routed.sp"
+
+
 def transistor_runs(folder, includes):
+    if not ROUTED.is_file():
+        raise MeasError(f"{ROUTED} is missing (make flow-netlist)")
     simulate(folder, "feedback", compose("benches/model_feedback.sp", "lectia", includes))
     simulate(folder, "ac", compose("benches/model_ac.sp", "lectia", includes))
-    simulate(folder, "wake", compose(WAKE_DECK, "lectia", includes))
+    # the currents with the routed sequencer, as in the pd and iq benches
+    simulate(folder, "wake", compose(WAKE_DECK, "lectia", includes, ROUTED))
 
 
 def model_run(folder, deck, name, includes, parameters, corner, sequencer=None):
@@ -362,6 +369,7 @@ def fit(folder, includes, corner):
     duty = printed(place / "duty_model.log", ("average_ua", "burst_ua"))
 
     charge = burst_charge(reference, timing)
+    window = timing["t_burst"] + timing["t_tail"]
     settle, model_settle = (wake_settling(table, timing) for table in (reference, model_wake))
     return {
         "bw_error_pct":    100 * (model_width - width) / width,
@@ -382,6 +390,8 @@ def fit(folder, includes, corner):
         "settle_model_us": model_settle * 1e6,
         "isleep_ua":       isleep * 1e6,
         "iactive_ua":      iactive * 1e6,
+        "short_burst_ua":  charge / window * 1e6,
+        "short_burst_model_ua": burst_charge(model_wake, timing) / window * 1e6,
         "charge_error_pct": 100 * (burst_charge(model_wake, timing) - charge) / charge,
         "duty_average_ua": duty["average_ua"],
         "duty_burst_ua":   duty["burst_ua"],

@@ -69,10 +69,11 @@ def test_two_pole_fit_joins_sweeps():
     assert 1000 < fitted["a0"] < 1100
 
 
-def test_two_pole_fit_rejects_a_third_pole():
+def test_two_pole_fit_reports_a_third_pole():
+    good = model.fit_gain([(FREQUENCY, model.two_pole(1000, 20e3, 30e6, np.inf, FREQUENCY))])
     gain = model.two_pole(1000, 20e3, 30e6, np.inf, FREQUENCY) / (1 + 1j * FREQUENCY / 3e6) ** 2
-    with pytest.raises(MeasError, match="misses"):
-        model.fit_gain([(FREQUENCY, gain)])
+    assert good["miss"] < 1e-3
+    assert model.fit_gain([(FREQUENCY, gain)])["miss"] > 0.05
 
 
 def test_two_pole_fit_needs_the_band():
@@ -139,7 +140,7 @@ def wake_table(pd_rises=False):
             "input": input_current}
 
 
-TIMING = {"t_lead": 0.5e-6, "t_burst": 2e-6}
+TIMING = {"t_lead": 0.5e-6, "t_burst": 2e-6, "t_tail": 0.5e-6}
 
 
 def test_supply_currents_known_answer():

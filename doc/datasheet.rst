@@ -1,0 +1,250 @@
+======================================
+lectia current-telemetry TIA datasheet
+======================================
+
+lectia is a transimpedance amplifier hard macro in IHP SG13G2 for the power-rail monitor of an SoC.
+It turns a mirrored sample of a rail's load current, 0 to 25 uA drawn out of its input, into
+``out = vref + iin * Rf`` with Rf = 20 kOhm, for the chip's ADC. It works from 1.08 to 1.32 V and
+from -40 to 125 C, sleeps between telemetry bursts, and raises ``ready`` from a clock-counting
+sequencer once the output has settled.
+
+The tables marked as generated are written by ``benches/datasheet_tables.py`` from the run folder of
+``signoff run signoff/lectia.toml`` (build/signoff/lectia). In that run every bench simulates the
+OTA core drawn and extracted (capacitance only), and the other analog blocks and the sequencer from
+their schematic netlists. The source of each figure is named beside it.
+
+1 Function
+==========
+
+The signal path is a PMOS-input two-stage Miller OTA closed by an rppd resistor (Rf) shunted by a
+cap_cmim capacitor (Cf). The second stage is an NMOS common source (M6) under a cascode. The
+nulling resistor in series with the Miller capacitor is a triode NMOS (M6d) that carries no drain
+current. A replica of the second stage sets its gate, so that it conducts like 1/(n gm6) and
+tracks M6 over process, supply and temperature. A gated bias mirror, a wake-up kick on the bias
+node, a power-down controller and an output clamp complete the analog part. The blocks are shown
+in the following diagram.
+
+::
+
+    ibias ──► [bias] ──vbp────────────────┐
+    pd ─────► [pdctl] ──pdi/pdb──► all    │           ┌── Rf ∥ Cf ──┐
+              [kick] ──► vbp              ▼           │ [feedback]  │
+    vref ──────────────────────► inp [ota] out ───────┴─────────────┴──► out (2 pF)
+    iin ──(1 pF line)──────────► inn ─────────────────┘      [clamp] holds out at vss in sleep
+    clk ────► [seq] ──► ready
+
+In sleep (pd high) every bias branch is off, every node is held at a rail and the output is held
+at vss. After pd falls, the kick charges the bias node and the loop settles within about 0.2 us.
+The sequencer counts clock edges from the fall of pd and raises ready after 53 to 54 periods.
+
+2 Ports and conditions
+======================
+
+The macro's ports and the conditions that the SoC must meet are given in the following table.
+
+=====  =========  ================================================================================
+Port   Direction  Description
+=====  =========  ================================================================================
+vdd    supply     1.08 to 1.32 V
+vss    ground     substrate and return
+pd     input      power-down, high is sleep, must be high while the supply ramps
+clk    input      50 MHz +-5 %, running from release onward
+vref   input      0.3 V virtual-ground reference, gate load only, settled 0.5 us before pd falls
+ibias  input      10 uA sunk into the macro, settled 0.5 us before pd falls
+iin    analog     input node, 0 to 25 uA drawn out of it through 1 pF of line capacitance
+out    output     vref + iin * Rf into 2 pF, held at vss in sleep
+ready  output     high once out is within 1 % of its final value, low in sleep
+=====  =========  ================================================================================
+
+The reference and the bias current may be switched off in sleep. Ready counts clock edges from the
+fall of pd and nothing else, so a reference or bias that is still rising at release would leave the
+output short of its final value when ready rises.
+
+3 Electrical characteristics
+============================
+
+The characteristics over the five corners of the specification (tt at 1.20 V and 27 C, ss at 1.08 V
+and -40 or 125 C, ff at 1.32 V and -40 or 125 C) are listed in the following table (generated). Min and Max are
+taken over the corners, Typ is the tt corner. A row judged at fewer corners names them. The offset
+sigma comes from 30 fixed-seed mismatch samples. The noise figure is an estimate from ``.noise``,
+since ngspice's devices are silent in transient. Every figure is from the extracted core.
+
+.. generated: electrical
+
+================================================  ======  ======  ======  ===============  ============  ==============================
+Parameter                                         Min     Typ     Max     Unit             Limit         Only at
+================================================  ======  ======  ======  ===============  ============  ==============================
+DC transimpedance error, 1 to 24 uA, against Rf   -0.129  -0.084  -0.068  %                -0.3 to 0.3
+-3 dB bandwidth, 1 pF line, 2 pF load             4.98    6.25    7.95    MHz              at least 4
+Peaking                                           0.00    0.00    0.00    dB               at most 1
+Phase margin of the TIA loop                      61.2    66.3    69.4    deg              at least 55
+R(M6d) n gm6 at 12.5 uA                           0.923   1.038   1.057                    0.9 to 1.1
+Systematic output offset                          -0.58   0.18    0.58    mV               -1 to 1
+Output offset, sigma of 30 mismatch samples       2.01    2.01    2.04    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
+Input noise current at 100 kHz (.noise estimate)          1.76            pA/rtHz          at most 2     typ_1p20V_27C
+Output within 1 % after release                   0.107   0.135   0.176   us               at most 1
+ready after release                               1.065   1.065   1.065   us               at most 1.2
+ready after the output has settled                0.890   0.930   0.959   us               at least 0
+Burst error, whole circuit                        0.042   0.042   0.251   % of full scale  at most 1
+Recovery from 2 us at 50 uA                       0.077   0.164   0.212   us               at most 0.5
+Supply current in sleep                                   1.62            uA               at most 2     fast_1p32V_125C
+Supply current awake, 24 uA in                            297             uA               at most 1200  typ_1p20V_27C
+Nodes left floating in sleep                      0       0       0                        at most 0
+================================================  ======  ======  ======  ===============  ============  ==============================
+
+.. end generated: electrical
+
+The transimpedance against frequency at 1 uA is plotted below for the five corners.
+
+.. image:: img/zt_corners.png
+
+R(M6d) times n gm6 and the phase margin over temperature at tt (1.20 V), ss (1.08 V) and ff
+(1.32 V) are plotted below, from ``make tracking`` on the extracted core.
+
+.. image:: img/rz_tracking.png
+
+4 Wake-up sequence and timing
+=============================
+
+The wake-up runs as follows.
+
+1. pd falls through half the supply. The power-down controller releases every hold, and the kick
+   pulls the bias node vbp down for 20 to 70 ns while the bias mirror takes over.
+2. The OTA's currents reach their active values within about 30 ns, and out slews up from vss.
+3. Out is within 1 % of its final value 0.11 to 0.18 us after release (table 3).
+4. The sequencer's gated clock starts with the first rising clk edge after release. Two registers
+   synchronise the release and a counter then counts 52 edges, so ready rises 53 to 54 periods
+   (1.06 to 1.08 us at 50 MHz) after pd falls.
+5. A pd pulse at any time clears ready at once and restarts the count.
+
+The wake-up at 24 uA at the typical corner is plotted below (extracted core, sequencer under
+d_cosim).
+
+.. image:: img/wake_typ.png
+
+5 Supply currents
+=================
+
+The sleep current is 1.62 uA at fast_1p32V_125C and the active current 297 uA at the typical
+corner with 24 uA in (table 3, pd and iq benches, extracted core, the sequencer's routed netlist as
+the kit's standard cells in transistors). The model bench measures the currents again at every
+corner in its own wake-up deck, with the routed sequencer, and the model carries them. Its figures
+are listed in the following table (generated, model bench): the sleep current before the bias comes up, the active current
+once ready is high less the output current, the average over a 1.9 us window from release on
+transistors and on the model (a 1.6 us burst at 12.5 uA and 0.3 us of sleep), and the burst-duty
+average of the model.
+
+.. generated: supply
+
+===============  ==========  ====================  ===============================  =========================  ====================
+Corner           sleep (uA)  awake, 0 uA out (uA)  1.9 us window, transistors (uA)  1.9 us window, model (uA)  1 % duty, model (uA)
+===============  ==========  ====================  ===============================  =========================  ====================
+typ_1p20V_27C    0.0125      289.4                 255.9                            253.8                      3.16
+slow_1p08V_m40C  0.00018     264.3                 233.7                            232.4                      2.89
+slow_1p08V_125C  0.131       271.8                 240.5                            238.9                      3.10
+fast_1p32V_125C  1.6         310.0                 275.3                            271.5                      4.94
+fast_1p32V_m40C  0.0248      314.7                 277.9                            275.2                      3.42
+===============  ==========  ====================  ===============================  =========================  ====================
+
+.. end generated: supply
+
+The burst-duty average is the model's supply current over a telemetry period of 1 ms with one
+10 us burst at 25 uA, a duty of 1 %. The project's own row holds it under 13.98 uA at every
+corner, which is what the specification's 2 uA asleep and 1.2 mA awake give at that duty. The
+100-period run of ``make model-records`` gives the same average (doc/model_records.rst).
+
+6 Layout of the core
+====================
+
+The OTA core (lectia_ota) is drawn by ``layout/lectia_ota.py`` from the kit's PCells, 111 um by
+59 um (6515 um2), with the Miller capacitor beside the devices. The input pair is an ABBA common
+centroid with dummies. The kit's DRC deck finds no error and LVS matches
+(``signoff run signoff/lectia_ota.toml``). The project's own script measures the latch-up tie
+distance (LU.b) and the wide-metal spacing on the drawn core with no violation. The layout is
+shown below.
+
+.. image:: img/lectia_ota_layout.png
+
+7 Model
+=======
+
+``model/lectia.va`` is a continuous-time Verilog-A model, compiled by OpenVAF. A smooth function of
+V(pd) drives a wake state through the wake constant. The wake state scales the OTA's
+transconductance and the supply current between their sleep and active values, and releases the
+holds on the OTA and the output. The signal path is the OTA's A0, p1, p2 and zero, with the input
+pair's linear range (vlin) setting the slew rate, closed by Rf and Cf. The input node's own
+capacitance (Cin) is in the model, and the 1 pF line and the 2 pF load are outside it.
+
+The model bench (``meas/model.py``) fits the parameters at each corner from the transistor blocks.
+The feedback block alone gives Rf and Cf. The closed loop in the ac deck gives the OTA's gain in
+place, out/(vref - iin), at 1 and 24 uA, to which A0, p1, p2 and the zero are fitted from 1 kHz to
+20 MHz. The two sweeps share the gain-bandwidth product, p2 and the zero and keep their own A0,
+and the model takes the geometric mean of the two. The same run gives the input capacitance. A
+transient through sleep, release and a 1.6 us burst gives the sleep and active currents, and the
+wake constant and vlin are fitted to the output's rise after release. The fitted parameters are listed in the following table (generated, model bench).
+
+.. generated: model
+
+===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
+Corner           A0 (dB)  p1 (kHz)  p2 (MHz)  zero (MHz)  Rf (kOhm)  Cf (pF)  Cin (pF)  wake (ns)  vlin (mV)
+===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
+typ_1p20V_27C    61.1     19.0      104.8     -80.3       20.000     1.503    0.294     2.46       157
+slow_1p08V_m40C  62.4     16.7      126.6     -83.0       21.788     1.652    0.297     3.11       132
+slow_1p08V_125C  56.2     22.7      103.6     -51.5       22.444     1.653    0.282     3.20       152
+fast_1p32V_125C  56.1     31.0      73.3      -74.3       18.369     1.354    0.288     1.74       134
+fast_1p32V_m40C  63.1     21.2      102.7     -122.9      17.834     1.353    0.307     1.55       136
+===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
+
+.. end generated: model
+
+The model is then simulated in the same closed-loop ac deck as the transistors, and its -3 dB
+bandwidth is compared with theirs. The specification allows 10 %. The agreement, and the settling
+after release from the same wake-up deck, are listed in the following table (generated, model
+bench).
+
+.. generated: agreement
+
+===============  ====================  ==============  =========  =======================  =================
+Corner           bw transistors (MHz)  bw model (MHz)  error (%)  settle transistors (us)  settle model (us)
+===============  ====================  ==============  =========  =======================  =================
+typ_1p20V_27C    6.245                 6.212           -0.54      0.102                    0.111
+slow_1p08V_m40C  5.032                 5.019           -0.26      0.087                    0.106
+slow_1p08V_125C  4.979                 4.944           -0.70      0.101                    0.133
+fast_1p32V_125C  7.903                 7.842           -0.77      0.114                    0.113
+fast_1p32V_m40C  7.947                 7.897           -0.64      0.088                    0.096
+===============  ====================  ==============  =========  =======================  =================
+
+.. end generated: agreement
+
+The closed-loop response of the model and of the transistors is plotted below for the five
+corners.
+
+.. image:: img/model_ac.png
+
+The fitted model cards are kept in ``model/params/``, one a corner, copied from the run folders of
+the model bench by ``make model-params``. Records too long for CI, the linearity sweep from 0 to
+25 uA in 0.1 uA steps and the 100-period burst-duty run, are made on the model by
+``make model-records`` and kept in ``doc/model_records.rst``, failures included.
+
+8 Logic verification and implementation
+=======================================
+
+The sequencer's figures are listed in the following table (generated). The self-checking bench
+runs the RTL under d_cosim in ngspice around the model, the reset test runs the RTL in Icarus, and
+the flow runs the sequencer through the kit's stock OpenROAD flow.
+
+.. generated: logic
+
+========================================  =====  ==========
+Figure                                    Value  Limit
+========================================  =====  ==========
+Failed checks of the self-checking bench  0      at most 0
+Unknown outputs in the reset test         0      at most 0
+Detailed-route violations                 0      at most 0
+Setup slack, slow corner, 5 % derate      4.209  at least 0
+Hold slack, slow corner, 5 % derate       0.366  at least 0
+Setup slack, fast corner, 5 % derate      4.651  at least 0
+Hold slack, fast corner, 5 % derate       0.125  at least 0
+========================================  =====  ==========
+
+.. end generated: logic

@@ -1,0 +1,63 @@
+# ============================================================================
+# config.mk  ORFS design configuration of lectia_seq
+# ============================================================================
+
+FLOW_SOURCE := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+KIT_LIB     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# ---------------------------------------------------------------- design
+
+export DESIGN_NAME        = lectia_seq
+export DESIGN_NICKNAME    = lectia_seq
+export PLATFORM           = ihp-sg13g2
+
+export VERILOG_FILES      = $(FLOW_SOURCE)/../rtl/lectia_seq.sv
+export SDC_FILE           = $(FLOW_SOURCE)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# ---------------------------------------------------------------- corners
+
+# The flow repairs both corners that the figures are timed at, from the kit's
+# own Liberty, so that repair and report read the same views.
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES     = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES      = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES          = $(TYP_LIB_FILES)
+
+# ---------------------------------------------------------------- floorplan
+
+export CORE_UTILIZATION   = 15
+export PLACE_DENSITY      = 0.60
+export MAKE_TRACKS        = $(FLOW_SOURCE)/tracks.tcl
+export FASTROUTE_TCL      = $(FLOW_SOURCE)/fastroute.tcl
+export PRE_FLOORPLAN_TCL  = $(FLOW_SOURCE)/preserve.tcl
+export POST_PDN_TCL       = $(FLOW_SOURCE)/supply.tcl
+
+# ---------------------------------------------------------------- clock tree and repair
+
+# The Liberty's fanout limit of 8 binds the tree too.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export HOLD_SLACK_MARGIN      = 0.10
+export SETUP_SLACK_MARGIN     = 0.10
+
+# The tree is built without dummy loads. A dummy load leaves a cell output
+# floating, which the transistor netlist rejects and on which the flow's
+# final image step hangs. ORFS has no variable for it, so the arguments are
+# given whole.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                  -distance_between_buffers $(CTS_BUF_DISTANCE)
+
+# Repair after the tree runs in post_cts.tcl, which reads the SDC again once
+# the tree is built. ORFS unsets SDC_FILE by then, so the path goes by its own name.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_SOURCE)/post_cts.tcl
+export LECTIA_SDC             = $(SDC_FILE)
+
+# ---------------------------------------------------------------- routing
+
+export FILL_CELLS          = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_SOURCE)/fill.tcl
+export OR_SEED             = 17

@@ -47,11 +47,14 @@ still rising at release would leave out short of its final value when ready rise
 
 The figures below come from `signoff run signoff/lectia.toml`, in which every bench simulates
 lectia_ota drawn and extracted (capacitance only, the netlist that `signoff extract` writes) and
-the other blocks and the sequencer from their schematic netlists. The column Source says so row by
-row. The sequencer runs under d_cosim in the wake and burst benches, and as the kit's standard
-cells in transistors in the dc, ac, noise, offset, iq, pd and ramp benches. The loop bench opens
-the loop between the analog blocks and has no sequencer. The worst corner is the worst of the five
-corners, or of the mismatch samples where the row says so.
+the other blocks from their schematic netlists. The column Source says so row by row. The
+sequencer runs under d_cosim in the wake and burst benches, as its routed netlist in the kit's
+standard cells in transistors in the iq and pd benches and the model bench's wake-up deck, and as
+its synthesised netlist in the dc, ac, noise, offset and ramp benches and the model bench's ac
+deck. The loop bench opens the loop between the analog blocks
+and has no sequencer. The worst corner is the worst of the five corners, or of the mismatch
+samples where the row says so. The datasheet (`doc/datasheet.rst`) gives the same figures as
+minimum, typical and maximum.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
@@ -64,11 +67,14 @@ corners, or of the mismatch samples where the row says so.
 | ready_after_settle | at least 0 us | 0.930 us | 0.890 us, slow_1p08V_125C | wake | extracted core |
 | function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted core |
 | function | at most 1 % of full scale | 0.042 % | 0.251 %, fast_1p32V_125C | burst | extracted core |
-| powerdown_current | at most 2 uA | | 1.45 uA, fast_1p32V_125C | pd | extracted core |
+| powerdown_current | at most 2 uA | | 1.62 uA, fast_1p32V_125C | pd, routed sequencer | extracted core |
 | sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted core |
-| active_current | at most 1200 uA | 294 uA | typical corner only | iq | extracted core |
+| active_current | at most 1200 uA | 297 uA | typical corner only | iq, routed sequencer | extracted core |
 | offset_sigma | at most 4 mV | 2.01 mV | 2.04 mV, slow_1p08V_m40C | offset, 30 samples | extracted core |
 | input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted core |
+| model_bandwidth | within +-10 % | -0.54 % | -0.77 %, fast_1p32V_125C | model | model against extracted core |
+
+The rows of the sequencer's bench, reset test and flow are given in section 5.
 
 The project holds the circuit to the rows of its own in the following table as well. They are
 judged in the same run, except open_loop_gain, which `signoff run signoff/lectia_ota.toml` judges
@@ -90,6 +96,8 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 | ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_m40C | ramp | extracted core |
 | ramp_ready_after_settle | at least 0 us | 0.964 us | 0.951 us, fast_1p32V_125C | ramp | extracted core |
 | overload_recovery (stretch) | at most 0.5 us | 0.164 us | 0.212 us, slow_1p08V_m40C | overload | extracted core |
+| model_duty_average | at most 13.98 uA | 3.16 uA | 4.94 uA, fast_1p32V_125C | model | model fitted to extracted core |
+| model_gain_fit | at most 0.05 | 0.0045 | 0.0070, fast_1p32V_125C | model | fit to extracted core |
 
 The loop bench prints the DC loop gain, read at 10 Hz, the lower of 1 and 24 uA: 65.2 dB at
 typ_1p20V_27C, 63.4 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 60.3 dB at
@@ -113,9 +121,11 @@ rises 1.065 us after the second release, so the pulse restarts the count. The ov
 holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and then steps back to
 12 uA. Out is within 1 % of its final value 0.08 to 0.21 us after the step back.
 
-In sleep the pd bench draws 1.45 uA at fast_1p32V_125C, which leaves 0.55 uA of the 2 uA row for
-what the routed sequencer adds. A run of that bench at that corner with the sequencer on a supply
-of its own puts 0.93 uA in the sequencer's standard cells and 0.52 uA in the analog blocks. A
+In sleep the pd bench draws 1.62 uA at fast_1p32V_125C with the routed sequencer, which leaves
+0.38 uA of the 2 uA row. The synthesised netlist drew 1.45 uA there, and the 0.17 uA between them
+is the clock buffers, the hold cell and the repair buffers that the flow adds. A run of the bench
+with the synthesised sequencer on a supply of its own put 0.93 uA in the sequencer's standard
+cells and 0.52 uA in the analog blocks. A
 schematic run with the device currents printed names the analog paths: M7, the 224 um PMOS
 source of the second stage, leaks 0.19 uA with its gate at vdd, the bias block's switch that
 holds vbp at vdd carries 0.14 uA into the two NMOS devices that hang from vbp (the bias mirror's
@@ -123,7 +133,7 @@ output and the kick's pull-down), and M5, M8, M9, the bias diode and the pdctl a
 leak 0.09 uA together.
 The pd bench counts every node of the analog blocks and every net of
 the sequencer, but not the nodes inside the kit's standard cells (between series transistors),
-which it reports apart as `cell_internal_nodes`. Up to 59 of those, depending on the corner, sit
+which it reports apart as `cell_internal_nodes`. Up to 60 of those, depending on the corner, sit
 more than 50 mV from both rails, held by leakage alone.
 
 The crossing corners (slow transistors with fast passives and the reverse, at both ends of supply
@@ -133,9 +143,8 @@ specification and every row of the project's own that those benches print is met
 closest are a phase margin of 61.0 deg and a slope error of -0.146 % with fast transistors at
 1.08 V and 125 C, and R(M6d) n gm6 of 1.092 with slow transistors at 1.32 V and -40 C.
 
-The model, the logic's own bench, reset test and flow, and the routed sequencer are not built yet.
-They stand in `signoff/pending`, so the run of `signoff/lectia.toml` ends SIGNOFF OPEN, which is
-not a sign-off. `signoff run signoff/lectia_ota.toml` ends SIGNOFF PASS.
+Every row of `signoff/lectia.toml` is met and its three planted faults are caught, and
+`signoff run signoff/lectia_ota.toml` ends SIGNOFF PASS.
 
 ## 4 Layout of the core
 
@@ -157,13 +166,81 @@ Metal1 lines 0.21 um apart, so the own script does not rely on the deck for that
 at release), resets every register asynchronously with pd, passes the release through two
 registers on the gated clock and then counts 52 rising edges. Ready therefore rises 53 to 54 clock
 periods after pd falls, 1.06 to 1.08 us at 50 MHz. A release within a few tenths of a nanosecond
-of a rising clk edge can take the later edge, which gives up to 1.0805 us on transistors. Nothing may be placed
-between the clk pin and the clock gate: the synthesis script stops on a buffer or a second cell on
-clk, and the place-and-route flow must keep that rule, since one buffer toggling at 50 MHz in sleep
-would draw about 1.3 uA. The pd and iq benches run the synthesised netlist; the routed netlist is
-not built yet.
+of a rising clk edge can take the later edge, which gives up to 1.0805 us on transistors.
 
-## 6 Use
+The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by
+`flow/run_flow.sh`, with the corners slow and fast, a 5 % derate and an 18 ns clock, 1 ns inside
+the period at 52.5 MHz. pd is asynchronous and bounded by a 5 ns maximum delay to the reset pins
+and the clock gate, which sets the worst setup slack. Nothing may stand between the clk pin and
+the clock gate, since one buffer toggling at 50 MHz in sleep would draw about 1.3 uA. The gate is
+kept with dont_touch, and the script fails if any other cell is on clk after routing. The routed
+netlist has 37 cells against the synthesised 29 (three clock buffers, a hold delay cell and two
+repair buffers among them), and the pd and iq benches run it typed as kit cells in transistors.
+
+The sequencer's figures are given in the following table, from the same sign-off run.
+
+| Row | Limit | Figure | Bench |
+|-----|-------|--------|-------|
+| logic_bench | 0 failures | 0 | logic, RTL under d_cosim around the model |
+| logic_reset | 0 unknowns | 0 | logic, RTL in Icarus |
+| flow_violations | 0 | 0 | flow |
+| setup_slack_slow | at least 0 ns | 4.209 ns | flow, slow_1p08V_125C Liberty |
+| hold_slack_slow | at least 0 ns | 0.366 ns | flow, slow_1p08V_125C Liberty |
+| setup_slack_fast | at least 0 ns | 4.651 ns | flow, fast_1p32V_m40C Liberty |
+| hold_slack_fast | at least 0 ns | 0.125 ns | flow, fast_1p32V_m40C Liberty |
+
+The self-checking bench (`benches/logic.sp`, checked by `meas/logic.py`) runs the RTL under d_cosim
+with the model at the typical corner's fitted card, six times: at 50, 47.5 and 52.5 MHz, each at
+1 and 24 uA. Each run has four releases at different clock phases, a 100 ns pd pulse about 25
+periods into a count, and a clock stopped for 15 periods in the last count. It counts as a failure
+a ready that rises before out is within 1 % of its final value, later than 1.2 us or earlier than
+52 periods after release, not with the 54th rising clk edge, while the clock is stopped or while
+pd is high, and a ready that does not fall within 2 ns of pd rising. The reset test
+(`sim/lectia_seq_reset_tb.sv`) starts eight sequencers with every register and pd unknown, at
+eight clock phases (half of them with clk unknown for three periods), and counts every unknown on
+ready from the second rising clk edge with pd high on, through two releases and a pd pulse.
+
+## 6 Model
+
+`model/lectia.va` is a continuous-time Verilog-A model of the macro without its sequencer,
+compiled by OpenVAF into `build/model/lectia.osdi`. A smooth threshold on V(pd) drives a wake
+state through the wake constant. The wake state scales the OTA's transconductance and the supply
+current between their sleep and active values and releases the holds on the OTA and the output.
+The OTA is A0 with p1, p2 and a zero, its input pair's linear range (vlin) setting the slew rate,
+and it is closed by Rf and Cf with the input node's own capacitance. The 1 pF line and the 2 pF
+load stay outside. `model/lectia_model.sp` puts the model and the RTL sequencer behind the ports
+of `lectia`.
+
+The model bench (`meas/model.py`, a command bench of `signoff/lectia.toml`) fits every parameter
+at each corner from the transistor blocks, the core extracted. Rf and Cf come from an ac run of
+the feedback block alone. A0, p1, p2 and the zero are fitted to the OTA's gain in place,
+out/(vref - iin), in the closed-loop ac deck at 1 and 24 uA, from 1 kHz to 20 MHz, and the input
+capacitance to the same run. A transient through sleep, release and a 1.6 us burst, with the
+routed sequencer, gives the sleep and active currents, and the wake constant and vlin are fitted
+to the output's rise.
+The bench writes the model card into its run folder, simulates the model in the same closed-loop
+ac and wake decks, and prints the bandwidth error against the transistors with every parameter.
+It also runs the model through a telemetry period of 1 ms with one 10 us burst at 25 uA, a duty
+of 1 %, and prints that average supply current.
+
+The model's figures are given in the following table (model bench, core extracted).
+
+| Corner | bw transistors | bw model | Error | Sleep | Awake, 0 uA out | 1 % duty average |
+|--------|----------------|----------|-------|-------|-----------------|------------------|
+| typ_1p20V_27C | 6.25 MHz | 6.21 MHz | -0.54 % | 0.0125 uA | 289 uA | 3.16 uA |
+| slow_1p08V_m40C | 5.03 MHz | 5.02 MHz | -0.26 % | 0.00018 uA | 264 uA | 2.89 uA |
+| slow_1p08V_125C | 4.98 MHz | 4.94 MHz | -0.70 % | 0.131 uA | 272 uA | 3.10 uA |
+| fast_1p32V_125C | 7.90 MHz | 7.84 MHz | -0.77 % | 1.60 uA | 310 uA | 4.94 uA |
+| fast_1p32V_m40C | 7.95 MHz | 7.90 MHz | -0.64 % | 0.0248 uA | 315 uA | 3.42 uA |
+
+The burst-duty average is held under 13.98 uA at every corner by the row model_duty_average,
+which is what 2 uA asleep and 1.2 mA awake give at 1 % duty. The fitted cards are kept in
+`model/params/`, one a corner, copied from a sign-off run by `make model-params`. The logic bench
+uses the typical corner's card. `make model-records` runs the linearity sweep (0 to 25 uA in
+0.1 uA steps) and 100 periods of the burst-duty run on the model at every corner, outside CI, and
+writes `doc/model_records.rst`, failures included.
+
+## 7 Use
 
 The project needs the `signoff` command, which judges the built design against the
 specification's limits; only a run whose last line reads SIGNOFF PASS is signed off. The
@@ -172,27 +249,37 @@ commands below install what they need on a fresh machine.
 | Command | What it does |
 |---------|--------------|
 | `make burst` | builds the sequencer and the core's layout, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
-| `make test` | installs the Python packages, builds the sequencer and the core's layout, measures LU.b and the wide-metal spacing on the core and runs the project's own tests |
+| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer and the core's layout, measures LU.b and the wide-metal spacing on the core and runs the project's own tests |
 | `make layout` | draws lectia_ota into `build/layout/lectia_ota.gds` |
 | `make layout-plot` | redraws `doc/img/lectia_ota_layout.png` from the GDS |
 | `make tracking` | runs the dc and loop benches from -40 to 125 C at tt, ss and ff and redraws `doc/img/rz_tracking.png` (about a minute on 8 cores) |
 | `make crossings` | runs the dc, ac, loop, wake and pd benches at the ten crossing corners and writes `doc/crossings.rst` (about 20 minutes on 8 cores, outside CI) |
+| `make model` | compiles `model/lectia.va` with OpenVAF into `build/model/lectia.osdi` |
+| `make model-params` | copies the model cards that the model bench fitted in the last sign-off run into `model/params/` |
+| `make model-records` | runs the linearity sweep and the 100-period burst-duty run on the model at every corner and writes `doc/model_records.rst` (outside CI) |
+| `make logic-figures` | runs the sequencer's self-checking bench around the model and its Icarus reset test |
+| `make flow` | routes the sequencer through ORFS into `build/flow/` (about a minute) |
+| `make flow-figures` | times the routed sequencer at the slow and fast corners and counts the route violations |
+| `make flow-netlist` | types the routed netlist as kit cells into `build/flow/lectia_seq_routed.sp` for the pd and iq benches |
+| `make datasheet` | redraws the datasheet's curves and renews its tables from the last `signoff run signoff/lectia.toml` |
 
 `.ci/run` runs `make test`, then `signoff run` on every configuration in `signoff/`
 (`lectia.toml` of kind models, `lectia_ota.toml` of kind analog for the drawn core), and prints the
 pending list `signoff/pending`.
 
-## 7 Layout of the repository
+## 8 Layout of the repository
 
 | Folder | Content |
 |--------|---------|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `lectia` |
 | `layout/` | the layout script of lectia_ota, its plot script and the project's own rule measurement |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `sim/` | the sequencer under d_cosim, its synthesis script and the script that types its gate netlist as kit cells |
+| `sim/` | the sequencer under d_cosim, its synthesis script, the script that types a gate netlist as kit cells, and the Icarus reset test |
+| `flow/` | the ORFS configuration, constraints and scripts of the sequencer's flow |
+| `model/` | the Verilog-A model, its SPICE wrapper and the fitted cards in `params/` |
 | `benches/` | plain ngspice decks, one a bench |
 | `meas/` | the measurements that the benches leave to Python |
 | `sizing/` | gm/ID tables generated in ngspice, and the sizing lookup |
 | `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and in `crossings/` the crossing corners with their table script |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | design review, design notes, the crossing table and the plots in `img/` |
+| `doc/` | the datasheet, design review, design notes, the crossing table, the model records and the plots in `img/` |
