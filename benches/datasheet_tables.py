@@ -60,9 +60,9 @@ AGREEMENT = [
 ]
 
 SUPPLY = [
-    ("isleep_ua", "sleep (uA)", None), ("iactive_ua", "awake, 0 uA out (uA)", 1),
-    ("short_burst_ua", "1.9 us window, transistors (uA)", 1),
-    ("short_burst_model_ua", "1.9 us window, model (uA)", 1),
+    ("isleep_ua", "sleep (uA)", None), ("iactive_ua", "awake, in the count (uA)", 1),
+    ("short_burst_ua", "1.1 us window, transistors (uA)", 1),
+    ("short_burst_model_ua", "1.1 us window, model (uA)", 1),
     ("duty_average_ua", "1 % duty, model (uA)", 2),
 ]
 

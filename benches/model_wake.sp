@@ -1,5 +1,5 @@
 * lectia sleep, wake-up and one short burst for the model fit
-.param iin_prog=0 t_release=0.8u t_lead=0.5u t_burst=1.6u t_tail=0.3u
+.param iin_prog=0 t_release=0.8u t_lead=0.5u t_burst=0.8u t_tail=0.3u
 .include $ROOT/cells/lectia.sp
 .include $ROOT/model/lectia_model.sp
 .include {sequencer}
@@ -18,12 +18,12 @@ iburst vbench ndio   pwl(0 0 {t_release-200n} 0 {t_release-190n} 12.5u
 xdut   vdd 0 pd clk vref ibias iin out ready {dut}
 cload  out    0      2p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=3e-4
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(out) v(ready) i(vdd) i(vmeas)
-tran 0.2n 2.8u 0 1n
+tran 0.2n 2.0u 0 1n
 let supply = -i(vdd)
 let input = i(vmeas)
 wrdata wake.dat v(pd) v(out) v(ready) supply input

@@ -129,10 +129,12 @@ The sleep current is 1.62 uA at fast_1p32V_125C and the active current 297 uA at
 corner with 24 uA in (table 3, pd and iq benches, extracted core, the sequencer's routed netlist as
 the kit's standard cells in transistors). The model bench measures the currents again at every
 corner in its own wake-up deck, with the routed sequencer, and the model carries them. Its figures
-are listed in the following table (generated, model bench): the sleep current before the bias comes up, the active current
-once ready is high less the output current, the average over a 1.9 us window from release on
-transistors and on the model (a 1.6 us burst at 12.5 uA and 0.3 us of sleep), and the burst-duty
-average of the model.
+are listed in the following table (generated, model bench): the sleep current before the bias
+comes up, the active current in the count less the output current, the average over a 1.1 us
+window from release on transistors and on the model (a 0.8 us burst at 12.5 uA and 0.3 us of
+sleep), and the burst-duty average of the model. The active current is taken before ready rises,
+where the counter's toggling adds about 1.6 % to the current of the rest of the burst, so the
+model's figure is slightly high.
 
 .. generated: supply
 
@@ -180,7 +182,7 @@ The feedback block alone gives Rf and Cf. The closed loop in the ac deck gives t
 place, out/(vref - iin), at 1 and 24 uA, to which A0, p1, p2 and the zero are fitted from 1 kHz to
 20 MHz. The two sweeps share the gain-bandwidth product, p2 and the zero and keep their own A0,
 and the model takes the geometric mean of the two. The same run gives the input capacitance. A
-transient through sleep, release and a 1.6 us burst gives the sleep and active currents, and the
+transient through sleep, release and a 0.8 us burst gives the sleep and active currents, and the
 wake constant and vlin are fitted to the output's rise after release. The fitted parameters are listed in the following table (generated, model bench).
 
 .. generated: model

@@ -164,4 +164,10 @@ model_gain_fit, and every other figure is still printed.
 With the routed sequencer in its wake-up deck, the model bench stopped at fast_1p32V_125C on a
 too-small timestep at a rising clock edge 0.83 us into the count. The routed netlist had run only
 in sleep (pd bench) and at the typical corner (iq bench) before. A relative tolerance of 1e-4, as
-in the ramp bench, lets the deck finish at every corner.
+in the ramp bench, let the deck finish at every corner, but the sequencer's transistors then took
+about 3.5 minutes a corner, and the planted fault that reruns the bench at five corners made the
+whole sign-off run 24 minutes long. The deck now runs 2.0 us instead of 4.1 us. The sleep
+current is taken 0.2 us after the operating point, the 0.8 us burst ends in the count, and the
+relative tolerance is 3e-4, which still finishes at every corner, with and without the fault. The
+sleep current at fast_1p32V_125C moved from 1.602 to 1.601 uA, and the active current, now taken
+in the count, is 1.6 % higher than after ready.

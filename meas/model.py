@@ -244,7 +244,8 @@ def release_time(table):
 
 def supply_currents(table, timing):
     """Sleep current before the bias comes up, and the active current at the end of the burst
-    less the input current, which the output sources from vdd."""
+    less the input current, which the output sources from vdd. The burst ends in the count,
+    where the counter's toggling adds about 1.6 % to the current after ready."""
     time, release = table["time"], release_time(table)
     bias_on = release - timing["t_lead"] - 100e-9
     isleep = average(time, table["supply"], bias_on - 40e-9, bias_on)

@@ -8,8 +8,8 @@
 + rf       = 18368.8
 + cf       = 1.35358e-12
 + cin      = 2.88223e-13
-+ twake    = 1.74041e-09
-+ isleep   = 1.60169e-06
-+ iactive  = 0.000309961
-+ vlin     = 0.133997
++ twake    = 1.86355e-09
++ isleep   = 1.60056e-06
++ iactive  = 0.000315852
++ vlin     = 0.132255
 + )

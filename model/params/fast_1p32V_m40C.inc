@@ -8,8 +8,8 @@
 + rf       = 17833.5
 + cf       = 1.35276e-12
 + cin      = 3.07196e-13
-+ twake    = 1.54786e-09
-+ isleep   = 2.48257e-08
-+ iactive  = 0.000314672
-+ vlin     = 0.136115
++ twake    = 1.4623e-09
++ isleep   = 2.49398e-08
++ iactive  = 0.000320038
++ vlin     = 0.129684
 + )

@@ -9,7 +9,7 @@
 + cf       = 1.65327e-12
 + cin      = 2.8225e-13
 + twake    = 3.19996e-09
-+ isleep   = 1.31104e-07
-+ iactive  = 0.000271807
++ isleep   = 1.32285e-07
++ iactive  = 0.000275973
 + vlin     = 0.151983
 + )

@@ -8,8 +8,8 @@
 + rf       = 21788.3
 + cf       = 1.65227e-12
 + cin      = 2.97419e-13
-+ twake    = 3.11164e-09
-+ isleep   = 1.79963e-10
-+ iactive  = 0.000264275
-+ vlin     = 0.132041
++ twake    = 3.18166e-09
++ isleep   = 6.041e-10
++ iactive  = 0.000268176
++ vlin     = 0.135021
 + )

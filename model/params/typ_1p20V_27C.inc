@@ -8,8 +8,8 @@
 + rf       = 20000.2
 + cf       = 1.50286e-12
 + cin      = 2.93556e-13
-+ twake    = 2.45781e-09
-+ isleep   = 1.25149e-08
-+ iactive  = 0.000289384
-+ vlin     = 0.156996
++ twake    = 2.41398e-09
++ isleep   = 1.34428e-08
++ iactive  = 0.000293967
++ vlin     = 0.151949
 + )

@@ -96,7 +96,7 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 | ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_m40C | ramp | extracted core |
 | ramp_ready_after_settle | at least 0 us | 0.964 us | 0.951 us, fast_1p32V_125C | ramp | extracted core |
 | overload_recovery (stretch) | at most 0.5 us | 0.164 us | 0.212 us, slow_1p08V_m40C | overload | extracted core |
-| model_duty_average | at most 13.98 uA | 3.16 uA | 4.94 uA, fast_1p32V_125C | model | model fitted to extracted core |
+| model_duty_average | at most 13.98 uA | 3.20 uA | 4.99 uA, fast_1p32V_125C | model | model fitted to extracted core |
 | model_gain_fit | at most 0.05 | 0.0045 | 0.0070, fast_1p32V_125C | model | fit to extracted core |
 
 The loop bench prints the DC loop gain, read at 10 Hz, the lower of 1 and 24 uA: 65.2 dB at
@@ -215,7 +215,7 @@ The model bench (`meas/model.py`, a command bench of `signoff/lectia.toml`) fits
 at each corner from the transistor blocks, the core extracted. Rf and Cf come from an ac run of
 the feedback block alone. A0, p1, p2 and the zero are fitted to the OTA's gain in place,
 out/(vref - iin), in the closed-loop ac deck at 1 and 24 uA, from 1 kHz to 20 MHz, and the input
-capacitance to the same run. A transient through sleep, release and a 1.6 us burst, with the
+capacitance to the same run. A transient through sleep, release and a 0.8 us burst, with the
 routed sequencer, gives the sleep and active currents, and the wake constant and vlin are fitted
 to the output's rise.
 The bench writes the model card into its run folder, simulates the model in the same closed-loop
@@ -225,13 +225,13 @@ of 1 %, and prints that average supply current.
 
 The model's figures are given in the following table (model bench, core extracted).
 
-| Corner | bw transistors | bw model | Error | Sleep | Awake, 0 uA out | 1 % duty average |
+| Corner | bw transistors | bw model | Error | Sleep | Awake, in the count | 1 % duty average |
 |--------|----------------|----------|-------|-------|-----------------|------------------|
-| typ_1p20V_27C | 6.25 MHz | 6.21 MHz | -0.54 % | 0.0125 uA | 289 uA | 3.16 uA |
-| slow_1p08V_m40C | 5.03 MHz | 5.02 MHz | -0.26 % | 0.00018 uA | 264 uA | 2.89 uA |
-| slow_1p08V_125C | 4.98 MHz | 4.94 MHz | -0.70 % | 0.131 uA | 272 uA | 3.10 uA |
-| fast_1p32V_125C | 7.90 MHz | 7.84 MHz | -0.77 % | 1.60 uA | 310 uA | 4.94 uA |
-| fast_1p32V_m40C | 7.95 MHz | 7.90 MHz | -0.64 % | 0.0248 uA | 315 uA | 3.42 uA |
+| typ_1p20V_27C | 6.25 MHz | 6.21 MHz | -0.54 % | 0.0134 uA | 294 uA | 3.20 uA |
+| slow_1p08V_m40C | 5.03 MHz | 5.02 MHz | -0.26 % | 0.000604 uA | 268 uA | 2.93 uA |
+| slow_1p08V_125C | 4.98 MHz | 4.94 MHz | -0.70 % | 0.132 uA | 276 uA | 3.14 uA |
+| fast_1p32V_125C | 7.90 MHz | 7.84 MHz | -0.77 % | 1.60 uA | 316 uA | 4.99 uA |
+| fast_1p32V_m40C | 7.95 MHz | 7.90 MHz | -0.64 % | 0.0249 uA | 320 uA | 3.48 uA |
 
 The burst-duty average is held under 13.98 uA at every corner by the row model_duty_average,
 which is what 2 uA asleep and 1.2 mA awake give at 1 % duty. The fitted cards are kept in
