@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas.common import MeasError                        # noqa: E402
+from meas.model import printed                           # noqa: E402
 
 CORNERS = ("typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_125C", "fast_1p32V_125C", "fast_1p32V_m40C")
 TYPICAL = CORNERS[0]
@@ -98,19 +99,6 @@ def read_limits():
     return limits
 
 
-def read_printed(path, names):
-    if not Path(path).is_file():
-        raise MeasError(f"{path} is missing")
-    text = Path(path).read_text()
-    found = {}
-    for name in names:
-        match = re.search(rf"(?m)^{name} = (\S+)$", text)
-        if not match:
-            raise MeasError(f"{path} does not print {name}")
-        found[name] = float(match[1])
-    return found
-
-
 # ---------------------------------------------------------------- tables
 
 def corner_of(where):
@@ -179,7 +167,7 @@ def per_corner(run, figures):
     names = [figure for figure, _, _ in figures]
     rows = []
     for corner in CORNERS:
-        found = read_printed(Path(run) / "spec" / "model" / corner / "command.log", names)
+        found = printed(Path(run) / "spec" / "model" / corner / "command.log", names)
         rows.append([corner] + [number(found[figure], decimals) for figure, _, decimals in figures])
     return grid(["Corner"] + [heading for _, heading, _ in figures], rows)
 

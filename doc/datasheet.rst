@@ -138,15 +138,15 @@ model's figure is slightly high.
 
 .. generated: supply
 
-===============  ==========  ====================  ===============================  =========================  ====================
-Corner           sleep (uA)  awake, 0 uA out (uA)  1.9 us window, transistors (uA)  1.9 us window, model (uA)  1 % duty, model (uA)
-===============  ==========  ====================  ===============================  =========================  ====================
-typ_1p20V_27C    0.0125      289.4                 255.9                            253.8                      3.16
-slow_1p08V_m40C  0.00018     264.3                 233.7                            232.4                      2.89
-slow_1p08V_125C  0.131       271.8                 240.5                            238.9                      3.10
-fast_1p32V_125C  1.6         310.0                 275.3                            271.5                      4.94
-fast_1p32V_m40C  0.0248      314.7                 277.9                            275.2                      3.42
-===============  ==========  ====================  ===============================  =========================  ====================
+===============  ==========  ========================  ===============================  =========================  ====================
+Corner           sleep (uA)  awake, in the count (uA)  1.1 us window, transistors (uA)  1.1 us window, model (uA)  1 % duty, model (uA)
+===============  ==========  ========================  ===============================  =========================  ====================
+typ_1p20V_27C    0.0134      294.0                     221.4                            222.4                      3.20
+slow_1p08V_m40C  0.000604    268.2                     201.7                            203.4                      2.93
+slow_1p08V_125C  0.132       276.0                     207.9                            209.2                      3.14
+fast_1p32V_125C  1.6         315.9                     239.7                            238.9                      4.99
+fast_1p32V_m40C  0.0249      320.0                     240.9                            241.5                      3.48
+===============  ==========  ========================  ===============================  =========================  ====================
 
 .. end generated: supply
 
@@ -190,11 +190,11 @@ wake constant and vlin are fitted to the output's rise after release. The fitted
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 Corner           A0 (dB)  p1 (kHz)  p2 (MHz)  zero (MHz)  Rf (kOhm)  Cf (pF)  Cin (pF)  wake (ns)  vlin (mV)
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
-typ_1p20V_27C    61.1     19.0      104.8     -80.3       20.000     1.503    0.294     2.46       157
-slow_1p08V_m40C  62.4     16.7      126.6     -83.0       21.788     1.652    0.297     3.11       132
+typ_1p20V_27C    61.1     19.0      104.8     -80.3       20.000     1.503    0.294     2.41       152
+slow_1p08V_m40C  62.4     16.7      126.6     -83.0       21.788     1.652    0.297     3.18       135
 slow_1p08V_125C  56.2     22.7      103.6     -51.5       22.444     1.653    0.282     3.20       152
-fast_1p32V_125C  56.1     31.0      73.3      -74.3       18.369     1.354    0.288     1.74       134
-fast_1p32V_m40C  63.1     21.2      102.7     -122.9      17.834     1.353    0.307     1.55       136
+fast_1p32V_125C  56.1     31.0      73.3      -74.3       18.369     1.354    0.288     1.86       132
+fast_1p32V_m40C  63.1     21.2      102.7     -122.9      17.834     1.353    0.307     1.46       130
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 
 .. end generated: model
@@ -209,11 +209,11 @@ bench).
 ===============  ====================  ==============  =========  =======================  =================
 Corner           bw transistors (MHz)  bw model (MHz)  error (%)  settle transistors (us)  settle model (us)
 ===============  ====================  ==============  =========  =======================  =================
-typ_1p20V_27C    6.245                 6.212           -0.54      0.102                    0.111
-slow_1p08V_m40C  5.032                 5.019           -0.26      0.087                    0.106
+typ_1p20V_27C    6.245                 6.212           -0.54      0.102                    0.112
+slow_1p08V_m40C  5.032                 5.019           -0.26      0.087                    0.104
 slow_1p08V_125C  4.979                 4.944           -0.70      0.101                    0.133
-fast_1p32V_125C  7.903                 7.842           -0.77      0.114                    0.113
-fast_1p32V_m40C  7.947                 7.897           -0.64      0.088                    0.096
+fast_1p32V_125C  7.903                 7.842           -0.77      0.114                    0.114
+fast_1p32V_m40C  7.947                 7.897           -0.64      0.088                    0.097
 ===============  ====================  ==============  =========  =======================  =================
 
 .. end generated: agreement

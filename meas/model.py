@@ -1,8 +1,6 @@
 # ============================================================================
 # model.py : block fits, model parameters and the model's bandwidth
 # ============================================================================
-import argparse
-import math
 import os
 import re
 import subprocess
@@ -12,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, minimize
 
-from meas.common import MeasError, check_scale, edges, run_folder
+from meas.common import MeasError, check_scale, edges, folder_parser, run
 from meas.ac import closed_loop
 from meas.readers import read_table
 from meas.wake import settling
@@ -400,7 +398,9 @@ def fit(folder, includes, corner):
 
 
 def printed(path, names):
-    """Values that a deck printed as 'name = number'."""
+    """Values that a deck or a command printed as 'name = number'."""
+    if not Path(path).is_file():
+        raise MeasError(f"{path} is missing")
     text = Path(path).read_text()
     values = {}
     for name in names:
@@ -411,34 +411,23 @@ def printed(path, names):
     return values
 
 
+def bench(folder, args):
+    includes = []
+    for name, default in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
+        path = os.environ.get(name) or str(folder / default)
+        if not Path(path).is_file():
+            raise MeasError(f"{path} is missing (${name})")
+        includes.append(path)
+    if not args.fit_only:
+        transistor_runs(folder, includes)
+    return fit(folder, includes, os.environ.get("SIGNOFF_CORNER", "unnamed corner"))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="meas.model")
-    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    parser = folder_parser("meas.model")
     parser.add_argument("--fit-only", action="store_true",
                         help="fit from transistor tables already in the folder")
-    args = parser.parse_args(argv)
-    try:
-        folder = run_folder(args.folder)
-        includes = []
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            path = os.environ.get(name) or str(folder / {"SIGNOFF_HEADER": "header.spice",
-                                                         "SIGNOFF_NETLIST": "cells.spice"}[name])
-            if not Path(path).is_file():
-                raise MeasError(f"{path} is missing (${name})")
-            includes.append(path)
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed corner")
-        if not args.fit_only:
-            transistor_runs(folder, includes)
-        figures = fit(folder, includes, corner)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasError(f"{name} is not a finite number ({value})")
-    except MeasError as error:
-        print(f"meas.model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run(parser, bench, argv)
 
 
 if __name__ == "__main__":
