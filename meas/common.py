@@ -47,6 +47,16 @@ def run(parser, compute, argv=None):
     return 0
 
 
+def average(time, value, start, stop):
+    """Time average of value from start to stop (s), by the trapezoid rule, its ends interpolated."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, value)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
+
+
 def crossing(x0, x1, y0, y1, level):
     return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas.common import MeasError, check_scale, edges, folder_parser, run
+from meas.common import MeasError, average, check_scale, edges, folder_parser, run
 from meas.readers import read_table
 
 ROOT        = Path(__file__).resolve().parents[1]
@@ -50,14 +50,6 @@ CHECKS = ("settle", "late", "early", "count", "stop", "hold", "fall", "sleep")
 class Failure:
     check: str
     message: str
-
-
-def average(time, signal, start, stop):
-    """Mean of signal from start to stop, its ends interpolated."""
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, signal)
-    return np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start)
 
 
 def stops(release, end, clock, period):

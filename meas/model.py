@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, minimize
 
-from meas.common import MeasError, check_scale, edges, folder_parser, run
+from meas.common import MeasError, average, check_scale, edges, folder_parser, run
 from meas.ac import closed_loop
 from meas.readers import read_table
 from meas.wake import settling
@@ -221,16 +221,6 @@ def fit_input(sweep, admittance):
     return cin
 
 
-def average(time, value, start, stop):
-    """Time average of value from start to stop (s), by the trapezoid rule."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
-    inside = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[inside], [stop]))
-    y = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
-    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (stop - start))
-
-
 def release_time(table):
     """The first time pd falls through half the supply."""
     level = table["pd"] - table["pd"][0] / 2
@@ -367,7 +357,7 @@ def fit(folder, includes, corner):
     place = model_run(folder, "benches/model_duty.sp", "duty_model", includes, parameters, corner)
     duty = printed(place / "duty_model.log", ("average_ua", "burst_ua"))
 
-    charge = burst_charge(reference, timing)
+    charge, model_charge = (burst_charge(table, timing) for table in (reference, model_wake))
     window = timing["t_burst"] + timing["t_tail"]
     settle, model_settle = (wake_settling(table, timing) for table in (reference, model_wake))
     return {
@@ -390,8 +380,8 @@ def fit(folder, includes, corner):
         "isleep_ua":       isleep * 1e6,
         "iactive_ua":      iactive * 1e6,
         "short_burst_ua":  charge / window * 1e6,
-        "short_burst_model_ua": burst_charge(model_wake, timing) / window * 1e6,
-        "charge_error_pct": 100 * (burst_charge(model_wake, timing) - charge) / charge,
+        "short_burst_model_ua": model_charge / window * 1e6,
+        "charge_error_pct": 100 * (model_charge - charge) / charge,
         "duty_average_ua": duty["average_ua"],
         "duty_burst_ua":   duty["burst_ua"],
     }

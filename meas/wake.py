@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from meas.common import MeasError, check_scale, crossing, edges, folder_parser, run
+from meas.common import MeasError, average, check_scale, crossing, edges, folder_parser, run
 from meas.readers import read_table
 
 FILES   = ("wake_1ua.dat", "wake_24ua.dat")
@@ -19,10 +19,7 @@ def settling(filename, time, out, event, name):
     start = time[-1] - TAIL
     if start <= event:
         raise MeasError(f"{filename}: the record ends less than 50 ns after {name}")
-    tail = time > start
-    tail_time = np.concatenate(([start], time[tail]))
-    tail_out = np.concatenate(([np.interp(start, time, out)], out[tail]))
-    final = np.sum(np.diff(tail_time) * (tail_out[1:] + tail_out[:-1]) / 2) / TAIL
+    final = average(time, out, start, time[-1])
 
     # the last exit from the band
     band = BAND * abs(final)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from meas import model
-from meas.common import MeasError
+from meas.common import MeasError, average
 from tests.test_meas_cli import post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -197,3 +197,16 @@ def test_no_folder_fails():
     result = post("model")
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# ---------------------------------------------------------------- shared average
+
+def test_average_known_answer_and_window():
+    time = np.linspace(0, 1e-6, 101)
+    # a ramp from 0 to 1 V averages 0.25 V over its first half, with ends between points
+    assert average(time, time / 1e-6, 0.0, 0.5e-6) == pytest.approx(0.25)
+    assert average(time, time / 1e-6, 0.105e-6, 0.205e-6) == pytest.approx(0.155)
+    with pytest.raises(MeasError, match="outside"):
+        average(time, time, 0.5e-6, 1.1e-6)
+    with pytest.raises(MeasError, match="outside"):
+        average(time, time, 0.5e-6, 0.4e-6)
