@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas.common import MeasError                        # noqa: E402
 from meas.model import printed                           # noqa: E402
+from meas.model_records import corners as locked_corners  # noqa: E402
 
-CORNERS = ("typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_125C", "fast_1p32V_125C", "fast_1p32V_m40C")
+# the specification's corners in their locked order, the typical one first
+CORNERS = tuple(locked_corners())
 TYPICAL = CORNERS[0]
 MARK = re.compile(r"(?ms)^(\.\. generated: (\w+)\n)(.*?)(^\.\. end generated: \2\n)")
 

@@ -13,9 +13,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas.common import MeasError                        # noqa: E402
 from meas.model import read_complex                      # noqa: E402
+from meas.model_records import corners                   # noqa: E402
 from meas.readers import read_table                      # noqa: E402
 
-CORNERS = ("typ_1p20V_27C", "slow_1p08V_m40C", "slow_1p08V_125C", "fast_1p32V_125C", "fast_1p32V_m40C")
+CORNERS = tuple(corners())
 
 
 def corner_folder(run, bench, corner):
