@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= typ_1p20V_27C
 BURST    = build/signoff/lectia.sim.burst/spec/burst/$(CORNER)
 
-.PHONY: all burst test deps seq model model-params model-records datasheet sizing layout layout-rules layout-plot tracking clean
+.PHONY: all burst test deps seq bench-inputs model model-params model-records datasheet sizing layout layout-rules layout-plot tracking clean
 
 all: test
 
@@ -22,6 +22,13 @@ seq: build/seq/lectia_seq.vvp build/seq/lectia_seq_gates.sp
 
 build/seq/lectia_seq.vvp build/seq/lectia_seq_gates.sp: rtl/lectia_seq.sv sim/synth_seq.tcl sim/type_netlist.py sim/build_seq.sh
 	bash sim/build_seq.sh
+
+# M6's twin for the dc bench and the select preset of the static benches, from the OTA cell and
+# the sequencer's gate netlist
+bench-inputs: build/bench/m6_twin.inc
+
+build/bench/m6_twin.inc build/bench/select_preset.inc: benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp
+	$(PYTHON) benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp build/bench
 
 # ---------------------------------------------------------------- model
 
@@ -65,13 +72,15 @@ layout-plot: layout
 
 # ---------------------------------------------------------------- main job
 
-burst: deps seq layout
+# signoff/lectia.toml loads the model in every deck, and the burst deck loads the
+# sequencer's cosim image and the drawn core, so all three are built first.
+burst: deps seq model layout
 	signoff extract signoff/lectia.toml lectia_ota
 	signoff sim signoff/lectia.toml burst --corner $(CORNER)
 	$(PYTHON) benches/plot_burst.py $(BURST) build/burst/burst.png
 
 # R(M6d) n gm6 and phase margin over temperature at tt, ss and ff, extracted core
-tracking: deps seq layout
+tracking: deps seq model bench-inputs layout
 	signoff extract signoff/lectia.toml lectia_ota
 	$(PYTHON) benches/plot_tracking.py signoff/lectia.toml doc/img/rz_tracking.png
 
@@ -86,7 +95,7 @@ datasheet: deps
 
 # ---------------------------------------------------------------- tests
 
-test: deps seq model flow-netlist sizing layout-rules
+test: deps seq model bench-inputs flow-netlist sizing layout-rules
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -95,29 +104,31 @@ clean:
 # ---------------------------------------------------------------- crossings
 # Outside CI. The corners come from the configuration and are passed to the sub-make, so
 # other targets never read it. Mismatch rows are left out (--samples 0) to run each bench
-# once a corner. The drawn cells are extracted first, so that every run takes the same
+# once a corner, and a bench with rows at the second gain runs again with gain_high=1 in
+# the same log. The drawn cells are extracted first, so that every run takes the same
 # netlists. Each log holds its command and exit status.
 
 CROSSINGS        = signoff/crossings/lectia_crossings.toml
 CROSSING_BENCHES = dc ac loop wake pd
+CROSSING_OUT     = build/crossings
 CROSSING_CORNERS =
-CROSSING_LOGS    = $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench)/%.log))
+CROSSING_LOGS    = $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(CROSSING_OUT)/$(bench)/%.log))
 
 .PHONY: crossings crossing-runs
 
-crossings: deps seq layout
-	rm -rf build/crossings
+crossings: deps seq model bench-inputs flow-netlist layout
+	rm -rf $(CROSSING_OUT)
 	signoff extract $(CROSSINGS) -j 2
 	$(MAKE) -j2 --no-print-directory crossing-runs \
 	    CROSSING_CORNERS="$$($(PYTHON) signoff/crossings/crossings.py corners $(CROSSINGS))"
-	$(PYTHON) signoff/crossings/crossings.py table $(CROSSINGS) build/crossings doc/crossings.rst \
+	$(PYTHON) signoff/crossings/crossings.py table $(CROSSINGS) $(CROSSING_OUT) doc/crossings.rst \
 	    $(CROSSING_BENCHES) --own signoff/lectia.toml
 
 crossing-runs: $(CROSSING_LOGS)
 
-build/crossings/%.log:
+$(CROSSING_OUT)/%.log:
 	@mkdir -p $(@D)
-	@command="signoff sim $(CROSSINGS) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 --out build/crossings/$* -j 1"; \
+	@command="signoff sim $(CROSSINGS) $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) --samples 0 --out $(CROSSING_OUT)/$* -j 1"; \
 	echo "command: $$command" > $@.part; \
 	$$command >> $@.part 2>&1; \
 	status=$$?; \

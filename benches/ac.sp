@@ -1,16 +1,23 @@
-* lectia closed-loop transimpedance response
+* lectia closed-loop transimpedance response at the selected gain
 .param iin_prog=1u
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
+.include $ROOT/benches/gain_static.inc
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
 
+* ---- near zero, mid-scale and near full scale of the selected gain
+* 1, 12.5 and 24 uA at 20 kOhm; 0.25, 3.1 and 6 uA at 80 kOhm
+.csparam level_low={gain_high > 0.5 ? 0.25u : 1u}
+.csparam level_mid={gain_high > 0.5 ? 3.1u : 12.5u}
+.csparam level_top={gain_high > 0.5 ? 6u : 24u}
+
 * ---- pins held awake
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .control
@@ -19,15 +26,12 @@ set wr_vecnames
 alter @iprog[acmag] = 1
 
 * ---- against the source current, so the line capacitance counts as a load
-foreach level 1u 24u
-  alter iprog dc = $level
+foreach level low mid top
+  let current = level_{$level}
+  alter iprog dc = $&current
   ac dec 40 1k 1g
   let zt = mag(v(out)/i(vsrc))
-  if $level eq 1u
-    wrdata ac_1ua.dat zt
-  else
-    wrdata ac_24ua.dat zt
-  end
+  wrdata ac_{$level}.dat zt
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* lectia whole circuit through a telemetry burst
+* lectia whole circuit through a telemetry burst at the selected gain
 .param iin_prog=0 t_release=1u t_lead=0.5u
 .include $ROOT/cells/lectia.sp
 .include $ROOT/sim/lectia_seq_cosim.sp
@@ -7,28 +7,36 @@
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/release.inc
+.include $ROOT/benches/gain_pin.inc
 
-* ---- burst: 3, 24, 1 and 15 uA, each judged at its end
-iburst vbench ndio   pwl(0 3u 2.5u 3u 2.51u 24u 3.5u 24u 3.51u 1u 4.5u 1u 4.51u 15u)
+* ---- burst: 3, 24, 1 and 15 uA at 20 kOhm, a quarter of each at 80 kOhm, each judged at its end
+.param scale={gain_high > 0.5 ? 0.25 : 1}
+.csparam high={gain_high}
+iburst vbench ndio   pwl(0 {3u*scale} 2.5u {3u*scale} 2.51u {24u*scale} 3.5u {24u*scale}
++                        3.51u {1u*scale} 4.5u {1u*scale} 4.51u {15u*scale})
 
-* ---- full scale at the corner, 25 uA through a bench feedback block
+* ---- full scale at the corner, 25 uA or 6.25 uA through a bench feedback block at each end
 vfsref fsref  0      0.3
-xfs    fsn    fsref  0      lectia_feedback
-ifs    0      fsn    25u
+xfs20  fsn20  fsref  fsn20  0               lectia_feedback
+ifs20  0      fsn20  25u
+xfs80  fsn80  fsn80  fsref  0               lectia_feedback
+ifs80  0      fsn80  6.25u
 
-xdut   vdd 0 pd clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(out) v(ready) v(copy) v(fsn) v(vdd)
+save v(pd) v(out) v(ready) v(copy) v(copy80) v(fsn20) v(fsn80) v(vdd)
 tran 0.2n 5.5u 0 1n
-wrdata burst.dat v(out) v(ready) v(copy) v(pd)
+let copy_selected = v(copy)*(1 - high) + v(copy80)*high
+let fs_selected = v(fsn20)*(1 - high) + v(fsn80)*high
+wrdata burst.dat v(out) v(ready) copy_selected v(pd)
 
-let diff = v(out) - v(copy)
-meas tran fs_end find v(fsn) at=2.4u
+let diff = v(out) - copy_selected
+meas tran fs_end find fs_selected at=2.4u
 let ready_level = v(ready)/v(vdd)
 meas tran ready_rise when ready_level=0.5 rise=1
 meas tran d1 find diff at=2.49u

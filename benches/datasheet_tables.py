@@ -8,16 +8,27 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas.common import MeasError                        # noqa: E402
+from meas.common import MeasError, edges                 # noqa: E402
 from meas.model import printed                           # noqa: E402
+from meas.readers import read_table                      # noqa: E402
 from meas.model_records import corners as locked_corners  # noqa: E402
 
 # the specification's corners in their locked order, the typical one first
 CORNERS = tuple(locked_corners())
 TYPICAL = CORNERS[0]
 MARK = re.compile(r"(?ms)^(\.\. generated: (\w+)\n)(.*?)(^\.\. end generated: \2\n)")
+CONDITION = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+DRAWN = re.compile(r"(?m)^\* lectia_ota, extracted by ")
+
+# sources of a figure, the core's netlist taken from the cell file of each run
+CORE   = "{core}"
+ROUTED = "{core}, routed sequencer in transistors"
+MODEL  = "model against {core}"
 
 ELECTRICAL = [
     # row, parameter, decimals
@@ -38,6 +49,32 @@ ELECTRICAL = [
     ("active_current",       "Supply current awake, 24 uA in", 0),
     ("sleep_nodes_held",     "Nodes left floating in sleep", 0),
 ]
+
+SECOND_GAIN = [
+    # row, parameter, decimals, source
+    ("transimpedance_error_high_gain", "DC transimpedance error, 0.25 to 6 uA, against R80", 3, CORE),
+    ("bandwidth_high_gain",            "-3 dB bandwidth, 1 pF line, 2 pF load", 2, CORE),
+    ("peaking_high_gain",              "Peaking", 2, CORE),
+    ("phase_margin_high_gain",         "Phase margin of the TIA loop", 1, CORE),
+    ("offset_nominal_high_gain",       "Systematic output offset", 2, CORE),
+    ("input_noise_high_gain",          "Input noise current at 100 kHz (.noise estimate)", 2, CORE),
+    ("wake_settle_high_gain",          "Output within 1 % after release", 3, CORE),
+    ("ready_high_gain",                "ready after release", 3, CORE),
+    ("ready_after_settle_high_gain",   "ready after the output has settled", 3, CORE),
+    ("function_high_gain",             "Burst error, whole circuit", 3, CORE),
+    ("gain_change_settle",             "Output within 1 % after a change of gain", 3, ROUTED),
+    ("gain_change_ready",              "ready after a change of gain", 3, ROUTED),
+    ("gain_change_ready_after_settle", "ready after the output has settled, gain changed", 3, ROUTED),
+    ("gain_change_ready_lead",         "ready low before the output leaves 1 %", 1, ROUTED),
+    ("powerdown_current_high_gain",    "Supply current in sleep", 2, ROUTED),
+    ("sleep_nodes_held_high_gain",     "Nodes left floating in sleep", 0, ROUTED),
+    ("model_bandwidth_high_gain",      "Model's -3 dB bandwidth against the transistors'", 2, MODEL),
+]
+
+# the gain bench's figures of each change of the pin, and ready's margin from two of them
+CHANGE = ("settle_us", "ready_us", "lead_ns")
+CHANGE_HEADINGS = ["settle (us)", "ready (us)", "ready after settle (us)", "lead of ready (ns)"]
+RESISTORS = {False: "20 kOhm", True: "80 kOhm"}
 
 LOGIC = [
     ("logic_bench",      "Failed checks of the self-checking bench"),
@@ -87,40 +124,92 @@ def read_values(run):
                 number = float(line["value"])
             except (TypeError, ValueError):
                 raise MeasError(f"{path}: '{line['value']}' of {line['row']} is not a number") from None
+            if line["where"] in values.get(line["row"], {}):
+                raise MeasError(f"{path}: {line['row']} at {line['where']} is listed twice")
             values.setdefault(line["row"], {})[line["where"]] = number
             units[line["row"]] = line["unit"]
     return values, units
 
 
-def read_limits():
-    limits = {}
+def read_rows():
+    """Each row's limits, conditions (at) and corners, from the lock and the project's own file."""
+    rows = {}
     for path in (ROOT / "signoff" / "lectia.limits.toml", ROOT / "signoff" / "lectia.toml"):
         with open(path, "rb") as handle:
             for row in tomllib.load(handle).get("spec", []):
-                limits[row["name"]] = (row.get("min"), row.get("max"))
-    return limits
+                at = {name.lower(): float(value) for name, value in row.get("at", {}).items()}
+                rows[row["name"]] = {"bounds": (row.get("min"), row.get("max")), "at": at,
+                                     "corners": tuple(row.get("corners", CORNERS)),
+                                     "bench": row["figure"].partition(".")[0]}
+    return rows
 
 
 # ---------------------------------------------------------------- tables
 
+def place(where):
+    """Corner and conditions of a figure's place, such as 'typ_1p20V_27C gain_high=1, sigma of 30 samples'."""
+    words = where.split(",")[0].split()
+    if not words:
+        raise MeasError("a figure has no place")
+    conditions = {}
+    for word in words[1:]:
+        if word == "sample":
+            break
+        match = CONDITION.match(word)
+        if not match:
+            raise MeasError(f"'{where}' is not a corner with conditions")
+        try:
+            conditions[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise MeasError(f"'{where}': {match[1]} is not a number") from None
+    return words[0], conditions
+
+
 def corner_of(where):
-    """The corner of a figure's place, such as 'typ_1p20V_27C, sigma of 30 samples'."""
-    return re.split(r",| sample", where)[0].strip()
+    return place(where)[0]
 
 
-def spread(values):
-    """Least, typical and greatest of a row's figures over the corners, and the corners."""
-    corners = {}
+def spread(values, at=None, corners=None):
+    """Least, typical and greatest of a row's figures over the corners, and the corners.
+
+    Every figure must come from the row's own runs, those with exactly its conditions (at), and
+    where corners is given, from exactly those corners."""
+    at = at or {}
+    found = {}
     for where, value in values.items():
-        if corner_of(where) in CORNERS:
-            corners.setdefault(corner_of(where), []).append(value)
-    if not corners:
+        corner, conditions = place(where)
+        if conditions != at:
+            raise MeasError(f"a figure at '{where}' is not from the row's own runs "
+                            f"({conditions_text(at)}), so the run mixes conditions")
+        if corner in CORNERS:
+            found.setdefault(corner, []).append(value)
+    if not found:
         raise MeasError("a row has no figure at a corner of the specification")
-    every = [value for found in corners.values() for value in found]
-    typical = corners.get(TYPICAL, [None])[0]
+    if corners is not None and set(found) != set(corners):
+        missing = [corner for corner in corners if corner not in found]
+        raise MeasError(f"a row has no figure at {', '.join(missing)}" if missing else
+                        f"a row has figures at {', '.join(sorted(set(found) - set(corners)))}, "
+                        "outside its corners")
+    every = [value for numbers in found.values() for value in numbers]
+    typical = found.get(TYPICAL, [None])[0]
     if len(every) == 1:
-        return None, every[0], None, list(corners)
-    return min(every), typical, max(every), list(corners)
+        return None, every[0], None, list(found)
+    return min(every), typical, max(every), list(found)
+
+
+def conditions_text(at):
+    return " ".join(f"{name}={value:g}" for name, value in sorted(at.items())) or "no conditions"
+
+
+def row_spread(name, values, rows):
+    if name not in values:
+        raise MeasError(f"the run has no figure of {name}")
+    if name not in rows:
+        raise MeasError(f"{name} is no row of the configuration")
+    try:
+        return spread(values[name], rows[name]["at"], rows[name]["corners"])
+    except MeasError as error:
+        raise MeasError(f"{name}: {error}") from None
 
 
 def limit_text(bounds):
@@ -144,16 +233,43 @@ def number(value, decimals):
     return f"{value:.3g}" if decimals is None else f"{value:.{decimals}f}"
 
 
-def electrical(values, units, limits):
-    rows = []
+def electrical(values, units, rows):
+    lines = []
     for name, parameter, decimals in ELECTRICAL:
-        if name not in values:
-            raise MeasError(f"the run has no figure of {name}")
-        least, typical, greatest, corners = spread(values[name])
+        least, typical, greatest, corners = row_spread(name, values, rows)
         note = "" if len(corners) == len(CORNERS) else ", ".join(corners)
-        rows.append([parameter, number(least, decimals), number(typical, decimals),
-                     number(greatest, decimals), units.get(name, ""), limit_text(limits[name]), note])
-    return grid(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Only at"], rows)
+        lines.append([parameter, number(least, decimals), number(typical, decimals),
+                      number(greatest, decimals), units.get(name, ""),
+                      limit_text(rows[name]["bounds"]), note])
+    return grid(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Only at"], lines)
+
+
+def source(run, name, places, bench, pattern):
+    """The row's source, with the core extracted or not as the cell file of each of its runs says.
+
+    signoff's netlist column says "schematic" whenever any block is a schematic, so it cannot
+    tell whether the core was extracted."""
+    found = set()
+    for where in places:
+        path = Path(run) / "spec" / bench / re.sub(r"[^\w.+-]", "_", where) / "cells.spice"
+        if not path.is_file():
+            raise MeasError(f"{name}: {path} is missing, so the run's netlists are unknown")
+        found.add(bool(DRAWN.search(path.read_text(errors="replace"))))
+    if len(found) != 1:
+        raise MeasError(f"{name}: the core is extracted in some runs and not in others")
+    return pattern.format(core="extracted core" if found.pop() else "schematic core")
+
+
+def second_gain(run, values, units, rows):
+    lines = []
+    for name, parameter, decimals, pattern in SECOND_GAIN:
+        least, typical, greatest, corners = row_spread(name, values, rows)
+        note = "" if len(corners) == len(CORNERS) else ", ".join(corners)
+        origin = source(run, name, values[name], rows[name]["bench"], pattern)
+        lines.append([parameter, number(least, decimals), number(typical, decimals),
+                      number(greatest, decimals), units.get(name, ""),
+                      limit_text(rows[name]["bounds"]), origin, note])
+    return grid(["Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Only at"], lines)
 
 
 def logic(values, limits):
@@ -174,10 +290,53 @@ def per_corner(run, figures):
     return grid(["Corner"] + [heading for _, heading, _ in figures], rows)
 
 
+def changes(run):
+    """Each change of the gain pin after release in the gain bench: its new gain and input (A)."""
+    table = read_table(Path(run) / "spec" / "gain" / TYPICAL, "gain.dat",
+                       ("time", "pd", "gain", "out", "ready", "vdd", "prog"))
+    time, half = table["time"], table["vdd"] / 2
+    releases = edges(time, table["pd"] - half, rising=False)
+    if len(releases) != 1:
+        raise MeasError(f"gain.dat at {TYPICAL}: pd falls {len(releases)} times, expected once")
+    found = [(moment, True) for moment in edges(time, table["gain"] - half, rising=True)]
+    found += [(moment, False) for moment in edges(time, table["gain"] - half, rising=False)]
+    return [(high, float(np.interp(moment, time, table["prog"])))
+            for moment, high in sorted(found) if moment > releases[0]]
+
+
+def gain_change(run):
+    pins = changes(run)
+    if not pins:
+        raise MeasError(f"gain.dat at {TYPICAL}: the gain pin never changes after release")
+
+    # the datasheet names this table's source in its introduction
+    if source(run, "gain bench", CORNERS, "gain", CORE) != "extracted core":
+        raise MeasError("the gain bench did not take the core extracted")
+    found = {}
+    for corner in CORNERS:
+        log = Path(run) / "spec" / "gain" / corner / "post.log"
+        found[corner] = printed(log, [f"change{k}_{suffix}" for k in range(1, len(pins) + 1)
+                                      for suffix in CHANGE])
+        if re.search(rf"(?m)^change{len(pins) + 1}_", log.read_text()):
+            raise MeasError(f"{log} prints more changes than the {len(pins)} of gain.dat")
+
+    lines = []
+    for k, (high, current) in enumerate(pins, 1):
+        label = f"{k}: to {RESISTORS[high]} at {current * 1e6:g} uA"
+        for corner in CORNERS:
+            settle, ready, lead = (found[corner][f"change{k}_{suffix}"] for suffix in CHANGE)
+            lines.append([label, corner, number(settle, 3), number(ready, 3),
+                          number(ready - settle, 3), number(lead, 1)])
+    return grid(["Change", "Corner"] + CHANGE_HEADINGS, lines)
+
+
 def tables(run):
     values, units = read_values(run)
-    limits = read_limits()
-    return {"electrical": electrical(values, units, limits),
+    rows = read_rows()
+    limits = {name: row["bounds"] for name, row in rows.items()}
+    return {"electrical": electrical(values, units, rows),
+            "second_gain": second_gain(run, values, units, rows),
+            "gain_change": gain_change(run),
             "logic": logic(values, limits),
             "model": per_corner(run, MODEL),
             "agreement": per_corner(run, AGREEMENT),

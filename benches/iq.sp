@@ -5,10 +5,11 @@
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
+.include $ROOT/benches/gain_pin.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/release.inc
 
-xdut   vdd 0 pd clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

@@ -1,9 +1,10 @@
-* lectia TIA loop gain by two injections at the OTA output
+* lectia TIA loop gain by two injections at the OTA output, at both gains
 .param iin_prog=1u
 .include $ROOT/cells/lectia_pdctl.sp
 .include $ROOT/cells/lectia_bias.sp
 .include $ROOT/cells/lectia_kick.sp
 .include $ROOT/cells/lectia_feedback.sp
+.include $ROOT/cells/lectia_gainsw.sp
 .include $ROOT/cells/lectia_clamp.sp
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
@@ -14,40 +15,58 @@ vpd    pd     0      0
 xpdctl vdd 0 pd pdi pdb                       lectia_pdctl
 xbias  vdd 0 ibias pdi pdb vbp                lectia_bias
 xkick  vdd 0 pdb vbp                          lectia_kick
-xota   vdd 0 vref iin oa vbp pdi              lectia_ota
+xota   vdd 0 vref inn oa vbp pdi g20 g80      lectia_ota
 vinj   oa     out    0
 iinj   0      out    0
-xfb    out iin 0                              lectia_feedback
+xfb    out x20 x80 0                          lectia_feedback
+xsw    iin inn x20 x80 g20 g80 0              lectia_gainsw
 xclamp 0 out pdi                              lectia_clamp
 cw1    iin    0      20f
 cw2    out    0      20f
+cw5    inn    0      10f
+cw6    x20    0      10f
+cw7    x80    0      10f
 cload  out    0      2p
+
+* ---- the select as the sequencer's cells drive it, base gain first
+vsel   sel    0      0
+bg20   g20s   0      v = v(vbench)*(1 - v(sel))
+rg20   g20s   g20    100
+bg80   g80s   0      v = v(vbench)*v(sel)
+rg80   g80s   g80    100
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach level 1u 24u
-  alter iprog dc = $level
-
-  * voltage injection: tv = -v(oa)/v(out)
-  alter @vinj[acmag] = 1
-  alter @iinj[acmag] = 0
-  ac dec 40 10 1g
-  let tv = -v(oa)/v(out)
-  let tv_re = real(tv)
-  let tv_im = imag(tv)
-
-  * current injection: ti = -i(driver)/i(load)
-  alter @vinj[acmag] = 0
-  alter @iinj[acmag] = 1
-  ac dec 40 10 1g
-  let ti = -i(vinj)/(i(vinj) + 1)
-  let ti_re = real(ti)
-  let ti_im = imag(ti)
-  if $level eq 1u
-    wrdata loop_1ua.dat ac1.tv_re ac1.tv_im ti_re ti_im
+foreach gain 0 1
+  alter vsel dc = $gain
+  if $gain eq 1
+    set levels = ( 0.25 3.1 6 )
+    set prefix = loop_high
   else
-    wrdata loop_24ua.dat ac3.tv_re ac3.tv_im ti_re ti_im
+    set levels = ( 1 12.5 24 )
+    set prefix = loop
+  end
+  foreach level $levels
+    alter iprog dc = {$level}u
+
+    * voltage injection: tv = -v(oa)/v(out)
+    alter @vinj[acmag] = 1
+    alter @iinj[acmag] = 0
+    ac dec 40 10 1g
+    let tv = -v(oa)/v(out)
+    let tv_re = real(tv)
+    let tv_im = imag(tv)
+    set injected = $curplot
+
+    * current injection: ti = -i(driver)/i(load)
+    alter @vinj[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 40 10 1g
+    let ti = -i(vinj)/(i(vinj) + 1)
+    let ti_re = real(ti)
+    let ti_im = imag(ti)
+    wrdata {$prefix}_{$level}ua.dat {$injected}.tv_re {$injected}.tv_im ti_re ti_im
   end
 end
 .endc

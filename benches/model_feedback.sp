@@ -1,9 +1,12 @@
-* lectia feedback block alone, transfer admittance for the model fit
+* lectia feedback networks alone, transfer admittance for the model fit
 
-* ---- out side driven at mid-scale, inn side held at the virtual ground
+* ---- out side driven at mid-scale, each network's own end held at the virtual ground
+* The end of the network that is not measured floats, as it rests in the macro.
 va     a      0      dc 0.55 ac 1
 vb     b      0      dc 0.3
-xfb    a      b      0      lectia_feedback
+vc     c      0      dc 0.3
+xfb    a      b      rest80 0               lectia_feedback
+xfb80  a      rest20 c      0               lectia_feedback
 
 .control
 set wr_singlescale
@@ -12,5 +15,8 @@ ac dec 20 1k 100meg
 let yre = real(i(vb))
 let yim = imag(i(vb))
 wrdata feedback.dat yre yim
+let yre = real(i(vc))
+let yim = imag(i(vc))
+wrdata feedback_high.dat yre yim
 .endc
 .end

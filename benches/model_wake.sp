@@ -3,10 +3,16 @@
 .include $ROOT/cells/lectia.sp
 .include $ROOT/model/lectia_model.sp
 .include {sequencer}
-.include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/switched_bias.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
+.include $ROOT/benches/gain_pin.inc
+
+* ---- supplies
+* The macro's vdd is measured alone, and the bench's sources take theirs from vbench. The
+* resistor copies of the shared environment are left out, since no figure here reads them.
+vdd    vdd    0      {vdd}
+vbench vbench 0      {vdd}
 
 * ---- one burst at mid-scale, input current on 200 ns before release
 vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0
@@ -15,7 +21,7 @@ rpd    pds    pd     100
 iburst vbench ndio   pwl(0 0 {t_release-200n} 0 {t_release-190n} 12.5u
 +                        {t_release+t_burst} 12.5u {t_release+t_burst+10n} 0)
 
-xdut   vdd 0 pd clk vref ibias iin out ready {dut}
+xdut   vdd 0 pd gain clk vref ibias iin out ready {dut}
 cload  out    0      2p
 
 .options method=gear reltol=3e-4

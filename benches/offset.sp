@@ -1,7 +1,8 @@
-* lectia output offset, one mismatch sample
+* lectia output offset at the selected gain, one mismatch sample
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
+.include $ROOT/benches/gain_static.inc
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 
@@ -12,7 +13,7 @@ rnc    nc     0      1g
 
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .control

@@ -6,6 +6,7 @@
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
+.include $ROOT/benches/gain_static.inc
 
 * ---- 12 uA, 50 uA for 2 us, then 12 uA again
 * The step is a voltage in amperes so that the record carries the programmed current.
@@ -16,7 +17,7 @@ gprog  vbench ndio   prog   0      1
 * ---- pins held awake
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

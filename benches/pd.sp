@@ -4,6 +4,7 @@
 .include $ROOT/build/flow/lectia_seq_routed.sp
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/input_mirror.inc
+.include $ROOT/benches/gain_pin.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/release.inc
 
@@ -11,7 +12,7 @@
 rvref  vref   0      1k
 ribias ibias  0      10meg
 
-xdut   vdd 0 pd clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

@@ -9,15 +9,48 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+CORE = "lectia_ota"
 
-def main(folder, target):
+
+class PlotError(Exception):
+    pass
+
+
+def core_source(folder):
+    """How the run simulated the core, in the words of the datasheet's tables."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing, so the core's source is unknown")
+    # signoff heads each cell of the run with a comment naming it and, when
+    # drawn, its extraction.
+    for line in path.read_text().splitlines():
+        words = line.lstrip("*").replace(",", " ").split()
+        if not line.startswith("*") or not words or words[0] != CORE:
+            continue
+        if len(words) == 1:
+            return "schematic"
+        if words[1] == "extracted":
+            return "extracted core"
+        raise PlotError(f"{path}: can't read {line.strip()!r}")
+    raise PlotError(f"{path} holds no {CORE}")
+
+
+def read_burst(folder):
     path = Path(folder) / "burst.dat"
     if not path.is_file():
-        sys.exit(f"plot_burst: {path} is missing; run the burst bench first")
-    table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 5:
-        sys.exit(f"plot_burst: {path} does not hold time, out, ready, copy and pd")
-    time, out, ready, copy, pd = (table[:, index] for index in range(5))
+        raise PlotError(f"{path} is missing; run the burst bench first")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}")
+    if table.shape[0] < 2 or table.shape[1] != 5:
+        raise PlotError(f"{path} does not hold time, out, ready, copy and pd")
+    return table.T
+
+
+def main(folder, target):
+    source = core_source(folder)
+    time, out, ready, copy, pd = read_burst(folder)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
@@ -32,15 +65,20 @@ def main(folder, target):
     bottom.set_ylabel("V")
     bottom.legend(loc="upper right")
     bottom.grid(alpha=0.3)
-    figure.suptitle("lectia burst, schematic, " + Path(folder).name)
+    figure.suptitle(f"lectia burst, {source}, {Path(folder).name}")
     figure.tight_layout()
 
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=90)
+    plt.close(figure)
     print(f"plot_burst: wrote {target}")
+    return source
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: plot_burst.py RUN_FOLDER PNG")
-    main(sys.argv[1], sys.argv[2])
+    try:
+        main(sys.argv[1], sys.argv[2])
+    except PlotError as error:
+        sys.exit(f"plot_burst: {error}")

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * lectia_ota.sp  two-stage Miller OTA with replica-biased nulling device
 * ------------------------------------------------------------------------
-.subckt lectia_ota vdd vss inp inn out vbp pdi
+.subckt lectia_ota vdd vss inp inn out vbp pdi g20 g80
 
 * ---- first stage
 * tail is two bias units (20 uA); every PMOS source is at 0.7 um, where M7's Early voltage
@@ -44,8 +44,19 @@ xmb   bd   rtop rmid vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=
 xmbc  rtop vdd  bd   vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u
 * M6d near ten MB wide at zero drain current, g = n gm6; 82.4 um centres R n gm6 over the corners
 xm6d  nz   rtop n1   vss  sg13_lv_nmos w=82.4u l=0.5u ng=16 as=17.2p ad=15.7p ps=17u pd=6.08u
-* Miller capacitor, 1.5 pF for a loop crossover near 12 MHz; bottom plate on out
-xcc   nz   out  cap_cmim w=31.6u l=31.6u
+* Miller capacitor, 1.5 pF in all for a loop crossover near 12 MHz at the base gain; bottom
+* plates on out
+xcc1  nz   out  cap_cmim w=21u   l=21u
+xcc2  nz2  out  cap_cmim w=23.6u l=23.6u
+
+* ---- compensation at the second gain
+* The 80 kOhm loop's feedback factor is near 0.22 against 0.53, so Cc2 is taken out there and
+* the gain-bandwidth rises 2.3 times. A 0.66 pF Cc1 gave the 80 kOhm loop 0.5 deg more at
+* fast_1p32V_125C than an even split. The switch sits at nz, near V_GS6, where an NMOS
+* conducts well at 1.08 V; about 100 Ohm against 0.84 pF puts its pole near 2 GHz.
+xmcs  nz2  g20  nz   vss  sg13_lv_nmos w=20u  l=0.13u ng=4 as=5.3p  ad=3.8p  ps=12.1u pd=1.52u
+* At the second gain Cc2 is shorted to out, so it neither loads out nor floats.
+xmch  nz2  g80  out  vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---- sleep holds
 * vbp is pulled to vdd by the bias block, which turns off M5, M7 and M8

@@ -250,3 +250,28 @@ Hold slack, fast corner, 5 % derate       0.125  at least 0
 ========================================  =====  ==========
 
 .. end generated: logic
+
+9 Second gain
+=============
+
+The characteristics at the second gain (80 kOhm, gain pin high) and of the changes between the
+gains are listed in the following table (generated).
+
+.. generated: second_gain
+
+.. end generated: second_gain
+
+The timing of each change of the gain pin in the gain bench is listed in the following table
+(generated, extracted core, routed sequencer in transistors).
+
+.. generated: gain_change
+
+.. end generated: gain_change
+
+The transimpedance against frequency at both gains at the typical corner is plotted below.
+
+.. image:: img/zt_gains.png
+
+The changes of gain in the gain bench at the typical corner are plotted below.
+
+.. image:: img/gain_change.png

@@ -171,3 +171,42 @@ current is taken 0.2 us after the operating point, the 0.8 us burst ends in the 
 relative tolerance is 3e-4, which still finishes at every corner, with and without the fault. The
 sleep current at fast_1p32V_125C moved from 1.602 to 1.601 uA, and the active current, now taken
 in the count, is 1.6 % higher than after ready.
+
+1.15 Second gain's phase margin with half of Cc switched out
+------------------------------------------------------------
+
+The 80 kOhm loop was first closed with Cc halved (two 0.75 pF halves) and C80 at 17 um square
+(about 0.43 pF), with 10 um force and 4 um sense switches. The loop bench read 52.6 degrees at
+fast_1p32V_125C on the schematic, against 61.8 degrees at the base gain. The 80 kOhm network's
+pole and zero, near 1.2 MHz and 4.4 MHz there, still take about 15 degrees at the 11 MHz
+crossover, and the 1 pF line sets the pole. A larger C80 moved the zero down but cost bandwidth
+at slow_1p08V_m40C (19 um gave 58 degrees and 3.95 MHz), and a Cc split of 0.66 pF and 0.84 pF
+gained only 0.5 degrees.
+
+1.16 Second gain's phase margin on the extracted core
+-----------------------------------------------------
+
+With C80 at 18.3 um square and Cc split 0.66 pF and 0.84 pF, the schematic gave 56.0 degrees at
+fast_1p32V_125C and 4.16 MHz at slow_1p08V_m40C, but the extracted core read 53.8 degrees. The
+80 kOhm force switch was narrowed to 0.5 um, where its 1 to 2 kOhm isolates the 1 pF line from
+x80 above about 100 MHz, and C80 was set to 17.5 um square. The extracted core then read 56.8
+degrees at fast_1p32V_125C and 4.31 MHz at slow_1p08V_m40C. The pin iin sits up to 13 mV under
+vref at 6.25 uA.
+
+1.17 Nodesets lost in gmin stepping
+-----------------------------------
+
+The static benches need the select register at the pin's level, but no clock edge loads it at DC.
+Nodesets on the register's output, and then on its latch nodes, were lost when the operating point
+fell back to gmin stepping, and the dc bench at the second gain read -75 % (the base gain). A 1 kOhm
+pull from the bench onto the latch node, generated from the gate netlist, now sets the state and
+carries no current once the latch holds it. The include must be regenerated whenever the
+sequencer's netlist is, since the register's instance name changes with the RTL. A stale include
+pulled a count register instead, which left the select low at four corners.
+
+1.18 The gain bench's input window
+----------------------------------
+
+The gain bench ended a change's window where the measured input current moved by 1 uA. The line
+capacitance makes the measured current jump at every gain change, so each window closed 65 ns
+after its change. The bench now records the programmed current, as the overload bench does.

@@ -34,21 +34,33 @@ export FASTROUTE_TCL      = $(FLOW_SOURCE)/fastroute.tcl
 export PRE_FLOORPLAN_TCL  = $(FLOW_SOURCE)/preserve.tcl
 export POST_PDN_TCL       = $(FLOW_SOURCE)/supply.tcl
 
+# Every cell leaks in sleep, about 20 to 30 nA at fast_1p32V_125C, so the
+# ports are not buffered. Each port has one short wire to the analog blocks
+# or to the macro's pin, and repair still buffers a net that breaks a slew,
+# capacitance or fanout limit.
+export DONT_BUFFER_PORTS  = 1
+
 # ---------------------------------------------------------------- clock tree and repair
 
 # The Liberty's fanout limit of 8 binds the tree too.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
-export HOLD_SLACK_MARGIN      = 0.10
+# A hold cell (dlygate4sd3) leaks as much as a register, and the two
+# synchronisers' direct register-to-register paths take one each at 0.10 ns.
+# 0.05 ns still leaves margin on top of the hold uncertainty and derate.
+export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.10
 
 # The tree is built without dummy loads. A dummy load leaves a cell output
 # floating, which the transistor netlist rejects and on which the flow's
 # final image step hangs. ORFS has no variable for it, so the arguments are
-# given whole.
+# given whole. Its buffers are held to buf_2, which drives two leaves of six
+# registers each, because CTS otherwise takes buf_4, which leaks twice as much
+# in sleep.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
                   -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-                  -distance_between_buffers $(CTS_BUF_DISTANCE)
+                  -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                  -root_buf sg13g2_buf_2 -buf_list sg13g2_buf_2
 
 # Repair after the tree runs in post_cts.tcl, which reads the SDC again once
 # the tree is built. ORFS unsets SDC_FILE by then, so the path goes by its own name.

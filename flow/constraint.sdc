@@ -34,7 +34,22 @@ set_input_delay 0.0 -clock clk [get_ports pd]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
 
+# gain is a static register bit of the SoC and may change at any time, so it
+# is asynchronous to clk as well. Its only load is the first register of its
+# synchroniser, and the bound keeps that wire short, the same as pd's. No
+# clock launches gain, so there is no hold check to keep.
+set_input_delay 0.0 -clock clk [get_ports gain]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports gain]
+set_false_path -hold -from [get_ports gain]
+
 # ready is read outside the macro on the rising edge of the same clock. The
 # receiver keeps 6 ns for its wiring and setup, and -min 0 keeps a hold check.
 set_output_delay -max 6.0 -clock clk [get_ports ready]
 set_output_delay -min 0.0 -clock clk [get_ports ready]
+
+# g20 and g80 drive the gain switches' gates, about 80 fF on g20 with the
+# OTA's switch. No register reads them, but ready falls one edge before they
+# move, so they keep the same 6 ns as ready and that lead stays a whole period
+# give or take the spread of the two outputs.
+set_load 0.08 [get_ports {g20 g80}]
+set_output_delay -max 6.0 -clock clk [get_ports {g20 g80}]

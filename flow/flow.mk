@@ -32,7 +32,11 @@ flow-figures: $(FLOW_OUT)/timing_slow.rpt $(FLOW_OUT)/timing_fast.rpt
 
 # ---------------------------------------------------------------- routed netlist
 
+# The flow writes the ports in alphabetical order. Every SPICE view of
+# lectia_seq keeps the RTL's.
+SEQ_PORTS = clk,pd,gain,ready,g20,g80
+
 flow-netlist: $(FLOW_OUT)/lectia_seq_routed.sp
 
 $(FLOW_OUT)/lectia_seq_routed.sp: $(FLOW_OUT)/flow.done sim/type_netlist.py
-	$(PYTHON) sim/type_netlist.py $(FLOW_RESULTS)/6_final.v $@
+	$(PYTHON) sim/type_netlist.py $(FLOW_RESULTS)/6_final.v $@ --ports $(SEQ_PORTS)

@@ -3,6 +3,7 @@
 # lectia_ota.py : layout of the lectia_ota core
 # ============================================================================
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -12,45 +13,131 @@ import gdstk
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TOP = "lectia_ota"
+SCHEMATIC = ROOT / "cells" / f"{TOP}.sp"
 
 # ============================================================================
-# Devices
+# Schematic
 # ============================================================================
-# Sizes follow the schematic of lectia_ota; w is the total width over ng fingers.
-#   name  model          w     l     ng  drain  gate   source  bulk
-DEVICES = """
-  m5    sg13_lv_pmos   22.4  0.7    4  tail   vbp    vdd     vdd
-  m1    sg13_lv_pmos   60    1      6  mir    inn    tail    vdd
-  m2    sg13_lv_pmos   60    1      6  n1     inp    tail    vdd
-  m3    sg13_lv_nmos    5    1      2  mir    mir    vss     vss
-  m4    sg13_lv_nmos    5    1      2  n1     mir    vss     vss
-  m6    sg13_lv_nmos   80    0.5   16  nc     n1     vss     vss
-  mc    sg13_lv_nmos   80    0.5   16  out    vcn    nc      vss
-  m7    sg13_lv_pmos  224    0.7   40  out    vbp    vdd     vdd
-  m9    sg13_lv_pmos   11.2  0.7    2  vcn    vbp    vdd     vdd
-  mcb   sg13_lv_nmos    4    0.5    1  vcn    vcn    cb      vss
-  m6b   sg13_lv_nmos    1    1      1  cb     vcn    vss     vss
-  m8    sg13_lv_pmos   22.4  0.7    4  rtop   vbp    vdd     vdd
-  m6r   sg13_lv_nmos    8.5  0.5    2  rcs    rmid   vss     vss
-  mcr   sg13_lv_nmos    8.5  0.5    2  rmid   vcn    rcs     vss
-  mb    sg13_lv_nmos    8.5  0.5    2  bd     rtop   rmid    vss
-  mbc   sg13_lv_nmos    8.5  0.5    2  rtop   vdd    bd      vss
-  m6d   sg13_lv_nmos   82.4  0.5   16  nz     rtop   n1      vss
-  s1    sg13_lv_nmos    0.5  0.13   1  n1     pdi    vss     vss
-  s2    sg13_lv_nmos    0.5  0.13   1  tail   pdi    vss     vss
-  s3    sg13_lv_nmos    0.5  0.13   1  mir    pdi    vss     vss
-  s4    sg13_lv_nmos    0.5  0.13   1  rtop   pdi    vss     vss
-  s5    sg13_lv_nmos    0.5  0.13   1  rmid   pdi    vss     vss
-  s6    sg13_lv_nmos    0.5  0.13   1  nz     pdi    vss     vss
-  s7    sg13_lv_nmos    0.5  0.13   1  vcn    pdi    vss     vss
-  s8    sg13_lv_nmos    0.5  0.13   1  nc     pdi    vss     vss
-  s9    sg13_lv_nmos    0.5  0.13   1  cb     pdi    vss     vss
-  s10   sg13_lv_nmos    0.5  0.13   1  rcs    pdi    vss     vss
-"""
+# Every device's model, size and nets come from the schematic's subcircuit,
+# and only the floorplan below is kept here.
+MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+MIM_MODEL  = "cap_cmim"
+MOS_KEYS   = {"w", "l", "ng", "as", "ad", "ps", "pd"}
+MIM_KEYS   = {"w", "l"}
+SCALE      = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+NUMBER     = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$")
 
-# Miller capacitor, top plate first
-#   name  top  bottom  w     l
-MIM = ("cc", "nz", "out", 31.6, 31.6)
+
+class LayoutError(Exception):
+    pass
+
+
+def length(text, where):
+    """A SPICE length in um."""
+    match = NUMBER.match(text.lower())
+    if not match or match.group(2) not in SCALE or float(match.group(1)) <= 0:
+        raise LayoutError(f"{where}: can't read the length {text!r}")
+    return round(float(match.group(1)) * SCALE[match.group(2)], 6)
+
+
+def logical_lines(text, source):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise LayoutError(f"{source}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_instance(line, where):
+    tokens = line.split()
+    nets, params = [], {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value or key.lower() in params:
+                raise LayoutError(f"{where}: can't read {token!r}")
+            params[key.lower()] = value
+        elif params:
+            raise LayoutError(f"{where}: {token!r} follows the parameters")
+        else:
+            nets.append(token)
+    if not nets:
+        raise LayoutError(f"{where}: no nets and no model")
+    model = nets.pop().lower()
+
+    if model in MOS_MODELS:
+        kind, count, needed, allowed = "mos", 4, {"w", "l", "ng"}, MOS_KEYS
+    elif model == MIM_MODEL:
+        kind, count, needed, allowed = "mim", 2, MIM_KEYS, MIM_KEYS
+    else:
+        raise LayoutError(f"{where}: the layout draws no {model}")
+    if len(nets) != count:
+        raise LayoutError(f"{where}: {model} takes {count} nets, not {len(nets)}")
+    if needed - params.keys():
+        raise LayoutError(f"{where}: no {', '.join(sorted(needed - params.keys()))}")
+    if params.keys() - allowed:
+        raise LayoutError(f"{where}: the layout can't draw {', '.join(sorted(params.keys() - allowed))}")
+
+    if kind == "mim":
+        return kind, dict(model=model, top=nets[0], bottom=nets[1],
+                          w=length(params["w"], where), l=length(params["l"], where))
+    if not params["ng"].isdigit() or int(params["ng"]) < 1:
+        raise LayoutError(f"{where}: can't read ng={params['ng']}")
+    drain, gate, source, bulk = nets
+    return kind, dict(model=model, w=length(params["w"], where), l=length(params["l"], where),
+                      ng=int(params["ng"]), d=drain, g=gate, s=source, b=bulk)
+
+
+def read_cell(text, source="schematic"):
+    """Ports, transistors and MIMs of the subcircuit TOP, by instance name without its x."""
+    ports, devices, mims = None, {}, {}
+    for number, line in logical_lines(text, source):
+        where = f"{source}:{number}"
+        words = line.split()
+        keyword = words[0].lower()
+        if ports is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == TOP:
+                ports = words[2:]
+            continue
+        if keyword == ".ends":
+            break
+        if keyword[0] != "x" or len(keyword) < 2:
+            raise LayoutError(f"{where}: can't read {line!r}")
+        kind, device = read_instance(line, where)
+        name = words[0][1:].lower()
+        if name in devices or name in mims:
+            raise LayoutError(f"{where}: {words[0]} is there twice")
+        (mims if kind == "mim" else devices)[name] = device
+    else:
+        raise LayoutError(f"{source}: no subcircuit {TOP}" if ports is None
+                          else f"{source}: subcircuit {TOP} has no .ends")
+    if not ports:
+        raise LayoutError(f"{source}: subcircuit {TOP} has no ports")
+    return ports, devices, mims
+
+
+def check_floorplan(schematic, source="schematic"):
+    _, devices, mims = schematic
+    banded = [name for _, entries in BANDS for entry in entries
+              for name in entry.rstrip("+").split("/")]
+    for names, table, what in ((banded, devices, "transistor"), (MIM_COLUMN, mims, "MIM")):
+        for name in names:
+            if name not in table:
+                raise LayoutError(f"{source}: the floorplan places the {what} {name}, "
+                                  f"which the schematic lacks")
+    placed = banded + MIM_COLUMN
+    for name in list(devices) + list(mims):
+        if placed.count(name) != 1:
+            raise LayoutError(f"{source}: x{name} is placed {placed.count(name)} times by the floorplan")
+    return schematic
+
 
 # ============================================================================
 # Floorplan
@@ -62,13 +149,15 @@ MIM = ("cc", "nz", "out", 31.6, 31.6)
 # above it, and nets shared by bands meet on Metal3 spines at the right.
 BANDS = [
     ("ptap", ["m3/m4", "mcb", "m6b", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "s8", "s9", "s10"]),
-    ("ptap", ["m6", "mc", "m6r", "mcr", "mb", "mbc", "m6d"]),
+    ("ptap", ["m6", "mc", "m6r", "mcr", "mb", "mbc", "m6d", "mcs", "mch"]),
     ("ntap", ["m1/m2+"]),
     ("ntap", ["m5", "m7", "m8", "m9"]),
 ]
 
-PORTS = ["vdd", "vss", "inp", "inn", "out", "vbp", "pdi"]
-PROBES = ["n1", "nz", "nc", "vcn", "rtop", "rmid"]
+# Miller capacitor halves, bottom to top, in one column right of the core
+MIM_COLUMN = ["cc1", "cc2"]
+
+PROBES = ["n1", "nz", "nz2", "nc", "vcn", "rtop", "rmid"]
 
 # ============================================================================
 # Layers and rule values
@@ -95,6 +184,7 @@ TAP        = {"ptap": 0.78, "ntap": 1.0}   # rail height; ntap1 at 1 um for NBL.
 RAIL       = {"ptap": "vss", "ntap": "vdd"}
 PITCH      = 0.6     # Metal2 tracks and Metal3 spines
 WIRE       = 0.3
+MIN_TRACK  = 0.6     # Metal2 track length, 0.144 um2 at least
 CUT        = 0.19
 PAD        = 0.29
 STUB       = 0.2     # gate Metal1
@@ -102,6 +192,7 @@ CONTACT    = 0.16
 POLY_HEAD  = 0.3
 TOP_CUT    = 0.42    # TopVia1
 TOP_WIDTH  = 1.64    # TopMetal1 strap and its Metal5 island
+MIM_GAP    = 1.6     # between the halves' bottom plates
 DEVICE_GAP = 1.0
 DUMMY_GAP  = 0.3
 TAP_GAP    = 0.4     # between tap pieces, for pSD.b
@@ -164,15 +255,6 @@ def um(value):
 # ============================================================================
 # Device stacks
 # ============================================================================
-def read_devices():
-    devices = {}
-    for line in DEVICES.strip().splitlines():
-        name, model, w, l, ng, drain, gate, source, bulk = line.split()
-        devices[name] = dict(model=model, w=float(w), l=float(l), ng=int(ng), d=drain, g=gate,
-                             s=source, b=bulk)
-    return devices
-
-
 def stack(kit, devices, entry):
     """One diffusion: the PCell and the net of every strip and finger."""
     dummies = entry.endswith("+")
@@ -185,7 +267,7 @@ def stack(kit, devices, entry):
         second = devices[names[1]]
         for key in ("model", "w", "l", "ng", "s", "b"):
             if first[key] != second[key]:
-                raise SystemExit(f"{entry}: {key} differs, the pair can't share a diffusion")
+                raise LayoutError(f"{entry}: {key} differs, the pair can't share a diffusion")
         owners = [(first, second, second, first)[i % 4] for i in range(2 * first["ng"])]
         strips = [owners[0]["d"]]
         for i in range(1, len(owners)):
@@ -195,15 +277,15 @@ def stack(kit, devices, entry):
     fingers = len(gates)
     width = snap(first["w"] / first["ng"])
     if width < 0.3 and round(width / 0.01, 6) % 1:
-        raise SystemExit(f"{entry}: finger width {width} um is off the 10 nm grid")
-    kind = "pmos" if "pmos" in first["model"] else "nmos"
+        raise LayoutError(f"{entry}: finger width {width} um is off the 10 nm grid")
+    kind = MOS_MODELS[first["model"]]
     cell = kit.cell(kind, model=first["model"], w=um(snap(width * fingers)), l=um(first["l"]),
                     ng=fingers)
     activ = max(boxes(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
     metal = [b for b in boxes(cell, METAL1) if b[1] <= activ[1] + 0.01]
     poly = boxes(cell, GATPOLY)
     if len(metal) != fingers + 1 or len(poly) != fingers:
-        raise SystemExit(f"{entry}: the PCell drew {len(metal)} strips and {len(poly)} gates")
+        raise LayoutError(f"{entry}: the PCell drew {len(metal)} strips and {len(poly)} gates")
     body = dict(name=entry, cell=cell, activ=activ, strips=list(zip(metal, strips)),
                 fingers=list(zip(poly, gates)), gap=DEVICE_GAP)
     if not dummies:
@@ -252,22 +334,26 @@ class Drawing:
 # ============================================================================
 # Layout
 # ============================================================================
-def build(kit):
-    devices = read_devices()
+def build(kit, schematic):
+    ports, devices, mims = schematic
     library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
     top = library.new_cell(TOP)
     draw = Drawing(top)
 
     bands = []
     for kind, entries in BANDS:
-        stacks = [item for entry in entries for item in stack(kit, devices, entry)]
         rail = RAIL[kind]
+        for entry in entries:
+            for name in entry.rstrip("+").split("/"):
+                if devices[name]["b"] != rail:
+                    raise LayoutError(f"{name}: bulk {devices[name]['b']} in a band tied to {rail}")
+        stacks = [item for entry in entries for item in stack(kit, devices, entry)]
         sd_nets = unique(n for item in stacks for _, n in item["strips"] if n != rail)
         gate_nets = unique(n for item in stacks for _, n in item["fingers"])
         bands.append(dict(kind=kind, stacks=stacks, sd_nets=sd_nets, gate_nets=gate_nets))
     kinds = [band["kind"] for band in bands]
     if "ptap" in kinds[kinds.index("ntap"):]:
-        raise SystemExit("the ptap bands must lie below the ntap bands")
+        raise LayoutError("the ptap bands must lie below the ntap bands")
 
     # ---------------------------------------------------------------- rows
     x0 = 0.0
@@ -341,17 +427,23 @@ def build(kit):
                 draw.rect(METAL1, center - STUB / 2, contact - 0.05, center + STUB / 2, end)
 
     # ---------------------------------------------------------------- spines
-    mim_nets = MIM[1:3]
+    mim_nets = unique(net for name in MIM_COLUMN for net in (mims[name]["top"], mims[name]["bottom"]))
     seen = {}
     for net, _ in tracks:
         seen[net] = seen.get(net, 0) + 1
     spine_nets = [net for net in seen if seen[net] > 1 or net in mim_nets]
+    missing = [net for net in mim_nets if net not in seen]
+    if missing:
+        raise LayoutError(f"no device reaches the MIM net {', '.join(missing)}")
     right = max(band["right"] for band in bands)
     spine_x = {net: right + SPINE_GAP + i * PITCH for i, net in enumerate(spine_nets)}
+    spine_y = {net: [ty for (n, ty) in tracks if n == net] for net in spine_nets}
 
     for (net, ty), xs in tracks.items():
         xs = xs + [spine_x[net]] if net in spine_x else xs
-        draw.rect(METAL2, min(xs) - WIRE / 2, ty - WIRE / 2, max(xs) + WIRE / 2, ty + WIRE / 2)
+        # a lone via's track is stretched to the right for M2.d
+        end = max(max(xs) + WIRE / 2, min(xs) - WIRE / 2 + MIN_TRACK)
+        draw.rect(METAL2, min(xs) - WIRE / 2, ty - WIRE / 2, end, ty + WIRE / 2)
         if net in spine_x:
             draw.via(METAL2, VIA2, METAL3, spine_x[net], ty)
 
@@ -376,50 +468,54 @@ def build(kit):
               top_ntap[1] + WELL_EDGE)
 
     # ---------------------------------------------------------------- Miller capacitor
-    # The top plate leaves on TopMetal1 for a TopVia1 on a Metal5 island, the
+    # Each top plate leaves on TopMetal1 for a TopVia1 on a Metal5 island, each
     # bottom plate on a Metal5 tab; Metal4 lines bring both from the spines.
-    _, top_net, bottom_net, width, length = MIM
-    mim = kit.cell("cmim", w=um(width), l=um(length))
-    plate = boxes(mim, METAL5)[0]
+    cells = [kit.cell("cmim", w=um(mims[name]["w"]), l=um(mims[name]["l"])) for name in MIM_COLUMN]
+    plates = [boxes(cell, METAL5)[0] for cell in cells]
+    column = sum(plate[3] - plate[1] for plate in plates) + MIM_GAP * (len(plates) - 1)
     island = x1 + 1.0
-    mim_x = island + TOP_WIDTH + 1.6 - plate[0]
-    mim_y = snap((top_ptap[1] - length) / 2)
-    draw.place(mim, mim_x, mim_y)
-
-    bottom_y = mim_y + 0.15 * length
-    tab = mim_x + plate[0]
-    bottom_via = tab - 0.75
-    draw.rect(METAL5, tab - 1.5, bottom_y - 0.5, tab + 0.1, bottom_y + 0.5)
-    draw.via(METAL4, VIA4, METAL5, bottom_via, bottom_y)
-
-    top_y = mim_y + 0.85 * length
-    top_via = island + 0.4
+    plate_y = snap((top_ptap[1] - column) / 2)
     half = TOP_WIDTH / 2
-    draw.rect(METAL5, island, top_y - half, island + TOP_WIDTH, top_y + half)
-    draw.via(METAL4, VIA4, METAL5, top_via, top_y)
-    draw.square(TOPVIA1, island + TOP_WIDTH - 0.54, top_y, TOP_CUT)
-    draw.rect(TOPMETAL1, top_via, top_y - half, mim_x + 1.0, top_y + half)
+    for name, mim, plate in zip(MIM_COLUMN, cells, plates):
+        mim_x = island + TOP_WIDTH + 1.6 - plate[0]
+        mim_y = plate_y - plate[1]
+        draw.place(mim, mim_x, mim_y)
+        height = plate[3] - plate[1]
 
-    for net, line_y, end in ((bottom_net, bottom_y, bottom_via), (top_net, top_y, top_via)):
-        xs = spine_x[net]
-        draw.rect(METAL4, xs - WIRE / 2, line_y - WIRE / 2, end, line_y + WIRE / 2)
-        draw.via(METAL3, VIA3, METAL4, xs, line_y)
-        track(net, line_y, xs)
+        bottom_y = snap(plate_y + 0.15 * height)
+        tab = mim_x + plate[0]
+        bottom_via = tab - 0.75
+        draw.rect(METAL5, tab - 1.5, bottom_y - 0.5, tab + 0.1, bottom_y + 0.5)
+        draw.via(METAL4, VIA4, METAL5, bottom_via, bottom_y)
+
+        top_y = snap(plate_y + 0.85 * height)
+        top_via = island + 0.4
+        draw.rect(METAL5, island, top_y - half, island + TOP_WIDTH, top_y + half)
+        draw.via(METAL4, VIA4, METAL5, top_via, top_y)
+        draw.square(TOPVIA1, island + TOP_WIDTH - 0.54, top_y, TOP_CUT)
+        draw.rect(TOPMETAL1, top_via, top_y - half, mim_x + 1.0, top_y + half)
+
+        for net, line_y, end in ((mims[name]["bottom"], bottom_y, bottom_via),
+                                 (mims[name]["top"], top_y, top_via)):
+            xs = spine_x[net]
+            draw.rect(METAL4, xs - WIRE / 2, line_y - WIRE / 2, end, line_y + WIRE / 2)
+            draw.via(METAL3, VIA3, METAL4, xs, line_y)
+            spine_y[net].append(line_y)
+        plate_y += height + MIM_GAP
 
     for net, xs in spine_x.items():
-        ys = [ty for (n, ty) in tracks if n == net]
+        ys = spine_y[net]
         draw.rect(METAL3, xs - WIRE / 2, min(ys) - WIRE / 2, xs + WIRE / 2, max(ys) + WIRE / 2)
 
     # ---------------------------------------------------------------- labels
     draw.label(METAL1, "vss", x0 + 2.0, ptap_rails[0][0] + TAP["ptap"] / 2)
     draw.label(METAL1, "vdd", xn0 + 2.0, top_ntap[0] + TAP["ntap"] / 2)
-    for net in PORTS + PROBES:
+    for net in unique(ports + PROBES):
         if net in ("vdd", "vss"):
             continue
-        placed = sorted((ty, min(xs)) for (n, ty), xs in tracks.items()
-                        if n == net and ty not in (bottom_y, top_y))
+        placed = sorted((ty, min(xs)) for (n, ty), xs in tracks.items() if n == net)
         if not placed:
-            raise SystemExit(f"{net}: no track to label")
+            raise LayoutError(f"{net}: no track to label")
         ty, x = placed[0]
         draw.label(METAL2, net, x, ty)
 
@@ -430,8 +526,14 @@ def build(kit):
 
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else ROOT / "build/layout/lectia_ota.gds"
+    try:
+        source = str(SCHEMATIC.relative_to(ROOT))
+        schematic = check_floorplan(read_cell(SCHEMATIC.read_text(), source), source)
+        library = build(Kit(), schematic)
+    except (LayoutError, OSError) as error:
+        print(f"lectia_ota.py: {error}", file=sys.stderr)
+        return 1
     out.parent.mkdir(parents=True, exist_ok=True)
-    library = build(Kit())
     library.write_gds(str(out))
     print(f"{out}: {TOP}")
     return 0

@@ -8,7 +8,8 @@ import numpy as np
 from meas.common import MeasError, check_scale, crossing, folder_parser, run
 from meas.readers import read_table
 
-FILES     = ("ac_1ua.dat", "ac_24ua.dat")
+# near zero, mid-scale and near full scale of the gain that the bench ran
+FILES     = ("ac_low.dat", "ac_mid.dat", "ac_top.dat")
 REFERENCE = 10e3                        # Hz
 DROP      = 20 * np.log10(1 / np.sqrt(2))  # dB
 

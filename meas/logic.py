@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from meas.common import MeasError, average, check_scale, edges, folder_parser, run
+from meas.cosim import link_images, run_ngspice
 from meas.readers import read_table
 
 ROOT        = Path(__file__).resolve().parents[1]
@@ -24,26 +25,46 @@ OSDI        = ROOT / "build" / "model" / "lectia.osdi"
 
 TABLE     = "logic.dat"
 STIMULUS  = "logic_stimulus.inc"
-COLUMNS   = ("time", "clk", "pd", "out", "ready", "vdd")
+COLUMNS   = ("time", "clk", "pd", "gain", "out", "ready", "g20", "g80", "vdd")
 PARALLEL  = 2
+
+
+# ----------------------------------------------------------------------------
+# counts, read from the RTL
+# ----------------------------------------------------------------------------
+
+def rtl_count(name, text=None):
+    """Value of one of the RTL's integer localparams."""
+    text = RTL.read_text() if text is None else text
+    found = re.findall(rf"^\s*localparam\s+int\s+unsigned\s+{name}\s*=\s*(\d+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise MeasError(f"{RTL} does not set the localparam {name} once")
+    return int(found[0])
+
+
+SYNC_EDGES   = 2                                    # rising edges through either synchroniser
+RELEASE_EDGE = SYNC_EDGES + rtl_count("WAKE_EDGES")  # rising edge after release that raises ready
+GAIN_EDGES   = rtl_count("GAIN_EDGES")              # rising edges from a clear or select to ready
+CLEAR_EDGE   = SYNC_EDGES + 1                       # rising edge after a pin change that clears ready
+SELECT_EDGES = (CLEAR_EDGE, CLEAR_EDGE + 1)         # edges after a pin change that may move the select
+LOAD_EDGE    = SYNC_EDGES                           # rising edge after release that loads the select
 
 # ----------------------------------------------------------------------------
 # checks
 # ----------------------------------------------------------------------------
 
-WAKE_EDGES = 54         # rising clk edges from release to ready
-EARLIEST   = 52         # periods from release
-DEADLINE   = 1.2e-6     # s from release
-TAIL       = 50e-9      # s, window for out's final value
-BAND       = 0.01       # of |final|
-GAP        = 1.5        # periods between rising edges that make a stopped clock
+EARLIEST   = RELEASE_EDGE - 2   # periods from release
+DEADLINE   = 1.2e-6             # s from release or a change of the pin
+TAIL       = 50e-9              # s, window for out's final value
+BAND       = 0.01               # of |final|
+GAP        = 1.5                # periods between rising edges that make a stopped clock
 
 # The model's path from a pin crossing to ready's crossing is about 0.3 ns (20 ps
 # receiver, 150 ps in Icarus, half the 150 ps driver ramp). 2 ns leaves room for a
 # gate-level view and is a tenth of a period, so a missed or extra edge always shows.
-DELAY      = 2e-9       # s
+DELAY      = 2e-9               # s
 
-CHECKS = ("settle", "late", "early", "count", "stop", "hold", "fall", "sleep")
+CHECKS = ("settle", "late", "early", "count", "stop", "hold", "fall", "sleep", "lead", "select")
 
 
 @dataclass
@@ -59,12 +80,18 @@ def stops(release, end, clock, period):
     return [(marks[k], marks[k + 1]) for k in np.flatnonzero(spacing > GAP * period)]
 
 
+def crossings(time, signal):
+    """Times at which signal passes through zero either way, in order."""
+    return np.array(sorted(edges(time, signal, rising=True) + edges(time, signal, rising=False)))
+
+
 def check_record(name, table):
-    """Failed checks of one record, one for each check and awake or sleep interval."""
+    """Failed checks of one record, one for each check and event."""
     time = table["time"]
     check_scale(name, time, strict=False)
     half = table["vdd"] / 2
-    clk, pd, ready = (table[key] - half for key in ("clk", "pd", "ready"))
+    clk, pd, pin, ready, g20, g80 = (table[key] - half
+                                     for key in ("clk", "pd", "gain", "ready", "g20", "g80"))
     out = table["out"]
     if pd[0] <= 0:
         raise MeasError(f"{name}: the record must begin in sleep, with pd high")
@@ -74,17 +101,22 @@ def check_record(name, table):
     if not releases:
         raise MeasError(f"{name}: pd never falls through vdd/2")
     clock = np.array(edges(time, clk, rising=True))
-    if clock.size < WAKE_EDGES:
+    if clock.size < RELEASE_EDGE:
         raise MeasError(f"{name}: clk rises only {clock.size} times")
     period = float(np.median(np.diff(clock)))
     rises = np.array(edges(time, ready, rising=True))
     falls = np.array(edges(time, ready, rising=False))
+    changes = crossings(time, pin)
+    moves = crossings(time, g80)
 
     failures = []
 
     def fail(check, moment, text, event="release"):
         where = f"{event} at {moment * 1e6:.4f} us"
         failures.append(Failure(check, f"{name}: {check}: {where}: {text}"))
+
+    def level(signal, moment):
+        return np.interp(moment, time, signal) > 0
 
     # ---------------------------------------------------------------- sleep
 
@@ -94,6 +126,9 @@ def check_record(name, table):
         stop = next((moment for moment in releases if moment > start), time[-1])
         if ((rises > start) & (rises < stop)).any():
             fail("sleep", start, "ready rises while pd is high", event="sleep")
+        window = (time > start + DELAY) & (time < stop)
+        if (g20[window] <= 0).any() or (g80[window] > 0).any():
+            fail("sleep", start, "the switches leave the base gain while pd is high", event="sleep")
 
     for moment in sleeps:
         if np.interp(moment, time, ready) <= 0:
@@ -109,45 +144,125 @@ def check_record(name, table):
         edges_in = clock[(clock > release) & (clock < end)]
         stopped = stops(release, end, edges_in, period)
 
-        if np.interp(release, time, ready) > 0:
+        def nth(after, count):
+            index = np.searchsorted(edges_in, after, side="right") + count - 1
+            return edges_in[index] if index < edges_in.size else None
+
+        def with_edge(moment, after, count):
+            edge = nth(after, count)
+            return edge is not None and edge <= moment <= edge + DELAY
+
+        def inside(moments, start=release, stop=end):
+            return moments[(moments > start) & (moments < stop)]
+
+        if level(ready, release):
             fail("early", release, "ready is already high at release")
             continue
 
-        inside = rises[(rises > release) & (rises < end)]
-        if inside.size == 0:
-            if edges_in.size >= WAKE_EDGES and end > edges_in[WAKE_EDGES - 1] + DELAY:
-                fail("count", release, f"ready does not rise with clk edge {WAKE_EDGES}")
-            if not stopped and end - release > DEADLINE:
-                fail("late", release, "ready does not rise within 1.2 us")
-            continue
-        rise = inside[0]
-        delay = rise - release
+        pin_changes = inside(changes)
 
-        if delay < EARLIEST * period:
-            fail("early", release, f"ready rises after {delay * 1e6:.4f} us, "
-                                   f"under {EARLIEST} periods ({EARLIEST * period * 1e6:.4f} us)")
-        if not any(start < rise for start, _ in stopped) and delay > DEADLINE:
-            fail("late", release, f"ready rises after {delay * 1e6:.4f} us")
+        def from_pin(moment, counts):
+            return any(with_edge(moment, change, count)
+                       for change in pin_changes[pin_changes < moment] for count in counts)
 
-        counted = edges_in[edges_in < rise]
-        if counted.size != WAKE_EDGES or rise - counted[-1] > DELAY:
-            behind = (rise - counted[-1]) * 1e9 if counted.size else math.nan
-            fail("count", release, f"ready rises {behind:.3g} ns after clk edge {counted.size}, "
-                                   f"not with edge {WAKE_EDGES}")
-        if any(start + DELAY < rise < stop for start, stop in stopped):
-            fail("stop", release, "ready rises while the clock is stopped")
+        # A high ready may fall only on the clearing edge of a pin change, which restarts the count.
+        anchors = [(release, RELEASE_EDGE, "release")]
+        for fall in inside(falls):
+            if from_pin(fall, [CLEAR_EDGE]):
+                anchors.append((fall, GAIN_EDGES, "clear"))
+            else:
+                fail("hold", fall, f"ready falls while pd is low, not on clk edge {CLEAR_EDGE} "
+                                   "after a gain change", event="ready fall")
 
-        # out within 1% of the interval's final value from the rise on
-        final = average(time, out, max(rise, end - TAIL), end)
-        window = (time > rise) & (time < end)
-        values = np.concatenate(([np.interp(rise, time, out)], out[window]))
-        error = np.max(np.abs(values - final))
-        if error > BAND * abs(final):
-            fail("settle", release, f"out is {100 * error / abs(final):.3g}% from its final "
-                                    f"{final:.4g} V after ready rose")
+        # The select moves at the release's load edge or on the pin's select edges, and then only
+        # with ready low for at least a period. A move after the load restarts the count.
+        for move in inside(moves):
+            if with_edge(move, release, LOAD_EDGE):
+                continue
+            if not from_pin(move, SELECT_EDGES):
+                fail("select", move, f"the switches move, not on clk edge {SELECT_EDGES[0]} or "
+                                     f"{SELECT_EDGES[1]} after a gain change", event="switch move")
+                continue
+            anchors.append((move, GAIN_EDGES, "select"))
+            risen = rises[(rises > release) & (rises <= move)]
+            fallen = falls[(falls > release) & (falls <= move)]
+            if risen.size and (fallen.size == 0 or risen[-1] >= fallen[-1]):
+                lead = 0.0
+            else:
+                lead = move - (fallen[-1] if fallen.size else release)
+            if lead < period - DELAY:
+                fail("lead", move, f"ready is low for {lead * 1e9:.3g} ns before the switches move, "
+                                   "under a clock period", event="switch move")
 
-        if ((falls > rise) & (falls < end)).any():
-            fail("hold", release, "ready falls while pd is low")
+        anchors.sort()
+        for index, (anchor, count, kind) in enumerate(anchors):
+            following = anchors[index + 1][0] if index + 1 < len(anchors) else end
+            expected = nth(anchor, count)
+            found = inside(rises, anchor, following)
+            event = "release" if kind == "release" else kind
+            if found.size == 0:
+                if expected is not None and following > expected + DELAY:
+                    fail("count", anchor, f"ready does not rise with clk edge {count}", event=event)
+                continue
+            rise = found[0]
+            delay = rise - anchor
+
+            earliest = EARLIEST if kind == "release" else count - 1
+            if delay < earliest * period:
+                fail("early", anchor, f"ready rises after {delay * 1e6:.4f} us, under {earliest} "
+                                      f"periods ({earliest * period * 1e6:.4f} us)", event=event)
+
+            counted = edges_in[(edges_in > anchor) & (edges_in < rise)]
+            if counted.size != count or rise - counted[-1] > DELAY:
+                behind = (rise - counted[-1]) * 1e9 if counted.size else math.nan
+                fail("count", anchor, f"ready rises {behind:.3g} ns after clk edge "
+                                      f"{counted.size}, not with edge {count}", event=event)
+            if any(start + DELAY < rise < stop for start, stop in stopped):
+                fail("stop", anchor, "ready rises while the clock is stopped", event=event)
+
+        # ready high within 1.2 us of the release and of every pin change, unless a later change,
+        # a stopped clock or sleep comes first
+        deadlines = [release, *pin_changes]
+        for index, moment in enumerate(deadlines):
+            due = moment + DEADLINE
+            following = deadlines[index + 1] if index + 1 < len(deadlines) else math.inf
+            if following <= due or due >= end or any(start < due and stop > moment
+                                                     for start, stop in stopped):
+                continue
+            if not level(ready, due):
+                event = "release" if index == 0 else "gain change"
+                fail("late", moment, "ready is not high 1.2 us later", event=event)
+
+        # out within 1% of the final value of each high stretch of ready, at the gain it selects
+        for rise in inside(rises):
+            later = inside(falls, rise)
+            stop = later[0] if later.size else end
+            final = average(time, out, max(rise, stop - TAIL), stop)
+            window = (time > rise) & (time < stop)
+            values = np.concatenate(([np.interp(rise, time, out)], out[window]))
+            error = np.max(np.abs(values - final))
+            if error > BAND * abs(final):
+                fail("settle", rise, f"out is {100 * error / abs(final):.3g}% from its final "
+                                     f"{final:.4g} V after ready rose", event="ready rise")
+
+        # g20 and g80 complementary, each move of one within 2 ns of the other's
+        pairs, others = inside(moves), inside(crossings(time, g20))
+        if (level(g20, release + DELAY) == level(g80, release + DELAY) or pairs.size != others.size
+                or (np.abs(pairs - others) > DELAY).any()):
+            fail("select", release, "g20 and g80 are not complementary")
+
+        # the select at the pin's level after its load edge and after the select edges of every
+        # change that the pin holds that long
+        checks = [(release, LOAD_EDGE, "release")]
+        checks += [(change, SELECT_EDGES[-1], "gain change") for change in pin_changes]
+        for index, (moment, count, event) in enumerate(checks):
+            edge = nth(moment, count)
+            following = checks[index + 1][0] if index + 1 < len(checks) else end
+            if edge is None or edge + DELAY >= min(following, end):
+                continue
+            if level(g80, edge + DELAY) != level(pin, edge + DELAY):
+                fail("select", moment, f"the select is not at the gain pin's level after clk "
+                                       f"edge {count}", event=event)
 
     return failures
 
@@ -157,11 +272,20 @@ def check_record(name, table):
 # ----------------------------------------------------------------------------
 
 FREQUENCIES = (50e6, 47.5e6, 52.5e6)    # Hz, nominal and +-5%
-CURRENTS    = (1e-6, 24e-6)             # A
-EDGE        = 200e-12                   # s, pd and clk
+CURRENTS    = (1e-6, 6e-6)              # A, inside the second gain's range
+EDGE        = 200e-12                   # s, pd, gain and clk
 PULSE       = 100e-9                    # s, pd pulse in the count, crossing to crossing
 STOP_AFTER  = 40                        # rising edges from the last release to the stop
 STOP_EDGES  = 15                        # rising edges left out
+SETTLED     = 1.2e-6                    # s between a change and the next event
+
+# clock phases of the awake pin changes, one row a run
+PHASES = ((0.15, 0.55, 0.35, 0.75),
+          (0.40, 0.80, 0.60, 0.20),
+          (0.65, 0.25, 0.85, 0.45),
+          (0.90, 0.50, 0.10, 0.70),
+          (0.30, 0.70, 0.50, 0.15),
+          (0.55, 0.10, 0.80, 0.35))
 
 
 @dataclass
@@ -173,27 +297,44 @@ class Plan:
     releases: list                      # pd falling crossings, s
     sleeps: list                        # pd rising crossings, s
     clock: list                         # clk rising crossings, s
+    gains: list                         # gain crossings (s, level 0 or 1)
     end: float
 
 
 def plan(frequency, current, index):
-    """Stimulus of one run: a release, a pd pulse in the count, and a clock stop in the count.
+    """Stimulus of one run: releases at either gain, gain changes awake and asleep, a pd pulse
+    in a count, and a clock stop in the count after it.
 
-    Each pd crossing is placed at a set phase of the clock, with clk high or low.
-    """
+    Each pd and gain crossing is placed at a set phase of the clock. The short gain pulse holds
+    a rising clk edge in even runs and none in odd ones."""
     period = 1 / frequency
     shift = 0.05 * (index % 2)
+    up, down, again, back = PHASES[index % len(PHASES)]
 
     def at(moment, phase):
         return (math.ceil(moment / period - phase - shift) + phase + shift) * period
 
+    # awake at the base gain: up, down and a pulse shorter than a period
     first = at(0.3e-6, 0.30)
-    first_sleep = at(first + 1.7e-6, 0.20)
+    rise = at(first + 1.3e-6, up)
+    fall = at(rise + SETTLED, down)
+    blip = at(fall + SETTLED, 0.70 if index % 2 == 0 else 0.20)
+    blip_end = blip + period / 2
+
+    # up in sleep and released at the second gain, then a change that the pin takes back
+    # during its count
+    first_sleep = at(blip + SETTLED, 0.20)
+    asleep = first_sleep + 0.1e-6
     second = at(first_sleep + 0.3e-6, 0.70)
-    pulse = at(second + 0.5e-6, 0.15)
-    third = pulse + PULSE
-    third_sleep = at(third + 1.7e-6, 0.65)
-    fourth = at(third_sleep + 0.3e-6, 0.85)
+    restart = at(second + 1.3e-6, again)
+    restart_back = at(restart + 0.3e-6, back)
+
+    # down during a pd pulse in the next count
+    second_sleep = at(restart_back + SETTLED, 0.65)
+    third = at(second_sleep + 0.3e-6, 0.85)
+    pulse = at(third + 0.5e-6, 0.15)
+    in_pulse = pulse + PULSE / 2
+    fourth = pulse + PULSE
     end = math.ceil((fourth + 2.0e-6) * 1e9) * 1e-9
 
     # the clock stops after its 40th rising edge from the last release
@@ -202,9 +343,11 @@ def plan(frequency, current, index):
     skipped = set(after[STOP_AFTER:STOP_AFTER + STOP_EDGES])
     clock = [moment for k, moment in enumerate(clock) if k not in skipped]
 
+    gains = [(rise, 1), (fall, 0), (blip, 1), (blip_end, 0), (asleep, 1), (restart, 0),
+             (restart_back, 1), (in_pulse, 0)]
     name = f"{frequency / 1e6:g}mhz_{current * 1e6:g}ua".replace(".", "p")
     return Plan(name, period, current, index % 2 == 1, [first, second, third, fourth],
-                [first_sleep, pulse, third_sleep], clock, end)
+                [first_sleep, second_sleep, pulse], clock, gains, end)
 
 
 def plans():
@@ -236,6 +379,7 @@ def clock_transitions(item):
 def stimulus(item):
     pd = sorted([(moment, 0) for moment in item.releases] +
                 [(moment, "{vdd}") for moment in item.sleeps])
+    gain = [(moment, "{vdd}" if high else 0) for moment, high in item.gains]
     lines = [f"* {STIMULUS}  {item.name}, written by meas.logic",
              f".param iin_prog={item.current:g}",
              f".csparam stop={item.end * 1e9:.0f}n",
@@ -243,12 +387,14 @@ def stimulus(item):
     lines += [f"+ {point}" for point in pwl(clock_transitions(item), 0)]
     lines += ["+ )", "vpds   pds    0      pwl("]
     lines += [f"+ {point}" for point in pwl(pd, "{vdd}")]
+    lines += ["+ )", "vgains gains  0      pwl("]
+    lines += [f"+ {point}" for point in pwl(gain, 0)]
     lines += ["+ )", ""]
     return "\n".join(lines)
 
 
 def verify(item, table):
-    """Raise unless the record shows the run's planned pd and clock."""
+    """Raise unless the record shows the run's planned pd, gain and clock."""
     time = table["time"]
     check_scale(item.name, time, strict=False)
     half = table["vdd"] / 2
@@ -258,6 +404,8 @@ def verify(item, table):
     for label, found, planned in (
             ("pd falls", edges(time, table["pd"] - half, rising=False), item.releases),
             ("pd rises", edges(time, table["pd"] - half, rising=True), item.sleeps),
+            ("gain changes", crossings(time, table["gain"] - half),
+             [moment for moment, _ in item.gains]),
             ("clk rises", edges(time, table["clk"] - half, rising=True), item.clock)):
         if len(found) != len(planned) or np.max(np.abs(np.subtract(found, planned))) > 1e-9:
             raise MeasError(f"{item.name}: {label} {len(found)} times, not as planned "
@@ -267,6 +415,17 @@ def verify(item, table):
 # ----------------------------------------------------------------------------
 # runs
 # ----------------------------------------------------------------------------
+
+# A run takes about 0.5 ms of wall time for each nanosecond simulated, and a stalled co-simulation
+# never ends, so each run is bounded by its length in largest time steps, at 20 ms a step.
+MAX_STEP      = 1e-9     # s, the deck's largest time step
+STEP_TIME_OUT = 20e-3    # s of wall time for each largest step
+BASE_TIME_OUT = 60.0     # s
+
+
+def time_out(item):
+    return BASE_TIME_OUT + STEP_TIME_OUT * item.end / MAX_STEP
+
 
 def newer(target, source, hint):
     if not target.is_file():
@@ -288,7 +447,9 @@ def resolved(text):
 
 
 def prepare(folder, item):
-    """Run folder holding the deck, its includes that name $ROOT, and the stimulus."""
+    """Run folder holding the deck, its includes that name $ROOT, and the stimulus.
+
+    Each d_cosim image is reached through a lower-case link in the folder."""
     work = folder / item.name
     work.mkdir(parents=True, exist_ok=True)
     for stale in (TABLE, "ngspice.log"):
@@ -304,7 +465,7 @@ def prepare(folder, item):
                 raise MeasError(f"{DECK}: include {source} is missing")
             text = source.read_text()
             if "$ROOT" in text:
-                (work / source.name).write_text(resolved(text))
+                (work / source.name).write_text(resolved(link_images(text, work, ROOT)))
                 line = f".include {source.name}"
         lines.append(line)
     (work / DECK.name).write_text("\n".join(lines) + "\n")
@@ -312,21 +473,11 @@ def prepare(folder, item):
     return work
 
 
-def simulate(work):
-    log = work / "ngspice.log"
-    try:
-        with log.open("w") as handle:
-            status = subprocess.run(["ngspice", "-b", DECK.name], cwd=work, stdout=handle,
-                                    stderr=subprocess.STDOUT).returncode
-    except FileNotFoundError:
-        raise MeasError("ngspice not found") from None
-    return status
-
-
 def run_benches(folder, items):
     works = [prepare(folder, item) for item in items]
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        statuses = list(pool.map(simulate, works))
+        statuses = list(pool.map(lambda pair: run_ngspice(pair[0], DECK.name, time_out(pair[1])),
+                                 zip(works, items)))
     for work, status in zip(works, statuses):
         log = work / "ngspice.log"
         if status != 0:
@@ -351,7 +502,8 @@ def check_folder(folder, items):
 # reset test
 # ----------------------------------------------------------------------------
 
-END_LINE = "reset_test_end"
+END_LINE        = "reset_test_end"
+RESET_TIME_OUT  = 120.0     # s, for iverilog and for vvp
 
 
 def reset_count(text, status):
@@ -375,14 +527,18 @@ def reset_test(folder):
     image.unlink(missing_ok=True)
     try:
         built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL),
-                                str(RESET_BENCH)], capture_output=True, text=True)
+                                str(RESET_BENCH)], capture_output=True, text=True,
+                               timeout=RESET_TIME_OUT)
         (work / "iverilog.log").write_text(built.stdout + built.stderr)
         if built.returncode != 0 or not image.is_file():
             raise MeasError(f"iverilog failed on the reset test, see {work / 'iverilog.log'}")
         result = subprocess.run(["vvp", "-n", str(image)], cwd=work, capture_output=True,
-                                text=True)
+                                text=True, timeout=RESET_TIME_OUT)
     except FileNotFoundError as error:
         raise MeasError(f"{error.filename} not found") from None
+    except subprocess.TimeoutExpired as error:
+        raise MeasError(f"{error.cmd[0]} did not finish the reset test within "
+                        f"{RESET_TIME_OUT:.0f} s") from None
     (work / "vvp.log").write_text(result.stdout + result.stderr)
     return reset_count(result.stdout, result.returncode)
 

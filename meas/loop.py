@@ -8,7 +8,11 @@ import numpy as np
 from meas.common import MeasError, check_scale, crossing, folder_parser, run
 from meas.readers import read_table
 
-FILES   = ("loop_1ua.dat", "loop_24ua.dat")
+# sweeps of each gain, by the figures' suffix
+GAINS   = {
+    "":           ("loop_1ua.dat", "loop_12.5ua.dat", "loop_24ua.dat"),
+    "_high_gain": ("loop_high_0.25ua.dat", "loop_high_3.1ua.dat", "loop_high_6ua.dat"),
+}
 COLUMNS = ("frequency", "tv_re", "tv_im", "ti_re", "ti_im")
 
 
@@ -47,11 +51,15 @@ def margin(folder, filename):
 
 
 def figures(folder):
-    results = [margin(folder, filename) for filename in FILES]
-    crossover, phase_margin, _ = min(results, key=lambda result: result[1])
-    low_gain = min(result[2] for result in results)
-    return {"pm_deg": phase_margin, "crossover_mhz": crossover / 1e6,
-            "dc_gain_db": 20 * np.log10(low_gain)}
+    found = {}
+    for suffix, files in GAINS.items():
+        results = [margin(folder, filename) for filename in files]
+        crossover, phase_margin, _ = min(results, key=lambda result: result[1])
+        low_gain = min(result[2] for result in results)
+        found[f"pm{suffix}_deg"] = phase_margin
+        found[f"crossover{suffix}_mhz"] = crossover / 1e6
+        found[f"dc_gain{suffix}_db"] = 20 * np.log10(low_gain)
+    return found
 
 
 def main(argv=None):

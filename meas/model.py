@@ -26,26 +26,41 @@ FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 # decks
 # ----------------------------------------------------------------------------
 
+# The model's OTA senses the network's end at the pin, so its probes all name iin.
+PROBES = {"lectia":       {"inn": "xdut.inn", "x20": "xdut.x20", "x80": "xdut.x80"},
+          "lectia_model": {"inn": "iin",      "x20": "iin",      "x80": "iin"}}
+
+
 def compose(deck, dut, includes, sequencer=None):
-    """A run deck: the bench with its device under test and sequencer view named, after the
-    given includes."""
+    """A run deck: the bench with its device under test, probes and sequencer view named, after
+    the given includes."""
     text = (ROOT / deck).read_text()
     title, _, body = text.partition("\n")
     sequencer = sequencer or ROOT / "build" / "seq" / "lectia_seq_gates.sp"
     body = body.replace("$ROOT", str(ROOT)).replace("{dut}", dut).replace("{sequencer}", str(sequencer))
+    for probe, node in PROBES[dut].items():
+        body = body.replace("{" + probe + "}", node)
     lines = [title] + [f'.include "{path}"' for path in includes] + [body]
     return "\n".join(lines)
+
+
+# A co-simulator that cannot open its .vvp leaves ngspice waiting with no error.
+RUN_LIMIT = 1200    # s
 
 
 def simulate(folder, name, text):
     """Run one deck in the run folder; any ngspice error fails the fit."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
+    # ngspice reads $ROOT in the benches' own includes from the environment
+    environment = dict(os.environ, ROOT=str(ROOT))
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                              text=True)
+                              text=True, env=environment, timeout=RUN_LIMIT)
     except FileNotFoundError:
         raise MeasError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise MeasError(f"{name}: ngspice ran longer than {RUN_LIMIT} s, see {folder / name}.sp") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     faults = [line.strip() for line in log.splitlines() if FAULT.search(line)]
@@ -70,6 +85,7 @@ def cosim_view(folder):
         raise MeasError("sim/lectia_seq_cosim.sp no longer names $ROOT/build/seq/lectia_seq.vvp")
     view = Path(folder) / "lectia_seq_cosim.sp"
     view.write_text(text.replace("$ROOT/build/seq/lectia_seq.vvp", "./lectia_seq.vvp"))
+    check_ports(view)
     return view
 
 
@@ -78,8 +94,10 @@ def cosim_view(folder):
 # ----------------------------------------------------------------------------
 
 def read_complex(folder, filename):
-    """Node voltages and branch currents of one closed-loop sweep, as complex arrays."""
-    names = ("out", "ref", "inn", "pin", "source")
+    """Node voltages and branch currents of one closed-loop sweep, as complex arrays: the OTA's
+    input (inn), the selected network's end (end), the pin (iin), and the currents at the pin
+    (pin) and the source."""
+    names = ("out", "ref", "inn", "end", "iin", "pin", "source")
     columns = ["frequency"] + [f"{name}_{part}" for name in names for part in ("re", "im")]
     table = read_table(folder, filename, columns)
     check_scale(filename, table["frequency"])
@@ -183,6 +201,15 @@ def fit_gain(sweeps):
     return {"a0": a0, "f1": f1, "f2": f2, "fz": fz, "miss": miss}
 
 
+def ota_card(fitted, suffix=""):
+    """The card's A0, p1, p2 and zero from one gain's fit, named with the gain's suffix."""
+    if not all(np.isfinite(fitted[name]) and fitted[name] > 0 for name in ("a0", "f1", "f2")):
+        raise MeasError(f"the gain fit holds a value that is not positive: {fitted}")
+    if fitted["fz"] == 0 or np.isnan(fitted["fz"]):
+        raise MeasError(f"the gain fit holds no zero: {fitted}")
+    return {f"{name}{suffix}": float(fitted[name]) for name in ("a0", "f1", "f2", "fz")}
+
+
 def fit_feedback(folder, filename="feedback.dat"):
     """Rf from the conductance at the lowest frequency, Cf from the susceptance's slope."""
     table = read_table(folder, filename, ("frequency", "yre", "yim"))
@@ -207,18 +234,32 @@ def fit_feedback(folder, filename="feedback.dat"):
 def fit_input(sweep, admittance):
     """Capacitance of the input node to vss, line excluded.
 
-    The pin current less the current into the feedback block leaves what the OTA's input, the
-    wiring and the block's own parasitics draw."""
+    The pin current less the current into the selected network leaves what the OTA's input, the
+    switches, the wiring and the block's own parasitics draw. The switches join these within a
+    few hundred Ohm, so they are taken as one node at the network's end."""
     frequency = sweep["frequency"]
     band = (frequency >= CIN_BAND[0]) & (frequency <= CIN_BAND[1])
     if band.sum() < 10:
         raise MeasError("fewer than 10 points of the closed-loop sweep lie in 100 kHz to 30 MHz")
-    inn, out, pin = sweep["inn"][band], sweep["out"][band], sweep["pin"][band]
-    other = -(pin + (inn - out) * admittance(frequency[band])) / inn
+    end, out, pin = sweep["end"][band], sweep["out"][band], sweep["pin"][band]
+    other = -(pin + (end - out) * admittance(frequency[band])) / end
     cin = float(np.median(other.imag / (2 * np.pi * frequency[band])))
     if cin <= 0:
         raise MeasError("the input capacitance came out negative")
     return cin
+
+
+def fit_force(sweep):
+    """Resistance (Ohm) of the selected force switch, from the end to the pin, which carries the
+    pin current."""
+    frequency = sweep["frequency"]
+    band = (frequency >= CIN_BAND[0]) & (frequency <= CIN_BAND[1])
+    if band.sum() < 10:
+        raise MeasError("fewer than 10 points of the closed-loop sweep lie in 100 kHz to 30 MHz")
+    resistance = float(np.median(((sweep["end"] - sweep["iin"]) / sweep["pin"])[band].real))
+    if not resistance > 0:
+        raise MeasError(f"the force switch came out at {resistance:.4g} Ohm")
+    return resistance
 
 
 def release_time(table):
@@ -275,10 +316,10 @@ def output_miss(reference, trial, timing):
 def write_parameters(path, parameters, corner):
     """The model card lectia_fit, one parameter a line."""
     lines = [f"* lectia model parameters at {corner}, written by meas/model.py from that corner's",
-             "* transistor runs (the OTA core extracted)",
+             "* transistor runs",
              ".model lectia_fit lectia_va ("]
     for name, value in parameters.items():
-        lines.append(f"+ {name:<8} = {value:.6g}")
+        lines.append(f"+ {name:<11} = {value:.6g}")
     lines.append("+ )")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -292,11 +333,28 @@ WAKE_STEPS = 30                     # evaluations of the model in the wake-up se
 
 
 ROUTED = ROOT / "build" / "flow" / "lectia_seq_routed.sp"
+SEQUENCER_PORTS = ["clk", "pd", "gain", "ready", "g20", "g80", "vdd", "vss"]
+
+
+def check_ports(view, ports=SEQUENCER_PORTS):
+    """Fail unless the view's lectia_seq takes its ports in the order that the macro wires them."""
+    if not Path(view).is_file():
+        raise MeasError(f"{view} is missing")
+    for line in Path(view).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == "lectia_seq":
+            if words[2:] != ports:
+                raise MeasError(f"{view}: lectia_seq takes {' '.join(words[2:])}, "
+                                f"but the macro wires {' '.join(ports)}")
+            return
+    raise MeasError(f"{view} holds no lectia_seq")
 
 
 def transistor_runs(folder, includes):
     if not ROUTED.is_file():
         raise MeasError(f"{ROUTED} is missing (make flow-netlist)")
+    # a view with its ports in another order would still link, wired wrong
+    check_ports(ROUTED)
     simulate(folder, "feedback", compose("benches/model_feedback.sp", "lectia", includes))
     simulate(folder, "ac", compose("benches/model_ac.sp", "lectia", includes))
     # the currents with the routed sequencer, as in the pd and iq benches
@@ -314,25 +372,59 @@ def model_run(folder, deck, name, includes, parameters, corner, sequencer=None):
     return place
 
 
-def bandwidth(folder):
-    """The lower of the two closed-loop bandwidths (Hz) and the sweeps."""
-    sweeps = [read_complex(folder, filename) for filename in ("ac_1ua.dat", "ac_24ua.dat")]
+# closed-loop sweeps of the ac deck at each gain
+BASE_SWEEPS   = ("ac_1ua.dat", "ac_24ua.dat")
+SECOND_SWEEPS = ("ac_high_0p25ua.dat", "ac_high_3p1ua.dat", "ac_high_6ua.dat")
+
+
+def bandwidth(folder, filenames=BASE_SWEEPS):
+    """The lowest of the closed-loop bandwidths (Hz) of the given sweeps, and the sweeps."""
+    sweeps = [read_complex(folder, filename) for filename in filenames]
     widths = [closed_loop(name, sweep["frequency"], np.abs(sweep["out"] / sweep["source"]))[0]
-              for name, sweep in zip(("1 uA", "24 uA"), sweeps)]
+              for name, sweep in zip(filenames, sweeps)]
     return min(widths), sweeps
+
+
+def check_selected(sweeps, resistor, gain):
+    """Fail unless every sweep's transimpedance at its lowest frequency is the selected network's.
+
+    A select register that the static deck did not load leaves the other network in the loop."""
+    for sweep in sweeps:
+        level = abs(sweep["out"][0] / sweep["source"][0])
+        if not 0.9 * resistor < level < 1.1 * resistor:
+            raise MeasError(f"the {gain} sweeps run at {level / 1e3:.4g} kOhm, not the selected "
+                            f"network's {resistor / 1e3:.4g} kOhm")
+
+
+def ota_gain(sweeps):
+    return fit_gain([(sweep["frequency"], sweep["out"] / (sweep["ref"] - sweep["inn"])) for sweep in sweeps])
 
 
 def fit(folder, includes, corner):
     folder = Path(folder)
     timing = deck_parameters(WAKE_DECK)
+
+    # base gain
     rf, cf, admittance = fit_feedback(folder)
     width, sweeps = bandwidth(folder)
-    gain = fit_gain([(sweep["frequency"], sweep["out"] / (sweep["ref"] - sweep["inn"])) for sweep in sweeps])
+    check_selected(sweeps, rf, "base gain's")
+    gain = ota_gain(sweeps)
     cin = float(np.mean([fit_input(sweep, admittance) for sweep in sweeps]))
+    rforce = float(np.mean([fit_force(sweep) for sweep in sweeps]))
+
+    # second gain
+    rf_high, cf_high, admittance_high = fit_feedback(folder, "feedback_high.dat")
+    width_high, sweeps_high = bandwidth(folder, SECOND_SWEEPS)
+    check_selected(sweeps_high, rf_high, "second gain's")
+    gain_high = ota_gain(sweeps_high)
+    cin_high = float(np.mean([fit_input(sweep, admittance_high) for sweep in sweeps_high]))
+    rforce_high = float(np.mean([fit_force(sweep) for sweep in sweeps_high]))
+
     reference = read_wake(folder)
     isleep, iactive = supply_currents(reference, timing)
-    parameters = {"a0": gain["a0"], "f1": gain["f1"], "f2": gain["f2"], "fz": gain["fz"],
-                  "rf": rf, "cf": cf, "cin": cin, "twake": 50e-9, "isleep": isleep, "iactive": iactive}
+    parameters = {**ota_card(gain), **ota_card(gain_high, "_high"),
+                  "rf": rf, "cf": cf, "cin": cin, "rf_high": rf_high, "cf_high": cf_high,
+                  "cin_high": cin_high, "rforce": rforce, "rforce_high": rforce_high, "twake": 50e-9, "isleep": isleep, "iactive": iactive}
 
     # wake constant and input range: the model's out against the transistors' after release
     def miss(point):
@@ -353,7 +445,10 @@ def fit(folder, includes, corner):
 
     # the model in the closed-loop deck, and through one telemetry period
     place = model_run(folder, "benches/model_ac.sp", "ac_model", includes, parameters, corner)
-    model_width, _ = bandwidth(place)
+    model_width, model_sweeps = bandwidth(place)
+    check_selected(model_sweeps, rf, "model's base gain")
+    model_width_high, model_sweeps = bandwidth(place, SECOND_SWEEPS)
+    check_selected(model_sweeps, rf_high, "model's second gain")
     place = model_run(folder, "benches/model_duty.sp", "duty_model", includes, parameters, corner)
     duty = printed(place / "duty_model.log", ("average_ua", "burst_ua"))
 
@@ -372,6 +467,19 @@ def fit(folder, includes, corner):
         "rf_kohm":         rf / 1e3,
         "cf_pf":           cf * 1e12,
         "cin_pf":          cin * 1e12,
+        "rforce_ohm":      rforce,
+        "bw_error_high_gain_pct": 100 * (model_width_high - width_high) / width_high,
+        "bw_high_gain_mhz":       width_high / 1e6,
+        "bw_model_high_gain_mhz": model_width_high / 1e6,
+        "a0_high_gain_db":        20 * np.log10(gain_high["a0"]),
+        "p1_high_gain_khz":       gain_high["f1"] / 1e3,
+        "p2_high_gain_mhz":       gain_high["f2"] / 1e6,
+        "zero_high_gain_mhz":     gain_high["fz"] / 1e6,
+        "gain_fit_miss_high_gain": gain_high["miss"],
+        "rf_high_gain_kohm":      rf_high / 1e3,
+        "cf_high_gain_pf":        cf_high * 1e12,
+        "cin_high_gain_pf":       cin_high * 1e12,
+        "rforce_high_gain_ohm":   rforce_high,
         "twake_ns":        parameters["twake"] * 1e9,
         "vlin_mv":         parameters["vlin"] * 1e3,
         "wake_fit_mv":     search.fun * 1e3,

@@ -8,7 +8,8 @@ import numpy as np
 from meas.common import MeasError, average, check_scale, crossing, edges, folder_parser, run
 from meas.readers import read_table
 
-FILES   = ("wake_1ua.dat", "wake_24ua.dat")
+# releases near zero and near full scale of the gain that the bench ran
+FILES   = ("wake_low.dat", "wake_top.dat")
 COLUMNS = ("time", "pd", "out", "ready", "vdd")
 TAIL    = 50e-9     # s, window for the final value
 BAND    = 0.01      # of |final|

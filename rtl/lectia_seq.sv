@@ -1,5 +1,5 @@
 // ============================================================================
-// lectia_seq.sv  wake-up sequencer of the lectia macro
+// lectia_seq.sv  wake-up and gain sequencer of the lectia macro
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -7,13 +7,41 @@
 module lectia_seq (
     input  logic clk,
     input  logic pd,
-    output logic ready
+    input  logic gain,
+    output logic ready,
+    output logic g20,
+    output logic g80
 );
 
+    // counted rising edges from the synchronised release and from a gain select
     localparam int unsigned WAKE_EDGES = 52;
+    localparam int unsigned GAIN_EDGES = 40;
+
+    // ------------------------------------------------------------ count states
+
+    // The count is a 6-bit XNOR LFSR (x^6 + x^5 + 1, 63 states from zero)
+    // rather than a binary counter, because its restart at a constant costs one
+    // gate a bit and every cell leaks in sleep.
+    function automatic logic [5:0] advance(input logic [5:0] state);
+        return {state[4:0], ~(state[5] ^ state[4])};
+    endfunction
+
+    function automatic logic [5:0] after(input int unsigned steps);
+        logic [5:0] state;
+        state = '0;
+        for (int unsigned step = 0; step < steps; step++)
+            state = advance(state);
+        return state;
+    endfunction
+
+    localparam logic [5:0] LAST    = after(WAKE_EDGES - 1);
+    localparam logic [5:0] RESTART = after(WAKE_EDGES - GAIN_EDGES);
 
     logic       gated_clock;
     logic [1:0] sync;
+    logic [1:0] gain_sync;
+    logic       select;
+    logic       change;
     logic [5:0] count;
 
     // ------------------------------------------------------------ clock gate
@@ -36,21 +64,56 @@ module lectia_seq (
         else
             sync <= {sync[0], 1'b1};
 
-    // ------------------------------------------------------------ wake counter
+    // ------------------------------------------------------------ gain select
 
-    // Edges 1 and 2 after release fill the synchroniser and edges 3 to 54 are
-    // counted, so ready rises with edge 54, between 53 and 54 periods after pd
-    // falls.
+    always_ff @(posedge gated_clock or posedge pd)
+        if (pd)
+            gain_sync <= 2'b00;
+        else
+            gain_sync <= {gain_sync[0], gain};
+
+    assign change = gain_sync[1] ^ select;
+
+    // Until the release is synchronised the select follows the pin's first
+    // register, so it holds the pin's level before the count starts. Awake it
+    // moves only while ready is low: a change seen with ready high clears ready
+    // on that edge and reaches the switches one edge later.
+    //
+    // The select and ready are written only when they change. Icarus reports
+    // every write to a register behind an output to d_cosim, even of the same
+    // value, and each report cuts ngspice's time step. Around the model that
+    // stalled the logic bench.
+    always_ff @(posedge gated_clock or posedge pd)
+        if (pd)
+            select <= 1'b0;
+        else if (!sync[1] && select != gain_sync[0])
+            select <= gain_sync[0];
+        else if (sync[1] && !ready && change)
+            select <= gain_sync[1];
+
+    assign g80 = select;
+    assign g20 = ~select;
+
+    // ------------------------------------------------------------ wake count
+
+    // The count shifts in zeros until the release is synchronised (edges 1 and
+    // 2), so it stands at zero and ready rises with edge 54, 53 to 54 periods
+    // after pd falls. A change and a high ready hold it at RESTART, so ready
+    // rises GAIN_EDGES edges after the select edge.
     always_ff @(posedge gated_clock or posedge pd)
         if (pd)
             count <= '0;
-        else if (sync[1] && !ready)
-            count <= count + 6'd1;
+        else if (change || ready)
+            count <= RESTART;
+        else
+            count <= {count[4:0], sync[1] & ~(count[5] ^ count[4])};
 
     always_ff @(posedge gated_clock or posedge pd)
         if (pd)
             ready <= 1'b0;
-        else if (sync[1] && count == 6'(WAKE_EDGES - 1))
+        else if (ready && change)
+            ready <= 1'b0;
+        else if (!ready && !change && count == LAST)
             ready <= 1'b1;
 
 endmodule

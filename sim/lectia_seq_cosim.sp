@@ -2,12 +2,12 @@
 * lectia_seq_cosim.sp  lectia_seq as RTL under d_cosim (Icarus)
 * ============================================================================
 
-.subckt lectia_seq clk pd ready vdd vss
+.subckt lectia_seq clk pd gain ready g20 g80 vdd vss
 
-* d_cosim takes the module's inputs in declaration order (clk, pd)
-abridge_in  [clk pd]     [clk_d pd_d] seq_receiver
-acosim      [clk_d pd_d] [ready_d]    seq_rtl
-abridge_out [ready_d]    [ready]      seq_driver
+* d_cosim takes the module's inputs, then its outputs, in declaration order
+abridge_in  [clk pd gain]         [clk_d pd_d gain_d]  seq_receiver
+acosim      [clk_d pd_d gain_d]   [ready_d g20_d g80_d] seq_rtl
+abridge_out [ready_d g20_d g80_d] [ready g20 g80]      seq_driver
 
 * The receiver has one threshold at half the corner's supply. A band between
 * in_low and in_high passes through X, and the RTL would then count two rising
@@ -15,8 +15,11 @@ abridge_out [ready_d]    [ready]      seq_driver
 .model seq_receiver adc_bridge (in_low={vdd/2} in_high={vdd/2}
 +                               rise_delay=20p fall_delay=20p)
 
-* signoff replaces $ROOT in included files too and links the .vvp into the
-* run folder. Build it with sim/build_seq.sh before any run.
+* ngspice lowers the case of every path in sim_args, so this one must reach
+* Icarus through a link with a lower-case name. signoff fills in $ROOT, links
+* the .vvp into the run folder under such a name and rewrites the path, and
+* meas.logic and meas.model do the same in their own run folders. Build the
+* .vvp with sim/build_seq.sh before any run.
 .model seq_rtl d_cosim (simulation="ivlng"
 +                       sim_args=["$ROOT/build/seq/lectia_seq.vvp"]
 +                       delay=150p)

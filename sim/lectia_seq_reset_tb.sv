@@ -12,11 +12,21 @@ module lectia_seq_reset_tb;
     localparam real STEP   = 0.5;      // ns between samples
 
     logic             pd;
+    logic             gain;
     logic [LANES-1:0] clk;
     logic [LANES-1:0] ready;
+    logic [LANES-1:0] g20;
+    logic [LANES-1:0] g80;
     logic [LANES-1:0] armed;
     int unsigned      unknowns;
     int unsigned      rises [LANES];
+    int unsigned      selects [LANES];
+
+    // Icarus reports any indexed bits in one concatenation as unknown, so each
+    // output is tested alone.
+    function automatic bit unknown(input int lane);
+        return $isunknown(ready[lane]) || $isunknown(g20[lane]) || $isunknown(g80[lane]);
+    endfunction
 
     // ------------------------------------------------------------ lanes
 
@@ -31,7 +41,10 @@ module lectia_seq_reset_tb;
         lectia_seq dut (
             .clk   (clk[lane]),
             .pd    (pd),
-            .ready (ready[lane])
+            .gain  (gain),
+            .ready (ready[lane]),
+            .g20   (g20[lane]),
+            .g80   (g80[lane])
         );
 
         initial begin
@@ -57,12 +70,17 @@ module lectia_seq_reset_tb;
             armed[lane] = 1'b1;
         end
 
-        always @(ready[lane]) begin
-            if (armed[lane] && $isunknown(ready[lane]))
+        always @(ready[lane] or g20[lane] or g80[lane])
+            if (armed[lane] && unknown(lane))
                 unknowns++;
+
+        always @(posedge ready[lane])
             if (ready[lane] === 1'b1)
                 rises[lane]++;
-        end
+
+        always @(posedge g80[lane])
+            if (g80[lane] === 1'b1)
+                selects[lane]++;
     end
 
     // ------------------------------------------------------------ samples
@@ -72,7 +90,7 @@ module lectia_seq_reset_tb;
         #(STEP / 10);
         forever begin
             for (int lane = 0; lane < LANES; lane++)
-                if (armed[lane] && $isunknown(ready[lane]))
+                if (armed[lane] && unknown(lane))
                     unknowns++;
             #STEP;
         end
@@ -88,8 +106,10 @@ module lectia_seq_reset_tb;
     // second count and released again.
     initial begin
         unknowns = 0;
-        for (int lane = 0; lane < LANES; lane++)
+        for (int lane = 0; lane < LANES; lane++) begin
             rises[lane] = 0;
+            selects[lane] = 0;
+        end
         pd = 1'bx;
         reach(1.3);     pd = 1'b1;
         reach(200.7);   pd = 1'b0;
@@ -103,10 +123,28 @@ module lectia_seq_reset_tb;
         if (armed !== '1)
             $fatal(1, "reset_test: lanes %b never saw %0d clk edges with pd high", ~armed, BOUND);
         for (int lane = 0; lane < LANES; lane++)
-            $display("reset_test: lane %0d  ready rose %0d times", lane, rises[lane]);
+            $display("reset_test: lane %0d  ready rose %0d times, g80 %0d times", lane,
+                     rises[lane], selects[lane]);
         $display("reset_unknowns = %0d", unknowns);
         $display("reset_test_end");
         $finish;
+    end
+
+    // ------------------------------------------------------------ gain
+
+    // gain is unknown until pd has been high for a while, so the first release
+    // is at the second gain. It then changes with ready high, in sleep, for
+    // 10 ns in the second count (which some lanes' edges miss), in the pd pulse
+    // and with ready high again.
+    initial begin
+        gain = 1'bx;
+        reach(150.3);   gain = 1'b1;
+        reach(1300.3);  gain = 1'b0;
+        reach(1450.3);  gain = 1'b1;
+        reach(1800.3);  gain = 1'b0;
+        reach(1810.3);  gain = 1'b1;
+        reach(2050.3);  gain = 1'b0;
+        reach(3200.3);  gain = 1'b1;
     end
 
 endmodule

@@ -50,16 +50,26 @@ def test_corners_in_file_order():
 
 
 def test_log_figures_as_printed():
-    run = crossings.read_log(CASES / "logs" / "dc" / f"{SLOW}.log", "dc", SLOW)
+    run, high = crossings.read_log(CASES / "logs" / "dc" / f"{SLOW}.log", "dc", SLOW)
     assert run.figures == {"out_25ua_v": "0.79012", "m6d_gate_below_vdd_v": "0.20515",
                            "zt_error_pct": "-0.29"}
     assert run.status == 0
     assert run.message == ""
     assert run.command.endswith(f"dc --corner {SLOW} --samples 0 --out build/crossings/dc/{SLOW} -j 1")
+    assert (run.at, run.label, run.folder) == ((), SLOW, SLOW)
+    assert high.figures["zt_error_pct"] == "0.45"
+    assert high.at == (("gain_high", 1.0),)
+    assert (high.label, high.folder) == (f"{SLOW} gain_high=1", f"{SLOW}_gain_high_1")
+
+
+def test_missed_rows_go_to_their_runs():
+    run, high = crossings.read_log(CASES / "logs" / "dc" / f"{FAST}.log", "dc", FAST)
+    assert run.missed == [f"row transimpedance_error, missed: -0.31 (at least -0.3, at most 0.3) at {FAST}"]
+    assert len(high.missed) == 1 and high.missed[0].startswith("row transimpedance_error_high_gain")
 
 
 def test_failed_run_keeps_its_message():
-    run = crossings.read_log(CASES / "logs" / "wake" / f"{FAST}.log", "wake", FAST)
+    [run] = crossings.read_log(CASES / "logs" / "wake" / f"{FAST}.log", "wake", FAST)
     assert run.figures == {}
     assert run.status == 1
     assert run.message.startswith("the post of bench wake exited with 1")
@@ -92,7 +102,7 @@ def test_own_rows_apart(tmp_path, logs):
     output = tmp_path / "crossings.rst"
     sentences = crossings.write(CONFIG, logs, output, BENCHES, LIMITS, [OWN])
     own = [sentence for is_own, sentence in sentences if is_own]
-    assert len(own) == 1
+    assert len(own) == 2
     assert f"dc bench at {SLOW} gives m6d_gate_below_vdd_v = 0.20515 V" in own[0]
     assert "outside row gate_room (at least 0.3 V)" in own[0]
     assert sum(not is_own for is_own, _ in sentences) == 3
@@ -139,7 +149,9 @@ def test_cut_short_log_fails(tmp_path, logs):
     ("zt_error_pct=-0.29", "zt_error_pct=-0.2x9", "not a number"),
     ("zt_error_pct=-0.29", "zt_error_pct=nan", "not finite"),
     ("out_25ua_v=0.79012", "out_25ua_v 0.79012", "mixes figures and text"),
-    (f"dc {SLOW}: ", "dc: ", "expected 1"),
+    (f"dc {SLOW}: ", "dc: ", "holds no run without conditions"),
+    (f"dc {SLOW} gain_high=1: ", f"dc {SLOW}: ", "two lines"),
+    (f"{SLOW} gain_high=1: ", f"{SLOW} gain_high=one: ", "not numbers"),
     (f"command: signoff sim", "signoff sim", "first line"),
     (f"--corner {SLOW}", f"--corner {FAST}", "not signoff sim of dc"),
 ])
@@ -176,7 +188,7 @@ def test_command_exit_status(tmp_path, logs):
     output = tmp_path / "crossings.rst"
     result = command("table", CONFIG, logs, output, *BENCHES, "--limits", LIMITS, "--own", OWN)
     assert result.returncode == 1
-    assert "3 failures against the specification and 1 against own rows" in result.stderr
+    assert "3 failures against the specification and 2 against own rows" in result.stderr
     assert output.is_file()
 
     (logs / "dc" / f"{SLOW}.log").write_text("command: signoff sim\n")
@@ -229,7 +241,8 @@ def test_mixed_netlists_listed(tmp_path, logs):
     text = (tmp_path / "crossings.rst").read_text()
     assert "did not all take the same netlists" in text
     assert f"- no cell extracted: dc at {SLOW}" in text
-    assert f"- lectia_ota extracted: dc at {FAST}, wake at {SLOW}" in text
+    assert (f"- lectia_ota extracted: dc at {SLOW} gain_high=1, dc at {FAST}, dc at {FAST} gain_high=1, "
+            f"wake at {SLOW}") in text
 
 
 def test_missing_cell_file_fails(tmp_path, logs):
@@ -254,3 +267,90 @@ def test_failed_exit_without_missed_row(tmp_path, logs):
     edit(path, "exit: 0", "exit: 1")
     sentences = write(logs, tmp_path / "crossings.rst")
     assert any(f"dc bench at {SLOW} exited with 1" in sentence for sentence in sentences)
+
+
+# ----------------------------------------------------------------------------
+# second gain: each run judged against its own rows
+# ----------------------------------------------------------------------------
+
+def test_second_gain_judged_against_its_own_rows(tmp_path, logs):
+    # own row at gain_high=1 is -0.2 to 0.5 %: 0.52 fails it and 0.45 holds, though 0.45 is
+    # outside the base row; the base -0.29 holds its own row, though outside the second gain's
+    sentences = crossings.write(CONFIG, logs, tmp_path / "crossings.rst", BENCHES, LIMITS, [OWN])
+    text = " ".join(sentence for _, sentence in sentences)
+    assert (f"The dc bench at {FAST} gain_high=1 gives zt_error_pct = 0.52 %, outside row "
+            "transimpedance_error_high_gain (-0.2 to 0.5 %).") in text
+    assert "0.45" not in text
+    assert "-0.29" not in text
+    assert "= 0.1 V" not in text
+    assert sum("gain_high=1" in sentence for _, sentence in sentences) == 1
+
+
+def test_second_gain_tables(tmp_path, logs):
+    output = tmp_path / "crossings.rst"
+    crossings.write(CONFIG, logs, output, BENCHES, LIMITS, [OWN])
+    text = output.read_text()
+    assert "dc bench at gain_high=1\n" in text
+    base = text[text.index("3.1 dc bench"):text.index("3.2 dc bench at gain_high=1")]
+    high = text[text.index("3.2 dc bench at gain_high=1"):text.index("3.3 wake bench")]
+    assert "-0.31 FAIL" in base and "0.52" not in base
+    assert "0.52 FAIL" in high and "0.45\n" in high and "0.45 FAIL" not in high
+    assert "0.1 FAIL" not in high
+    assert "transimpedance_error_high_gain  own" in text
+
+
+def worst_line(text, row, at="-"):
+    part = text[text.index("4 Worst figures"):text.index("5 Failures")]
+    found = [line.split() for line in part.splitlines() if line.startswith(f"{row} ")]
+    found = [cells for cells in found if cells[1] == at]
+    assert len(found) == 1, part
+    return found[0]
+
+
+def test_worst_figure_of_each_row(tmp_path, logs):
+    output = tmp_path / "crossings.rst"
+    crossings.write(CONFIG, logs, output, BENCHES, LIMITS, [OWN])
+    text = output.read_text()
+    assert worst_line(text, "transimpedance_error")[-4:] == ["-0.31", "%", FAST, "FAIL"]
+    assert worst_line(text, "transimpedance_error_high_gain", "gain_high=1")[-4:] == ["0.52", "%", FAST, "FAIL"]
+    assert worst_line(text, "gate_room")[-4:] == ["0.20515", "V", SLOW, "FAIL"]
+    assert worst_line(text, "wake_settle")[-8:] == ["1.0", "us", SLOW, "FAIL,", "1", "run", "without", "it"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_both_orders(order):
+    limit = crossings.Limit("transimpedance_error_high_gain", "dc.zt_error_pct", -0.2, 0.5, "%", True,
+                            (("gain_high", 1.0),))
+    runs = [crossings.Run("dc", corner, "", 0, (("gain_high", "1"),), {"zt_error_pct": value})
+            for corner, value in ((SLOW, "0.45"), (FAST, "-0.18"), ("ss_wcs_1p32V_m40C", "0.1"))][::order]
+    runs.append(crossings.Run("dc", "ff_bcs_1p08V_125C", "", 0, (), {"zt_error_pct": "0.49"}))
+    [(found, text, corner, short)] = crossings.worst(runs, {"dc.zt_error_pct": [limit]}, ["dc"])
+    assert (text, corner, short) == ("-0.18", FAST, 0)
+
+
+def test_missing_second_gain_run_fails(tmp_path, logs):
+    path = logs / "dc" / f"{SLOW}.log"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "gain_high=1:" not in line))
+    write(logs, tmp_path / "crossings.rst")
+    with pytest.raises(CrossingError, match="holds no run gain_high=1"):
+        crossings.write(CONFIG, logs, tmp_path / "crossings.rst", BENCHES, LIMITS, [OWN])
+
+
+def test_missed_row_of_no_run_fails(tmp_path, logs):
+    edit(logs / "dc" / f"{FAST}.log", f"at {FAST} gain_high=1", f"at {FAST} gain_high=2")
+    with pytest.raises(CrossingError, match="names no run"):
+        write(logs, tmp_path / "crossings.rst")
+
+
+def test_second_gain_cell_file_missing_fails(tmp_path, logs):
+    (logs / "dc" / FAST / "spec" / "dc" / f"{FAST}_gain_high_1" / "cells.spice").unlink()
+    with pytest.raises(CrossingError, match=f"{FAST}_gain_high_1/cells.spice is missing"):
+        write(logs, tmp_path / "crossings.rst")
+
+
+def test_benches_not_run_listed(tmp_path, logs):
+    output = tmp_path / "crossings.rst"
+    crossings.write(CONFIG, logs, output, ["dc"], LIMITS, [OWN])
+    text = output.read_text()
+    assert "were not run at the\ncrossing corners, so those rows are not judged here:\nlogic, wake." in text
+    assert "wake bench" not in text

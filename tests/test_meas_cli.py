@@ -14,8 +14,13 @@ CASES = ROOT / "tests" / "cases" / "meas"
 FIGURES = {
     "dc":    ["zt_error_pct"],
     "ac":    ["bw_mhz", "peaking_db"],
-    "loop":  ["pm_deg", "crossover_mhz", "dc_gain_db"],
+    "loop":  ["pm_deg", "crossover_mhz", "dc_gain_db",
+              "pm_high_gain_deg", "crossover_high_gain_mhz", "dc_gain_high_gain_db"],
     "wake":  ["settle_us", "ready_us", "ready_margin_us"],
+    "gain":  ["change1_settle_us", "change1_ready_us", "change1_lead_ns",
+              "change2_settle_us", "change2_ready_us", "change2_lead_ns",
+              "change_settle_us", "change_ready_us", "change_ready_margin_us",
+              "change_ready_lead_ns"],
     "sleep": ["floating_nodes"],
 }
 # these write their own records in their tests, and have garbled cases here only
@@ -59,3 +64,9 @@ def test_argument_overrides_environment(tmp_path):
     result = post("dc", str(CASES / "ngspice"), folder=tmp_path)
     assert result.returncode == 0, result.stderr
     assert result.stdout == "zt_error_pct = 0.2\n"
+
+
+def test_second_gain_dc_folder():
+    result = post("dc", str(CASES / "ngspice" / "high_gain"))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "zt_error_pct = -0.1\n"

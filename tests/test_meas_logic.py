@@ -1,6 +1,7 @@
 # ============================================================================
 # test_meas_logic.py : sequencer self-check and reset test
 # ============================================================================
+import dataclasses
 import shutil
 import sys
 from collections import Counter
@@ -18,9 +19,10 @@ from meas import logic
 from meas.common import MeasError
 from test_meas_cli import post
 
-PLAN = logic.plan(50e6, 1e-6, 0)
-FIRST, FOURTH = PLAN.releases[0], PLAN.releases[-1]
+PLAN = logic.plans()[0]
+FIRST, SECOND, FOURTH = PLAN.releases[0], PLAN.releases[1], PLAN.releases[-1]
 FIRST_SLEEP = PLAN.sleeps[0]
+UP = PLAN.gains[0][0]
 VDD = records.VDD
 
 
@@ -36,6 +38,26 @@ def write_runs(folder, spoiled=None, **options):
 
 
 # ----------------------------------------------------------------------------
+# counts from the RTL
+# ----------------------------------------------------------------------------
+
+def test_counts_follow_the_rtl():
+    assert logic.RELEASE_EDGE == 54
+    assert logic.GAIN_EDGES == 40
+
+
+@pytest.mark.parametrize("text", [
+    "localparam int unsigned WAKE_EDGES = 52;\n",
+    "localparam int unsigned GAIN_EDGES = 40;\nlocalparam int unsigned GAIN_EDGES = 44;\n",
+    "localparam int unsigned GAIN_EDGES = forty;\n",
+    "",
+])
+def test_rtl_without_one_gain_count_fails(text):
+    with pytest.raises(MeasError, match="GAIN_EDGES"):
+        logic.rtl_count("GAIN_EDGES", text)
+
+
+# ----------------------------------------------------------------------------
 # known answer and each check made to fail
 # ----------------------------------------------------------------------------
 
@@ -44,22 +66,38 @@ def test_known_answer_passes_at_every_run(item):
     assert checks(item=item) == {}
 
 
+# Each plan has four releases (the third cut short by a pd pulse, the fourth with the clock
+# stopped), and awake gain changes up and down, a pulse of the pin that holds a clk edge, and a
+# change taken back during its count, which restarts it.
 FAULTS = {
     "ready_at_edge_50":     ({"edge": 50},                      {"early": 2, "count": 3}),
     "ready_at_edge_53":     ({"edge": 53},                      {"count": 3}),
     "ready_at_edge_55":     ({"edge": 55},                      {"count": 3}),
     "slow_clock":           ({"item": logic.plan(1 / 23e-9, 1e-6, 0)}, {"late": 2}),
-    "ready_behind_edge":    ({"rise_delay": 4e-9},              {"count": 3}),
+    "ready_behind_edge":    ({"rise_delay": 4e-9},              {"count": 7}),
     "ready_behind_pd":      ({"fall_delay": 4e-9},              {"fall": 2}),
-    "out_slow":             ({"tau": 400e-9},                   {"settle": 3}),
+    "out_slow":             ({"tau": 300e-9},                   {"settle": 5}),
     "count_kept_by_pulse":  ({"restart": False},                {"early": 1, "count": 1}),
     "ready_by_time":        ({"timer": True},                   {"stop": 1, "count": 1}),
-    "ready_glitch":         ({"extra": [(FIRST + 1.3e-6, 0.0), (FIRST + 1.31e-6, VDD)]},
+    "ready_glitch":         ({"extra": [(FIRST + 1.25e-6, 0.0), (FIRST + 1.26e-6, VDD)]},
                              {"hold": 1}),
     "ready_in_sleep":       ({"extra": [(FIRST_SLEEP + 0.1e-6, VDD),
                                         (FIRST_SLEEP + 0.11e-6, 0.0)]},
                              {"sleep": 1}),
     "ready_inverted":       ({"invert": True},                  {"sleep": 3, "fall": 1, "early": 4}),
+
+    # gain path
+    "gain_ready_early":     ({"extra": [(UP + 0.4e-6, VDD)]},   {"early": 1, "count": 1}),
+    "gain_edge_39":         ({"gain_edge": logic.GAIN_EDGES - 1}, {"count": 4}),
+    "gain_edge_41":         ({"gain_edge": logic.GAIN_EDGES + 1}, {"count": 4}),
+    "gain_edge_doubled":    ({"gain_edge": 2 * logic.GAIN_EDGES}, {"count": 4, "late": 4}),
+    "select_on_clear":      ({"select_on_clear": True},         {"lead": 4}),
+    "select_before_clear":  ({"clear_late": True},              {"lead": 5, "hold": 3, "settle": 4}),
+    "pin_ignored":          ({"ignore_pin": True},              {"select": 2}),
+    "select_kept_in_sleep": ({"keep_in_sleep": True},           {"sleep": 2, "select": 2}),
+    "g20_behind_g80":       ({"g20_delay": 5e-9},               {"sleep": 2, "select": 3}),
+    "select_glitch":        ({"extra_select": [(FIRST + 0.6e-6, 1), (FIRST + 0.62e-6, 0)]},
+                             {"select": 2}),
 }
 
 
@@ -81,10 +119,55 @@ def test_every_check_has_a_failing_case():
     {"item": logic.plan(1 / 22e-9, 1e-6, 0)},
     {"rise_delay": 1e-9},
     {"fall_delay": 1e-9},
-    {"tau": 200e-9},
-], ids=["clock_22ns", "ready_1ns_behind_edge", "ready_1ns_behind_pd", "out_tau_200ns"])
+    {"tau": 150e-9},
+    {"g20_delay": 1e-9},
+], ids=["clock_22ns", "ready_1ns_behind_edge", "ready_1ns_behind_pd", "out_tau_150ns",
+        "g20_1ns_behind_g80"])
 def test_margin_inside_bound_passes(options):
     assert checks(**options) == {}
+
+
+# ----------------------------------------------------------------------------
+# gain changes
+# ----------------------------------------------------------------------------
+
+def test_lead_failure_names_its_change():
+    failures = logic.check_record("case", records.record(select_on_clear=True))
+    moves = [failure.message for failure in failures if failure.check == "lead"]
+    assert moves[0].startswith("case: lead: switch move at")
+    assert f"{(UP + 3 * PLAN.period) * 1e6:.2f}" in moves[0]
+
+
+def test_missed_short_pulse_of_the_pin_passes():
+    # in odd runs the pin's short pulse holds no clk edge and the sequencer never sees it
+    item = logic.plans()[1]
+    blip, blip_end = item.gains[2][0], item.gains[3][0]
+    assert not any(blip < moment < blip_end for moment in item.clock)
+    assert checks(item=item) == {}
+
+
+def test_caught_short_pulse_clears_ready_without_a_move():
+    item = logic.plans()[0]
+    blip, blip_end = item.gains[2][0], item.gains[3][0]
+    assert any(blip < moment < blip_end for moment in item.clock)
+    columns = records.record(item=item)
+    half = columns["vdd"] / 2
+    falls = logic.edges(columns["time"], columns["ready"] - half, rising=False)
+    moves = logic.crossings(columns["time"], columns["g80"] - half)
+    assert any(blip < fall < blip + 4 * item.period for fall in falls)
+    assert not any(blip < move < blip + 0.5e-6 for move in moves)
+
+
+@pytest.mark.parametrize("order", ["small_first", "large_first"])
+def test_settle_reports_the_larger_error_in_either_order(order):
+    # two spikes on out while ready is high after the first release, 1.5 % and 3 % of its final
+    rise = FIRST + logic.RELEASE_EDGE * PLAN.period
+    sizes = (0.015, 0.03) if order == "small_first" else (0.03, 0.015)
+    spikes = [(rise + 0.05e-6, sizes[0] * records.FINALS[0]),
+              (rise + 0.2e-6, sizes[1] * records.FINALS[0])]
+    failures = logic.check_record("case", records.record(spikes=spikes))
+    assert [failure.check for failure in failures] == ["settle"]
+    assert "out is 3% from" in failures[0].message
 
 
 # ----------------------------------------------------------------------------
@@ -114,6 +197,13 @@ def test_known_runs_give_no_failures(tmp_path):
     assert result.stdout == "failures = 0\n"
 
 
+def test_select_fault_counted_from_the_command(tmp_path):
+    write_runs(tmp_path, logic.plans()[2].name, select_on_clear=True)
+    result = post("logic", "--tables", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "failures = 4\n"
+
+
 # ----------------------------------------------------------------------------
 # missing and garbled tables
 # ----------------------------------------------------------------------------
@@ -127,7 +217,21 @@ def test_missing_table_fails(tmp_path):
     assert "missing" in result.stderr
 
 
-@pytest.mark.parametrize("garbled", sorted(path.name for path in (CASES / "garbled").iterdir()))
+GARBLED = {
+    "six_columns.dat":    "has 6 columns",
+    "header_only.dat":    "no data rows",
+    "no_names.dat":       "no line of vector names",
+    "not_a_number.dat":   "not finite",
+    "short_row.dat":      "8 values, expected 9",
+    "time_backwards.dat": "does not increase",
+}
+
+
+def test_every_garbled_case_is_listed():
+    assert sorted(path.name for path in (CASES / "garbled").iterdir()) == sorted(GARBLED)
+
+
+@pytest.mark.parametrize("garbled", sorted(GARBLED))
 def test_garbled_table_fails(tmp_path, garbled):
     write_runs(tmp_path)
     shutil.copy(CASES / "garbled" / garbled, tmp_path / logic.plans()[0].name / logic.TABLE)
@@ -135,6 +239,7 @@ def test_garbled_table_fails(tmp_path, garbled):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "meas.logic:" in result.stderr
+    assert GARBLED[garbled] in result.stderr
 
 
 def test_short_run_fails(tmp_path):
@@ -150,10 +255,21 @@ def test_short_run_fails(tmp_path):
 
 def test_other_stimulus_fails(tmp_path):
     write_runs(tmp_path)
-    records.write(tmp_path / PLAN.name / logic.TABLE, records.record(item=logic.plans()[1]))
+    other = next(item for item in logic.plans()[1:] if item.end >= PLAN.end)
+    records.write(tmp_path / PLAN.name / logic.TABLE, records.record(item=other))
     result = post("logic", "--tables", str(tmp_path))
     assert result.returncode != 0
     assert "not as planned" in result.stderr
+
+
+def test_gain_pin_left_out_fails(tmp_path):
+    write_runs(tmp_path)
+    columns = records.record(item=logic.plans()[1])
+    columns["gain"] = 0 * columns["gain"]
+    records.write(tmp_path / logic.plans()[1].name / logic.TABLE, columns)
+    result = post("logic", "--tables", str(tmp_path))
+    assert result.returncode != 0
+    assert "gain changes 0 times" in result.stderr
 
 
 def test_record_awake_from_start_fails():
@@ -177,9 +293,31 @@ def test_record_without_release_fails():
 def test_run_folder_names_no_root_variable(tmp_path):
     work = logic.prepare(tmp_path, PLAN)
     for path in work.iterdir():
-        assert "$ROOT" not in path.read_text(), path.name
-    assert str(logic.COSIM) in (work / "lectia_seq_cosim.sp").read_text()
+        if path.suffix != ".vvp":
+            assert "$ROOT" not in path.read_text(), path.name
     assert ".include lectia_seq_cosim.sp" in (work / logic.DECK.name).read_text()
+
+
+def test_run_folder_reaches_the_image_through_a_lower_case_link(tmp_path):
+    work = logic.prepare(tmp_path / "RunFolder", PLAN)
+    view = (work / "lectia_seq_cosim.sp").read_text()
+    assert 'sim_args=["./lectia_seq.vvp"]' in view
+    assert str(logic.COSIM) not in view
+    link = work / "lectia_seq.vvp"
+    assert link.is_symlink() and link.resolve() == logic.COSIM.resolve()
+
+
+def test_stimulus_drives_the_gain_pin():
+    text = logic.stimulus(PLAN)
+    assert "vgains gains  0      pwl(" in text
+    assert text.count("{vdd}") > 2 * len(PLAN.clock)
+
+
+def test_time_out_follows_the_run_length():
+    longer = dataclasses.replace(PLAN, end=2 * PLAN.end)
+    step = logic.STEP_TIME_OUT * PLAN.end / logic.MAX_STEP
+    assert logic.time_out(PLAN) == pytest.approx(logic.BASE_TIME_OUT + step)
+    assert logic.time_out(longer) == pytest.approx(logic.BASE_TIME_OUT + 2 * step)
 
 
 def test_missing_cosim_image_fails(tmp_path, monkeypatch):
@@ -219,6 +357,14 @@ def test_reset_test_passes_on_rtl(tmp_path):
     assert logic.reset_test(tmp_path) == 0
 
 
+def broken_rtl(tmp_path, old, new):
+    text = logic.RTL.read_text()
+    assert text.count(old) == 1
+    broken = tmp_path / "lectia_seq.sv"
+    broken.write_text(text.replace(old, new))
+    return broken
+
+
 def test_reset_test_counts_unreset_ready(tmp_path, monkeypatch):
     # ready reset only on the gated clock, which stands still in sleep
     text = logic.RTL.read_text()
@@ -226,6 +372,14 @@ def test_reset_test_counts_unreset_ready(tmp_path, monkeypatch):
     assert "ready <=" in ready_block
     broken = tmp_path / "lectia_seq.sv"
     broken.write_text(head + "always_ff @(posedge gated_clock)" + ready_block)
+    monkeypatch.setattr(logic, "RTL", broken)
+    assert logic.reset_test(tmp_path) > 0
+
+
+def test_reset_test_counts_unreset_select(tmp_path, monkeypatch):
+    # the select left out of the sleep reset keeps its unknown start in sleep
+    broken = broken_rtl(tmp_path, "        if (pd)\n            select <= 1'b0;\n        else if",
+                        "        if (pd)\n            ;\n        else if")
     monkeypatch.setattr(logic, "RTL", broken)
     assert logic.reset_test(tmp_path) > 0
 

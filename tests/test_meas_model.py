@@ -1,7 +1,9 @@
 # ============================================================================
 # test_meas_model.py : model fits against known answers
 # ============================================================================
+import itertools
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -25,8 +27,10 @@ def write(path, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def closed_loop_sweep(gain, rf=20e3, cf=1.5e-12, cin=0.3e-12, cline=1e-12):
-    """Nodes and currents of the TIA loop for a given OTA gain, 1 A drawn at the source."""
+def closed_loop_sweep(gain, rf=20e3, cf=1.5e-12, cin=0.3e-12, cline=1e-12, rforce=0.0):
+    """Nodes and currents of the TIA loop for a given OTA gain, 1 A drawn at the source.
+
+    The pin sits behind the force switch, whose drop is left out of the loop (line at the end)."""
     s = 2j * np.pi * FREQUENCY
     feedback = 1 / rf + s * cf
     # out = -A inn; source current = (out - inn) Yf - inn s (cin + cline)
@@ -34,13 +38,13 @@ def closed_loop_sweep(gain, rf=20e3, cf=1.5e-12, cin=0.3e-12, cline=1e-12):
     out = -gain * inn
     pin = -(inn * s * cin + (inn - out) * feedback)
     source = pin - inn * s * cline
-    return {"frequency": FREQUENCY, "out": out, "ref": 0 * out, "inn": inn, "pin": pin,
-            "source": source}, feedback
+    return {"frequency": FREQUENCY, "out": out, "ref": 0 * out, "inn": inn, "end": inn,
+            "iin": inn - rforce * pin, "pin": pin, "source": source}, feedback
 
 
 def write_sweep(path, sweep):
     columns = {"frequency": sweep["frequency"]}
-    for name in ("out", "ref", "inn", "pin", "source"):
+    for name in ("out", "ref", "inn", "end", "iin", "pin", "source"):
         columns[f"{name}re"] = sweep[name].real
         columns[f"{name}im"] = sweep[name].imag
     write(path, columns)
@@ -82,6 +86,32 @@ def test_two_pole_fit_needs_the_band():
         model.fit_gain([(few, model.two_pole(1000, 20e3, 1e8, np.inf, few))])
 
 
+# ---------------------------------------------------------------- OTA at the second gain
+
+def test_card_names_each_gain():
+    fitted = {"a0": 2200, "f1": 22e3, "f2": 60e6, "fz": -330e6, "miss": 0.002}
+    assert model.ota_card(fitted, "_high") == {"a0_high": 2200, "f1_high": 22e3, "f2_high": 60e6,
+                                                "fz_high": -330e6}
+    assert model.ota_card(fitted)["fz"] == -330e6
+
+
+def test_second_gain_fit_known_answer():
+    # half of Cc out: the gain-bandwidth product doubles and the zero moves out
+    base = model.fit_gain([(FREQUENCY, model.two_pole(1100, 18e3, 110e6, -80e6, FREQUENCY))])
+    second = model.fit_gain([(FREQUENCY, model.two_pole(2200, 18e3, 60e6, -320e6, FREQUENCY))])
+    card = {**model.ota_card(base), **model.ota_card(second, "_high")}
+    assert card["a0_high"] * card["f1_high"] == pytest.approx(2 * card["a0"] * card["f1"], rel=1e-2)
+    assert card["f2_high"] == pytest.approx(60e6, rel=1e-2)
+    assert card["fz_high"] == pytest.approx(-320e6, rel=5e-2)
+
+
+@pytest.mark.parametrize("broken", [{"a0": 0}, {"f1": -20e3}, {"f2": np.nan}, {"fz": np.nan}])
+def test_card_rejects_a_broken_fit(broken):
+    good = {"a0": 1000, "f1": 20e3, "f2": 120e6, "fz": -80e6}
+    with pytest.raises(MeasError, match="gain fit"):
+        model.ota_card(dict(good, **broken), "_high")
+
+
 # ---------------------------------------------------------------- feedback and input
 
 def test_feedback_known_answer(tmp_path):
@@ -92,6 +122,17 @@ def test_feedback_known_answer(tmp_path):
     assert rf == pytest.approx(20e3, rel=1e-6)
     assert cf == pytest.approx(1.5e-12, rel=1e-6)
     assert admittance(1e6) == pytest.approx(1 / 20e3 + 2j * np.pi * 1e6 * 1.5e-12, rel=1e-3)
+
+
+def test_second_network_known_answer(tmp_path):
+    omega = 2 * np.pi * FREQUENCY[FREQUENCY <= 1e8]
+    write(tmp_path / "feedback_high.dat", {"frequency": omega / 2 / np.pi,
+                                           "yre": np.full(omega.size, 1 / 80e3), "yim": omega * 0.44e-12})
+    rf, cf, _ = model.fit_feedback(tmp_path, "feedback_high.dat")
+    assert rf == pytest.approx(80e3, rel=1e-6)
+    assert cf == pytest.approx(0.44e-12, rel=1e-6)
+    with pytest.raises(MeasError, match="missing"):
+        model.fit_feedback(tmp_path)
 
 
 @pytest.mark.parametrize("name, message", [("feedback_garbled.dat", "not a number"),
@@ -108,6 +149,24 @@ def test_input_capacitance_known_answer():
     assert model.fit_input(sweep, admittance) == pytest.approx(0.3e-12, rel=1e-3)
 
 
+def test_force_switch_known_answer():
+    sweep, _ = closed_loop_sweep(model.two_pole(2000, 20e3, 100e6, np.inf, FREQUENCY), rf=80e3,
+                                 cf=0.44e-12, rforce=2.4e3)
+    assert model.fit_force(sweep) == pytest.approx(2.4e3, rel=1e-6)
+    # the pin above its end, as with the end and the pin swapped
+    sweep["iin"] = 2 * sweep["end"] - sweep["iin"]
+    with pytest.raises(MeasError, match="force switch"):
+        model.fit_force(sweep)
+
+
+def test_input_capacitance_is_taken_at_the_network_end():
+    # the OTA's input behind its sense switch differs from the end, and must not enter
+    sweep, feedback = closed_loop_sweep(model.two_pole(1000, 20e3, 100e6, np.inf, FREQUENCY), cin=0.4e-12)
+    sweep["inn"] = 1.2 * sweep["end"]
+    admittance = lambda f: np.interp(f, FREQUENCY, feedback.real) + 1j * np.interp(f, FREQUENCY, feedback.imag)
+    assert model.fit_input(sweep, admittance) == pytest.approx(0.4e-12, rel=1e-3)
+
+
 # ---------------------------------------------------------------- closed loop
 
 def test_bandwidth_is_the_lower_in_both_orders(tmp_path):
@@ -122,6 +181,173 @@ def test_bandwidth_is_the_lower_in_both_orders(tmp_path):
     assert widths[3] > 1.5 * widths[2]
     # Rf Cf of 40 ns sets 4 MHz, and the input capacitance with A0/(1 + s/p1) adds a little
     assert 3.9e6 < widths[2] < 4.6e6
+
+
+def test_second_gain_bandwidth_is_the_lowest_in_every_order(tmp_path):
+    gain = model.two_pole(1000, 40e3, 100e6, np.inf, FREQUENCY)
+    sweeps = [closed_loop_sweep(gain, rf=80e3, cf=cf)[0] for cf in (0.4e-12, 0.5e-12, 0.6e-12)]
+    widths = []
+    for order in itertools.permutations(range(3)):
+        for filename, index in zip(model.SECOND_SWEEPS, order):
+            write_sweep(tmp_path / filename, sweeps[index])
+        widths.append(model.bandwidth(tmp_path, model.SECOND_SWEEPS)[0])
+    assert len(set(widths)) == 1
+    for filename in model.SECOND_SWEEPS:
+        write_sweep(tmp_path / filename, sweeps[0])
+    assert model.bandwidth(tmp_path, model.SECOND_SWEEPS)[0] > 1.3 * widths[0]
+    # 80 kOhm with 0.6 pF is 48 ns, 3.3 MHz, and the input capacitance adds a little
+    assert 3.3e6 < widths[0] < 4.2e6
+
+
+def test_selected_network_known_answer():
+    gain = model.two_pole(2000, 20e3, 100e6, np.inf, FREQUENCY)
+    base, _ = closed_loop_sweep(gain, rf=20e3, cf=1.5e-12)
+    second, _ = closed_loop_sweep(gain, rf=80e3, cf=0.44e-12)
+    model.check_selected([base], 20e3, "base")
+    model.check_selected([second], 80e3, "second")
+    # a register that kept the base gain, or a network a factor of 2 off
+    with pytest.raises(MeasError, match="not the selected"):
+        model.check_selected([second, base], 80e3, "second")
+    with pytest.raises(MeasError, match="not the selected"):
+        model.check_selected([base], 40e3, "base")
+
+
+def test_second_gain_sweep_missing_fails(tmp_path):
+    sweep, _ = closed_loop_sweep(model.two_pole(1000, 40e3, 100e6, np.inf, FREQUENCY), rf=80e3, cf=0.44e-12)
+    for filename in model.SECOND_SWEEPS[:2]:
+        write_sweep(tmp_path / filename, sweep)
+    with pytest.raises(MeasError, match="missing"):
+        model.bandwidth(tmp_path, model.SECOND_SWEEPS)
+
+
+def test_sweep_without_the_pin_voltage_fails(tmp_path):
+    sweep, _ = closed_loop_sweep(model.two_pole(1000, 20e3, 100e6, np.inf, FREQUENCY))
+    write_sweep(tmp_path / "ac_1ua.dat", sweep)
+    text = (tmp_path / "ac_1ua.dat").read_text().splitlines()
+    # drop the two columns of the pin's voltage
+    rows = [" ".join(word for index, word in enumerate(line.split()) if index not in (9, 10)) for line in text]
+    (tmp_path / "ac_1ua.dat").write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasError, match="columns"):
+        model.read_complex(tmp_path, "ac_1ua.dat")
+
+
+# ---------------------------------------------------------------- decks
+
+def test_decks_probe_each_view():
+    transistors = model.compose("benches/model_ac.sp", "lectia", [])
+    behaviour = model.compose("benches/model_ac.sp", "lectia_model", [])
+    for text in (transistors, behaviour):
+        assert "{" + "inn}" not in text and "{x20}" not in text and "{x80}" not in text
+    assert "v(xdut.x20)" in transistors and "v(xdut.x80)" in transistors and "v(xdut.inn)" in transistors
+    assert "xdut.inn" not in behaviour and "xdut.x80" not in behaviour and "v(iin)" in behaviour
+
+
+def test_decks_write_every_table():
+    sweeps = (ROOT / "benches" / "model_ac.sp").read_text()
+    for filename in (*model.BASE_SWEEPS, *model.SECOND_SWEEPS):
+        assert f"wrdata {filename}" in sweeps
+    assert "wrdata feedback_high.dat" in (ROOT / "benches" / "model_feedback.sp").read_text()
+
+
+def test_sequencer_ports_in_order(tmp_path):
+    view = tmp_path / "seq.sp"
+    view.write_text(".subckt lectia_seq clk pd gain ready g20 g80 vdd vss\n.ends\n")
+    model.check_ports(view)
+    view.write_text(".subckt lectia_seq clk g20 g80 gain pd ready vdd vss\n.ends\n")
+    with pytest.raises(MeasError, match="wires"):
+        model.check_ports(view)
+    view.write_text(".subckt lectia_seq clk pd ready vdd vss\n.ends\n")
+    with pytest.raises(MeasError, match="wires"):
+        model.check_ports(view)
+    view.write_text(".subckt other clk pd gain ready g20 g80 vdd vss\n.ends\n")
+    with pytest.raises(MeasError, match="no lectia_seq"):
+        model.check_ports(view)
+    with pytest.raises(MeasError, match="missing"):
+        model.check_ports(tmp_path / "absent.sp")
+
+
+# ---------------------------------------------------------------- the model's select
+
+SELECT_DECK = """* model select
+.include card.inc
+vdd    vdd    0      1.2
+vpd    pd     0      0
+vref   vref   0      0.3
+vsel   g80    0      {select}
+iin    iin    0      3.1u
+cline  iin    0      1p
+nmacro vdd 0 pd vref iin out g80 lectia_fit
+cload  out    0      2p
+.control
+pre_osdi {osdi}
+op
+print v(out)
+.endc
+.end
+"""
+
+
+def model_output(folder, card, select):
+    osdi = ROOT / "build" / "model" / "lectia.osdi"
+    assert osdi.is_file(), f"{osdi} is missing (make model)"
+    (folder / "card.inc").write_text(card)
+    (folder / "select.sp").write_text(SELECT_DECK.format(select=select, osdi=osdi))
+    done = subprocess.run(["ngspice", "-b", "select.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return float(next(line for line in done.stdout.splitlines() if line.startswith("v(out)")).split()[-1])
+
+
+@pytest.mark.parametrize("select, resistor", [(0, 20e3), (1.2, 80e3)])
+def test_model_select_picks_the_network(tmp_path, select, resistor):
+    card = (".model lectia_fit lectia_va (\n+ a0 = 1000\n+ f1 = 20e3\n+ rf = 20e3\n"
+            "+ rf_high = 80e3\n+ f1_high = 40e3\n+ cf_high = 0.44e-12\n+ )\n")
+    # out = vref + iin R, less the loop's error of R / A0
+    assert model_output(tmp_path, card, select) == pytest.approx(0.3 + 3.1e-6 * resistor, rel=2e-3)
+
+
+def test_model_loads_a_card_of_the_base_gain_alone(tmp_path):
+    assert model_output(tmp_path, ".model lectia_fit lectia_va (\n+ a0 = 1000\n+ )\n", 1.2) == \
+        pytest.approx(0.3 + 3.1e-6 * 80e3, rel=2e-3)
+
+
+CHANGE_DECK = """* model gain change
+.include card.inc
+vdd    vdd    0      1.2
+vpd    pd     0      0
+vref   vref   0      0.3
+vsel   g80    0      pwl(0 0 1u 0 1.0002u 1.2)
+iin    iin    0      3.1u
+cline  iin    0      1p
+nmacro vdd 0 pd vref iin out g80 lectia_fit
+cload  out    0      2p
+.control
+pre_osdi {osdi}
+tran 1n 3u
+meas tran early find v(out) at=0.99u
+meas tran late find v(out) at=2u
+meas tran top max v(out) from=1u to=3u
+print early late top
+.endc
+.end
+"""
+
+
+def test_model_gain_change_settles(tmp_path):
+    # the change must neither stall the time step nor kick out past its new value
+    osdi = ROOT / "build" / "model" / "lectia.osdi"
+    assert osdi.is_file(), f"{osdi} is missing (make model)"
+    (tmp_path / "card.inc").write_text(".model lectia_fit lectia_va (\n+ a0 = 1100\n+ f1 = 19e3\n"
+                                       "+ fz = -85e6\n+ a0_high = 2200\n+ f1_high = 22e3\n+ )\n")
+    (tmp_path / "change.sp").write_text(CHANGE_DECK.format(osdi=osdi))
+    done = subprocess.run(["ngspice", "-b", "change.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(line.replace("=", " ").split()[:2] for line in done.stdout.splitlines()
+                  if line.split() and line.split()[0] in ("early", "late", "top"))
+    assert float(values["early"]) == pytest.approx(0.3 + 3.1e-6 * 20e3, rel=2e-3)
+    assert float(values["late"]) == pytest.approx(0.3 + 3.1e-6 * 80e3, rel=2e-3)
+    assert float(values["top"]) < 0.3 + 3.1e-6 * 80e3 + 0.05
 
 
 # ---------------------------------------------------------------- wake-up and currents

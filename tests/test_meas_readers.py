@@ -21,7 +21,7 @@ SAMPLES = ROOT / "tests" / "cases" / "meas" / "ngspice"
 # ----------------------------------------------------------------------------
 
 def test_wrdata_sample():
-    table = read_table(SAMPLES, "wake_1ua.dat", ("time", "pd", "out", "ready", "vdd"))
+    table = read_table(SAMPLES, "wake_low.dat", ("time", "pd", "out", "ready", "vdd"))
     assert list(table) == ["time", "pd", "out", "ready", "vdd"]
     assert table["time"][0] == 0.0
     assert table["vdd"] == pytest.approx(np.full_like(table["time"], 1.2))
@@ -32,6 +32,14 @@ def test_columns_by_position():
     assert table["iin"][1] == pytest.approx(1e-6)
     assert table["out"][1] == pytest.approx(0.30004 + 0.02)
     assert table["copy"][1] == pytest.approx(0.32)
+
+
+def test_seven_column_sample():
+    table = read_table(SAMPLES, "gain.dat", ("time", "pd", "gain", "out", "ready", "vdd", "iin"))
+    assert table["gain"][0] == pytest.approx(1.2)
+    assert table["iin"][0] == pytest.approx(5e-6)
+    assert table["iin"][-1] == pytest.approx(7e-6)
+    assert table["time"][-1] == pytest.approx(4.5e-6)
 
 
 def test_header_required(tmp_path):
@@ -73,7 +81,7 @@ def test_transient_raw_sample():
 
 def test_complex_raw_sample():
     plot = read_raw(SAMPLES / "loop_nodes.raw")[0]
-    assert plot.names == ["frequency", "v(x1)", "v(y1)"]
+    assert plot.names == ["frequency", "v(xb1.x)", "v(xb1.y)"]
     assert np.iscomplexobj(plot.values)
     assert plot.values[0, 0] == pytest.approx(100)
 

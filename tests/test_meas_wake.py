@@ -40,8 +40,8 @@ def settle_time(tau):
 
 
 def test_exponential_settle_and_ready(tmp_path):
-    write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9), ready_at=1.5e-6)
-    write_wake(tmp_path, "wake_24ua.dat", exponential(100e-9), ready_at=1.5e-6)
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9), ready_at=1.5e-6)
+    write_wake(tmp_path, "wake_top.dat", exponential(100e-9), ready_at=1.5e-6)
     figures = wake.figures(tmp_path)
     assert figures["settle_us"] == pytest.approx(settle_time(100e-9) * 1e6, rel=2e-3)
     assert figures["ready_us"] == pytest.approx(0.5, abs=1e-4)
@@ -54,8 +54,8 @@ def test_worst_of_two_files(tmp_path, order):
     cases = [(exponential(150e-9), 1.45e-6), (exponential(100e-9), 1.6e-6)]
     if order == "second":
         cases.reverse()
-    write_wake(tmp_path, "wake_1ua.dat", cases[0][0], ready_at=cases[0][1])
-    write_wake(tmp_path, "wake_24ua.dat", cases[1][0], ready_at=cases[1][1])
+    write_wake(tmp_path, "wake_low.dat", cases[0][0], ready_at=cases[0][1])
+    write_wake(tmp_path, "wake_top.dat", cases[1][0], ready_at=cases[1][1])
     figures = wake.figures(tmp_path)
     slow, fast = settle_time(150e-9) * 1e6, settle_time(100e-9) * 1e6
     assert figures["settle_us"] == pytest.approx(slow, rel=2e-3)
@@ -70,8 +70,8 @@ def test_ringing_from_above(tmp_path):
     after = np.clip(time - RELEASE, 0, None)
     error = -0.5 * np.exp(-after / 130e-9) * np.cos(2 * np.pi * after / 200e-9)
     out = np.where(time < RELEASE, 0.3, 0.8 + error)
-    write_wake(tmp_path, "wake_1ua.dat", out, time=time)
-    write_wake(tmp_path, "wake_24ua.dat", out, time=time)
+    write_wake(tmp_path, "wake_low.dat", out, time=time)
+    write_wake(tmp_path, "wake_top.dat", out, time=time)
 
     dense = np.linspace(RELEASE, 3e-6, 2000001)
     dense_after = dense - RELEASE
@@ -83,8 +83,8 @@ def test_ringing_from_above(tmp_path):
 
 def test_settled_from_release(tmp_path):
     out = np.full_like(TIME, 0.8)
-    write_wake(tmp_path, "wake_1ua.dat", out)
-    write_wake(tmp_path, "wake_24ua.dat", out)
+    write_wake(tmp_path, "wake_low.dat", out)
+    write_wake(tmp_path, "wake_top.dat", out)
     figures = wake.figures(tmp_path)
     assert figures["settle_us"] == 0.0
     assert figures["ready_margin_us"] == pytest.approx(0.5, abs=1e-4)
@@ -94,8 +94,8 @@ def test_last_release_counts(tmp_path):
     # pd pulses once before the release, and ready falls with the second sleep
     pd = VDD - ramp(TIME, 0.1e-6, 0, VDD) + ramp(TIME, 0.3e-6, 0, VDD) - ramp(TIME, 1e-6, 0, VDD)
     ready = ramp(TIME, 0.2e-6, 0, VDD) - ramp(TIME, 0.3e-6, 0, VDD) + ramp(TIME, 1.5e-6, 0, VDD)
-    write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9), pd=pd, ready=ready)
-    write_wake(tmp_path, "wake_24ua.dat", exponential(100e-9))
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9), pd=pd, ready=ready)
+    write_wake(tmp_path, "wake_top.dat", exponential(100e-9))
     figures = wake.figures(tmp_path)
     assert figures["ready_us"] == pytest.approx(0.5, abs=1e-4)
     assert figures["settle_us"] == pytest.approx(settle_time(100e-9) * 1e6, rel=2e-3)
@@ -110,49 +110,59 @@ def test_ngspice_sample():
 
 
 def test_no_release_fails(tmp_path):
-    write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9), pd=np.zeros_like(TIME))
-    write_wake(tmp_path, "wake_24ua.dat", exponential(100e-9))
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9), pd=np.zeros_like(TIME))
+    write_wake(tmp_path, "wake_top.dat", exponential(100e-9))
     with pytest.raises(MeasError, match="pd never falls"):
         wake.figures(tmp_path)
 
 
 def test_ready_before_release_only_fails(tmp_path):
-    write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9), ready_at=0.5e-6)
-    write_wake(tmp_path, "wake_24ua.dat", exponential(100e-9))
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9), ready_at=0.5e-6)
+    write_wake(tmp_path, "wake_top.dat", exponential(100e-9))
     with pytest.raises(MeasError, match="never rises"):
         wake.figures(tmp_path)
 
 
 def test_ready_falling_again_fails(tmp_path):
     ready = ramp(TIME, 1.5e-6, 0, VDD) - ramp(TIME, 2e-6, 0, VDD)
-    write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9))
-    write_wake(tmp_path, "wake_24ua.dat", exponential(100e-9), ready=ready)
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9))
+    write_wake(tmp_path, "wake_top.dat", exponential(100e-9), ready=ready)
     with pytest.raises(MeasError, match="falls again"):
         wake.figures(tmp_path)
 
 
 def test_unsettled_end_fails(tmp_path):
     out = exponential(100e-9) + np.where(TIME > 2.96e-6, 0.05, 0)
-    write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9))
-    write_wake(tmp_path, "wake_24ua.dat", out)
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9))
+    write_wake(tmp_path, "wake_top.dat", out)
     with pytest.raises(MeasError, match="last 50 ns"):
         wake.figures(tmp_path)
 
 
-def test_missing_file_fails(tmp_path):
+@pytest.mark.parametrize("missing", ["wake_low.dat", "wake_top.dat"])
+def test_missing_file_fails(tmp_path, missing):
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9))
+    write_wake(tmp_path, "wake_top.dat", exponential(100e-9))
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasError, match=f"{missing} is missing"):
+        wake.figures(tmp_path)
+
+
+def test_old_file_names_are_not_read(tmp_path):
     write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9))
-    with pytest.raises(MeasError, match="wake_24ua.dat is missing"):
+    write_wake(tmp_path, "wake_24ua.dat", exponential(100e-9))
+    with pytest.raises(MeasError, match="wake_low.dat is missing"):
         wake.figures(tmp_path)
 
 
 def test_missing_column_fails(tmp_path):
-    write_wake(tmp_path, "wake_1ua.dat", exponential(100e-9))
-    np.savetxt(tmp_path / "wake_24ua.dat", np.column_stack([TIME, TIME, TIME, TIME]),
+    write_wake(tmp_path, "wake_low.dat", exponential(100e-9))
+    np.savetxt(tmp_path / "wake_top.dat", np.column_stack([TIME, TIME, TIME, TIME]),
                header="time v(pd) v(out) v(ready)", comments=" ")
     with pytest.raises(MeasError, match="4 columns"):
         wake.figures(tmp_path)
 
 
 def test_garbled_file_fails():
-    with pytest.raises(MeasError, match="no data rows"):
+    with pytest.raises(MeasError, match="wake_top.dat has no data rows"):
         wake.figures(CASES / "garbled")

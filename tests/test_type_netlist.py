@@ -91,3 +91,54 @@ def test_missing_cell_library_fails(tmp_path):
     result = run(CASES / "small.v", tmp_path / "out.sp", cells=tmp_path / "absent.spice")
     assert result.returncode != 0
     assert "type_netlist: error" in result.stderr
+
+
+# ---------------------------------------------------------------- port order
+
+def test_ports_in_given_order():
+    cells = type_netlist.read_cells(CASES / "cells.spice")
+    typed = type_netlist.type_netlist((CASES / "small.v").read_text(), cells, "small.v",
+                                      ports=["q", "clk", "rst_n"])
+    assert typed.splitlines()[1] == ".subckt tiny q clk rst_n vdd vss"
+    assert typed.splitlines()[2:] == (CASES / "small.sp").read_text().splitlines()[2:]
+
+
+def test_ports_from_the_command_line(tmp_path):
+    output = tmp_path / "small.sp"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "small.v"), str(output), "--cells",
+         str(CASES / "cells.spice"), "--ports", "rst_n,q,clk"],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert output.read_text().splitlines()[1] == ".subckt tiny rst_n q clk vdd vss"
+
+
+@pytest.mark.parametrize("ports", [["clk", "rst_n"], ["clk", "rst_n", "q", "d"],
+                                   ["clk", "clk", "q"], ["clk", "reset", "q"]])
+def test_ports_other_than_the_module_fail(tmp_path, ports):
+    output = tmp_path / "out.sp"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(CASES / "small.v"), str(output), "--cells",
+         str(CASES / "cells.spice"), "--ports", ",".join(ports)],
+        capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "are not the ports of tiny" in result.stderr
+    assert not output.exists()
+
+
+# ---------------------------------------------------------------- views of lectia_seq
+
+# Every SPICE view of the sequencer has the macro's port order. The gate and routed views are
+# built by make test before the tests run.
+SEQ_PORTS = ".subckt lectia_seq clk pd gain ready g20 g80 vdd vss"
+
+
+@pytest.mark.parametrize("view", ["sim/lectia_seq_cosim.sp", "build/seq/lectia_seq_gates.sp",
+                                  "build/flow/lectia_seq_routed.sp"])
+def test_sequencer_views_keep_the_port_order(view):
+    path = ROOT / view
+    assert path.is_file(), f"{view} is missing; build it with make seq flow-netlist"
+    lines = [line for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
+    assert lines == [SEQ_PORTS]

@@ -10,9 +10,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-LIMITS = "signoff/lectia.limits.toml"
-ITEM   = re.compile(r"^([a-z_][a-z0-9_]*)=(.*)$")
-DRAWN  = re.compile(r"^\* (\S+), extracted by ")
+LIMITS    = "signoff/lectia.limits.toml"
+ITEM      = re.compile(r"^([a-z_][a-z0-9_]*)=(.*)$")
+DRAWN     = re.compile(r"^\* (\S+), extracted by ")
+CONDITION = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
 
 class CrossingError(Exception):
@@ -25,10 +26,23 @@ class Run:
     corner: str
     command: str
     status: int
+    conditions: tuple = ()                         # (name, text) set beside the corner
     figures: dict = field(default_factory=dict)    # name: text as printed
     message: str = ""                              # why no figures were printed
     extracted: tuple = ()                          # cells simulated from their layout
     missed: list = field(default_factory=list)     # signoff's own lines on missed rows
+
+    @property
+    def at(self):
+        return tuple(sorted((name.lower(), float(text)) for name, text in self.conditions))
+
+    @property
+    def label(self):
+        return " ".join([self.corner] + [f"{name}={text}" for name, text in self.conditions])
+
+    @property
+    def folder(self):
+        return re.sub(r"[^\w.+-]", "_", self.label)
 
 
 @dataclass
@@ -39,6 +53,13 @@ class Limit:
     high: float = None
     unit: str = ""
     own: bool = False           # a row of the project's own, not of the specification
+    at: tuple = ()              # (name, value) of the row's own runs, such as the second gain
+
+    def margin(self, value):
+        """Distance inside the nearer limit, negative outside."""
+        sides = [value - self.low] if self.low is not None else []
+        sides += [self.high - value] if self.high is not None else []
+        return min(sides)
 
     def holds(self, value):
         return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
@@ -73,10 +94,15 @@ def corners(config):
     return found
 
 
+def conditions_text(at):
+    return " ".join(f"{name}={value:g}" for name, value in at)
+
+
 def limits(path, own=()):
     """Rows keyed by figure, BENCH.NAME: the specification's, then those of own files.
 
     Rows judged over mismatch samples are left out, as each crossing run is one nominal run.
+    A row with conditions (at) is judged only on the runs made with exactly those conditions.
     """
     rows = {}
     for source, is_own in [(path, False)] + [(name, True) for name in own]:
@@ -84,8 +110,13 @@ def limits(path, own=()):
         for spec in read_toml(source).get("spec", []):
             if ("min" not in spec and "max" not in spec) or "samples" in spec:
                 continue
+            try:
+                at = tuple(sorted((name.lower(), float(value)) for name, value in spec.get("at", {}).items()))
+            except (TypeError, ValueError):
+                raise CrossingError(f"{source}: row {spec['name']} sets a condition that is not "
+                                    "one number") from None
             limit = Limit(spec["name"], spec["figure"], spec.get("min"), spec.get("max"),
-                          spec.get("unit", ""), is_own)
+                          spec.get("unit", ""), is_own, at)
             rows.setdefault(limit.figure, []).append(limit)
             found += 1
         if not found and not is_own:
@@ -98,7 +129,7 @@ def limits(path, own=()):
 # ----------------------------------------------------------------------------
 
 def read_log(path, bench, corner):
-    """One run's log: its command, exit status and figures or failure message."""
+    """One log's runs, one for each set of conditions: command, exit status, figures or failure."""
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"{path} is missing")
@@ -113,36 +144,62 @@ def read_log(path, bench, corner):
     match = re.fullmatch(r"exit: (\d+)", lines[-1])
     if not match:
         raise CrossingError(f"{path}: the last line is not 'exit: N', so the run was cut short")
-    run = Run(bench, corner, command, int(match.group(1)))
-    run.missed = [line for line in lines[1:-1] if re.match(r"row \S+, missed", line)]
+    status = int(match.group(1))
+    missed = [line for line in lines[1:-1] if re.match(r"row \S+, missed", line)]
 
-    # the bench's line, figures or the reason there are none
-    head = f"{bench} {corner}: "
-    found = [line[len(head):] for line in lines[1:-1] if line.startswith(head)]
-    if len(found) != 1:
-        raise CrossingError(f"{path}: {len(found)} lines begin '{head.strip()}', expected 1")
-    items = [item.strip() for item in found[0].split(",")]
+    # the bench's lines, one for each set of conditions: figures or the reason there are none
+    head = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}((?: [A-Za-z_]\w*=\S+)*): (.*)$")
+    runs = []
+    for line in lines[1:-1]:
+        found = head.match(line)
+        if not found:
+            continue
+        conditions = tuple(CONDITION.match(word).groups() for word in found[1].split())
+        run = Run(bench, corner, command, status, conditions)
+        if any(other.label == run.label for other in runs):
+            raise CrossingError(f"{path}: two lines begin '{bench} {run.label}:'")
+        try:
+            run.at
+        except ValueError:
+            raise CrossingError(f"{path}: the conditions of '{bench} {run.label}' are not numbers") from None
+        run.missed = [line for line in missed if missed_at(line) == run.label]
+        read_figures(path, run, found[2])
+        runs.append(run)
+    if not runs:
+        raise CrossingError(f"{path}: no line begins '{bench} {corner}', expected 1 or more")
+    if unplaced := [line for line in missed if not any(line in run.missed for run in runs)]:
+        raise CrossingError(f"{path}: '{unplaced[0]}' names no run of the log")
+    return runs
+
+
+def missed_at(line):
+    """The corner and conditions that signoff names at the end of a missed row's line."""
+    found = re.search(r" at (\S+(?: [A-Za-z_]\w*=\S+)*)(?:;.*)?$", line)
+    return found[1] if found else None
+
+
+def read_figures(path, run, text):
+    items = [item.strip() for item in text.split(",")]
     matches = [ITEM.match(item) for item in items]
     if not any(matches):
-        run.message = found[0]
-        return run
+        run.message = text
+        return
     if not all(matches):
-        raise CrossingError(f"{path}: a line mixes figures and text: {found[0]}")
+        raise CrossingError(f"{path}: a line mixes figures and text: {text}")
     for item in matches:
-        name, text = item.groups()
+        name, value_text = item.groups()
         try:
-            value = float(text)
+            value = float(value_text)
         except ValueError:
-            raise CrossingError(f"{path}: {name}={text} is not a number") from None
+            raise CrossingError(f"{path}: {name}={value_text} is not a number") from None
         if not math.isfinite(value) or name in run.figures:
-            raise CrossingError(f"{path}: {name}={text} is not finite or printed twice")
-        run.figures[name] = text
-    return run
+            raise CrossingError(f"{path}: {name}={value_text} is not finite or printed twice")
+        run.figures[name] = value_text
 
 
 def read_cells(logs, run):
     """Cells that the run took extracted, from the cell file signoff wrote for it."""
-    path = Path(logs) / run.bench / run.corner / "spec" / run.bench / run.corner / "cells.spice"
+    path = Path(logs) / run.bench / run.corner / "spec" / run.bench / run.folder / "cells.spice"
     if not path.is_file():
         if run.message:
             return
@@ -155,26 +212,46 @@ def read_cells(logs, run):
 # judgement
 # ----------------------------------------------------------------------------
 
+def rows_of(run, rows):
+    """The rows that judge a run: its bench's, with exactly its conditions, by figure name."""
+    found = {}
+    for figure, row_list in rows.items():
+        bench, _, name = figure.partition(".")
+        chosen = [limit for limit in row_list if limit.at == run.at]
+        if bench == run.bench and chosen:
+            found[name] = chosen
+    return found
+
+
+def expected(runs, rows):
+    """Fail unless each log holds a run for every set of conditions that its bench's rows name."""
+    for bench, corner in dict.fromkeys((run.bench, run.corner) for run in runs):
+        held = {run.at for run in runs if (run.bench, run.corner) == (bench, corner)}
+        wanted = {limit.at for figure, row_list in rows.items() if figure.partition(".")[0] == bench
+                  for limit in row_list}
+        if lacking := sorted(wanted - held):
+            at = conditions_text(lacking[0]) or "without conditions"
+            raise CrossingError(f"the log of {bench} at {corner} holds no run {at}, which rows of "
+                                "the configuration need")
+
+
 def judge(runs, rows):
-    """Failures as (own, sentence), and the failing cells as (bench, corner, figure)."""
+    """Failures as (own, sentence), and the failing cells as (bench, label, figure)."""
     sentences, cells = [], set()
     for run in runs:
-        where = f"{run.bench} bench at {run.corner}"
+        where = f"{run.bench} bench at {run.label}"
         if run.message:
             sentences.append((False, f"The {where} printed no figures: {run.message}"))
             continue
         if run.status and not run.missed:
-            sentences.append((False, f"signoff sim of the {where} exited with {run.status} "
-                                     "though it printed figures and missed no row."))
-        for figure, row_list in rows.items():
-            bench, _, name = figure.partition(".")
-            if bench != run.bench:
-                continue
+            sentences.append((False, f"signoff sim of the {run.bench} bench at {run.corner} exited "
+                                     f"with {run.status} though it printed figures and missed no row."))
+        for name, row_list in rows_of(run, rows).items():
             if name not in run.figures:
                 sentences.append((all(limit.own for limit in row_list),
                                   f"The {where} did not print {name}, which row "
                                   f"{row_list[0].row} needs."))
-                cells.add((run.bench, run.corner, name))
+                cells.add((run.bench, run.label, name))
                 continue
             value = float(run.figures[name])
             for limit in row_list:
@@ -183,8 +260,29 @@ def judge(runs, rows):
                     sentences.append((limit.own,
                                       f"The {where} gives {name} = {run.figures[name]}{unit}, "
                                       f"outside row {limit.row} ({limit.text()}{unit})."))
-                    cells.add((run.bench, run.corner, name))
+                    cells.add((run.bench, run.label, name))
     return sentences, cells
+
+
+def worst(runs, rows, benches):
+    """Each judged row's worst figure over the corners: (limit, text, corner, runs without it).
+
+    The worst is the figure nearest to the row's limits or farthest outside them."""
+    found = []
+    for figure, row_list in rows.items():
+        bench, _, name = figure.partition(".")
+        if bench not in benches:
+            continue
+        for limit in row_list:
+            judged = [run for run in runs if run.bench == bench and run.at == limit.at]
+            printed = [run for run in judged if name in run.figures]
+            short = len(judged) - len(printed)
+            if not printed:
+                found.append((limit, None, None, short))
+                continue
+            chosen = min(printed, key=lambda run: limit.margin(float(run.figures[name])))
+            found.append((limit, chosen.figures[name], chosen.corner, short))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -203,7 +301,7 @@ def title(text, mark, over=False):
     return ([rule] if over else []) + [text, rule, ""]
 
 
-def document(config, corner_list, benches, runs, rows, sentences, cells):
+def document(config, logs, corner_list, benches, runs, rows, sentences, cells):
     lines = [".. Generated by signoff/crossings/crossings.py from the logs of make crossings",
              f"   (configuration {config}). Do not edit it by hand.", ""]
     lines += title("lectia crossing corners", "=", over=True)
@@ -213,7 +311,7 @@ def document(config, corner_list, benches, runs, rows, sentences, cells):
         "put fast transistors at the low supply and 125 C and slow transistors at the high supply",
         "and -40 C, with passives that follow the process. They lie outside the five corners of",
         "the specification, so they are run apart from sign-off and judged here against the",
-        "specification's limits.", ""]
+        "specification's limits and the project's own rows.", ""]
 
     # corners
     lines += title("1 Corners", "=")
@@ -227,23 +325,27 @@ def document(config, corner_list, benches, runs, rows, sentences, cells):
     # limits
     lines += title("2 Limits", "=")
     lines += ["Each figure is judged against every row that names it, as listed in the following",
-              "table. Rows of the project's own are judged too but reported apart. Rows held at",
-              "fewer corners are judged at every crossing corner, and rows held over mismatch",
+              "table. Rows of the project's own are judged too but reported apart. A row with",
+              "conditions (column At, such as gain_high=1 for the second gain) judges only the runs",
+              "made with them, and a row without judges only the runs made without any. Rows held",
+              "at fewer corners are judged at every crossing corner, and rows held over mismatch",
               "samples are left out. Figures without a row are given for information.", ""]
     body = [[limit.row, "own" if limit.own else "specification", f"``{limit.figure}``",
-             limit.text(), limit.unit or "-"]
+             conditions_text(limit.at) or "-", limit.text(), limit.unit or "-"]
             for figure, row_list in rows.items() if figure.partition(".")[0] in benches
             for limit in row_list]
-    lines += table(["Row", "Source", "Figure", "Limit", "Unit"], body) + [""]
+    lines += table(["Row", "Source", "Figure", "At", "Limit", "Unit"], body) + [""]
 
-    # results, a table a bench
+    # results, a table for each bench and set of conditions
     lines += title("3 Results", "=")
-    lines += ["A figure outside its limits is marked FAIL. A run that printed no figures is",
-              "marked with its failure, which is quoted in section 4.", ""]
+    lines += ["A bench whose rows name conditions ran once for each set at every corner, so the",
+              "dc bench, for example, ran at the base gain and with gain_high=1. A figure outside",
+              "its limits is marked FAIL. A run that printed no figures is marked with its failure,",
+              "which is quoted in section 5.", ""]
     netlists = {}
     for run in runs:
         if not run.message:
-            netlists.setdefault(run.extracted, []).append(f"{run.bench} at {run.corner}")
+            netlists.setdefault(run.extracted, []).append(f"{run.bench} at {run.label}")
     if len(netlists) == 1:
         extracted = next(iter(netlists))
         lines += [f"Every run took {' and '.join(extracted) or 'no cell'} extracted and the "
@@ -252,32 +354,51 @@ def document(config, corner_list, benches, runs, rows, sentences, cells):
         lines += ["The runs did not all take the same netlists, as listed below.", ""]
         lines += [f"- {' and '.join(extracted) or 'no cell'} extracted: {', '.join(where)}"
                   for extracted, where in netlists.items()] + [""]
-    for number, bench in enumerate(benches, 1):
-        bench_runs = [run for run in runs if run.bench == bench]
-        names = []
-        for run in bench_runs:
-            names += [name for name in run.figures if name not in names]
-        names += sorted({name for run_bench, _, name in cells if run_bench == bench} - set(names))
-        lines += title(f"3.{number} {bench} bench", "-")
-        lines += [f"The {bench} bench gave the figures in the following table.", ""]
-        body = []
-        for run in bench_runs:
-            if run.message:
-                body.append([run.corner, "run failed"] + [""] * (len(names) - 1 if names else 0))
-                continue
-            row = [run.corner]
-            for name in names:
-                text = run.figures.get(name, "missing")
-                row.append(f"{text} FAIL" if (bench, run.corner, name) in cells else text)
-            body.append(row)
-        lines += table(["Corner"] + (names or ["figures"]), body) + [""]
+    number = 0
+    for bench in benches:
+        for at in dict.fromkeys(sorted((run.at for run in runs if run.bench == bench), key=len)):
+            number += 1
+            chosen = [run for run in runs if run.bench == bench and run.at == at]
+            names = []
+            for run in chosen:
+                names += [name for name in run.figures if name not in names]
+            names += sorted({name for run_bench, label, name in cells
+                             if run_bench == bench and label in {run.label for run in chosen}}
+                            - set(names))
+            heading = f"{bench} bench" + (f" at {conditions_text(at)}" if at else "")
+            lines += title(f"3.{number} {heading}", "-")
+            lines += [f"The {heading} gave the figures in the following table.", ""]
+            body = []
+            for run in chosen:
+                if run.message:
+                    body.append([run.corner, "run failed"] + [""] * (len(names) - 1 if names else 0))
+                    continue
+                row = [run.corner]
+                for name in names:
+                    text = run.figures.get(name, "missing")
+                    row.append(f"{text} FAIL" if (bench, run.label, name) in cells else text)
+                body.append(row)
+            lines += table(["Corner"] + (names or ["figures"]), body) + [""]
+
+    # worst figure of each row
+    lines += title("4 Worst figures", "=")
+    lines += ["The worst figure of each row over the crossing corners, the one nearest to its",
+              "limits or farthest outside them, is listed in the following table.", ""]
+    body = []
+    for limit, text, corner, short in worst(runs, rows, benches):
+        state = "met" if text is not None and limit.holds(float(text)) and not short else "FAIL"
+        if short:
+            state += f", {short} run{'s' * (short > 1)} without it"
+        body.append([limit.row, conditions_text(limit.at) or "-", limit.text(),
+                     text or "none", limit.unit or "-", corner or "-", state])
+    lines += table(["Row", "At", "Limit", "Worst", "Unit", "Corner", "Status"], body) + [""]
 
     # failures, the specification's first
-    lines += title("4 Failures", "=")
+    lines += title("5 Failures", "=")
     for number, (own, heading) in enumerate([(False, "Specification"),
                                              (True, "Rows of the project's own")], 1):
         found = [sentence for is_own, sentence in sentences if is_own == own]
-        lines += title(f"4.{number} {heading}", "-")
+        lines += title(f"5.{number} {heading}", "-")
         if found:
             count = "1 failure was" if len(found) == 1 else f"{len(found)} failures were"
             lines += [f"{count} found, as listed below.", ""]
@@ -287,31 +408,38 @@ def document(config, corner_list, benches, runs, rows, sentences, cells):
 
     # signoff's own verdicts, as a cross-check
     missed = [f"- {run.bench} at {run.corner}: {line}" for run in runs for line in run.missed]
-    lines += title("4.3 Rows missed in signoff's own output", "-")
+    lines += title("5.3 Rows missed in signoff's own output", "-")
     if missed:
         lines += ["signoff sim reported the rows below as missed. They are quoted as a",
                   "cross-check of the judgement above.", ""] + missed + [""]
     else:
         lines += ["signoff sim reported no missed row.", ""]
 
-    # commands
-    lines += title("5 Commands", "=")
-    lines += ["The document was written by ``make crossings``, which extracted the drawn cells",
-              f"(``signoff extract {config} -j 2``) and then ran the commands below, two at a",
-              "time, keeping each log in ``build/crossings/BENCH/CORNER.log``.", "", "::", ""]
-    lines += [f"   {run.command}" for run in runs] + [""]
+    # commands, and the benches left out
+    lines += title("6 Commands", "=")
+    lines += [f"The document was written by ``make crossings`` with the benches {' '.join(benches)},",
+              f"which extracted the drawn cells (``signoff extract {config} -j 2``) and then ran",
+              f"the commands below, two at a time, keeping each log in ``{logs}/BENCH/CORNER.log``.",
+              "", "::", ""]
+    lines += [f"   {command}" for command in dict.fromkeys(run.command for run in runs)] + [""]
+    left = sorted({figure.partition(".")[0] for figure in rows} - set(benches))
+    if left:
+        lines += ["The benches below hold rows of the configuration but were not run at the",
+                  "crossing corners, so those rows are not judged here:",
+                  f"{', '.join(left)}.", ""]
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
 def write(config, logs, output, benches, limits_path=LIMITS, own=()):
     corner_list = corners(config)
     rows = limits(limits_path, own)
-    runs = [read_log(Path(logs) / bench / f"{corner['name']}.log", bench, corner["name"])
-            for bench in benches for corner in corner_list]
+    runs = [run for bench in benches for corner in corner_list
+            for run in read_log(Path(logs) / bench / f"{corner['name']}.log", bench, corner["name"])]
+    expected(runs, rows)
     for run in runs:
         read_cells(logs, run)
     sentences, cells = judge(runs, rows)
-    text = document(config, corner_list, benches, runs, rows, sentences, cells)
+    text = document(config, logs, corner_list, benches, runs, rows, sentences, cells)
     Path(output).write_text(text)
     return sentences
 

@@ -15,3 +15,11 @@ figure  = "wake.settle_us"
 max     = 0.5
 unit    = "us"
 samples = 10
+
+[[spec]]
+name   = "transimpedance_error_high_gain"
+figure = "dc.zt_error_pct"
+min    = -0.2
+max    = 0.5
+unit   = "%"
+at     = {gain_high = 1}

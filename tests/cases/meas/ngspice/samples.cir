@@ -2,8 +2,9 @@ meas samples of known answer
 * ============================================================================
 * samples.cir : ngspice samples of known answer for meas
 * ============================================================================
-* Regenerate the tables with 'ngspice -b samples.cir' run in this folder; the raw files
-* are rebuilt by the test session and never committed.
+* Regenerate the tables with 'ngspice -b samples.cir' run in this folder. The raw files
+* are rebuilt by the test session and never committed. The second gain's dc table goes to
+* its own folder, because meas.dc refuses a run folder that holds both gains' sweeps.
 
 * ----------------------------------------------------------------------------
 * dc: 20.04k against a 20k copy, zt_error_pct = 0.2
@@ -16,12 +17,30 @@ fcp  0 cp vm 1
 rcp  cp ref 20k
 
 * ----------------------------------------------------------------------------
-* ac: one pole at 7.958 MHz, and a two-pole of f0 5 MHz and Q 0.8
+* dc at the second gain: 79.92k against an 80k copy, zt_error_pct = -0.1
+* ----------------------------------------------------------------------------
+idch 0 ndh dc 1u
+vmh  ndh xinh 0
+rouh xinh refh 79.92k
+vrfh refh 0 0.3
+fcph 0 cph vmh 1
+rcph cph refh 80k
+
+* ----------------------------------------------------------------------------
+* ac: one pole at 7.958 MHz (low), two-pole of f0 8 MHz and Q 1 (mid),
+* two-pole of f0 5 MHz and Q 0.8 (top)
 * ----------------------------------------------------------------------------
 iac1 0 a1 dc 0 ac 1
 va1  a1 z1 0
 r1   z1 0 20k
 c1   z1 0 1p
+iac3 0 a3 dc 0 ac 1
+va3  a3 z3 0
+rz3  z3 0 20k
+e3   d3 0 z3 0 1
+rs3  d3 l3 19.8944k
+ls3  l3 o3 0.3957858m
+cs3  o3 0 1p
 iac2 0 a2 dc 0 ac 1
 va2  a2 z2 0
 rz2  z2 0 20k
@@ -43,30 +62,28 @@ c2 n4 0 {1/(6.283185307*1k*f2)}
 eo e 0 n4 0 1
 .ends
 
-* voltage injection, 1 uA case
-xv1  y1 e1 gain a0=1000 f2=10meg
-rsv1 e1 x1 1k
-vi1  x1 y1 dc 0 ac 1
-rlv1 y1 0 3k
-* current injection, 1 uA case
-xc1  n1 g1 gain a0=1000 f2=10meg
-rsc1 g1 s1 1k
-vx1  s1 n1 0
-vy1  n1 w1 0
-rlc1 w1 0 3k
-ii1  0 n1 dc 0 ac 1
-* voltage injection, 24 uA case
-xv2  y2 e2b gain a0=1000 f2=4meg
-rsv2 e2b x2 1k
-vi2  x2 y2 dc 0 ac 1
-rlv2 y2 0 3k
-* current injection, 24 uA case
-xc2  n2 g2 gain a0=1000 f2=4meg
-rsc2 g2 s2 1k
-vx2  s2 n2 0
-vy2  n2 w2 0
-rlc2 w2 0 3k
-ii2  0 n2 dc 0 ac 1
+* voltage injection (x, y) and current injection (vx, vy) around one gain
+.subckt probe a0=1000 f2=10meg
+xv  y e gain a0={a0} f2={f2}
+rsv e x 1k
+vi  x y dc 0 ac 1
+rlv y 0 3k
+xc  n g gain a0={a0} f2={f2}
+rsc g s 1k
+vx  s n 0
+vy  n w 0
+rlc w 0 3k
+ii  0 n dc 0 ac 1
+.ends
+
+* base gain: the lowest margin at 12.5 uA, the lowest gain at 24 uA
+xb1  probe a0=1000 f2=10meg
+xb2  probe a0=1000 f2=4meg
+xb3  probe a0=500  f2=10meg
+* second gain: the lowest margin at 0.25 uA, the lowest gain at 3.1 uA
+xh1  probe a0=1000 f2=3meg
+xh2  probe a0=400  f2=10meg
+xh3  probe a0=1000 f2=10meg
 
 * ----------------------------------------------------------------------------
 * wake: release at 1 us, out 0.3 to 0.8 V through 100 ns and 150 ns,
@@ -81,6 +98,20 @@ rw2  w ow2 100k
 cw2  ow2 0 1.5p
 vr1  rd1 0 pwl(0 0 1.5u 0 1.501u 1.2)
 vr2  rd2 0 pwl(0 0 1.7u 0 1.701u 1.2)
+
+* ----------------------------------------------------------------------------
+* gain: release at 1 us with the pin high, pin low at 2 us and high at 3 us,
+* out 0.7 to 0.4 V and back through 50 ns from 40 ns after each change,
+* ready low from 2.02 to 2.84 us and from 3.05 to 3.8 us, iin 5 to 7 uA at 4.2 us
+* ----------------------------------------------------------------------------
+vgp  gp 0 pwl(0 1.2 1.999u 1.2 2.001u 0 2.999u 0 3.001u 1.2)
+vgt  gt 0 pwl(0 0 1.00095u 0 1.00105u 0.7 2.03995u 0.7 2.04005u 0.4
++              3.03995u 0.4 3.04005u 0.7 4.19995u 0.7 4.20005u 0.86)
+rgo  gt go 50k
+cgo  go 0 1p
+vgr  gr 0 pwl(0 0 1.799u 0 1.801u 1.2 2.019u 1.2 2.021u 0 2.839u 0 2.841u 1.2
++              3.049u 1.2 3.051u 0 3.799u 0 3.801u 1.2)
+vgi  gi 0 pwl(0 5u 4.19995u 5u 4.20005u 7u)
 
 * ----------------------------------------------------------------------------
 * sleep: two xdut nodes between the rails, top node out at 0.5 V
@@ -112,32 +143,43 @@ let iin = i(vm)
 setscale iin
 wrdata dc.dat v(xin) v(cp)
 
+dc idch 0 6.5u 0.25u
+let iin = i(vmh)
+setscale iin
+shell mkdir -p high_gain
+wrdata high_gain/dc_high.dat v(xinh) v(cph)
+
 ac dec 20 1k 1g
 let zt1 = mag(v(z1)/i(va1))
+let zt3 = mag(v(o3)/i(va3))
 let zt2 = mag(v(o2)/i(va2))
-wrdata ac_1ua.dat zt1
-wrdata ac_24ua.dat zt2
+wrdata ac_low.dat zt1
+wrdata ac_mid.dat zt3
+wrdata ac_top.dat zt2
 
 ac dec 20 100 1g
-let tv1 = -v(x1)/v(y1)
-let ti1 = -i(vx1)/i(vy1)
-let tv2 = -v(x2)/v(y2)
-let ti2 = -i(vx2)/i(vy2)
-let tv1_re = real(tv1)
-let tv1_im = imag(tv1)
-let ti1_re = real(ti1)
-let ti1_im = imag(ti1)
-let tv2_re = real(tv2)
-let tv2_im = imag(tv2)
-let ti2_re = real(ti2)
-let ti2_im = imag(ti2)
-wrdata loop_1ua.dat tv1_re tv1_im ti1_re ti1_im
-wrdata loop_24ua.dat tv2_re tv2_im ti2_re ti2_im
-write loop_nodes.raw v(x1) v(y1)
+foreach probe xb1 xb2 xb3 xh1 xh2 xh3
+  let tv = -v({$probe}.x)/v({$probe}.y)
+  let ti = -i(v.{$probe}.vx)/i(v.{$probe}.vy)
+  let {$probe}_tv_re = real(tv)
+  let {$probe}_tv_im = imag(tv)
+  let {$probe}_ti_re = real(ti)
+  let {$probe}_ti_im = imag(ti)
+end
+wrdata loop_1ua.dat          xb1_tv_re xb1_tv_im xb1_ti_re xb1_ti_im
+wrdata loop_12.5ua.dat       xb2_tv_re xb2_tv_im xb2_ti_re xb2_ti_im
+wrdata loop_24ua.dat         xb3_tv_re xb3_tv_im xb3_ti_re xb3_ti_im
+wrdata loop_high_0.25ua.dat  xh1_tv_re xh1_tv_im xh1_ti_re xh1_ti_im
+wrdata loop_high_3.1ua.dat   xh2_tv_re xh2_tv_im xh2_ti_re xh2_ti_im
+wrdata loop_high_6ua.dat     xh3_tv_re xh3_tv_im xh3_ti_re xh3_ti_im
+write loop_nodes.raw v(xb1.x) v(xb1.y)
 
 tran 2n 3u 0 5n
-wrdata wake_1ua.dat v(pd) v(ow1) v(rd1) v(vdd)
-wrdata wake_24ua.dat v(pd) v(ow2) v(rd2) v(vdd)
+wrdata wake_low.dat v(pd) v(ow1) v(rd1) v(vdd)
+wrdata wake_top.dat v(pd) v(ow2) v(rd2) v(vdd)
+
+tran 2n 4.5u 0 5n
+wrdata gain.dat v(pd) v(gp) v(go) v(gr) v(vdd) v(gi)
 
 tran 1n 10n
 write pd_nodes.raw v(vdd) v(out) v(iin) v(xdut.high) v(xdut.low) v(xdut.half) v(xdut.x1.mid) i(vout)

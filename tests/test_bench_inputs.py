@@ -1,0 +1,181 @@
+# ============================================================================
+# test_bench_inputs.py : M6 twin and select preset for the benches
+# ============================================================================
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench_inputs
+
+CASES  = ROOT / "tests" / "cases" / "bench_inputs"
+CELL   = CASES / "ota_cell.sp"
+GATES  = CASES / "seq_gates.sp"
+SCRIPT = ROOT / "benches" / "bench_inputs.py"
+
+M6 = "xm6   nc   n1   vss  vss  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.4p ad=7.6p"
+SELECT = "x_6_ g80 gated_clock _2_ _3_ vdd vss sg13g2_dfrbpq_1"
+
+
+def ngspice(folder, deck):
+    """Values that the deck prints, by name. ngspice exits 0 on most errors, so none is assumed."""
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in
+            re.findall(r"^(\S+) = (\S+)$", result.stdout, flags=re.MULTILINE)}
+
+
+def lines(text):
+    return [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+# ----------------------------------------------------------------------------
+# twin
+# ----------------------------------------------------------------------------
+
+def test_twin_copies_the_m6_line():
+    assert M6 in CELL.read_text()
+    assert lines(bench_inputs.twin(CELL.read_text())) == [
+        ".subckt m6_twin d g s b",
+        "xm6   d g s b sg13_lv_nmos w=40u l=0.5u ng=8 as=8.4p ad=7.6p",
+        ".ends m6_twin",
+    ]
+
+
+def test_twin_reads_an_upper_case_name():
+    text = CELL.read_text().replace(M6, M6.replace("xm6", "XM6", 1))
+    assert "w=40u l=0.5u ng=8 as=8.4p ad=7.6p" in bench_inputs.twin(text)
+
+
+def test_twin_in_ngspice(tmp_path):
+    # a stand-in device of 1 MOhm l ng / w draws 10 uA at 1 V only with every parameter passed
+    (tmp_path / "m6_twin.inc").write_text(bench_inputs.twin(CELL.read_text()))
+    shutil.copy(CASES / "twin.cir", tmp_path)
+    assert ngspice(tmp_path, "twin.cir")["-i(vd)"] == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_twin_without_m6_fails():
+    text = CELL.read_text().replace(M6 + "\n", "")
+    with pytest.raises(ValueError, match="holds 0 lines of xm6"):
+        bench_inputs.twin(text)
+
+
+def test_twin_with_two_m6_fails():
+    text = CELL.read_text().replace(M6, M6 + "\n" + M6.replace("w=40u", "w=20u"))
+    with pytest.raises(ValueError, match="holds 2 lines of xm6"):
+        bench_inputs.twin(text)
+
+
+@pytest.mark.parametrize("line", [
+    "xm6   nc   n1   vss  vss  sg13_lv_nmos",
+    "xm6   nc   n1   vss  vss  sg13_lv_nmos w = 40u l=0.5u",
+    "xm6   nc   n1   vss  sg13_lv_nmos w=40u l=0.5u ng=8",
+])
+def test_twin_of_unreadable_line_fails(line):
+    # no parameters (continued on a + line), spaced parameters, a node short
+    text = CELL.read_text().replace(M6, line)
+    with pytest.raises(ValueError, match="cannot read the line of xm6"):
+        bench_inputs.twin(text)
+
+
+# ----------------------------------------------------------------------------
+# select preset
+# ----------------------------------------------------------------------------
+
+def test_preset_pulls_the_select_latch():
+    assert SELECT in GATES.read_text()
+    assert lines(bench_inputs.select_preset(GATES.read_text())) == [
+        "vpreset preset 0      {gain_high*vdd}",
+        "rpreset preset xdut.xseq.x_6_.net5 1k",
+    ]
+
+
+def test_preset_in_ngspice(tmp_path):
+    # the pull meets 1 kOhm in the stand-in latch, so the select's latch sits at vdd/2
+    (tmp_path / "select_preset.inc").write_text(bench_inputs.select_preset(GATES.read_text()))
+    shutil.copy(CASES / "preset.cir", tmp_path)
+    shutil.copy(GATES, tmp_path)
+    values = ngspice(tmp_path, "preset.cir")
+    assert values["v(xdut.xseq.x_6_.net5)"] == pytest.approx(0.6, rel=1e-6)
+    assert values["v(xdut.g80)"] == pytest.approx(0.6, rel=1e-6)
+    assert values["v(xdut.xseq.x_4_.net5)"] == 0.0
+    assert values["v(xdut.xseq.x_5_.net5)"] == 0.0
+
+
+def test_preset_without_select_fails():
+    text = GATES.read_text().replace(SELECT + "\n", "")
+    with pytest.raises(ValueError, match="holds 0 sg13g2_dfrbpq_1 driving g80"):
+        bench_inputs.select_preset(text)
+
+
+def test_preset_with_two_selects_fails():
+    text = GATES.read_text().replace(SELECT, SELECT + "\n" + SELECT.replace("x_6_", "x_9_"))
+    with pytest.raises(ValueError, match="holds 2 sg13g2_dfrbpq_1 driving g80"):
+        bench_inputs.select_preset(text)
+
+
+def test_preset_of_another_cell_fails():
+    text = GATES.read_text().replace(SELECT, SELECT.replace("dfrbpq_1", "dfrbpq_2"))
+    with pytest.raises(ValueError, match="holds 0"):
+        bench_inputs.select_preset(text)
+
+
+# ----------------------------------------------------------------------------
+# command line
+# ----------------------------------------------------------------------------
+
+def test_main_writes_both(tmp_path):
+    folder = tmp_path / "Build" / "bench"
+    bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(folder)])
+    assert sorted(path.name for path in folder.iterdir()) == ["m6_twin.inc", "select_preset.inc"]
+    assert (folder / "m6_twin.inc").read_text() == bench_inputs.twin(CELL.read_text())
+    assert (folder / "select_preset.inc").read_text() == \
+        bench_inputs.select_preset(GATES.read_text())
+
+
+def test_main_usage_fails():
+    with pytest.raises(SystemExit, match="usage"):
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES)])
+
+
+def test_main_missing_cell_fails(tmp_path):
+    folder = tmp_path / "bench"
+    with pytest.raises(SystemExit, match="bench_inputs: .*nocell.sp"):
+        bench_inputs.main(["bench_inputs.py", str(tmp_path / "nocell.sp"), str(GATES), str(folder)])
+    assert not folder.exists()
+
+
+def test_main_bad_netlist_writes_nothing(tmp_path):
+    gates = tmp_path / "gates.sp"
+    gates.write_text(GATES.read_text().replace(SELECT + "\n", ""))
+    folder = tmp_path / "bench"
+    with pytest.raises(SystemExit, match="bench_inputs: the netlist holds 0"):
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(gates), str(folder)])
+    assert not folder.exists()
+
+
+def test_command_line_from_another_folder(tmp_path):
+    work = tmp_path / "Other Work"
+    work.mkdir()
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CELL), str(GATES), "Out"], cwd=work,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert (work / "Out" / "m6_twin.inc").is_file()
+    assert (work / "Out" / "select_preset.inc").is_file()
+
+
+def test_command_line_error(tmp_path):
+    cell = tmp_path / "cell.sp"
+    cell.write_text(CELL.read_text().replace(M6 + "\n", ""))
+    result = subprocess.run([sys.executable, str(SCRIPT), str(cell), str(GATES), str(tmp_path / "Out")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "bench_inputs: the cell holds 0 lines of xm6" in result.stderr
