@@ -1,4 +1,5 @@
-* lectia model DC transfer from 0 to 25 uA in 0.1 uA steps
+* lectia model DC transfer at both gains, 0 to 25 uA and 0 to 6.25 uA in 250 steps each
+.csparam supply={vdd}
 
 * ---- supplies, reference and pd, awake
 vdd    vdd    0      {vdd}
@@ -13,6 +14,7 @@ rline  line   0      10meg
 cline  line   0      1p
 vmeas  iin    line   0
 
+* ---- select, base gain first
 vsel   g80    0      0
 nmacro vdd 0 pd vref iin out g80 lectia_fit
 cload  out    0      2p
@@ -23,5 +25,9 @@ set wr_vecnames
 dc iline 0 25u 0.1u
 let input = i(vmeas)
 wrdata linearity.dat input v(out)
+alter vsel dc = $&supply
+dc iline 0 6.25u 0.025u
+let input = i(vmeas)
+wrdata linearity_high.dat input v(out)
 .endc
 .end

@@ -2,6 +2,7 @@
 # plot_datasheet.py  datasheet curves from a signoff run
 # ============================================================================
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -42,9 +43,17 @@ def core(folder):
 
 
 def run_name(run):
-    """The run folder as the datasheet names it, from the project's root where it lies inside."""
+    """The run as the datasheet names it: a whole signoff run by its report, else a signoff sim."""
     path = Path(run).resolve()
-    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
+    folder = path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else path.name
+    report = path / "report.json"
+    if not report.is_file():
+        return f"signoff sim, {folder}"
+    try:
+        found = json.loads(report.read_text())
+        return f"signoff run {found['name']}, {found['verdict']}, {folder}"
+    except (ValueError, KeyError, TypeError):
+        raise MeasError(f"{report} is not a signoff report") from None
 
 
 # ---------------------------------------------------------------- transimpedance
@@ -162,7 +171,7 @@ def model(run, target):
 
 
 def footnote(figure, run):
-    figure.text(0.99, 0.005, f"run {run_name(run)}", ha="right", va="bottom", fontsize=7,
+    figure.text(0.99, 0.005, run_name(run), ha="right", va="bottom", fontsize=7,
                 color="0.4")
 
 

@@ -85,7 +85,7 @@ def main(argv=None):
     bottom.set_ylabel("phase margin (deg)")
     bottom.set_xlabel("temperature (C)")
     top.legend(fontsize=8)
-    top.set_title("lectia_ota extracted, 12.5 uA (ratio) and worst of 1 and 24 uA (margin)",
+    top.set_title("lectia_ota extracted, 12.5 uA (ratio) and worst of 1, 12.5 and 24 uA (margin)",
                   fontsize=9)
     figure.tight_layout()
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)

@@ -4,7 +4,6 @@
 * The registers' latches are bistable at DC, and some mismatch samples at slow -40 C
 * find no operating point unless the register outputs start low. The select (g80) is
 * left to the bench, which starts it at the gain that its pin holds.
-.nodeset v(ready)=0 v(xdut.xseq.sync_0)=0 v(xdut.xseq.sync_1)=0
-.nodeset v(xdut.xseq.gain_sync_0)=0 v(xdut.xseq.gain_sync_1)=0
+.nodeset v(ready)=0 v(xdut.xseq.gain_sync_0)=0 v(xdut.xseq.gain_sync_1)=0
 .nodeset v(xdut.xseq.count_0)=0 v(xdut.xseq.count_1)=0 v(xdut.xseq.count_2)=0
 .nodeset v(xdut.xseq.count_3)=0 v(xdut.xseq.count_4)=0 v(xdut.xseq.count_5)=0

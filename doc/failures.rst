@@ -188,10 +188,12 @@ gained only 0.5 degrees.
 
 With C80 at 18.3 um square and Cc split 0.66 pF and 0.84 pF, the schematic gave 56.0 degrees at
 fast_1p32V_125C and 4.16 MHz at slow_1p08V_m40C, but the extracted core read 53.8 degrees. The
-80 kOhm force switch was narrowed to 0.5 um, where its 1 to 2 kOhm isolates the 1 pF line from
-x80 above about 100 MHz, and C80 was set to 17.5 um square. The extracted core then read 56.8
-degrees at fast_1p32V_125C and 4.31 MHz at slow_1p08V_m40C. The pin iin sits up to 13 mV under
-vref at 6.25 uA.
+80 kOhm force switch was narrowed to 0.5 um, where its resistance isolates the 1 pF line from x80
+above about 100 MHz, and C80 was set to 17.5 um square. The extracted core then read 56.8 degrees
+and 4.31 MHz, but the switch reached 6.5 kOhm at slow_1p08V_m40C and held the pin iin 41 mV under
+vref at 6.25 uA. A 4 um switch in series with a 2.4 kOhm rppd now gives the same isolation with a
+drop of 14 to 21 mV over the corners, and the extracted core reads 57.0 degrees at
+fast_1p32V_125C and 4.60 MHz at slow_1p08V_m40C.
 
 1.17 Nodesets lost in gmin stepping
 -----------------------------------

@@ -194,9 +194,9 @@ def fit_gain(sweeps):
     product, f2 = np.exp(solution.x[:2])
     a0 = float(np.exp(np.mean(solution.x[3:])))
     inverse = solution.x[2] / gbw
-    f1 = product / a0
-    if f2 < f1:
-        raise MeasError(f"the fitted second pole ({f2:.4g} Hz) lies below the first ({f1:.4g} Hz)")
+    # The two poles are interchangeable in the response, so the lower one is named p1. A badly
+    # biased OTA can put them within a factor of two, where the fit may return either order.
+    f1, f2 = sorted((product / a0, f2))
     fz = 1 / inverse if inverse != 0 else np.inf
     return {"a0": a0, "f1": f1, "f2": f2, "fz": fz, "miss": miss}
 
@@ -313,10 +313,18 @@ def output_miss(reference, trial, timing):
 # model parameters
 # ----------------------------------------------------------------------------
 
-def write_parameters(path, parameters, corner):
+def ota_source(netlist):
+    """How the netlist that the bench simulated holds the OTA core, for the card's title."""
+    if not Path(netlist).is_file():
+        raise MeasError(f"{netlist} is missing")
+    text = Path(netlist).read_text()
+    return "extracted" if re.search(r"(?m)^\*\s*lectia_ota, extracted", text) else "from its schematic"
+
+
+def write_parameters(path, parameters, corner, source="from its schematic"):
     """The model card lectia_fit, one parameter a line."""
     lines = [f"* lectia model parameters at {corner}, written by meas/model.py from that corner's",
-             "* transistor runs",
+             f"* transistor runs (the OTA core {source})",
              ".model lectia_fit lectia_va ("]
     for name, value in parameters.items():
         lines.append(f"+ {name:<11} = {value:.6g}")
@@ -402,6 +410,7 @@ def ota_gain(sweeps):
 
 def fit(folder, includes, corner):
     folder = Path(folder)
+    source = ota_source(includes[1])
     timing = deck_parameters(WAKE_DECK)
 
     # base gain
@@ -441,7 +450,7 @@ def fit(folder, includes, corner):
     parameters["vlin"] = float(np.exp(search.x[1]))
     place = model_run(folder, WAKE_DECK, "wake_model", includes, parameters, corner, sequencer="rtl")
     model_wake = read_wake(place)
-    write_parameters(folder / "model_parameters.inc", parameters, corner)
+    write_parameters(folder / "model_parameters.inc", parameters, corner, source)
 
     # the model in the closed-loop deck, and through one telemetry period
     place = model_run(folder, "benches/model_ac.sp", "ac_model", includes, parameters, corner)

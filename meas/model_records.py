@@ -13,36 +13,38 @@ from meas.model import ROOT, printed, simulate, si_number
 from meas.readers import read_table
 
 LIMITS      = ROOT / "signoff" / "lectia.limits.toml"
-FULL_SCALE  = 25e-6     # A
-SLOPE_RANGE = (1e-6, 24e-6)
 SLOPE_BOUND = 0.3       # %, the specification's transimpedance window
 INL_BOUND   = 0.05      # % of full scale
 DUTY_BOUND  = 13.98     # uA, 2 uA asleep and 1.2 mA awake at 1 % duty
 
+# each gain's table, card resistor, full scale (A) and slope range (A)
+GAINS = {"base":   ("linearity.dat",      "rf",      25e-6,   (1e-6, 24e-6)),
+         "second": ("linearity_high.dat", "rf_high", 6.25e-6, (0.25e-6, 6e-6))}
+
 
 # ---------------------------------------------------------------- figures
 
-def linearity(table, rf):
-    """Slope error (%) against rf over 1 to 24 uA, and the largest departure from that line
+def linearity(table, rf, full_scale=25e-6, slope_range=(1e-6, 24e-6)):
+    """Slope error (%) against rf over the slope range, and the largest departure from that line
     over the whole sweep (% of full scale)."""
     current, out = table["input"], table["out"]
-    if current[0] > 0.5e-6 or current[-1] < FULL_SCALE * 0.99:
-        raise MeasError("the sweep does not run from 0 to 25 uA")
+    if current[0] > 0.02 * full_scale or current[-1] < full_scale * 0.99:
+        raise MeasError(f"the sweep does not run from 0 to {full_scale * 1e6:.4g} uA")
     if np.any(np.diff(current) <= 0):
         raise MeasError("the input current does not rise from step to step")
-    inside = (current >= SLOPE_RANGE[0]) & (current <= SLOPE_RANGE[1])
+    inside = (current >= slope_range[0]) & (current <= slope_range[1])
     slope, offset = np.polyfit(current[inside], out[inside], 1)
     departure = np.max(np.abs(out - (slope * current + offset)))
-    return 100 * (slope / rf - 1), 100 * departure / (slope * FULL_SCALE)
+    return 100 * (slope / rf - 1), 100 * departure / (slope * full_scale)
 
 
-def model_rf(card):
-    """The rf of a model card."""
+def model_rf(card, name="rf"):
+    """A feedback resistor of a model card (rf or rf_high)."""
     for line in Path(card).read_text().splitlines():
         words = line.replace("=", " ").split()
-        if len(words) >= 3 and words[0] == "+" and words[1] == "rf":
+        if len(words) >= 3 and words[0] == "+" and words[1] == name:
             return si_number(words[2], card)
-    raise MeasError(f"{card} holds no rf")
+    raise MeasError(f"{card} holds no {name}")
 
 
 # ---------------------------------------------------------------- runs
@@ -62,8 +64,11 @@ def run_corner(folder, card, vdd):
     for name in ("model_linearity", "model_long_burst"):
         title, _, body = (ROOT / "benches" / f"{name}.sp").read_text().partition("\n")
         simulate(folder, name, "\n".join([title, f".param vdd={vdd}", f'.include "{card}"', body]))
-    table = read_table(folder, "linearity.dat", ("sweep", "input", "out"))
-    results["slope_error_pct"], results["inl_pct"] = linearity(table, model_rf(card))
+    for gain, (filename, resistor, full_scale, slope_range) in GAINS.items():
+        table = read_table(folder, filename, ("sweep", "input", "out"))
+        suffix = "" if gain == "base" else "_high_gain"
+        results[f"slope_error{suffix}_pct"], results[f"inl{suffix}_pct"] = linearity(
+            table, model_rf(card, resistor), full_scale, slope_range)
     results["duty_average_ua"] = printed(folder / "model_long_burst.log", ("average_ua",))["average_ua"]
     return results
 
@@ -71,6 +76,8 @@ def run_corner(folder, card, vdd):
 def verdicts(results):
     return {"slope_error_pct": abs(results["slope_error_pct"]) <= SLOPE_BOUND,
             "inl_pct": results["inl_pct"] <= INL_BOUND,
+            "slope_error_high_gain_pct": abs(results["slope_error_high_gain_pct"]) <= SLOPE_BOUND,
+            "inl_high_gain_pct": results["inl_high_gain_pct"] <= INL_BOUND,
             "duty_average_ua": results["duty_average_ua"] <= DUTY_BOUND}
 
 
@@ -83,31 +90,37 @@ def record(rows, failures):
         "",
         "These runs are too long for CI and use the Verilog-A model with the parameters that the",
         "model bench fitted at each corner (model/params). The linearity sweep steps the input",
-        "from 0 to 25 uA in 0.1 uA. The slope error is taken against the model's own Rf over 1 to",
-        "24 uA, and the departure from that line over the whole sweep. The burst-duty run covers",
-        "100 periods of 1 ms, each with one 10 us burst at 25 uA, and averages the last 50.",
+        "from 0 to 25 uA in 0.1 uA at the base gain and from 0 to 6.25 uA in 0.025 uA at the",
+        "second gain. The slope error is taken against the model's own resistor of that gain over",
+        "1 to 24 uA and 0.25 to 6 uA, and the departure from that line over the whole sweep. The",
+        "burst-duty run covers 100 periods of 1 ms at the base gain, each with one 10 us burst at",
+        "25 uA, and averages the last 50.",
         "",
         f"The bounds are {SLOPE_BOUND} % on the slope, {INL_BOUND} % of full scale on the departure and",
-        f"{DUTY_BOUND} uA on the average supply current.",
+        f"{DUTY_BOUND} uA on the average supply current. The results are given in the following table.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
         "",
         "   * - Corner",
-        "     - Slope error (%)",
-        "     - Departure (% FS)",
+        "     - Slope error, 20 kOhm (%)",
+        "     - Departure, 20 kOhm (% FS)",
+        "     - Slope error, 80 kOhm (%)",
+        "     - Departure, 80 kOhm (% FS)",
         "     - Duty average (uA)",
         "     - Result",
     ]
     for corner, results in rows.items():
         if isinstance(results, str):
-            lines += [f"   * - {corner}", "     - ", "     - ", "     - ", f"     - run failed: {results}"]
+            lines += [f"   * - {corner}"] + ["     - "] * 5 + [f"     - run failed: {results}"]
             continue
         passed = verdicts(results)
         failed = [name for name, good in passed.items() if not good]
         lines += [f"   * - {corner}",
                   f"     - {results['slope_error_pct']:.4f}",
                   f"     - {results['inl_pct']:.5f}",
+                  f"     - {results['slope_error_high_gain_pct']:.4f}",
+                  f"     - {results['inl_high_gain_pct']:.5f}",
                   f"     - {results['duty_average_ua']:.3f}",
                   f"     - {'pass' if not failed else 'fail: ' + ', '.join(failed)}"]
     lines += ["", f"{failures} of {len(rows)} corners failed." if failures else "Every corner passed."]

@@ -13,7 +13,8 @@ module lectia_seq (
     output logic g80
 );
 
-    // counted rising edges from the synchronised release and from a gain select
+    // rising edges counted after the two that synchronise the release, and
+    // after the edge that loads a new gain select
     localparam int unsigned WAKE_EDGES = 52;
     localparam int unsigned GAIN_EDGES = 40;
 
@@ -34,11 +35,10 @@ module lectia_seq (
         return state;
     endfunction
 
-    localparam logic [5:0] LAST    = after(WAKE_EDGES - 1);
-    localparam logic [5:0] RESTART = after(WAKE_EDGES - GAIN_EDGES);
+    localparam logic [5:0] LAST    = after(WAKE_EDGES + 1);
+    localparam logic [5:0] RESTART = after(WAKE_EDGES + 2 - GAIN_EDGES);
 
     logic       gated_clock;
-    logic [1:0] sync;
     logic [1:0] gain_sync;
     logic       select;
     logic       change;
@@ -56,14 +56,6 @@ module lectia_seq (
         .B (pd)
     );
 
-    // ------------------------------------------------------------ reset synchroniser
-
-    always_ff @(posedge gated_clock or posedge pd)
-        if (pd)
-            sync <= 2'b00;
-        else
-            sync <= {sync[0], 1'b1};
-
     // ------------------------------------------------------------ gain select
 
     always_ff @(posedge gated_clock or posedge pd)
@@ -74,10 +66,11 @@ module lectia_seq (
 
     assign change = gain_sync[1] ^ select;
 
-    // Until the release is synchronised the select follows the pin's first
-    // register, so it holds the pin's level before the count starts. Awake it
-    // moves only while ready is low: a change seen with ready high clears ready
-    // on that edge and reaches the switches one edge later.
+    // Until the release is synchronised (count in its first two states) the
+    // select follows the pin's first register, so it holds the pin's level
+    // before a change can be seen. Awake it moves only while ready is low: a
+    // change seen with ready high clears ready on that edge and reaches the
+    // switches one edge later.
     //
     // The select and ready are written only when they change. Icarus reports
     // every write to a register behind an output to d_cosim, even of the same
@@ -86,9 +79,9 @@ module lectia_seq (
     always_ff @(posedge gated_clock or posedge pd)
         if (pd)
             select <= 1'b0;
-        else if (!sync[1] && select != gain_sync[0])
+        else if (count[5:1] == '0 && select != gain_sync[0])
             select <= gain_sync[0];
-        else if (sync[1] && !ready && change)
+        else if (!ready && change)
             select <= gain_sync[1];
 
     assign g80 = select;
@@ -96,17 +89,19 @@ module lectia_seq (
 
     // ------------------------------------------------------------ wake count
 
-    // The count shifts in zeros until the release is synchronised (edges 1 and
-    // 2), so it stands at zero and ready rises with edge 54, 53 to 54 periods
-    // after pd falls. A change and a high ready hold it at RESTART, so ready
-    // rises GAIN_EDGES edges after the select edge.
+    // The count's first two registers synchronise the release. On edge 1 only
+    // count[0] leaves its reset state, and only count[1] reads it before it
+    // settles, since every other use of count[0] is masked by bits still low.
+    // Ready rises with edge 54, 53 to 54 periods after pd falls. A change and a
+    // high ready hold the count at RESTART, so ready rises GAIN_EDGES edges
+    // after the select edge.
     always_ff @(posedge gated_clock or posedge pd)
         if (pd)
             count <= '0;
         else if (change || ready)
             count <= RESTART;
         else
-            count <= {count[4:0], sync[1] & ~(count[5] ^ count[4])};
+            count <= advance(count);
 
     always_ff @(posedge gated_clock or posedge pd)
         if (pd)

@@ -354,3 +354,14 @@ def test_benches_not_run_listed(tmp_path, logs):
     text = output.read_text()
     assert "were not run at the\ncrossing corners, so those rows are not judged here:\nlogic, wake." in text
     assert "wake bench" not in text
+
+
+def test_exit_status_taken_over_the_whole_log(tmp_path, logs):
+    # the base run's missed row explains the log's exit status for the second gain's run too
+    sentences = crossings.write(CONFIG, logs, tmp_path / "crossings.rst", BENCHES, LIMITS, [OWN])
+    assert not any(sentence.startswith("signoff sim of") for _, sentence in sentences)
+    edit(logs / "dc" / f"{FAST}.log", "row transimpedance_error, missed", "row transimpedance_error, met")
+    edit(logs / "dc" / f"{FAST}.log", "row transimpedance_error_high_gain, missed", "row transimpedance_error_high_gain, met")
+    sentences = write(logs, tmp_path / "crossings.rst")
+    assert [sentence for sentence in sentences if sentence.startswith("signoff sim of")] == \
+        [f"signoff sim of the dc bench at {FAST} exited with 1 though it printed figures and missed no row."]

@@ -131,9 +131,9 @@ def write_values(run, rows, change=None):
                 if change:
                     where, value = change(row["name"], where, value)
                 writer.writerow([row["name"], where, value, row.get("unit", ""), "schematic"])
-                cells = run / "spec" / row["figure"].split(".")[0] / re.sub(r"[^\w.+-]", "_", where)
-                cells.mkdir(parents=True, exist_ok=True)
-                (cells / "cells.spice").write_text(EXTRACTED)
+                folder = run / "spec" / row["figure"].split(".")[0] / re.sub(r"[^\w.+-]", "_", where)
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / "cells.spice").write_text(EXTRACTED)
 
 
 def gain_record(path):
@@ -411,3 +411,12 @@ def test_plot_without_the_second_gain_run_fails(run, tmp_path):
     with pytest.raises(MeasError, match="gain_high_1 is missing"):
         plots.gains(run, tmp_path / "zt_gains.png")
     assert not (tmp_path / "zt_gains.png").exists()
+
+
+def test_plot_names_its_run(run):
+    assert plots.run_name(run) == "signoff sim, lectia"
+    (run / "report.json").write_text('{"name": "lectia", "verdict": "PASS", "figures": {}}')
+    assert plots.run_name(run) == "signoff run lectia, PASS, lectia"
+    (run / "report.json").write_text('{"name": "lectia"')
+    with pytest.raises(MeasError, match="not a signoff report"):
+        plots.run_name(run)

@@ -80,6 +80,16 @@ def test_two_pole_fit_reports_a_third_pole():
     assert model.fit_gain([(FREQUENCY, gain)])["miss"] > 0.05
 
 
+def test_two_pole_fit_names_the_lower_pole_first():
+    # poles near each other, as in a starved OTA, in both orders of the true answer
+    for first, second in ((0.9e6, 1.0e6), (1.0e6, 0.9e6)):
+        gain = model.two_pole(100, first, second, 1.5e6, FREQUENCY)
+        fitted = model.fit_gain([(FREQUENCY, gain)])
+        assert fitted["f1"] <= fitted["f2"]
+        response = model.two_pole(fitted["a0"], fitted["f1"], fitted["f2"], fitted["fz"], FREQUENCY)
+        assert np.allclose(response, gain, rtol=1e-3)
+
+
 def test_two_pole_fit_needs_the_band():
     few = FREQUENCY[FREQUENCY > 30e6]
     with pytest.raises(MeasError, match="fewer than 20"):
@@ -395,6 +405,21 @@ def test_output_miss():
     assert model.output_miss(table, table, TIMING) == 0
     shifted = dict(table, out=table["out"] + 0.01)
     assert model.output_miss(table, shifted, TIMING) == pytest.approx(0.01)
+
+
+# ---------------------------------------------------------------- model card
+
+def test_card_names_the_source_of_the_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n* lectia_ota, extracted by Magic\n.subckt lectia_ota\n")
+    assert model.ota_source(netlist) == "extracted"
+    netlist.write_text("* The cells of bench model\n* lectia_ota\n.subckt lectia_ota\n")
+    assert model.ota_source(netlist) == "from its schematic"
+    model.write_parameters(tmp_path / "card.inc", {"a0": 1133.7, "rforce_high": 2969.17}, "typ", "extracted")
+    text = (tmp_path / "card.inc").read_text()
+    assert "(the OTA core extracted)" in text and "+ rforce_high = 2969.17" in text
+    with pytest.raises(MeasError, match="missing"):
+        model.ota_source(tmp_path / "absent.spice")
 
 
 # ---------------------------------------------------------------- numbers and command line

@@ -33,6 +33,26 @@ def test_departure_known_answer():
     assert departure == pytest.approx(0.2, rel=1e-6)
 
 
+def test_second_gain_known_answer():
+    current = np.arange(0, 6.2501e-6, 0.025e-6)
+    out = 0.3 + current * 80e3 * 1.002
+    out[-1] += 0.5e-3
+    slope_error, departure = model_records.linearity({"input": current, "out": out}, 80e3,
+                                                     6.25e-6, (0.25e-6, 6e-6))
+    assert slope_error == pytest.approx(0.2, abs=1e-6)
+    # 0.5 mV against the second gain's 0.5 V full scale
+    assert departure == pytest.approx(0.1, rel=1e-2)
+    # the base gain's resistor, a factor of 4 off
+    assert model_records.linearity({"input": current, "out": out}, 20e3, 6.25e-6,
+                                   (0.25e-6, 6e-6))[0] == pytest.approx(300.8, rel=1e-3)
+
+
+def test_second_gain_sweep_short_fails():
+    current = np.arange(0, 3e-6, 0.025e-6)
+    with pytest.raises(MeasError, match="6.25 uA"):
+        model_records.linearity({"input": current, "out": current}, 80e3, 6.25e-6, (0.25e-6, 6e-6))
+
+
 def test_short_sweep_fails():
     short = {"sweep": CURRENT[:100], "input": CURRENT[:100], "out": CURRENT[:100]}
     with pytest.raises(MeasError, match="0 to 25 uA"):
@@ -50,15 +70,23 @@ def test_card_without_rf_fails(tmp_path):
     card.write_text(".model lectia_fit lectia_va (\n+ cf = 1.5e-12\n+ )\n")
     with pytest.raises(MeasError, match="rf"):
         model_records.model_rf(card)
-    card.write_text(".model lectia_fit lectia_va (\n+ rf       = 20000.2\n+ )\n")
+    card.write_text(".model lectia_fit lectia_va (\n+ rf       = 20000.2\n+ rf_high  = 80001\n+ )\n")
     assert model_records.model_rf(card) == pytest.approx(20000.2)
+    assert model_records.model_rf(card, "rf_high") == pytest.approx(80001)
+    card.write_text(".model lectia_fit lectia_va (\n+ rf       = 20000.2\n+ )\n")
+    with pytest.raises(MeasError, match="rf_high"):
+        model_records.model_rf(card, "rf_high")
 
 
 def test_record_names_each_failure():
-    rows = {"good": {"slope_error_pct": -0.1, "inl_pct": 0.0, "duty_average_ua": 4.0},
-            "bad": {"slope_error_pct": -0.4, "inl_pct": 0.0, "duty_average_ua": 15.0},
+    good = {"slope_error_pct": -0.1, "inl_pct": 0.0, "slope_error_high_gain_pct": 0.1,
+            "inl_high_gain_pct": 0.0, "duty_average_ua": 4.0}
+    rows = {"good": good,
+            "bad": dict(good, slope_error_pct=-0.4, duty_average_ua=15.0),
+            "second": dict(good, slope_error_high_gain_pct=0.4, inl_high_gain_pct=0.06),
             "broken": "ngspice failed"}
-    text = model_records.record(rows, 2)
+    text = model_records.record(rows, 3)
     assert "fail: slope_error_pct, duty_average_ua" in text
+    assert "fail: slope_error_high_gain_pct, inl_high_gain_pct" in text
+    assert "3 of 4 corners failed." in text
     assert "run failed: ngspice failed" in text
-    assert "2 of 3 corners failed." in text

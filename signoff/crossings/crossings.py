@@ -238,14 +238,19 @@ def expected(runs, rows):
 def judge(runs, rows):
     """Failures as (own, sentence), and the failing cells as (bench, label, figure)."""
     sentences, cells = [], set()
+    logs = {}
+    for run in runs:
+        logs.setdefault((run.bench, run.corner), []).append(run)
+    for (bench, corner), found in logs.items():
+        if found[0].status and not any(run.missed or run.message for run in found):
+            sentences.append((False, f"signoff sim of the {bench} bench at {corner} exited with "
+                                     f"{found[0].status} though it printed figures and missed no row."))
+
     for run in runs:
         where = f"{run.bench} bench at {run.label}"
         if run.message:
             sentences.append((False, f"The {where} printed no figures: {run.message}"))
             continue
-        if run.status and not run.missed:
-            sentences.append((False, f"signoff sim of the {run.bench} bench at {run.corner} exited "
-                                     f"with {run.status} though it printed figures and missed no row."))
         for name, row_list in rows_of(run, rows).items():
             if name not in run.figures:
                 sentences.append((all(limit.own for limit in row_list),

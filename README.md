@@ -2,9 +2,10 @@
 
 lectia is a current-telemetry transimpedance amplifier hard macro in IHP SG13G2 for the power-rail
 monitor of an SoC. It turns a mirrored sample of a rail's load current, 0 to 25 uA drawn out of its
-input, into `out = vref + iin * Rf` with Rf = 20 kOhm, for the chip's ADC. It runs from 1.08 to
-1.32 V over -40 to 125 C, settles within 1 us of leaving sleep, and raises `ready` from a
-clock-counting sequencer once the output has settled.
+input, into `out = vref + iin * Rf` with Rf = 20 kOhm, for the chip's ADC. A second gain of
+80 kOhm, selected by the pin `gain`, serves 0 to 6.25 uA with the same 0.3 to 0.8 V output span.
+It runs from 1.08 to 1.32 V over -40 to 125 C, settles within 1 us of leaving sleep or of a gain
+change, and raises `ready` from a clock-counting sequencer once the output has settled.
 
 The signal path is a PMOS-input two-stage Miller OTA closed by an rppd resistor shunted by a
 cap_cmim capacitor. Its second stage is an NMOS common source (M6) under a cascode (Mc), because
@@ -13,15 +14,24 @@ the kit's LV NMOS has an Early voltage near 2 V at 0.5 um. The nulling resistor 
 gate so that it conducts like 1/(n gm6) and tracks M6 over process and temperature, and a
 cascode on vdd (Mbc) keeps MB's drain voltage near M6's at low supply.
 
+Each gain has its own network from out to its own end (x20 or x80). NMOS switches at the
+virtual-ground end select one: a force switch joins the end to the pin iin and carries the input
+current, and a sense switch joins it to the OTA's input inn and carries none, so the loop holds the
+selected end at vref and no switch's resistance enters the gain. No switch stands between the OTA
+and its load. At the second gain the 80 kOhm loop's feedback factor is about 0.22 against 0.53, so
+0.84 pF of the 1.5 pF Miller capacitor (Cc2) is switched out at nz and the OTA's gain-bandwidth
+rises 2.3 times.
+
 ## 1 Block diagram
 
 ```
-    ibias ──► [bias] ──vbp────────────────┐
-    pd ─────► [pdctl] ──pdi/pdb──► all    │           ┌── Rf ∥ Cf ──┐
-              [kick] ──► vbp              ▼           │ [feedback]  │
-    vref ──────────────────────► inp [ota] out ───────┴─────────────┴──► out (2 pF)
-    iin ──(1 pF line)──────────► inn ─────────────────┘      [clamp] holds out at vss in sleep
-    clk ────► [seq] ──► ready
+    ibias ──► [bias] ──vbp─────────────┐
+    pd ─────► [pdctl] ──pdi/pdb──► all │        ┌─ R20 ∥ C20 ─ x20 ─┐
+              [kick] ──► vbp           ▼        ├─ R80 ∥ C80 ─ x80 ─┤ [feedback]
+    vref ───────────────────► inp [ota] out ────┴───────────────────┼──► out (2 pF)
+                                  inn ◄──── sense switch ── x20|x80 ┤ [gainsw]
+    iin ──(1 pF line)─────────────────────── force switch ── x20|x80 ┘
+    clk, gain ──► [seq] ──► ready, g20/g80 to [gainsw] and [ota]   [clamp] holds out at vss in sleep
 ```
 
 ## 2 Ports
@@ -33,12 +43,13 @@ The macro's ports and the conditions that the SoC must meet are given in the fol
 | vdd   | supply    | 1.08 to 1.32 V |
 | vss   | ground    | substrate and return |
 | pd    | input     | power-down, high is sleep; must be high while the supply ramps |
+| gain  | input     | low selects 20 kOhm, high selects 80 kOhm; a static register bit, driven from vdd, may change at any time |
 | clk   | input     | 50 MHz, running from release onward |
 | vref  | input     | 0.3 V virtual-ground reference, gate load only; must be settled at least 0.5 us before pd falls, and may be off in sleep |
 | ibias | input     | 10 uA sunk into the macro; must be settled at least 0.5 us before pd falls, and may be off in sleep |
-| iin   | analog    | input node; 0 to 25 uA drawn out of it through 1 pF of line capacitance |
-| out   | output    | vref + iin * Rf into 2 pF; held at vss in sleep |
-| ready | output    | high once out is within 1% of its final value; low in sleep |
+| iin   | analog    | input node; 0 to 25 uA (6.25 uA at the second gain) drawn out of it through 1 pF of line capacitance; up to 5 mV under vref at 25 uA and 13 mV at 6.25 uA at the second gain |
+| out   | output    | vref + iin * Rf into 2 pF, Rf being the selected network's; held at vss in sleep |
+| ready | output    | high once out is within 1% of its final value; low in sleep, and from a change of gain until out has settled at the new gain |
 
 Ready counts clock edges from the fall of pd and nothing else, so a reference or bias that is
 still rising at release would leave out short of its final value when ready rises.
