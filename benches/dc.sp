@@ -48,12 +48,14 @@ else
   wrdata dc.dat v(out) copy_selected
 end
 
-* ---- output headroom and replica headroom at full scale
+* ---- output headroom, replica headroom and the pin's drop under vref at full scale
 dc iprog $&top_start $&top_stop $&top_step
 let iin = i(vmeas)
 meas dc out_full_v find v(out) when iin=$&full_scale
 let gate_room = v(vdd) - v(xdut.xota.rtop)
 meas dc m6d_gate_below_vdd_v find gate_room when iin=$&full_scale
+let pin_drop = (v(vref) - v(line))*1000
+meas dc pin_drop_mv find pin_drop when iin=$&full_scale
 
 * ---- nulling device against 1/(n gm6) at mid-scale
 * The core may be extracted, where devices have no names to probe. R(M6d) comes from a test

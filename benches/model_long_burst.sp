@@ -13,7 +13,9 @@ rline  line   0      10meg
 cline  line   0      1p
 vmeas  iin    line   0
 
+* ---- base gain
 vsel   g80    0      0
+
 nmacro vdd 0 pd vref iin out g80 lectia_fit
 cload  out    0      2p
 

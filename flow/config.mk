@@ -45,16 +45,17 @@ export DONT_BUFFER_PORTS  = 1
 # The Liberty's fanout limit of 8 binds the tree too.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
-# A hold cell (dlygate4sd3) leaks as much as a register, and the two
-# synchronisers' direct register-to-register paths take one each at 0.10 ns.
-# 0.05 ns still leaves margin on top of the hold uncertainty and derate.
+# A hold cell (dlygate4sd3) leaks almost as much as a register. The gain
+# synchroniser's direct register-to-register path, near 0.08 ns before repair
+# at the fast corner, takes one at a margin of 0.10 ns. 0.05 ns still leaves
+# margin on top of the hold uncertainty and derate.
 export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.10
 
 # The tree is built without dummy loads. A dummy load leaves a cell output
 # floating, which the transistor netlist rejects and on which the flow's
 # final image step hangs. ORFS has no variable for it, so the arguments are
-# given whole. Its buffers are held to buf_2, which drives two leaves of six
+# given whole. Its buffers are held to buf_2, which drives two leaves of five
 # registers each, because CTS otherwise takes buf_4, which leaks twice as much
 # in sleep.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \

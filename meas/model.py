@@ -26,7 +26,7 @@ FAULT = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 # decks
 # ----------------------------------------------------------------------------
 
-# The model's OTA senses the network's end at the pin, so its probes all name iin.
+# The model's inner nodes cannot be probed, so its probes name the pin; no figure reads them.
 PROBES = {"lectia":       {"inn": "xdut.inn", "x20": "xdut.x20", "x80": "xdut.x80"},
           "lectia_model": {"inn": "iin",      "x20": "iin",      "x80": "iin"}}
 
@@ -235,8 +235,9 @@ def fit_input(sweep, admittance):
     """Capacitance of the input node to vss, line excluded.
 
     The pin current less the current into the selected network leaves what the OTA's input, the
-    switches, the wiring and the block's own parasitics draw. The switches join these within a
-    few hundred Ohm, so they are taken as one node at the network's end."""
+    switches, the wiring and the block's own parasitics draw. It is taken at the network's end,
+    where the sense switch joins the OTA's input; the few tens of fF on the pin's side of the
+    force switch are counted there as well."""
     frequency = sweep["frequency"]
     band = (frequency >= CIN_BAND[0]) & (frequency <= CIN_BAND[1])
     if band.sum() < 10:
@@ -432,8 +433,10 @@ def fit(folder, includes, corner):
     reference = read_wake(folder)
     isleep, iactive = supply_currents(reference, timing)
     parameters = {**ota_card(gain), **ota_card(gain_high, "_high"),
-                  "rf": rf, "cf": cf, "cin": cin, "rf_high": rf_high, "cf_high": cf_high,
-                  "cin_high": cin_high, "rforce": rforce, "rforce_high": rforce_high, "twake": 50e-9, "isleep": isleep, "iactive": iactive}
+                  "rf": rf, "cf": cf, "cin": cin,
+                  "rf_high": rf_high, "cf_high": cf_high, "cin_high": cin_high,
+                  "rforce": rforce, "rforce_high": rforce_high,
+                  "twake": 50e-9, "isleep": isleep, "iactive": iactive}
 
     # wake constant and input range: the model's out against the transistors' after release
     def miss(point):

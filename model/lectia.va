@@ -76,8 +76,8 @@ module lectia_va (vdd, vss, pd, vref, iin, out, g80);
         high = 1 / (1 + limexp((0.5 * supply - V(g80, vss)) / (vselwidth * max(supply, 0.1))));
 
         // The select scales each stage's conductance against its fixed capacitance, which moves a
-        // pole without a step of charge. Every ddt keeps a constant factor, since OpenVAF turns a
-        // ddt under a varying one into an unscaled node that stalls the time step.
+        // pole without a step of charge. Every ddt keeps a constant factor, because a ddt under a
+        // factor that follows the select stalled the time step in transient runs.
         gain   = a0 + high * (a0_high - a0);
         speed1 = 1 + high * (f1_high / f1 - 1);
         speed2 = 1 + high * (f2_high / f2 - 1);

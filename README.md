@@ -47,7 +47,7 @@ The macro's ports and the conditions that the SoC must meet are given in the fol
 | clk   | input     | 50 MHz, running from release onward |
 | vref  | input     | 0.3 V virtual-ground reference, gate load only; must be settled at least 0.5 us before pd falls, and may be off in sleep |
 | ibias | input     | 10 uA sunk into the macro; must be settled at least 0.5 us before pd falls, and may be off in sleep |
-| iin   | analog    | input node; 0 to 25 uA (6.25 uA at the second gain) drawn out of it through 1 pF of line capacitance; up to 5 mV under vref at 25 uA and 13 mV at 6.25 uA at the second gain |
+| iin   | analog    | input node; 0 to 25 uA (6.25 uA at the second gain) drawn out of it through 1 pF of line capacitance; up to 3 mV under vref at 25 uA, and up to 21 mV at 6.25 uA at the second gain (dc bench, pin_drop_mv) |
 | out   | output    | vref + iin * Rf into 2 pF, Rf being the selected network's; held at vss in sleep |
 | ready | output    | high once out is within 1% of its final value; low in sleep, and from a change of gain until out has settled at the new gain |
 
@@ -159,34 +159,50 @@ Every row of `signoff/lectia.toml` is met and its three planted faults are caugh
 
 ## 4 Layout of the core
 
-lectia_ota is drawn by `layout/lectia_ota.py` from the kit's PCells, 111 um by 59 um (6515 um2)
-with Cc beside the devices. The rows are, from the bottom, the mirror with the cascode bias and the
-sleep switches, then M6, Mc, M6r, Mcr, MB, Mbc and M6d side by side in one orientation, then the
-input pair in an ABBA common-centroid with dummies, and the PMOS bias units M5, M7, M8 and M9 in
-one row at the top. Substrate and well ties surround the core. The kit's DRC deck finds no error,
-LVS matches, and `layout/rules.py` measures LU.b and the wide-metal spacing rules on the drawn core
-with no violation. It checks the spacing with shielding off. A small KLayout script written in the
-form of the kit deck's M1.e check, with its default shielding, found nothing between two 0.31 um
-Metal1 lines 0.21 um apart, so the own script does not rely on the deck for that case. The GDS is built in `build/` and never committed.
+lectia_ota is drawn by `layout/lectia_ota.py` from the kit's PCells, 107.6 um by 60.7 um
+(6528 um2). The script reads every device's model, size and nets, and each MIM's size, from
+`cells/lectia_ota.sp`, and keeps only the floorplan, so a resize in the cell cannot leave the
+layout behind. The rows are, from the bottom, the mirror with the cascode bias and the sleep
+switches, then M6, Mc, M6r, Mcr, MB, Mbc and M6d side by side in one orientation with the
+compensation switches Mcs and Mch at the right end, then the input pair in an ABBA
+common-centroid with dummies, and the PMOS bias units M5, M7, M8 and M9 in one row at the top. The
+two halves of the Miller capacitor form one column beside the devices, Cc1 (0.66 pF, on nz) below
+and Cc2 (0.84 pF, on nz2) above. Substrate and well ties surround the core. The kit's DRC deck
+finds no error, LVS matches, and `layout/rules.py` measures LU.b and the wide-metal spacing rules
+on the drawn core with no violation. It checks the spacing with shielding off. A small KLayout
+script written in the form of the kit deck's M1.e check, with its default shielding, found
+nothing between two 0.31 um Metal1 lines 0.21 um apart, so the own script does not rely on the
+deck for that case. The GDS is built in `build/` and never committed.
 
 ![lectia_ota layout](doc/img/lectia_ota_layout.png)
 
 ## 5 Sequencer
 
 `lectia_seq` gates clk with pd in its first cell (an OR2 that sits high in sleep and can only fall
-at release), resets every register asynchronously with pd, passes the release through two
-registers on the gated clock and then counts 52 rising edges. Ready therefore rises 53 to 54 clock
-periods after pd falls, 1.06 to 1.08 us at 50 MHz. A release within a few tenths of a nanosecond
-of a rising clk edge can take the later edge, which gives up to 1.0805 us on transistors.
+at release) and resets every register asynchronously with pd. Its count is a 6-bit LFSR, whose
+first two registers also synchronise the release, and ready rises with the 54th rising edge, 53
+to 54 clock periods after pd falls (1.06 to 1.08 us at 50 MHz). A release within a few tenths of a
+nanosecond of a rising clk edge can take the later edge.
+
+The pin gain passes through two registers on the gated clock into the select register, which
+drives g80, with g20 its complement. On the edge where the synchronised pin first differs from the
+select, ready is cleared and the count restarts, and the select is loaded on the next edge, so
+ready is low a whole clock period before any switch moves. Ready then rises with the 40th edge
+after the select edge, 0.86 to 0.90 us after the pin changes. The worst gain change settles in
+0.23 us, which leaves 0.6 us before ready. Until the release is synchronised the select follows the
+pin's first register, so ready keeps its 1.06 to 1.08 us after release at either gain. A change
+during the count restarts it. A change and its return within one period may be missed, and the
+select then stays where it was, which ready reports correctly. In sleep the select is the base
+gain, whose switches stay on and hold x20, inn and iin at vss through the clamp on out.
 
 The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by
 `flow/run_flow.sh`, with the corners slow and fast, a 5 % derate and an 18 ns clock, 1 ns inside
-the period at 52.5 MHz. pd is asynchronous and bounded by a 5 ns maximum delay to the reset pins
-and the clock gate, which sets the worst setup slack. Nothing may stand between the clk pin and
-the clock gate, since one buffer toggling at 50 MHz in sleep would draw about 1.3 uA. The gate is
-kept with dont_touch, and the script fails if any other cell is on clk after routing. The routed
-netlist has 37 cells against the synthesised 29 (three clock buffers, a hold delay cell and two
-repair buffers among them), and the pd and iq benches run it typed as kit cells in transistors.
+the period at 52.5 MHz. pd and gain are asynchronous and bounded by a 5 ns maximum delay, which
+sets the worst setup slack. Nothing may stand between the clk pin and the clock gate, since one
+buffer toggling at 50 MHz in sleep would draw about 1.3 uA. The gate is kept with dont_touch, and
+the script fails if any other cell is on clk after routing. The flow buffers no port, keeps the
+clock tree to buf_2 and inserts no hold cell, so the routed netlist has 37 cells, the same as the
+synthesised netlist. The pd, iq and gain benches run it typed as kit cells in transistors.
 
 The sequencer's figures are given in the following table, from the same sign-off run.
 
@@ -195,21 +211,26 @@ The sequencer's figures are given in the following table, from the same sign-off
 | logic_bench | 0 failures | 0 | logic, RTL under d_cosim around the model |
 | logic_reset | 0 unknowns | 0 | logic, RTL in Icarus |
 | flow_violations | 0 | 0 | flow |
-| setup_slack_slow | at least 0 ns | 4.209 ns | flow, slow_1p08V_125C Liberty |
-| hold_slack_slow | at least 0 ns | 0.366 ns | flow, slow_1p08V_125C Liberty |
-| setup_slack_fast | at least 0 ns | 4.651 ns | flow, fast_1p32V_m40C Liberty |
-| hold_slack_fast | at least 0 ns | 0.125 ns | flow, fast_1p32V_m40C Liberty |
+| setup_slack_slow | at least 0 ns | SETUP_SLOW | flow, slow_1p08V_125C Liberty |
+| hold_slack_slow | at least 0 ns | HOLD_SLOW | flow, slow_1p08V_125C Liberty |
+| setup_slack_fast | at least 0 ns | SETUP_FAST | flow, fast_1p32V_m40C Liberty |
+| hold_slack_fast | at least 0 ns | HOLD_FAST | flow, fast_1p32V_m40C Liberty |
 
 The self-checking bench (`benches/logic.sp`, checked by `meas/logic.py`) runs the RTL under d_cosim
 with the model at the typical corner's fitted card, six times: at 50, 47.5 and 52.5 MHz, each at
-1 and 24 uA. Each run has four releases at different clock phases, a 100 ns pd pulse about 25
-periods into a count, and a clock stopped for 15 periods in the last count. It counts as a failure
-a ready that rises before out is within 1 % of its final value, later than 1.2 us or earlier than
-52 periods after release, not with the 54th rising clk edge, while the clock is stopped or while
-pd is high, and a ready that does not fall within 2 ns of pd rising. The reset test
-(`sim/lectia_seq_reset_tb.sv`) starts eight sequencers with every register and pd unknown, at
-eight clock phases (half of them with clk unknown for three periods), and counts every unknown on
-ready from the second rising clk edge with pd high on, through two releases and a pd pulse.
+1 and 6 uA (24 uA would drive the model to its rail at 80 kOhm). Each run has releases at
+different clock phases and at either gain, a 100 ns pd pulse in a count, gain changes both ways
+at six clock phases, a change in sleep, a change during a pd pulse, a change taken back during
+its count, a pin pulse shorter than a period, and a clock stopped for 15 periods. It counts as a
+failure a ready that rises before out is within 1 % of its final value at the selected gain,
+later than 1.2 us after a release or a change, early or not with the expected edge, while the
+clock is stopped or while pd is high, a ready that does not fall within 2 ns of pd rising, a
+switch that moves less than a clock period after ready fell, and a select that moves on the
+wrong edge, does not follow the pin, or is not the base gain in sleep. The reset test
+(`sim/lectia_seq_reset_tb.sv`) starts eight sequencers with every register, pd and gain unknown,
+at eight clock phases (half of them with clk unknown for three periods), and counts every unknown
+on ready, g20 and g80 from the second rising clk edge with pd high on, through releases, a pd
+pulse and gain changes awake, in sleep and as a 10 ns pulse.
 
 ## 6 Model
 
