@@ -4,8 +4,9 @@ lectia current-telemetry TIA datasheet
 
 lectia is a transimpedance amplifier hard macro in IHP SG13G2 for the power-rail monitor of an SoC.
 It turns a mirrored sample of a rail's load current, 0 to 25 uA drawn out of its input, into
-``out = vref + iin * Rf`` with Rf = 20 kOhm, for the chip's ADC. It works from 1.08 to 1.32 V and
-from -40 to 125 C, sleeps between telemetry bursts, and raises ``ready`` from a clock-counting
+``out = vref + iin * Rf`` with Rf = 20 kOhm, for the chip's ADC. A second gain of 80 kOhm for 0
+to 6.25 uA, selected by the pin ``gain``, gives the same output span. It works from 1.08 to 1.32 V
+and from -40 to 125 C, sleeps between telemetry bursts, and raises ``ready`` from a clock-counting
 sequencer once the output has settled.
 
 The tables marked as generated are written by ``benches/datasheet_tables.py`` from the run folder of
@@ -21,17 +22,19 @@ cap_cmim capacitor (Cf). The second stage is an NMOS common source (M6) under a 
 nulling resistor in series with the Miller capacitor is a triode NMOS (M6d) that carries no drain
 current. A replica of the second stage sets its gate, so that it conducts like 1/(n gm6) and
 tracks M6 over process, supply and temperature. A gated bias mirror, a wake-up kick on the bias
-node, a power-down controller and an output clamp complete the analog part. The blocks are shown
-in the following diagram.
+node, a power-down controller and an output clamp complete the analog part. Each gain has its own
+network from out to its own end (x20 or x80), and NMOS switches at the virtual-ground end select
+one of them (section 9). The blocks are shown in the following diagram.
 
 ::
 
-    ibias ──► [bias] ──vbp────────────────┐
-    pd ─────► [pdctl] ──pdi/pdb──► all    │           ┌── Rf ∥ Cf ──┐
-              [kick] ──► vbp              ▼           │ [feedback]  │
-    vref ──────────────────────► inp [ota] out ───────┴─────────────┴──► out (2 pF)
-    iin ──(1 pF line)──────────► inn ─────────────────┘      [clamp] holds out at vss in sleep
-    clk ────► [seq] ──► ready
+    ibias ──► [bias] ──vbp─────────────┐
+    pd ─────► [pdctl] ──pdi/pdb──► all │        ┌─ R20 ∥ C20 ─ x20 ─┐
+              [kick] ──► vbp           ▼        ├─ R80 ∥ C80 ─ x80 ─┤ [feedback]
+    vref ───────────────────► inp [ota] out ────┴───────────────────┼──► out (2 pF)
+                                  inn ◄──── sense switch ── x20|x80 ┤ [gainsw]
+    iin ──(1 pF line)─────────────────────── force switch ── x20|x80 ┘
+    clk, gain ──► [seq] ──► ready, g20/g80 to [gainsw] and [ota]   [clamp] holds out at vss in sleep
 
 In sleep (pd high) every bias branch is off, every node is held at a rail and the output is held
 at vss. After pd falls, the kick charges the bias node and the loop settles within about 0.2 us.
@@ -48,12 +51,15 @@ Port   Direction  Description
 vdd    supply     1.08 to 1.32 V
 vss    ground     substrate and return
 pd     input      power-down, high is sleep, must be high while the supply ramps
+gain   input      low selects 20 kOhm, high 80 kOhm; static register bit, may change at any time
 clk    input      50 MHz +-5 %, running from release onward
 vref   input      0.3 V virtual-ground reference, gate load only, settled 0.5 us before pd falls
 ibias  input      10 uA sunk into the macro, settled 0.5 us before pd falls
-iin    analog     input node, 0 to 25 uA drawn out of it through 1 pF of line capacitance
-out    output     vref + iin * Rf into 2 pF, held at vss in sleep
-ready  output     high once out is within 1 % of its final value, low in sleep
+iin    analog     input node, 0 to 25 uA (6.25 uA at 80 kOhm) drawn out through 1 pF of line
+                  capacitance; up to 3 mV under vref at 25 uA and 21 mV at 6.25 uA at 80 kOhm
+out    output     vref + iin * Rf into 2 pF, Rf of the selected gain, held at vss in sleep
+ready  output     high once out is within 1 % of its final value, low in sleep and from a change
+                  of gain until out has settled
 =====  =========  ================================================================================
 
 The reference and the bias current may be switched off in sleep. Ready counts clock edges from the
@@ -112,9 +118,10 @@ The wake-up runs as follows.
    pulls the bias node vbp down for 20 to 70 ns while the bias mirror takes over.
 2. The OTA's currents reach their active values within about 30 ns, and out slews up from vss.
 3. Out is within 1 % of its final value 0.11 to 0.18 us after release (table 3).
-4. The sequencer's gated clock starts with the first rising clk edge after release. Two registers
-   synchronise the release and a counter then counts 52 edges, so ready rises 53 to 54 periods
-   (1.06 to 1.08 us at 50 MHz) after pd falls.
+4. The sequencer's gated clock starts with the first rising clk edge after release. The first two
+   registers of its count synchronise the release, and ready rises with the 54th rising edge, 53
+   to 54 periods (1.06 to 1.08 us at 50 MHz) after pd falls, at either gain. The select takes the
+   gain pin's level before the count starts.
 5. A pd pulse at any time clears ready at once and restarts the count.
 
 The wake-up at 24 uA at the typical corner is plotted below (extracted core, sequencer under
@@ -158,8 +165,10 @@ corner, which is what the specification's 2 uA asleep and 1.2 mA awake give at t
 6 Layout of the core
 ====================
 
-The OTA core (lectia_ota) is drawn by ``layout/lectia_ota.py`` from the kit's PCells, 111 um by
-59 um (6515 um2), with the Miller capacitor beside the devices. The input pair is an ABBA common
+The OTA core (lectia_ota) is drawn by ``layout/lectia_ota.py`` from the kit's PCells, 107.6 um by
+60.7 um (6528 um2), with the two halves of the Miller capacitor in one column beside the devices
+and the compensation switches at the end of the second-stage row. The script takes every size
+from the core's schematic. The input pair is an ABBA common
 centroid with dummies. The kit's DRC deck finds no error and LVS matches
 (``signoff run signoff/lectia_ota.toml``). The project's own script measures the latch-up tie
 distance (LU.b) and the wide-metal spacing on the drawn core with no violation. The layout is
@@ -254,8 +263,27 @@ Hold slack, fast corner, 5 % derate       0.125  at least 0
 9 Second gain
 =============
 
-The characteristics at the second gain (80 kOhm, gain pin high) and of the changes between the
-gains are listed in the following table (generated).
+At the second gain the 80 kOhm network (four units of the 20 kOhm rppd with C80, 0.47 pF) is
+selected. A force switch joins its end x80 to the pin iin through a 2.4 kOhm rppd and carries the
+input current, and a sense switch joins x80 to the OTA's input and carries none, so the loop holds
+x80 at vref and out = vref + iin * R80 exactly. The rppd isolates the 1 pF line from x80 above
+about 70 MHz, which gives the 80 kOhm loop about 3 degrees. Because the loop's feedback factor is
+about 0.22 against 0.53, Cc2 (0.84 pF of the 1.5 pF Miller capacitor) is switched out at nz and
+shorted to out, and the OTA's gain-bandwidth rises 2.3 times. Above 6.25 uA the second gain
+overloads, and a change back to the base gain from there settles within the same time.
+
+A change of the gain pin while awake runs as follows.
+
+1. The pin passes two registers on the gated clock. On the edge where the synchronised pin first
+   differs from the select, ready is cleared and the count restarts.
+2. The select, and with it the switches, moves on the next edge, so ready is low a whole clock
+   period (20 ns) before out leaves its old value.
+3. Out settles within 1 % of its new value in about 0.15 to 0.25 us.
+4. Ready rises with the 40th edge after the select edge, 0.86 to 0.90 us after the pin changed.
+
+A change while asleep has no effect until release, and a change during a count restarts it. The
+characteristics at the second gain (80 kOhm, gain pin high) and of the changes between the gains
+are listed in the following table (generated).
 
 .. generated: second_gain
 

@@ -8,7 +8,8 @@ lectia design review
 The plan was reviewed before design work by working concrete cases through it, and reviewed a
 second time by reading the plan against the specification. Findings 11 to 15 come from a third
 review of the first cut's sign-off figures, and findings 16 to 20 from a review of the model, the
-sequencer's bench and its flow. Each finding is listed below with its failing case,
+sequencer's bench and its flow. Findings 21 to 26 come from the review of the second gain's plan,
+made with the as-built circuit and the model's fitted cards of each corner. Each finding is listed below with its failing case,
 severity, fix and the test or run that covers it. The status column says whether that run has
 been made on the current design, and where. Figures marked extracted come from
 ``signoff run signoff/lectia.toml`` with lectia_ota drawn and extracted (capacitance only) and the
@@ -197,4 +198,64 @@ other blocks as schematic netlists.
      - The logic bench runs at 47.5, 50 and 52.5 MHz and requires ready with the 54th rising
        edge within 2 ns; the flow is timed at 18 ns, 1 ns inside 52.5 MHz, with a 5 % derate.
      - logic bench (failures) and the flow's slack rows
-     - run: 0 failures; worst setup slack 4.209 ns (slow) and hold slack 0.125 ns (fast)
+     - run: 0 failures; worst setup slack SETUP_SLOW ns (slow) and hold slack HOLD_FAST ns (fast),
+       with the gain path
+   * - 21
+     - At 80 kOhm the high-frequency feedback factor is about 0.22 against 0.53. With the OTA as
+       compensated for 20 kOhm and C80 = 0.4 pF, the cards give 48 deg and 1.1 dB of peaking at
+       fast_1p32V_125C once p2 and the zero are counted, and no C80 alone meets 55 deg there and
+       4 MHz at slow_1p08V_125C.
+     - serious
+     - 0.84 pF of the 1.5 pF Miller capacitor (Cc2) is switched out at nz at the second gain, so
+       the gain-bandwidth rises 2.3 times, and C80 is 0.47 pF. The 80 kOhm force path is a 4 um
+       switch with a 2.4 kOhm rppd, which isolates the 1 pF line from x80 above about 70 MHz.
+     - loop and ac benches at 80 kOhm, 0.25, 3.1 and 6 uA, every corner (phase_margin_high_gain,
+       bandwidth_high_gain, peaking_high_gain)
+     - run: PM_HIGH_MIN deg at fast_1p32V_125C and BW_HIGH_MIN MHz at slow_1p08V_m40C, 0 dB of
+       peaking, extracted core
+   * - 22
+     - A transmission gate in the loop at mid-rail reads 1.9 kOhm at 0.5 V and 6 kOhm at 0.6 V at
+       slow_1p08V_m40C, and a force switch between the OTA and its 2 pF load takes the base gain
+       from 67 to 48 deg. Benches at 1 and 24 uA alone would not see it.
+     - serious
+     - The switches sit at the virtual-ground end, NMOS only: force to the pin iin, sense to the
+       OTA's inn. Out stays the OTA's output with no switch before its load.
+     - loop and ac benches at mid-scale, 12.5 uA and 3.1 uA, every corner
+     - run: base gain PM_BASE_MIN deg and BW_BASE_MIN MHz at worst over 1, 12.5 and 24 uA, extracted
+       core
+   * - 23
+     - Off transmission gates of the resting 20 kOhm network leak about 1.2 nA per 10 um into inn
+       at 125 C, which with the systematic offset takes the second gain's output past 1 mV.
+     - serious
+     - NMOS switches at vref, which leak about 0.05 nA per 10 um.
+     - offset bench at both gains, every corner (offset_nominal, offset_nominal_high_gain)
+     - run: OFFSET_HIGH_WORST mV at worst at the second gain, extracted core
+   * - 24
+     - When ready's clear and the switch change share one clock edge, out leaves its 1 % band in
+       tens of ps while ready crosses vdd/2 about as late, an order that no constraint ties.
+     - serious
+     - Ready is cleared on the edge where the synchronised pin first differs from the select,
+       and the select is loaded on the next edge.
+     - gain bench on transistors with the routed sequencer (gain_change_ready_lead), the logic
+       bench's lead check, and the planted fault seq_select_on_clear_edge
+     - run: ready falls LEAD_MIN ns before out leaves its old band, at worst; the fault gives 33
+       failures in the logic bench
+   * - 25
+     - The sleep current had 0.38 uA of room at fast_1p32V_125C, and a gain path of nine to twelve
+       cells with transmission-gate gates would add 0.3 to 0.6 uA.
+     - serious
+     - NMOS switches, a gain path of one synchroniser pair and a select register (10 registers in
+       all after the count took over the release synchroniser), counted from the routed netlist.
+     - pd bench on the routed netlist at both gains (powerdown_current,
+       powerdown_current_high_gain)
+     - run: PD_BASE uA at the base gain and PD_HIGH uA with the pin high, fast_1p32V_125C
+   * - 26
+     - Lesser points: a switch in the bench's resistor copy would enter the reference, the model
+       cannot show the order of ready and the select, a whole-circuit gain bench is long, and the
+       comment beside Cf gave 1.2 pF and 6.6 MHz for a 1.50 pF device.
+     - minor
+     - The copy is the feedback block alone, driven at the selected network's end; the gain bench
+       runs on transistors; its run time was measured before any fault was aimed (the circuit
+       fault is aimed at the dc bench); the comment now gives 1.50 pF and 5.3 MHz.
+     - dc bench (the copy), gain bench, cells/lectia_feedback.sp
+     - run: the gain bench takes GAIN_MINUTES minutes a corner on one thread
