@@ -132,8 +132,8 @@ d_cosim).
 5 Supply currents
 =================
 
-The sleep current is 1.62 uA at fast_1p32V_125C and the active current 297 uA at the typical
-corner with 24 uA in (table 3, pd and iq benches, extracted core, the sequencer's routed netlist as
+The sleep current is 1.74 uA at fast_1p32V_125C, at either level of the gain pin, and the active
+current 298 uA at the typical corner with 24 uA in (table 3, pd and iq benches, extracted core, the sequencer's routed netlist as
 the kit's standard cells in transistors). The model bench measures the currents again at every
 corner in its own wake-up deck, with the routed sequencer, and the model carries them. Its figures
 are listed in the following table (generated, model bench): the sleep current before the bias
@@ -183,13 +183,16 @@ shown below.
 V(pd) drives a wake state through the wake constant. The wake state scales the OTA's
 transconductance and the supply current between their sleep and active values, and releases the
 holds on the OTA and the output. The signal path is the OTA's A0, p1, p2 and zero, with the input
-pair's linear range (vlin) setting the slew rate, closed by Rf and Cf. The input node's own
-capacitance (Cin) is in the model, and the 1 pF line and the 2 pF load are outside it.
+pair's linear range (vlin) setting the slew rate, closed by the selected network. The input node's
+own capacitance (Cin) is in the model, and the 1 pF line and the 2 pF load are outside it. Each
+gain has its own network, force resistance, Cin, A0, p1, p2 and zero, and a smooth function of the
+select input (the sequencer's g80) moves between the two sets.
 
 The model bench (``meas/model.py``) fits the parameters at each corner from the transistor blocks.
-The feedback block alone gives Rf and Cf. The closed loop in the ac deck gives the OTA's gain in
-place, out/(vref - iin), at 1 and 24 uA, to which A0, p1, p2 and the zero are fitted from 1 kHz to
-20 MHz. The two sweeps share the gain-bandwidth product, p2 and the zero and keep their own A0,
+The feedback block alone, driven at each network's own end, gives each network's R and C. The
+closed loop in the ac deck gives the OTA's gain in place, out/(vref - inn), at 1 and 24 uA at the
+base gain (and at 0.25, 3.1 and 6 uA at the second gain, fitted the same way), to which A0, p1, p2
+and the zero are fitted from 1 kHz to 20 MHz. The two sweeps share the gain-bandwidth product, p2 and the zero and keep their own A0,
 and the model takes the geometric mean of the two. The same run gives the input capacitance. A
 transient through sleep, release and a 0.8 us burst gives the sleep and active currents, and the
 wake constant and vlin are fitted to the output's rise after release. The fitted parameters are listed in the following table (generated, model bench).
@@ -233,8 +236,9 @@ corners.
 .. image:: img/model_ac.png
 
 The fitted model cards are kept in ``model/params/``, one a corner, copied from the run folders of
-the model bench by ``make model-params``. Records too long for CI, the linearity sweep from 0 to
-25 uA in 0.1 uA steps and the 100-period burst-duty run, are made on the model by
+the model bench by ``make model-params``. Records too long for CI, the linearity sweeps (0 to
+25 uA in 0.1 uA steps, and 0 to 6.25 uA in 0.025 uA steps at the second gain) and the 100-period
+burst-duty run, are made on the model by
 ``make model-records`` and kept in ``doc/model_records.rst``, failures included.
 
 8 Logic verification and implementation

@@ -198,7 +198,7 @@ other blocks as schematic netlists.
      - The logic bench runs at 47.5, 50 and 52.5 MHz and requires ready with the 54th rising
        edge within 2 ns; the flow is timed at 18 ns, 1 ns inside 52.5 MHz, with a 5 % derate.
      - logic bench (failures) and the flow's slack rows
-     - run: 0 failures; worst setup slack SETUP_SLOW ns (slow) and hold slack HOLD_FAST ns (fast),
+     - run: 0 failures; worst setup slack 4.116 ns (slow) and hold slack 0.088 ns (fast),
        with the gain path
    * - 21
      - At 80 kOhm the high-frequency feedback factor is about 0.22 against 0.53. With the OTA as
@@ -211,7 +211,7 @@ other blocks as schematic netlists.
        switch with a 2.4 kOhm rppd, which isolates the 1 pF line from x80 above about 70 MHz.
      - loop and ac benches at 80 kOhm, 0.25, 3.1 and 6 uA, every corner (phase_margin_high_gain,
        bandwidth_high_gain, peaking_high_gain)
-     - run: PM_HIGH_MIN deg at fast_1p32V_125C and BW_HIGH_MIN MHz at slow_1p08V_m40C, 0 dB of
+     - run: 57.0 deg at fast_1p32V_125C and 4.60 MHz at slow_1p08V_m40C, 0 dB of
        peaking, extracted core
    * - 22
      - A transmission gate in the loop at mid-rail reads 1.9 kOhm at 0.5 V and 6 kOhm at 0.6 V at
@@ -221,7 +221,7 @@ other blocks as schematic netlists.
      - The switches sit at the virtual-ground end, NMOS only: force to the pin iin, sense to the
        OTA's inn. Out stays the OTA's output with no switch before its load.
      - loop and ac benches at mid-scale, 12.5 uA and 3.1 uA, every corner
-     - run: base gain PM_BASE_MIN deg and BW_BASE_MIN MHz at worst over 1, 12.5 and 24 uA, extracted
+     - run: base gain 60.1 deg and 5.04 MHz at worst over 1, 12.5 and 24 uA, extracted
        core
    * - 23
      - Off transmission gates of the resting 20 kOhm network leak about 1.2 nA per 10 um into inn
@@ -229,7 +229,7 @@ other blocks as schematic netlists.
      - serious
      - NMOS switches at vref, which leak about 0.05 nA per 10 um.
      - offset bench at both gains, every corner (offset_nominal, offset_nominal_high_gain)
-     - run: OFFSET_HIGH_WORST mV at worst at the second gain, extracted core
+     - run: -0.62 mV at worst at the second gain, extracted core
    * - 24
      - When ready's clear and the switch change share one clock edge, out leaves its 1 % band in
        tens of ps while ready crosses vdd/2 about as late, an order that no constraint ties.
@@ -238,7 +238,7 @@ other blocks as schematic netlists.
        and the select is loaded on the next edge.
      - gain bench on transistors with the routed sequencer (gain_change_ready_lead), the logic
        bench's lead check, and the planted fault seq_select_on_clear_edge
-     - run: ready falls LEAD_MIN ns before out leaves its old band, at worst; the fault gives 33
+     - run: ready falls 20.2 ns before out leaves its old band, at worst; the fault gives 33
        failures in the logic bench
    * - 25
      - The sleep current had 0.38 uA of room at fast_1p32V_125C, and a gain path of nine to twelve
@@ -248,7 +248,7 @@ other blocks as schematic netlists.
        all after the count took over the release synchroniser), counted from the routed netlist.
      - pd bench on the routed netlist at both gains (powerdown_current,
        powerdown_current_high_gain)
-     - run: PD_BASE uA at the base gain and PD_HIGH uA with the pin high, fast_1p32V_125C
+     - run: 1.74 uA at the base gain and 1.74 uA with the pin high, fast_1p32V_125C
    * - 26
      - Lesser points: a switch in the bench's resistor copy would enter the reference, the model
        cannot show the order of ready and the select, a whole-circuit gain bench is long, and the
@@ -258,4 +258,4 @@ other blocks as schematic netlists.
        runs on transistors; its run time was measured before any fault was aimed (the circuit
        fault is aimed at the dc bench); the comment now gives 1.50 pF and 5.3 MHz.
      - dc bench (the copy), gain bench, cells/lectia_feedback.sp
-     - run: the gain bench takes GAIN_MINUTES minutes a corner on one thread
+     - run: the gain bench takes 3 to 6 minutes a corner on one thread

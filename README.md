@@ -47,7 +47,7 @@ The macro's ports and the conditions that the SoC must meet are given in the fol
 | clk   | input     | 50 MHz, running from release onward |
 | vref  | input     | 0.3 V virtual-ground reference, gate load only; must be settled at least 0.5 us before pd falls, and may be off in sleep |
 | ibias | input     | 10 uA sunk into the macro; must be settled at least 0.5 us before pd falls, and may be off in sleep |
-| iin   | analog    | input node; 0 to 25 uA (6.25 uA at the second gain) drawn out of it through 1 pF of line capacitance; up to 3 mV under vref at 25 uA, and up to 21 mV at 6.25 uA at the second gain (dc bench, pin_drop_mv) |
+| iin   | analog    | input node; 0 to 25 uA (6.25 uA at the second gain) drawn out of it through 1 pF of line capacitance; up to 3.5 mV under vref at 25 uA, and up to 21 mV at 6.25 uA at the second gain (dc bench, pin_drop_mv, extracted core) |
 | out   | output    | vref + iin * Rf into 2 pF, Rf being the selected network's; held at vss in sleep |
 | ready | output    | high once out is within 1% of its final value; low in sleep, and from a change of gain until out has settled at the new gain |
 
@@ -60,30 +60,62 @@ The figures below come from `signoff run signoff/lectia.toml`, in which every be
 lectia_ota drawn and extracted (capacitance only, the netlist that `signoff extract` writes) and
 the other blocks from their schematic netlists. The column Source says so row by row. The
 sequencer runs under d_cosim in the wake and burst benches, as its routed netlist in the kit's
-standard cells in transistors in the iq and pd benches and the model bench's wake-up deck, and as
-its synthesised netlist in the dc, ac, noise, offset and ramp benches and the model bench's ac
-deck. The loop bench opens the loop between the analog blocks
-and has no sequencer. The worst corner is the worst of the five corners, or of the mismatch
-samples where the row says so. The datasheet (`doc/datasheet.rst`) gives the same figures as
-minimum, typical and maximum.
+standard cells in transistors in the iq, pd and gain benches and the model bench's wake-up deck,
+and as its synthesised netlist in the dc, ac, noise, offset, overload and ramp benches and the
+model bench's ac deck. The loop bench opens the loop between the analog blocks and has no
+sequencer. The worst corner is the worst of the five corners, or of the mismatch samples where the
+row says so. The datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical and
+maximum. The rows below are at the base gain (gain pin low), with the second gain's switches in
+the circuit.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error | within +-0.3 % | -0.084 % | -0.129 %, fast_1p32V_125C | dc | extracted core |
-| bandwidth | at least 4 MHz | 6.25 MHz | 4.98 MHz, slow_1p08V_125C | ac | extracted core |
+| transimpedance_error | within +-0.3 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted core |
+| bandwidth | at least 4 MHz | 6.33 MHz | 5.04 MHz, slow_1p08V_125C | ac | extracted core |
 | peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted core |
-| phase_margin | at least 55 deg | 66.3 deg | 61.2 deg, fast_1p32V_125C | loop | extracted core |
+| phase_margin | at least 55 deg | 65.4 deg | 60.1 deg, fast_1p32V_125C | loop | extracted core |
 | wake_settle | at most 1.0 us | 0.135 us | 0.176 us, slow_1p08V_125C | wake | extracted core |
 | ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted core |
-| ready_after_settle | at least 0 us | 0.930 us | 0.890 us, slow_1p08V_125C | wake | extracted core |
+| ready_after_settle | at least 0 us | 0.930 us | 0.889 us, slow_1p08V_125C | wake | extracted core |
 | function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted core |
-| function | at most 1 % of full scale | 0.042 % | 0.251 %, fast_1p32V_125C | burst | extracted core |
-| powerdown_current | at most 2 uA | | 1.62 uA, fast_1p32V_125C | pd, routed sequencer | extracted core |
+| function | at most 1 % of full scale | 0.042 % | 0.262 %, fast_1p32V_125C | burst | extracted core |
+| powerdown_current | at most 2 uA | | 1.74 uA, fast_1p32V_125C | pd, routed sequencer | extracted core |
 | sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted core |
-| active_current | at most 1200 uA | 297 uA | typical corner only | iq, routed sequencer | extracted core |
-| offset_sigma | at most 4 mV | 2.01 mV | 2.04 mV, slow_1p08V_m40C | offset, 30 samples | extracted core |
+| active_current | at most 1200 uA | 298 uA | typical corner only | iq, routed sequencer | extracted core |
+| offset_sigma | at most 4 mV | 1.54 mV | 1.57 mV, slow_1p08V_m40C | offset, 30 samples | extracted core |
 | input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted core |
-| model_bandwidth | within +-10 % | -0.54 % | -0.77 %, fast_1p32V_125C | model | model against extracted core |
+| model_bandwidth | within +-10 % | -0.80 % | -1.10 %, slow_1p08V_125C | model | model against extracted core |
+
+The bandwidth, peaking and phase margin rows are the worst of 1, 12.5 and 24 uA. The second gain's
+rows, from the same benches with the gain pin high (`gain_high = 1`) and from the gain bench, are
+given in the following table.
+
+| Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
+|-----|-------|---------------|---------------|-------|--------|
+| transimpedance_error_high_gain | within +-0.3 % | -0.044 % | -0.067 %, slow_1p08V_125C | dc | extracted core |
+| bandwidth_high_gain | at least 4 MHz | 5.91 MHz | 4.60 MHz, slow_1p08V_m40C | ac | extracted core |
+| peaking_high_gain | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted core |
+| phase_margin_high_gain | at least 55 deg | 65.5 deg | 57.0 deg, fast_1p32V_125C | loop | extracted core |
+| offset_nominal_high_gain | within +-1 mV | +0.19 mV | -0.62 mV, fast_1p32V_125C | offset, no mismatch | extracted core |
+| function_high_gain | at most 1 % of 0.5 V | 0.032 % | 0.207 %, fast_1p32V_125C | burst | extracted core |
+| wake_settle_high_gain | at most 1.0 us | 0.142 us | 0.197 us, slow_1p08V_125C | wake | extracted core |
+| ready_high_gain | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted core |
+| ready_after_settle_high_gain | at least 0 us | 0.924 us | 0.869 us, slow_1p08V_125C | wake | extracted core |
+| gain_change_settle | at most 1.0 us | 0.195 us | 0.229 us, slow_1p08V_m40C | gain, routed sequencer | extracted core |
+| gain_change_ready | at most 1.2 us | 0.865 us | 0.866 us, slow_1p08V_m40C | gain, routed sequencer | extracted core |
+| gain_change_ready_after_settle | at least 0 us | 0.670 us | 0.637 us, slow_1p08V_m40C | gain, routed sequencer | extracted core |
+| gain_change_ready_lead | at least 0 ns | 20.3 ns | 20.2 ns, fast_1p32V_m40C | gain, routed sequencer | extracted core |
+| powerdown_current_high_gain | at most 2 uA | | 1.74 uA, fast_1p32V_125C | pd, routed sequencer | extracted core |
+| sleep_nodes_held_high_gain | 0 | 0 | 0, every corner | pd | extracted core |
+| input_noise_high_gain (stretch) | at most 1 pA/rtHz | 0.59 pA/rtHz | typical corner only | noise, 3.1 uA | extracted core |
+| model_bandwidth_high_gain | within +-10 % | -0.77 % | -0.98 %, fast_1p32V_m40C | model | model against extracted core |
+
+The bandwidth, peaking and phase margin rows of the second gain are the worst of 0.25, 3.1 and
+6 uA. The gain bench releases at the second gain with 5 uA in, changes to the base gain at 1.3 us,
+back at 2.3 us, steps the input to 12 uA (where 80 kOhm overloads) at 3.25 us and changes to the
+base gain from there at 3.7 us. The table gives the worst of the three changes. Ready is low
+one clock period before the switches move, which is the lead. In noise, 80 kOhm's own share is
+0.46 pA/rtHz of the 0.59 pA/rtHz total.
 
 The rows of the sequencer's bench, reset test and flow are given in section 5.
 
@@ -93,29 +125,33 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.129 %, fast_1p32V_125C | dc | extracted core |
+| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted core |
 | rz_tracking | 0.9 to 1.1 | 1.038 | 0.923, fast_1p32V_125C; 1.057, fast_1p32V_m40C | dc | extracted core |
-| offset_nominal | within +-1 mV | +0.18 mV | -0.58 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted core |
+| offset_nominal | within +-1 mV | +0.18 mV | -0.63 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted core |
 | offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted core |
-| phase_margin_mismatch | at least 55 deg | | 61.0 deg, fast_1p32V_125C, 10 samples | loop | extracted core |
+| phase_margin_mismatch | at least 55 deg | | 59.8 deg, fast_1p32V_125C, 10 samples | loop | extracted core |
 | open_loop_gain | at least 50 dB | 65.2 dB | 56.9 dB, slow_1p08V_125C | loop | extracted core |
-| ramp_ready_low | at most 30 % of vdd | 14.5 % | 27.6 %, slow_1p08V_m40C | ramp | extracted core |
-| ramp_out_held | at most 50 mV | 0.75 mV | 10.9 mV, fast_1p32V_125C | ramp | extracted core |
-| pulse_ready_low | at most 5 % of vdd | 0.36 % | 0.36 %, typ_1p20V_27C | ramp | extracted core |
-| pulse_out_held | at most 50 mV | 0.003 mV | 0.16 mV, fast_1p32V_125C | ramp | extracted core |
-| ramp_settle | at most 1.0 us | 0.102 us | 0.114 us, fast_1p32V_125C | ramp | extracted core |
+| ramp_ready_low | at most 30 % of vdd | 14.6 % | 26.2 %, slow_1p08V_m40C | ramp | extracted core |
+| ramp_out_held | at most 50 mV | 16.6 mV | 27.0 mV, slow_1p08V_m40C | ramp | extracted core |
+| pulse_ready_low | at most 5 % of vdd | 0.08 % | 0.09 %, fast_1p32V_m40C | ramp | extracted core |
+| pulse_out_held | at most 50 mV | 0.02 mV | 0.18 mV, fast_1p32V_125C | ramp | extracted core |
+| ramp_settle | at most 1.0 us | 0.109 us | 0.116 us, fast_1p32V_125C | ramp | extracted core |
 | ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_m40C | ramp | extracted core |
-| ramp_ready_after_settle | at least 0 us | 0.964 us | 0.951 us, fast_1p32V_125C | ramp | extracted core |
-| overload_recovery (stretch) | at most 0.5 us | 0.164 us | 0.212 us, slow_1p08V_m40C | overload | extracted core |
-| model_duty_average | at most 13.98 uA | 3.20 uA | 4.99 uA, fast_1p32V_125C | model | model fitted to extracted core |
-| model_gain_fit | at most 0.05 | 0.0045 | 0.0070, fast_1p32V_125C | model | fit to extracted core |
+| ramp_ready_after_settle | at least 0 us | 0.956 us | 0.950 us, fast_1p32V_125C | ramp | extracted core |
+| overload_recovery (stretch) | at most 0.5 us | 0.168 us | 0.214 us, slow_1p08V_m40C | overload | extracted core |
+| model_duty_average | at most 13.98 uA | 3.22 uA | 5.14 uA, fast_1p32V_125C | model | model fitted to extracted core |
+| model_gain_fit | at most 0.05 | 0.0047 | 0.0073, fast_1p32V_125C | model | fit to extracted core |
+| model_gain_fit_high_gain | at most 0.05 | 0.0021 | 0.0111, fast_1p32V_125C | model | fit to extracted core |
+| ready_after_settle_high_gain | at least 0 us | 0.924 us | 0.869 us, slow_1p08V_125C | wake | extracted core |
 
-The loop bench prints the DC loop gain, read at 10 Hz, the lower of 1 and 24 uA: 65.2 dB at
-typ_1p20V_27C, 63.4 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 60.3 dB at
+The loop bench prints the DC loop gain, read at 10 Hz, the lowest of 1, 12.5 and 24 uA: 65.2 dB at
+typ_1p20V_27C, 63.4 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 60.2 dB at
 fast_1p32V_125C and 68.4 dB at fast_1p32V_m40C. The lowest figure is at 24 uA, where M7 has least
-headroom. The dc bench reads R(M6d) from a 10 Hz test current into nz and n gm6 from a twin of M6
-held at the core's node-1 and cascode-node voltages, since the extracted core has no device names
-to probe: 272.8 Ohm against 262.7 Ohm at typ_1p20V_27C. At 25 uA the output reaches 0.80 V there
+headroom. At the second gain it is 58.4 dB at slow_1p08V_125C and higher elsewhere. The dc bench
+reads R(M6d) from a 10 Hz test current into nz and n gm6 from a twin of M6 held at the core's
+node-1 and cascode-node voltages, since the extracted core has no device names to probe: 272.8 Ohm
+against 262.7 Ohm at typ_1p20V_27C. The twin is written from the cell's own M6 line by
+`benches/bench_inputs.py`, so a resize of M6 reaches it. At 25 uA the output reaches 0.80 V there
 and 0.86 V at slow_1p08V_125C. In the noise bench Rf's own share is 0.91 pA/rtHz of the
 1.76 pA/rtHz total.
 
@@ -127,35 +163,53 @@ ff (1.32 V), from `make tracking` on the extracted core.
 The ramp bench ramps vdd from 0 to the corner's supply in 10 us with pd high and the sequencer in
 transistors, releases pd, pulses it high for 100 ns half a microsecond into the count and releases
 it again. While the supply is below the logic's threshold voltage ready is not driven and follows
-about 0.6 vdd, which at slow_1p08V_m40C lasts until vdd reaches 0.48 V. Ready then stays low, and
-rises 1.065 us after the second release, so the pulse restarts the count. The overload bench
+about 0.6 vdd, which at slow_1p08V_m40C lasts until vdd reaches about 0.5 V. Ready then stays low,
+and rises 1.065 us after the second release, so the pulse restarts the count. Out rises to 16.6 to
+27.0 mV while the supply is between 0.1 and 0.4 V, where the pdctl inverters cannot yet turn the
+clamp fully on, against 0.75 to 10.9 mV before the gain switches were added. The overload bench
 holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and then steps back to
-12 uA. Out is within 1 % of its final value 0.08 to 0.21 us after the step back.
+12 uA. Out is within 1 % of its final value 0.09 to 0.21 us after the step back.
 
-In sleep the pd bench draws 1.62 uA at fast_1p32V_125C with the routed sequencer, which leaves
-0.38 uA of the 2 uA row. The synthesised netlist drew 1.45 uA there, and the 0.17 uA between them
-is the clock buffers, the hold cell and the repair buffers that the flow adds. A run of the bench
-with the synthesised sequencer on a supply of its own put 0.93 uA in the sequencer's standard
-cells and 0.52 uA in the analog blocks. A
-schematic run with the device currents printed names the analog paths: M7, the 224 um PMOS
-source of the second stage, leaks 0.19 uA with its gate at vdd, the bias block's switch that
-holds vbp at vdd carries 0.14 uA into the two NMOS devices that hang from vbp (the bias mirror's
-output and the kick's pull-down), and M5, M8, M9, the bias diode and the pdctl and kick inverters
-leak 0.09 uA together.
+In sleep the pd bench draws 1.74 uA at fast_1p32V_125C with the routed sequencer, and the same
+with the gain pin high, which leaves 0.26 uA of the 2 uA row. Before the second gain it drew
+1.62 uA. A run of the routed sequencer alone at that corner, with the clock running, drew 1.18 uA,
+0.10 uA more than the sequencer without the gain path. The rest is the analog blocks, whose sleep
+leakage was traced, before the second gain, in a schematic run with the device currents printed:
+M7, the 224 um PMOS source of the second stage, leaks 0.19 uA with its gate at vdd, the bias
+block's switch that holds vbp at vdd carries 0.14 uA into the two NMOS devices that hang from vbp
+(the bias mirror's output and the kick's pull-down), and M5, M8, M9, the bias diode and the pdctl
+and kick inverters leak 0.09 uA together. The gain switches add the gate leakage of the base
+gain's switches, which stay on in sleep.
 The pd bench counts every node of the analog blocks and every net of
 the sequencer, but not the nodes inside the kit's standard cells (between series transistors),
-which it reports apart as `cell_internal_nodes`. Up to 60 of those, depending on the corner, sit
+which it reports apart as `cell_internal_nodes`. Up to 70 of those, depending on the corner, sit
 more than 50 mV from both rails, held by leakage alone.
 
 The crossing corners (slow transistors with fast passives and the reverse, at both ends of supply
 and temperature, fast transistors at 1.08 V and 125 C, slow ones at 1.32 V and -40 C) are run by
-`make crossings` outside CI, and their figures stand in `doc/crossings.rst`. Every limit of the
-specification and every row of the project's own that those benches print is met there. The
-closest are a phase margin of 61.0 deg and a slope error of -0.146 % with fast transistors at
-1.08 V and 125 C, and R(M6d) n gm6 of 1.092 with slow transistors at 1.32 V and -40 C.
+`make crossings` outside CI, and their figures stand in `doc/crossings.rst`. The last run took
+the dc, ac, loop, offset and wake benches at both gains to every crossing corner; the pd bench was
+left out of it, since its ten runs a corner would take about 40 minutes more. Every limit of the
+specification and every second-gain row is met there. The closest are a phase margin of 59.8 deg
+and a slope error of -0.147 % with fast transistors and slow passives at 1.08 V and 125 C, R(M6d)
+n gm6 of 0.905 with fast transistors at 1.08 V and 125 C, and at the second gain a phase margin of
+56.2 deg with slow transistors and fast passives at 1.08 V and 125 C and a bandwidth of 4.53 MHz
+with fast transistors and slow passives at 1.32 V and -40 C. The typical-corner row
+offset_nominal_typical (+-0.3 mV), which the crossings hold at every corner, is missed at 7 of
+the 10, by up to -0.64 mV; offset_nominal (+-1 mV) holds at all of them.
 
-Every row of `signoff/lectia.toml` is met and its three planted faults are caught, and
-`signoff run signoff/lectia_ota.toml` ends SIGNOFF PASS.
+Every row of `signoff/lectia.toml` is met and its five planted faults are caught, and
+`signoff run signoff/lectia_ota.toml` ends SIGNOFF PASS with its layout fault caught. The faults
+are given in the following table.
+
+| Fault | Slip | Caught by |
+|-------|------|-----------|
+| m6d_gate_from_replica_mid | M6d's gate from the middle of the replica stack | phase_margin, -26.1 deg at slow_1p08V_m40C |
+| bias_unit_width_slip | a PMOS bias unit ten times too narrow | model_duty_average, 19.1 to 24.4 uA |
+| seq_count_clear_on_gated_clock | the count cleared by pd on the gated clock | logic_bench, 36 failures |
+| seq_select_on_clear_edge | the select loaded on the edge that clears ready | logic_bench, 33 failures |
+| sense_switch_on_force_side | the base gain's sense switch taken from the pin iin | transimpedance_error_margin, +0.47 % at slow_1p08V_m40C |
+| layout_mim_top_via_missing | the TopVia1 of Cc2's top plate left out | LVS of `signoff/lectia_ota.toml` |
 
 ## 4 Layout of the core
 
@@ -211,10 +265,10 @@ The sequencer's figures are given in the following table, from the same sign-off
 | logic_bench | 0 failures | 0 | logic, RTL under d_cosim around the model |
 | logic_reset | 0 unknowns | 0 | logic, RTL in Icarus |
 | flow_violations | 0 | 0 | flow |
-| setup_slack_slow | at least 0 ns | SETUP_SLOW | flow, slow_1p08V_125C Liberty |
-| hold_slack_slow | at least 0 ns | HOLD_SLOW | flow, slow_1p08V_125C Liberty |
-| setup_slack_fast | at least 0 ns | SETUP_FAST | flow, fast_1p32V_m40C Liberty |
-| hold_slack_fast | at least 0 ns | HOLD_FAST | flow, fast_1p32V_m40C Liberty |
+| setup_slack_slow | at least 0 ns | 4.116 ns | flow, slow_1p08V_125C Liberty |
+| hold_slack_slow | at least 0 ns | 0.286 ns | flow, slow_1p08V_125C Liberty |
+| setup_slack_fast | at least 0 ns | 4.599 ns | flow, fast_1p32V_m40C Liberty |
+| hold_slack_fast | at least 0 ns | 0.088 ns | flow, fast_1p32V_m40C Liberty |
 
 The self-checking bench (`benches/logic.sp`, checked by `meas/logic.py`) runs the RTL under d_cosim
 with the model at the typical corner's fitted card, six times: at 50, 47.5 and 52.5 MHz, each at
@@ -239,37 +293,44 @@ compiled by OpenVAF into `build/model/lectia.osdi`. A smooth threshold on V(pd) 
 state through the wake constant. The wake state scales the OTA's transconductance and the supply
 current between their sleep and active values and releases the holds on the OTA and the output.
 The OTA is A0 with p1, p2 and a zero, its input pair's linear range (vlin) setting the slew rate,
-and it is closed by Rf and Cf with the input node's own capacitance. The 1 pF line and the 2 pF
-load stay outside. `model/lectia_model.sp` puts the model and the RTL sequencer behind the ports
-of `lectia`.
+and it is closed by the selected network with the input node's own capacitance. Each gain has its
+own network with its end, force resistance to the pin and sense path to the OTA, and its own A0,
+p1, p2, zero and input capacitance, because the 80 kOhm load and the switched Miller capacitor
+move all four. A smooth function of the select input (g80) scales the conductances between the two
+sets. The 1 pF line and the 2 pF load stay outside. `model/lectia_model.sp` puts the model and the
+RTL sequencer behind the ports of `lectia`, with the select on the sequencer's g80.
 
 The model bench (`meas/model.py`, a command bench of `signoff/lectia.toml`) fits every parameter
-at each corner from the transistor blocks, the core extracted. Rf and Cf come from an ac run of
-the feedback block alone. A0, p1, p2 and the zero are fitted to the OTA's gain in place,
-out/(vref - iin), in the closed-loop ac deck at 1 and 24 uA, from 1 kHz to 20 MHz, and the input
-capacitance to the same run. A transient through sleep, release and a 0.8 us burst, with the
+at each corner from the transistor blocks, the core extracted. Each network's R and C come from an
+ac run of the feedback block alone, driven at that network's own end. A0, p1, p2 and the zero are
+fitted to the OTA's gain in place, out/(vref - inn), in the closed-loop ac deck at 1 and 24 uA at
+the base gain and at 0.25, 3.1 and 6 uA at the second gain, from 1 kHz to 20 MHz, and the input
+capacitance to the same runs. A transient through sleep, release and a 0.8 us burst, with the
 routed sequencer, gives the sleep and active currents, and the wake constant and vlin are fitted
-to the output's rise.
-The bench writes the model card into its run folder, simulates the model in the same closed-loop
-ac and wake decks, and prints the bandwidth error against the transistors with every parameter.
-It also runs the model through a telemetry period of 1 ms with one 10 us burst at 25 uA, a duty
-of 1 %, and prints that average supply current.
+to the output's rise. The bench writes the model card into its run folder, simulates the model in
+the same closed-loop ac and wake decks, and prints the bandwidth error against the transistors at
+both gains with every parameter. It also runs the model through a telemetry period of 1 ms with
+one 10 us burst at 25 uA, a duty of 1 %, and prints that average supply current.
 
 The model's figures are given in the following table (model bench, core extracted).
 
-| Corner | bw transistors | bw model | Error | Sleep | Awake, in the count | 1 % duty average |
-|--------|----------------|----------|-------|-------|-----------------|------------------|
-| typ_1p20V_27C | 6.25 MHz | 6.21 MHz | -0.54 % | 0.0134 uA | 294 uA | 3.20 uA |
-| slow_1p08V_m40C | 5.03 MHz | 5.02 MHz | -0.26 % | 0.000604 uA | 268 uA | 2.93 uA |
-| slow_1p08V_125C | 4.98 MHz | 4.94 MHz | -0.70 % | 0.132 uA | 276 uA | 3.14 uA |
-| fast_1p32V_125C | 7.90 MHz | 7.84 MHz | -0.77 % | 1.60 uA | 316 uA | 4.99 uA |
-| fast_1p32V_m40C | 7.95 MHz | 7.90 MHz | -0.64 % | 0.0249 uA | 320 uA | 3.48 uA |
+| Corner | bw error, 20 kOhm | bw error, 80 kOhm | bw 80 kOhm, transistors / model | 1 % duty average |
+|--------|-------------------|-------------------|---------------------------------|------------------|
+| typ_1p20V_27C | -0.80 % | -0.77 % | 5.914 / 5.869 MHz | 3.22 uA |
+| slow_1p08V_m40C | -0.55 % | -0.28 % | 4.602 / 4.589 MHz | 2.95 uA |
+| slow_1p08V_125C | -1.10 % | -0.69 % | 4.770 / 4.737 MHz | 3.16 uA |
+| fast_1p32V_125C | -0.98 % | -0.97 % | 7.710 / 7.635 MHz | 5.14 uA |
+| fast_1p32V_m40C | -0.82 % | -0.98 % | 7.485 / 7.412 MHz | 3.50 uA |
+
+The fitted card at typ_1p20V_27C gives A0 61.1 dB, p1 18.9 kHz, p2 96.7 MHz and a zero at
+-81.9 MHz (right half-plane) at the base gain, and A0 66.8 dB, p1 22.3 kHz, p2 54.2 MHz and a zero
+at -254 MHz at the second gain, with 20.000 kOhm and 1.503 pF, and 80.001 kOhm and 0.440 pF.
 
 The burst-duty average is held under 13.98 uA at every corner by the row model_duty_average,
 which is what 2 uA asleep and 1.2 mA awake give at 1 % duty. The fitted cards are kept in
 `model/params/`, one a corner, copied from a sign-off run by `make model-params`. The logic bench
 uses the typical corner's card. `make model-records` runs the linearity sweep (0 to 25 uA in
-0.1 uA steps) and 100 periods of the burst-duty run on the model at every corner, outside CI, and
+0.1 uA steps at the base gain and 0 to 6.25 uA in 0.025 uA steps at the second) and 100 periods of the burst-duty run on the model at every corner, outside CI, and
 writes `doc/model_records.rst`, failures included.
 
 ## 7 Use
@@ -285,7 +346,7 @@ commands below install what they need on a fresh machine.
 | `make layout` | draws lectia_ota into `build/layout/lectia_ota.gds` |
 | `make layout-plot` | redraws `doc/img/lectia_ota_layout.png` from the GDS |
 | `make tracking` | runs the dc and loop benches from -40 to 125 C at tt, ss and ff and redraws `doc/img/rz_tracking.png` (about a minute on 8 cores) |
-| `make crossings` | runs the dc, ac, loop, wake and pd benches at the ten crossing corners and writes `doc/crossings.rst` (about 20 minutes on 8 cores, outside CI) |
+| `make crossings` | runs the dc, ac, loop, wake and pd benches, each at both gains where it has second-gain rows, at the ten crossing corners and writes `doc/crossings.rst`, failures included (about 50 minutes on 2 cores, outside CI; `CROSSING_BENCHES="dc ac loop offset wake"` takes 10 minutes) |
 | `make model` | compiles `model/lectia.va` with OpenVAF into `build/model/lectia.osdi` |
 | `make model-params` | copies the model cards that the model bench fitted in the last sign-off run into `model/params/` |
 | `make model-records` | runs the linearity sweep and the 100-period burst-duty run on the model at every corner and writes `doc/model_records.rst` (outside CI) |
@@ -295,7 +356,7 @@ commands below install what they need on a fresh machine.
 | `make flow-netlist` | types the routed netlist as kit cells into `build/flow/lectia_seq_routed.sp` for the pd and iq benches |
 | `make datasheet` | redraws the datasheet's curves and renews its tables from the last `signoff run signoff/lectia.toml` |
 
-`.ci/run` runs `make test`, then `signoff run` on every configuration in `signoff/`
+`.ci/run` runs `make burst` and `make test`, then `signoff run` on every configuration in `signoff/`, side by side,
 (`lectia.toml` of kind models, `lectia_ota.toml` of kind analog for the drawn core), and prints the
 pending list `signoff/pending`, which is empty. It took 17 minutes on 8 cores in a fresh clone.
 
