@@ -1,22 +1,20 @@
 * lectia gain changes while awake, sequencer in transistors
-.param iin_prog=0 t_release=0.1u
+.param iin_prog=0 t_release=0.7u t_lead=0.5u
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/flow/lectia_seq_routed.sp
 .include $ROOT/benches/lectia_env.inc
-.include $ROOT/benches/steady_bias.inc
+.include $ROOT/benches/switched_bias.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/release.inc
 
-* ---- input: 5 uA, then 12 uA from 3.25 us, where 80 kOhm overloads
+* ---- input: 5 uA, then 12 uA from 3.85 us, where 80 kOhm overloads
 * The step is a voltage in amperes so that the record carries the programmed current.
-vprog  prog   0      pwl(0 5u 3.25u 5u 3.255u 12u)
+vprog  prog   0      pwl(0 5u 3.85u 5u 3.855u 12u)
 gprog  vbench ndio   prog   0      1
 
-* ---- gain: high through sleep and release at 0.1 us, low at 1.3 us, high at 2.3 us, low at 3.7 us
-* The reference and the bias stay on through the short sleep, which the ports allow, so that
-* the release need not wait 0.5 us for them. The run takes 3 to 6 minutes a corner.
-vgains gains  0      pwl(0 {vdd} 1.3u {vdd} 1.3002u 0 2.3u 0 2.3002u {vdd} 3.7u {vdd} 3.7002u 0)
+* ---- gain: high through sleep and release at 0.7 us, low at 1.9 us, high at 2.9 us, low at 4.3 us
+vgains gains  0      pwl(0 {vdd} 1.9u {vdd} 1.9002u 0 2.9u 0 2.9002u {vdd} 4.3u {vdd} 4.3002u 0)
 rgain  gains  gain   100
 
 xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
@@ -27,7 +25,7 @@ cload  out    0      2p
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(gain) v(out) v(ready) v(vdd) v(prog)
-tran 0.2n 4.7u 0 2n
+tran 0.2n 5.3u 0 1n
 wrdata gain.dat v(pd) v(gain) v(out) v(ready) v(vdd) v(prog)
 .endc
 .end

@@ -15,7 +15,7 @@ xr80a x80  r80a vss rppd w=2u l=154.5u b=0
 xr80b r80a r80b vss rppd w=2u l=154.5u b=0
 xr80c r80b r80c vss rppd w=2u l=154.5u b=0
 xr80d r80c out  vss rppd w=2u l=154.5u b=0
-* C80 0.47 pF trades the 80 kOhm loop's phase margin at fast_1p32V_125C against its
+* C80 0.44 pF trades the 80 kOhm loop's phase margin at fast_1p32V_125C against its
 * bandwidth at slow_1p08V_m40C. Bottom plate on out.
 xc80  x80  out  cap_cmim w=17.5u l=17.5u
 .ends lectia_feedback

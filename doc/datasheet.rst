@@ -267,7 +267,7 @@ Hold slack, fast corner, 5 % derate       0.125  at least 0
 9 Second gain
 =============
 
-At the second gain the 80 kOhm network (four units of the 20 kOhm rppd with C80, 0.47 pF) is
+At the second gain the 80 kOhm network (four units of the 20 kOhm rppd with C80, 0.44 pF) is
 selected. A force switch joins its end x80 to the pin iin through a 2.4 kOhm rppd and carries the
 input current, and a sense switch joins x80 to the OTA's input and carries none, so the loop holds
 x80 at vref and out = vref + iin * R80 exactly. The rppd isolates the 1 pF line from x80 above

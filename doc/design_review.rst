@@ -207,7 +207,7 @@ other blocks as schematic netlists.
        4 MHz at slow_1p08V_125C.
      - serious
      - 0.84 pF of the 1.5 pF Miller capacitor (Cc2) is switched out at nz at the second gain, so
-       the gain-bandwidth rises 2.3 times, and C80 is 0.47 pF. The 80 kOhm force path is a 4 um
+       the gain-bandwidth rises 2.3 times, and C80 is 0.44 pF. The 80 kOhm force path is a 4 um
        switch with a 2.4 kOhm rppd, which isolates the 1 pF line from x80 above about 70 MHz.
      - loop and ac benches at 80 kOhm, 0.25, 3.1 and 6 uA, every corner (phase_margin_high_gain,
        bandwidth_high_gain, peaking_high_gain)

@@ -212,3 +212,13 @@ pulled a count register instead, which left the select low at four corners.
 The gain bench ended a change's window where the measured input current moved by 1 uA. The line
 capacitance makes the measured current jump at every gain change, so each window closed 65 ns
 after its change. The bench now records the programmed current, as the overload bench does.
+
+1.19 Timestep in the shortened gain bench
+------------------------------------------
+
+To save run time the gain bench was shortened: the reference and bias held on through a 0.1 us
+sleep, the changes 0.6 us earlier and a 2 ns step limit. It stopped on a too-small timestep at
+three corners (slow_1p08V_125C at 0.125 us, fast_1p32V_m40C at 0.965 us and slow_1p08V_m40C at
+1.925 us), with or without the bench's resistor copies. The bench went back to the switched
+reference and bias, release at 0.7 us and a 1 ns step limit, which ran at every corner in two
+whole runs.
