@@ -80,21 +80,21 @@ since ngspice's devices are silent in transient. Every figure is from the extrac
 ================================================  ======  ======  ======  ===============  ============  ==============================
 Parameter                                         Min     Typ     Max     Unit             Limit         Only at
 ================================================  ======  ======  ======  ===============  ============  ==============================
-DC transimpedance error, 1 to 24 uA, against Rf   -0.129  -0.084  -0.068  %                -0.3 to 0.3
--3 dB bandwidth, 1 pF line, 2 pF load             4.98    6.25    7.95    MHz              at least 4
+DC transimpedance error, 1 to 24 uA, against Rf   -0.130  -0.084  -0.068  %                -0.3 to 0.3
+-3 dB bandwidth, 1 pF line, 2 pF load             5.04    6.33    8.06    MHz              at least 4
 Peaking                                           0.00    0.00    0.00    dB               at most 1
-Phase margin of the TIA loop                      61.2    66.3    69.4    deg              at least 55
+Phase margin of the TIA loop                      60.1    65.4    69.2    deg              at least 55
 R(M6d) n gm6 at 12.5 uA                           0.923   1.038   1.057                    0.9 to 1.1
-Systematic output offset                          -0.58   0.18    0.58    mV               -1 to 1
-Output offset, sigma of 30 mismatch samples       2.01    2.01    2.04    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
+Systematic output offset                          -0.63   0.18    0.58    mV               -1 to 1
+Output offset, sigma of 30 mismatch samples       1.54    1.54    1.57    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
 Input noise current at 100 kHz (.noise estimate)          1.76            pA/rtHz          at most 2     typ_1p20V_27C
-Output within 1 % after release                   0.107   0.135   0.176   us               at most 1
+Output within 1 % after release                   0.106   0.135   0.176   us               at most 1
 ready after release                               1.065   1.065   1.065   us               at most 1.2
-ready after the output has settled                0.890   0.930   0.959   us               at least 0
-Burst error, whole circuit                        0.042   0.042   0.251   % of full scale  at most 1
-Recovery from 2 us at 50 uA                       0.077   0.164   0.212   us               at most 0.5
-Supply current in sleep                                   1.62            uA               at most 2     fast_1p32V_125C
-Supply current awake, 24 uA in                            297             uA               at most 1200  typ_1p20V_27C
+ready after the output has settled                0.889   0.930   0.959   us               at least 0
+Burst error, whole circuit                        0.042   0.042   0.262   % of full scale  at most 1
+Recovery from 2 us at 50 uA                       0.088   0.168   0.213   us               at most 0.5
+Supply current in sleep                                   1.74            uA               at most 2     fast_1p32V_125C
+Supply current awake, 24 uA in                            298             uA               at most 1200  typ_1p20V_27C
 Nodes left floating in sleep                      0       0       0                        at most 0
 ================================================  ======  ======  ======  ===============  ============  ==============================
 
@@ -148,11 +148,11 @@ model's figure is slightly high.
 ===============  ==========  ========================  ===============================  =========================  ====================
 Corner           sleep (uA)  awake, in the count (uA)  1.1 us window, transistors (uA)  1.1 us window, model (uA)  1 % duty, model (uA)
 ===============  ==========  ========================  ===============================  =========================  ====================
-typ_1p20V_27C    0.0134      294.0                     221.4                            222.4                      3.20
-slow_1p08V_m40C  0.000604    268.2                     201.7                            203.4                      2.93
-slow_1p08V_125C  0.132       276.0                     207.9                            209.2                      3.14
-fast_1p32V_125C  1.6         315.9                     239.7                            238.9                      4.99
-fast_1p32V_m40C  0.0249      320.0                     240.9                            241.5                      3.48
+typ_1p20V_27C    0.0152      295.8                     222.3                            223.7                      3.22
+slow_1p08V_m40C  0.000728    269.8                     202.5                            204.6                      2.95
+slow_1p08V_125C  0.134       277.6                     208.7                            210.4                      3.16
+fast_1p32V_125C  1.72        318.0                     240.8                            240.5                      5.14
+fast_1p32V_m40C  0.0318      322.0                     241.9                            243.0                      3.50
 ===============  ==========  ========================  ===============================  =========================  ====================
 
 .. end generated: supply
@@ -202,11 +202,11 @@ wake constant and vlin are fitted to the output's rise after release. The fitted
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 Corner           A0 (dB)  p1 (kHz)  p2 (MHz)  zero (MHz)  Rf (kOhm)  Cf (pF)  Cin (pF)  wake (ns)  vlin (mV)
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
-typ_1p20V_27C    61.1     19.0      104.8     -80.3       20.000     1.503    0.294     2.41       152
-slow_1p08V_m40C  62.4     16.7      126.6     -83.0       21.788     1.652    0.297     3.18       135
-slow_1p08V_125C  56.2     22.7      103.6     -51.5       22.444     1.653    0.282     3.20       152
-fast_1p32V_125C  56.1     31.0      73.3      -74.3       18.369     1.354    0.288     1.86       132
-fast_1p32V_m40C  63.1     21.2      102.7     -122.9      17.834     1.353    0.307     1.46       130
+typ_1p20V_27C    61.1     18.9      96.7      -81.9       20.000     1.503    0.377     2.49       156
+slow_1p08V_m40C  62.4     16.6      130.1     -85.8       21.788     1.652    0.380     3.28       142
+slow_1p08V_125C  56.2     22.6      95.7      -52.3       22.444     1.653    0.365     3.27       158
+fast_1p32V_125C  56.1     30.9      68.1      -75.3       18.369     1.354    0.372     1.88       139
+fast_1p32V_m40C  63.1     21.1      95.4      -125.8      17.834     1.353    0.392     1.62       142
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 
 .. end generated: model
@@ -221,11 +221,11 @@ bench).
 ===============  ====================  ==============  =========  =======================  =================
 Corner           bw transistors (MHz)  bw model (MHz)  error (%)  settle transistors (us)  settle model (us)
 ===============  ====================  ==============  =========  =======================  =================
-typ_1p20V_27C    6.245                 6.212           -0.54      0.102                    0.112
-slow_1p08V_m40C  5.032                 5.019           -0.26      0.087                    0.104
-slow_1p08V_125C  4.979                 4.944           -0.70      0.101                    0.133
-fast_1p32V_125C  7.903                 7.842           -0.77      0.114                    0.114
-fast_1p32V_m40C  7.947                 7.897           -0.64      0.088                    0.097
+typ_1p20V_27C    6.327                 6.276           -0.80      0.109                    0.116
+slow_1p08V_m40C  5.071                 5.043           -0.55      0.076                    0.112
+slow_1p08V_125C  5.039                 4.983           -1.10      0.095                    0.141
+fast_1p32V_125C  8.003                 7.924           -0.98      0.116                    0.114
+fast_1p32V_m40C  8.057                 7.991           -0.82      0.091                    0.097
 ===============  ====================  ==============  =========  =======================  =================
 
 .. end generated: agreement
@@ -256,10 +256,10 @@ Figure                                    Value  Limit
 Failed checks of the self-checking bench  0      at most 0
 Unknown outputs in the reset test         0      at most 0
 Detailed-route violations                 0      at most 0
-Setup slack, slow corner, 5 % derate      4.209  at least 0
-Hold slack, slow corner, 5 % derate       0.366  at least 0
-Setup slack, fast corner, 5 % derate      4.651  at least 0
-Hold slack, fast corner, 5 % derate       0.125  at least 0
+Setup slack, slow corner, 5 % derate      4.116  at least 0
+Hold slack, slow corner, 5 % derate       0.286  at least 0
+Setup slack, fast corner, 5 % derate      4.599  at least 0
+Hold slack, fast corner, 5 % derate       0.088  at least 0
 ========================================  =====  ==========
 
 .. end generated: logic
@@ -291,12 +291,54 @@ are listed in the following table (generated).
 
 .. generated: second_gain
 
+==================================================  ======  ======  ======  ===============  ===========  ===============================================  ===============
+Parameter                                           Min     Typ     Max     Unit             Limit        Source                                           Only at
+==================================================  ======  ======  ======  ===============  ===========  ===============================================  ===============
+DC transimpedance error, 0.25 to 6 uA, against R80  -0.067  -0.044  -0.035  %                -0.3 to 0.3  extracted core
+-3 dB bandwidth, 1 pF line, 2 pF load               4.60    5.91    7.71    MHz              at least 4   extracted core
+Peaking                                             0.00    0.00    0.00    dB               at most 1    extracted core
+Phase margin of the TIA loop                        57.0    65.5    71.2    deg              at least 55  extracted core
+Systematic output offset                            -0.62   0.19    0.60    mV               -1 to 1      extracted core
+Input noise current at 100 kHz (.noise estimate)            0.59            pA/rtHz          at most 1    extracted core                                   typ_1p20V_27C
+Output within 1 % after release                     0.103   0.142   0.197   us               at most 1    extracted core
+ready after release                                 1.065   1.065   1.065   us               at most 1.2  extracted core
+ready after the output has settled                  0.869   0.924   0.962   us               at least 0   extracted core
+Burst error, whole circuit                          0.032   0.032   0.207   % of full scale  at most 1    extracted core
+Output within 1 % after a change of gain            0.157   0.195   0.229   us               at most 1    extracted core, routed sequencer in transistors
+ready after a change of gain                        0.865   0.865   0.866   us               at most 1.2  extracted core, routed sequencer in transistors
+ready after the output has settled, gain changed    0.637   0.670   0.708   us               at least 0   extracted core, routed sequencer in transistors
+ready low before the output leaves 1 %              20.2    20.3    20.4    ns               at least 0   extracted core, routed sequencer in transistors
+Supply current in sleep                                     1.74            uA               at most 2    extracted core, routed sequencer in transistors  fast_1p32V_125C
+Nodes left floating in sleep                        0       0       0                        at most 0    extracted core, routed sequencer in transistors
+Model's -3 dB bandwidth against the transistors'    -0.98   -0.77   -0.28   %                -10 to 10    model against extracted core
+==================================================  ======  ======  ======  ===============  ===========  ===============================================  ===============
+
 .. end generated: second_gain
 
 The timing of each change of the gain pin in the gain bench is listed in the following table
 (generated, extracted core, routed sequencer in transistors).
 
 .. generated: gain_change
+
+======================  ===============  ===========  ==========  =======================  ==================
+Change                  Corner           settle (us)  ready (us)  ready after settle (us)  lead of ready (ns)
+======================  ===============  ===========  ==========  =======================  ==================
+1: to 20 kOhm at 5 uA   typ_1p20V_27C    0.170        0.865       0.696                    20.4
+1: to 20 kOhm at 5 uA   slow_1p08V_m40C  0.197        0.866       0.669                    20.8
+1: to 20 kOhm at 5 uA   slow_1p08V_125C  0.198        0.866       0.668                    20.7
+1: to 20 kOhm at 5 uA   fast_1p32V_125C  0.147        0.865       0.719                    20.3
+1: to 20 kOhm at 5 uA   fast_1p32V_m40C  0.146        0.865       0.719                    20.2
+2: to 80 kOhm at 5 uA   typ_1p20V_27C    0.173        0.865       0.692                    20.3
+2: to 80 kOhm at 5 uA   slow_1p08V_m40C  0.214        0.866       0.652                    20.4
+2: to 80 kOhm at 5 uA   slow_1p08V_125C  0.200        0.866       0.666                    20.4
+2: to 80 kOhm at 5 uA   fast_1p32V_125C  0.183        0.865       0.683                    20.2
+2: to 80 kOhm at 5 uA   fast_1p32V_m40C  0.150        0.865       0.716                    20.2
+3: to 20 kOhm at 12 uA  typ_1p20V_27C    0.195        0.865       0.670                    20.4
+3: to 20 kOhm at 12 uA  slow_1p08V_m40C  0.229        0.866       0.637                    20.6
+3: to 20 kOhm at 12 uA  slow_1p08V_125C  0.221        0.866       0.645                    20.6
+3: to 20 kOhm at 12 uA  fast_1p32V_125C  0.157        0.865       0.709                    20.3
+3: to 20 kOhm at 12 uA  fast_1p32V_m40C  0.157        0.865       0.708                    20.2
+======================  ===============  ===========  ==========  =======================  ==================
 
 .. end generated: gain_change
 

@@ -258,4 +258,4 @@ other blocks as schematic netlists.
        runs on transistors; its run time was measured before any fault was aimed (the circuit
        fault is aimed at the dc bench); the comment now gives 1.50 pF and 5.3 MHz.
      - dc bench (the copy), gain bench, cells/lectia_feedback.sp
-     - run: the gain bench takes 3 to 6 minutes a corner on one thread
+     - run: the gain bench takes 5 to 8 minutes a corner on one thread of a loaded machine

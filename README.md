@@ -111,9 +111,10 @@ given in the following table.
 | model_bandwidth_high_gain | within +-10 % | -0.77 % | -0.98 %, fast_1p32V_m40C | model | model against extracted core |
 
 The bandwidth, peaking and phase margin rows of the second gain are the worst of 0.25, 3.1 and
-6 uA. The gain bench releases at the second gain with 5 uA in, changes to the base gain at 1.3 us,
-back at 2.3 us, steps the input to 12 uA (where 80 kOhm overloads) at 3.25 us and changes to the
-base gain from there at 3.7 us. The table gives the worst of the three changes. Ready is low
+6 uA. The gain bench releases at the second gain at 0.7 us with 5 uA in, changes to the base gain
+at 1.9 us, back at 2.9 us, steps the input to 12 uA (where 80 kOhm overloads) at 3.85 us and
+changes to the base gain from there at 4.3 us. It takes 5 to 8 minutes a corner on one thread of
+a loaded machine, so no fault is aimed at it. The table gives the worst of the three changes. Ready is low
 one clock period before the switches move, which is the lead. In noise, 80 kOhm's own share is
 0.46 pA/rtHz of the 0.59 pA/rtHz total.
 
@@ -341,8 +342,8 @@ commands below install what they need on a fresh machine.
 
 | Command | What it does |
 |---------|--------------|
-| `make burst` | builds the sequencer and the core's layout, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
-| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer and the core's layout, measures LU.b and the wide-metal spacing on the core and runs the project's own tests |
+| `make burst` | builds the sequencer, the model and the core's layout, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
+| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer, the core's layout and the bench includes drawn from them (M6's twin and the select preset), measures LU.b and the wide-metal spacing on the core and runs the project's own tests |
 | `make layout` | draws lectia_ota into `build/layout/lectia_ota.gds` |
 | `make layout-plot` | redraws `doc/img/lectia_ota_layout.png` from the GDS |
 | `make tracking` | runs the dc and loop benches from -40 to 125 C at tt, ss and ff and redraws `doc/img/rz_tracking.png` (about a minute on 8 cores) |
@@ -358,7 +359,11 @@ commands below install what they need on a fresh machine.
 
 `.ci/run` runs `make burst` and `make test`, then `signoff run` on every configuration in `signoff/`, side by side,
 (`lectia.toml` of kind models, `lectia_ota.toml` of kind analog for the drawn core), and prints the
-pending list `signoff/pending`, which is empty. It took 17 minutes on 8 cores in a fresh clone.
+pending list `signoff/pending`, which is empty. It took 43 minutes on 8 cores in a fresh clone,
+over the 25 minutes aimed at once the second gain is in. The spec rows took 29 minutes, led by
+the gain bench and the ramp bench (each 5 to 10 minutes a corner on a loaded machine) and pd at
+both gains, and the faults 13 minutes, almost all of it the bias-unit fault, which reruns the model
+bench at the five corners one after another.
 
 ## 8 Layout of the repository
 
