@@ -25,9 +25,9 @@ build/seq/lectia_seq.vvp build/seq/lectia_seq_gates.sp: rtl/lectia_seq.sv sim/sy
 
 # M6's twin for the dc bench and the select preset of the static benches, from the OTA cell and
 # the sequencer's gate netlist
-bench-inputs: build/bench/m6_twin.inc
+bench-inputs: build/bench/m6_twin.inc build/bench/select_preset.inc
 
-build/bench/m6_twin.inc build/bench/select_preset.inc: benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp
+build/bench/m6_twin.inc build/bench/select_preset.inc &: benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp
 	$(PYTHON) benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp build/bench
 
 # ---------------------------------------------------------------- model

@@ -6,8 +6,6 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-
 TWIN_DEVICE  = "xm6"
 SELECT       = "g80"
 SELECT_CELL  = "sg13g2_dfrbpq_1"
@@ -38,9 +36,9 @@ def twin(cell_text, device=TWIN_DEVICE):
 
 def select_preset(netlist_text, prefix="xdut.xseq"):
     """A pull that starts the gate netlist's select register at the pin's level."""
-    found = [line.split() for line in netlist_text.splitlines()
-             if line.split() and line.split()[0].lower().startswith("x")
-             and line.split()[-1] == SELECT_CELL and line.split()[1] == SELECT]
+    instances = [fields for fields in map(str.split, netlist_text.splitlines())
+                 if len(fields) > 2 and fields[0].lower().startswith("x")]
+    found = [fields for fields in instances if fields[-1] == SELECT_CELL and fields[1] == SELECT]
     if len(found) != 1:
         raise ValueError(f"the netlist holds {len(found)} {SELECT_CELL} driving {SELECT}, "
                          "expected 1")

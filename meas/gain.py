@@ -34,8 +34,11 @@ def leaves_band(time, out, change, old):
     return crossing(time[k - 1], time[k], out[k - 1], out[k], edge)
 
 
-def change_timing(table, change, end):
-    """Settle, ready and lead (s) for the gain change at time change, judged up to end."""
+def change_timing(table, ready_edges, change, end):
+    """Settle, ready and lead (s) for the gain change at time change, judged up to end.
+
+    ready_edges holds ready's falls and rises through vdd/2 over the whole record.
+    """
     time, out = table["time"], table["out"]
     ready = table["ready"] - table["vdd"] / 2
     if change - BEFORE < time[0]:
@@ -47,8 +50,9 @@ def change_timing(table, change, end):
     inside = time <= end
     settle = settling(TABLE, time[inside], out[inside], change, "the change")
 
-    falls = [moment for moment in edges(time, ready, rising=False) if change < moment < end]
-    rises = [moment for moment in edges(time, ready, rising=True) if change < moment < end]
+    all_falls, all_rises = ready_edges
+    falls = [moment for moment in all_falls if change < moment < end]
+    rises = [moment for moment in all_rises if change < moment < end]
     if np.interp(change, time, ready) <= 0:
         raise MeasError(f"{TABLE}: ready is low at the change at {change * 1e6:.4f} us")
     if not falls:
@@ -82,11 +86,13 @@ def figures(folder):
     if not changes:
         raise MeasError(f"{TABLE}: the gain pin never changes after release")
 
+    ready = table["ready"] - half
+    ready_edges = (edges(time, ready, rising=False), edges(time, ready, rising=True))
     results = []
     for k, change in enumerate(changes):
         following = changes[k + 1] if k + 1 < len(changes) else None
         end = window_end(time, table["iin"], change, following)
-        results.append(change_timing(table, change, end))
+        results.append(change_timing(table, ready_edges, change, end))
 
     found = {}
     for k, (settle, ready, lead) in enumerate(results, 1):
