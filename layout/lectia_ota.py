@@ -2,124 +2,28 @@
 # ============================================================================
 # lectia_ota.py : layout of the lectia_ota core
 # ============================================================================
-import os
-import re
 import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5,  # noqa: E402
+                     MOS_MODELS, NWELL, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4,
+                     Drawing, Kit, LayoutError, boxes, snap, um, unique, write)
+import drawing  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 TOP = "lectia_ota"
 SCHEMATIC = ROOT / "cells" / f"{TOP}.sp"
 
-# ============================================================================
-# Schematic
-# ============================================================================
-# Every device's model, size and nets come from the schematic's subcircuit,
-# and only the floorplan below is kept here.
-MOS_MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-MIM_MODEL  = "cap_cmim"
-MOS_KEYS   = {"w", "l", "ng", "as", "ad", "ps", "pd"}
-MIM_KEYS   = {"w", "l"}
-SCALE      = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
-NUMBER     = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)$")
-
-
-class LayoutError(Exception):
-    pass
-
-
-def length(text, where):
-    """A SPICE length in um."""
-    match = NUMBER.match(text.lower())
-    if not match or match.group(2) not in SCALE or float(match.group(1)) <= 0:
-        raise LayoutError(f"{where}: can't read the length {text!r}")
-    return round(float(match.group(1)) * SCALE[match.group(2)], 6)
-
-
-def logical_lines(text, source):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LayoutError(f"{source}:{number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def read_instance(line, where):
-    tokens = line.split()
-    nets, params = [], {}
-    for token in tokens[1:]:
-        if "=" in token:
-            key, _, value = token.partition("=")
-            if not key or not value or key.lower() in params:
-                raise LayoutError(f"{where}: can't read {token!r}")
-            params[key.lower()] = value
-        elif params:
-            raise LayoutError(f"{where}: {token!r} follows the parameters")
-        else:
-            nets.append(token)
-    if not nets:
-        raise LayoutError(f"{where}: no nets and no model")
-    model = nets.pop().lower()
-
-    if model in MOS_MODELS:
-        kind, count, needed, allowed = "mos", 4, {"w", "l", "ng"}, MOS_KEYS
-    elif model == MIM_MODEL:
-        kind, count, needed, allowed = "mim", 2, MIM_KEYS, MIM_KEYS
-    else:
-        raise LayoutError(f"{where}: the layout draws no {model}")
-    if len(nets) != count:
-        raise LayoutError(f"{where}: {model} takes {count} nets, not {len(nets)}")
-    if needed - params.keys():
-        raise LayoutError(f"{where}: no {', '.join(sorted(needed - params.keys()))}")
-    if params.keys() - allowed:
-        raise LayoutError(f"{where}: the layout can't draw {', '.join(sorted(params.keys() - allowed))}")
-
-    if kind == "mim":
-        return kind, dict(model=model, top=nets[0], bottom=nets[1],
-                          w=length(params["w"], where), l=length(params["l"], where))
-    if not params["ng"].isdigit() or int(params["ng"]) < 1:
-        raise LayoutError(f"{where}: can't read ng={params['ng']}")
-    drain, gate, source, bulk = nets
-    return kind, dict(model=model, w=length(params["w"], where), l=length(params["l"], where),
-                      ng=int(params["ng"]), d=drain, g=gate, s=source, b=bulk)
-
 
 def read_cell(text, source="schematic"):
-    """Ports, transistors and MIMs of the subcircuit TOP, by instance name without its x."""
-    ports, devices, mims = None, {}, {}
-    for number, line in logical_lines(text, source):
-        where = f"{source}:{number}"
-        words = line.split()
-        keyword = words[0].lower()
-        if ports is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == TOP:
-                ports = words[2:]
-            continue
-        if keyword == ".ends":
-            break
-        if keyword[0] != "x" or len(keyword) < 2:
-            raise LayoutError(f"{where}: can't read {line!r}")
-        kind, device = read_instance(line, where)
-        name = words[0][1:].lower()
-        if name in devices or name in mims:
-            raise LayoutError(f"{where}: {words[0]} is there twice")
-        (mims if kind == "mim" else devices)[name] = device
-    else:
-        raise LayoutError(f"{source}: no subcircuit {TOP}" if ports is None
-                          else f"{source}: subcircuit {TOP} has no .ends")
-    if not ports:
-        raise LayoutError(f"{source}: subcircuit {TOP} has no ports")
+    """Ports, transistors and MIMs of the core's subcircuit."""
+    ports, devices, mims, resistors = drawing.read_cell(text, TOP, source)
+    if resistors:
+        raise LayoutError(f"{source}: the core draws no resistor, but has "
+                          f"{', '.join('x' + name for name in resistors)}")
     return ports, devices, mims
 
 
@@ -160,33 +64,13 @@ MIM_COLUMN = ["cc1", "cc2"]
 PROBES = ["n1", "nz", "nz2", "nc", "vcn", "rtop", "rmid"]
 
 # ============================================================================
-# Layers and rule values
+# Rule values
 # ============================================================================
-ACTIV     = (1, 0)
-GATPOLY   = (5, 0)
-CONT      = (6, 0)
-METAL1    = (8, 0)
-METAL2    = (10, 0)
-METAL3    = (30, 0)
-METAL4    = (50, 0)
-METAL5    = (67, 0)
-VIA1      = (19, 0)
-VIA2      = (29, 0)
-VIA3      = (49, 0)
-VIA4      = (66, 0)
-TOPVIA1   = (125, 0)
-TOPMETAL1 = (126, 0)
-NWELL     = (31, 0)
-TEXT = {METAL1: (8, 25), METAL2: (10, 25)}
-
-GRID       = 0.005
 TAP        = {"ptap": 0.78, "ntap": 1.0}   # rail height; ntap1 at 1 um for NBL.a
 RAIL       = {"ptap": "vss", "ntap": "vdd"}
 PITCH      = 0.6     # Metal2 tracks and Metal3 spines
 WIRE       = 0.3
 MIN_TRACK  = 0.6     # Metal2 track length, 0.144 um2 at least
-CUT        = 0.19
-PAD        = 0.29
 STUB       = 0.2     # gate Metal1
 CONTACT    = 0.16
 POLY_HEAD  = 0.3
@@ -201,55 +85,6 @@ WELL_SPACE = 0.7     # NWell to ptap
 RING_GAP   = WELL_EDGE + WELL_SPACE
 CORE_GAP   = 1.0     # ntap ring to the first device
 SPINE_GAP  = 1.5     # devices to spines, spines to the ntap ring
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-# ============================================================================
-# Kit PCells
-# ============================================================================
-class Kit:
-    def __init__(self):
-        python = KIT / "libs.tech/klayout/python"
-        sys.path[:0] = [str(python), str(python / "pycell4klayout-api/source/python")]
-        import pya
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.pya = pya
-        self.cells = {}
-
-    def cell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            # Each PCell is made alone in a layout of its own and read back
-            # without KLayout's context cell.
-            layout = self.pya.Layout()
-            layout.dbu = 0.001
-            pcell = layout.create_cell(name, "SG13_dev", params)
-            pcell.flatten(True)
-            with tempfile.TemporaryDirectory() as folder:
-                path = os.path.join(folder, "pcell.gds")
-                layout.write(path)
-                read = gdstk.read_gds(path)
-            cell = next(c for c in read.cells if c.name == pcell.name)
-            cell.name = f"{name}_{len(self.cells)}"
-            self.cells[key] = cell
-        return self.cells[key]
-
-
-def boxes(cell, layer):
-    found = {tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-             for p in cell.polygons if (p.layer, p.datatype) == layer}
-    return sorted(found)
-
-
-def unique(items):
-    return list(dict.fromkeys(items))
-
-
-def um(value):
-    return f"{value:g}u"
 
 
 # ============================================================================
@@ -301,34 +136,6 @@ def stack(kit, devices, entry):
                  strips=[(box, first["b"]) for box in metal],
                  fingers=[(box, first["b"]) for box in boxes(cell, GATPOLY)], gap=DUMMY_GAP)
     return [dummy, body, dict(dummy, gap=DEVICE_GAP)]
-
-
-# ============================================================================
-# Drawing helpers
-# ============================================================================
-class Drawing:
-    def __init__(self, top):
-        self.top = top
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                                     layer=layer[0], datatype=layer[1]))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(self, lower, cut, upper, x, y):
-        self.square(lower, x, y, PAD)
-        self.square(cut, x, y, CUT)
-        self.square(upper, x, y, PAD)
-
-    def place(self, cell, x, y):
-        self.top.add(gdstk.Reference(cell, (snap(x), snap(y))))
-
-    def label(self, layer, text, x, y):
-        texttype = TEXT[layer]
-        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=texttype[0],
-                                 texttype=texttype[1]))
 
 
 # ============================================================================
@@ -533,9 +340,7 @@ def main(argv):
     except (LayoutError, OSError) as error:
         print(f"lectia_ota.py: {error}", file=sys.stderr)
         return 1
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(out))
-    print(f"{out}: {TOP}")
+    write(library, out, TOP)
     return 0
 
 

@@ -113,7 +113,8 @@ def test_unplaced_device_fails():
 def test_script_fails_without_writing(tmp_path):
     (tmp_path / "layout").mkdir()
     (tmp_path / "cells").mkdir()
-    (tmp_path / "layout" / "lectia_ota.py").write_text(SCRIPT.read_text())
+    for name in ("lectia_ota.py", "drawing.py"):
+        (tmp_path / "layout" / name).write_text((SCRIPT.parent / name).read_text())
     (tmp_path / "cells" / "lectia_ota.sp").write_text(with_line(" ng=40", ""))
     out = tmp_path / "out.gds"
     result = subprocess.run([sys.executable, "layout/lectia_ota.py", str(out)], cwd=tmp_path,
