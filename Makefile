@@ -23,12 +23,15 @@ seq: build/seq/lectia_seq.vvp build/seq/lectia_seq_gates.sp
 build/seq/lectia_seq.vvp build/seq/lectia_seq_gates.sp: rtl/lectia_seq.sv sim/synth_seq.tcl sim/type_netlist.py sim/build_seq.sh
 	bash sim/build_seq.sh
 
-# M6's twin for the dc bench and the select preset of the static benches, from the OTA cell and
-# the sequencer's gate netlist
-bench-inputs: build/bench/m6_twin.inc build/bench/select_preset.inc
+# Twins of M6 and of the Miller halves for the dc bench, the select preset of the static benches
+# and a renamed copy of the feedback block for its own bench, from the cells and the sequencer's
+# gate netlist
+bench-inputs: build/bench/m6_twin.inc build/bench/select_preset.inc build/bench/lectia_feedback_schematic.inc
 
-build/bench/m6_twin.inc build/bench/select_preset.inc &: benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp
-	$(PYTHON) benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp build/bench
+build/bench/m6_twin.inc build/bench/select_preset.inc build/bench/lectia_feedback_schematic.inc &: \
+    benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp cells/lectia_feedback.sp
+	$(PYTHON) benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp \
+	    cells/lectia_feedback.sp build/bench
 
 # ---------------------------------------------------------------- model
 
@@ -59,16 +62,25 @@ sizing: deps
 
 # ---------------------------------------------------------------- layout
 
-layout: build/layout/lectia_ota.gds
+# Every drawn analog block is one script in layout/ that reads its sizes from its cell.
+DRAWN = lectia_ota lectia_gainsw lectia_feedback
 
-build/layout/lectia_ota.gds: layout/lectia_ota.py cells/lectia_ota.sp | deps
-	$(PYTHON) layout/lectia_ota.py $@
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/drawing.py cells/%.sp | deps
+	$(PYTHON) layout/$*.py $@
 
 layout-rules: layout
-	$(PYTHON) layout/rules.py build/layout/lectia_ota.gds lectia_ota
+	@for cell in $(DRAWN); do \
+	    echo "layout-rules: $$cell"; \
+	    $(PYTHON) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 layout-plot: layout
-	$(PYTHON) layout/plot_layout.py doc/img/lectia_ota_layout.png
+	@for cell in $(DRAWN); do \
+	    $(PYTHON) layout/plot_layout.py doc/img/$${cell}_layout.png \
+	        --gds build/layout/$$cell.gds --cell $$cell || exit 1; \
+	done
 
 # ---------------------------------------------------------------- main job
 
@@ -77,12 +89,12 @@ layout-plot: layout
 burst: deps seq model layout
 	signoff extract signoff/lectia.toml lectia_ota
 	signoff sim signoff/lectia.toml burst --corner $(CORNER)
-	$(PYTHON) benches/plot_burst.py $(BURST) build/burst/burst.png
+	$(PYTHON) doc/plot_burst.py $(BURST) build/burst/burst.png
 
 # R(M6d) n gm6 and phase margin over temperature at tt, ss and ff, extracted core
 tracking: deps seq model bench-inputs layout
 	signoff extract signoff/lectia.toml lectia_ota
-	$(PYTHON) benches/plot_tracking.py signoff/lectia.toml doc/img/rz_tracking.png
+	$(PYTHON) doc/plot_tracking.py signoff/lectia.toml doc/img/rz_tracking.png
 
 # ---------------------------------------------------------------- datasheet
 # Curves and tables from the last whole run, signoff run signoff/lectia.toml
@@ -90,8 +102,8 @@ tracking: deps seq model bench-inputs layout
 SIGNOFF_RUN ?= build/signoff/lectia
 
 datasheet: deps
-	$(PYTHON) benches/plot_datasheet.py $(SIGNOFF_RUN) doc/img
-	$(PYTHON) benches/datasheet_tables.py $(SIGNOFF_RUN) doc/datasheet.rst
+	$(PYTHON) doc/plot_datasheet.py $(SIGNOFF_RUN) doc/img
+	$(PYTHON) doc/datasheet_tables.py $(SIGNOFF_RUN) doc/datasheet.rst
 
 # ---------------------------------------------------------------- tests
 
@@ -120,8 +132,8 @@ crossings: deps seq model bench-inputs flow-netlist layout
 	rm -rf $(CROSSING_OUT)
 	signoff extract $(CROSSINGS) -j 2
 	$(MAKE) -j2 --no-print-directory crossing-runs \
-	    CROSSING_CORNERS="$$($(PYTHON) signoff/crossings/crossings.py corners $(CROSSINGS))"
-	$(PYTHON) signoff/crossings/crossings.py table $(CROSSINGS) $(CROSSING_OUT) doc/crossings.rst \
+	    CROSSING_CORNERS="$$($(PYTHON) sim/crossings.py corners $(CROSSINGS))"
+	$(PYTHON) sim/crossings.py table $(CROSSINGS) $(CROSSING_OUT) doc/crossings.rst \
 	    $(CROSSING_BENCHES) --own signoff/lectia.toml
 
 crossing-runs: $(CROSSING_LOGS)

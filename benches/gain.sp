@@ -24,8 +24,15 @@ cload  out    0      2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(gain) v(out) v(ready) v(vdd) v(prog)
+save v(pd) v(gain) v(out) v(ready) v(vdd) v(prog) v(xdut.xota.rtop)
 tran 0.2n 5.3u 0 1n
 wrdata gain.dat v(pd) v(gain) v(out) v(ready) v(vdd) v(prog)
+
+* ---- replica top through the change from 80 to 20 kOhm at 1.9 us
+* M6d2's gate joins it from vss, which takes some charge that M8 then refills.
+meas tran rtop_before_v find v(xdut.xota.rtop) at=1.89u
+meas tran rtop_low_v min v(xdut.xota.rtop) from=1.9u to=2.2u
+let rtop_dip_v = rtop_before_v - rtop_low_v
+print rtop_before_v rtop_dip_v
 .endc
 .end

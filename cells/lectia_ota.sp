@@ -42,8 +42,11 @@ xmb   bd   rtop rmid vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=
 * Mbc holds MB's drain at vdd - V_GS when that is below rtop. At slow -40 C MB would sit at
 * V_DS = 0.46 V against M6's 0.16 V, and its drain-induced V_T shift put R(M6d) 25 % high.
 xmbc  rtop vdd  bd   vss  sg13_lv_nmos w=8.5u l=0.5u ng=2  as=2.89p ad=1.61p ps=9.7u pd=0.76u
-* M6d near ten MB wide at zero drain current, g = n gm6; 82.4 um centres R n gm6 over the corners
-xm6d  nz   rtop n1   vss  sg13_lv_nmos w=82.4u l=0.5u ng=16 as=17.2p ad=15.7p ps=17u pd=6.08u
+* The nulling device is 82.4 um in all at zero drain current, g = n gm6, split by the share of
+* Cc that each part serves, 0.442 and 0.558 of it. Each branch then has R_i C_i = R Cc, and the
+* two add up to one device with one capacitor.
+xm6d1 nz   rtop n1   vss  sg13_lv_nmos w=36.4u l=0.5u ng=7  as=7.70p ad=7.70p ps=8.19u pd=8.19u
+xm6d2 nz2  gz2  n1   vss  sg13_lv_nmos w=46u   l=0.5u ng=9  as=9.51p ad=9.51p ps=8.85u pd=8.85u
 * Miller capacitor, 1.5 pF in all for a loop crossover near 12 MHz at the base gain; bottom
 * plates on out
 xcc1  nz   out  cap_cmim w=21u   l=21u
@@ -52,11 +55,21 @@ xcc2  nz2  out  cap_cmim w=23.6u l=23.6u
 * ---- compensation at the second gain
 * The 80 kOhm loop's feedback factor is near 0.22 against 0.53, so Cc2 is taken out there and
 * the gain-bandwidth rises 2.3 times. A 0.66 pF Cc1 gave the 80 kOhm loop 0.5 deg more at
-* fast_1p32V_125C than an even split. The switch sits at nz, near V_GS6, where an NMOS
-* conducts well at 1.08 V; about 100 Ohm against 0.84 pF puts its pole near 2 GHz.
-xmcs  nz2  g20  nz   vss  sg13_lv_nmos w=20u  l=0.13u ng=4 as=5.3p  ad=3.8p  ps=12.1u pd=1.52u
+* fast_1p32V_125C than an even split. Cc2 leaves by M6d2's gate alone, so no switch stands in
+* either branch's zero: Mgp joins the gate to the replica top at the base gain and Mgn holds it
+* at vss at the second gain. Neither carries current, and Mgp charges M6d2's gate in a few ns.
+xmgp  gz2  g80  rtop vdd  sg13_lv_pmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmgn  gz2  g80  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 * At the second gain Cc2 is shorted to out, so it neither loads out nor floats.
 xmch  nz2  g80  out  vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The replica sets R n gm6 for M6 near its zero-load current, and the ratio falls about 1.4 %
+* for each % that the output current takes from M6. At mid-scale M6 carries 187.5 uA at the base
+* gain and 197 uA at the second, so Cc1's branch reads 6 % higher there. Mt adds 6 % of M6d1 at
+* the second gain only, its gate switched like M6d2's; in sleep g20 is high and holds it at vss.
+xmt   nz   gzt  n1   vss  sg13_lv_nmos w=2.2u  l=0.5u ng=1  as=0.75p ad=0.75p ps=5.08u pd=5.08u
+xmtp  gzt  g20  rtop vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmtn  gzt  g20  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 
 * ---- sleep holds
 * vbp is pulled to vdd by the bias block, which turns off M5, M7 and M8
@@ -70,5 +83,9 @@ xs7   vcn  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 xs8   nc   pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 xs9   cb   pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 xs10  rcs  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+* The select is the base gain in sleep, so Mgp is on, but it stops near |V_Tp| as the replica
+* top falls; xs11 takes M6d2's gate the rest of the way.
+xs11  gz2  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
+xs12  nz2  pdi  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 
 .ends lectia_ota

@@ -9,7 +9,7 @@ to 6.25 uA, selected by the pin ``gain``, gives the same output span. It works f
 and from -40 to 125 C, sleeps between telemetry bursts, and raises ``ready`` from a clock-counting
 sequencer once the output has settled.
 
-The tables marked as generated are written by ``benches/datasheet_tables.py`` from the run folder of
+The tables marked as generated are written by ``doc/datasheet_tables.py`` from the run folder of
 ``signoff run signoff/lectia.toml`` (build/signoff/lectia). In that run every bench simulates the
 OTA core drawn and extracted (capacitance only), and the other analog blocks and the sequencer from
 their schematic netlists. The source of each figure is named beside it.

@@ -35,6 +35,15 @@ GRID = 0.005
 CUT  = 0.19
 PAD  = 0.29
 
+# Metal1 to Metal5 and the cuts between them, bottom first
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+CUTS   = [VIA1, VIA2, VIA3, VIA4]
+STACK_PAD = 0.4      # a stack's pads on Metal2 to Metal4 hold Mn.d's 0.144 um2
+TOP_CUT   = 0.42     # TopVia1, TV1.a
+TOP_WIDTH = 1.64     # TopMetal1, TM1.a; also encloses TopVia1 by 0.42 (TV1.d)
+TOP_ISLAND = 1.0     # Metal5 under TopVia1, at least 0.1 around it (TV1.c)
+TAP_GAP   = 0.4      # between tap pieces, for pSD.b
+
 
 class LayoutError(Exception):
     pass
@@ -204,6 +213,13 @@ def boxes(cell, layer):
     return sorted(found)
 
 
+def largest(cell, layer):
+    found = boxes(cell, layer)
+    if not found:
+        raise LayoutError(f"{cell.name}: nothing on layer {layer[0]}/{layer[1]}")
+    return max(found, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+
+
 # ============================================================================
 # Drawing helpers
 # ============================================================================
@@ -223,8 +239,42 @@ class Drawing:
         self.square(cut, x, y, CUT)
         self.square(upper, x, y, PAD)
 
+    def stack(self, x, y, low, high):
+        """Pads and cuts from Metal low up to Metal high (1 to 5) at one point; a pad on
+        Metal2 to Metal4 holds the minimum area."""
+        if not 1 <= low <= high <= len(METALS):
+            raise LayoutError(f"no stack from Metal{low} to Metal{high}")
+        for level in range(low, high + 1):
+            self.square(METALS[level - 1], x, y, PAD if level in (1, 5) else STACK_PAD)
+        for level in range(low, high):
+            self.square(CUTS[level - 1], x, y, CUT)
+
+    def top_stack(self, x, y, low=1):
+        """From Metal low up to TopMetal1 at one point: TopVia1 on a Metal5 island under a
+        TopMetal1 square."""
+        self.stack(x, y, low, 5)
+        self.square(METAL5, x, y, TOP_ISLAND)
+        self.square(TOPVIA1, x, y, TOP_CUT)
+        self.square(TOPMETAL1, x, y, TOP_WIDTH)
+
+    def tap_ring(self, kit, x0, y0, x1, y1, size=0.78, kind="ptap1"):
+        """A ring of kit taps with Metal1 over it, outer edges x0, y0, x1, y1: whole rails at
+        the bottom and the top, sides between them TAP_GAP apart."""
+        for bottom in (y0, y1 - size):
+            self.place(kit.cell(kind, w=um(snap(x1 - x0)), l=um(size)), x0, bottom)
+            self.rect(METAL1, x0, bottom + 0.09, x1, bottom + size - 0.09)
+        height = snap(y1 - y0 - 2 * size - 2 * TAP_GAP)
+        for left in (x0, x1 - size):
+            self.place(kit.cell(kind, w=um(size), l=um(height)), left, y0 + size + TAP_GAP)
+            self.rect(METAL1, left + 0.09, y0 + 0.09, left + size - 0.09, y1 - 0.09)
+
     def place(self, cell, x, y, rotation=0):
         self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+
+    def place_reflected(self, cell, x, y, rotation=0):
+        # reflected across the horizontal axis first, then rotated
+        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation,
+                                     x_reflection=True))
 
     def label(self, layer, text, x, y):
         texttype = TEXT[layer]

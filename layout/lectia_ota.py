@@ -52,16 +52,17 @@ def check_floorplan(schematic, source="schematic"):
 # drain strips drop to Metal2 tracks under their band, gates rise to tracks
 # above it, and nets shared by bands meet on Metal3 spines at the right.
 BANDS = [
-    ("ptap", ["m3/m4", "mcb", "m6b", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "s8", "s9", "s10"]),
-    ("ptap", ["m6", "mc", "m6r", "mcr", "mb", "mbc", "m6d", "mcs", "mch"]),
+    ("ptap", ["m3/m4", "mcb", "m6b", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "s8", "s9", "s10",
+              "s11", "s12"]),
+    ("ptap", ["m6", "mc", "m6r", "mcr", "mb", "mbc", "m6d1", "mt", "m6d2", "mch", "mgn", "mtn"]),
     ("ntap", ["m1/m2+"]),
-    ("ntap", ["m5", "m7", "m8", "m9"]),
+    ("ntap", ["m5", "m7", "m8", "m9", "mgp", "mtp"]),
 ]
 
 # Miller capacitor halves, bottom to top, in one column right of the core
 MIM_COLUMN = ["cc1", "cc2"]
 
-PROBES = ["n1", "nz", "nz2", "nc", "vcn", "rtop", "rmid"]
+PROBES = ["n1", "nz", "nz2", "gz2", "gzt", "nc", "vcn", "rtop", "rmid"]
 
 # ============================================================================
 # Rule values

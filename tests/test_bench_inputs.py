@@ -1,6 +1,7 @@
 # ============================================================================
 # test_bench_inputs.py : M6 twin and select preset for the benches
 # ============================================================================
+import math
 import re
 import shutil
 import subprocess
@@ -17,10 +18,12 @@ import bench_inputs
 CASES  = ROOT / "tests" / "cases" / "bench_inputs"
 CELL   = CASES / "ota_cell.sp"
 GATES  = CASES / "seq_gates.sp"
+FEEDBACK = CASES / "feedback_cell.sp"
 SCRIPT = ROOT / "benches" / "bench_inputs.py"
 
 M6 = "xm6   nc   n1   vss  vss  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.4p ad=7.6p"
 SELECT = "x_6_ g80 gated_clock _2_ _3_ vdd vss sg13g2_dfrbpq_1"
+OUTPUTS = ["lectia_feedback_schematic.inc", "m6_twin.inc", "select_preset.inc"]
 
 
 def ngspice(folder, deck):
@@ -128,27 +131,90 @@ def test_preset_of_another_cell_fails():
 
 
 # ----------------------------------------------------------------------------
+# renamed schematic copy of the feedback block
+# ----------------------------------------------------------------------------
+
+def test_renamed_copy_keeps_every_line():
+    text = FEEDBACK.read_text()
+    copy = bench_inputs.renamed_subcircuit(text)
+    original = text.splitlines()
+    start = original.index(".subckt lectia_feedback out x20 x80 vss")
+    end = original.index(".ends lectia_feedback")
+    assert copy.splitlines()[1:] == [".subckt lectia_feedback_schematic out x20 x80 vss",
+                                     *original[start + 1:end],
+                                     ".ends lectia_feedback_schematic"]
+    assert copy.startswith("* lectia_feedback_schematic  copy of")
+
+
+def test_renamed_copy_in_ngspice(tmp_path):
+    # stand-in rppd and cap_cmim: the copy carries the same admittances as the original
+    (tmp_path / "lectia_feedback_schematic.inc").write_text(
+        bench_inputs.renamed_subcircuit(FEEDBACK.read_text()))
+    shutil.copy(CASES / "feedback.cir", tmp_path)
+    shutil.copy(FEEDBACK, tmp_path)
+    values = ngspice(tmp_path, "feedback.cir")
+    assert values["y20_copy"] == pytest.approx(values["y20_original"], rel=1e-9)
+    assert values["y80_copy"] == pytest.approx(values["y80_original"], rel=1e-9)
+    # 20 kOhm with 1.5 pF, and 80 kOhm with 0.46 pF, at 5 MHz
+    assert values["y20_copy"] == pytest.approx(abs(1 / 20.085e3 + 2j * math.pi * 5e6 * 1.4978e-12),
+                                               rel=1e-3)
+    assert values["y80_copy"] == pytest.approx(abs(1 / 80.34e3 + 2j * math.pi * 5e6 * 0.459375e-12),
+                                               rel=1e-3)
+
+
+def test_renamed_copy_of_an_upper_case_cell():
+    text = FEEDBACK.read_text().replace(".subckt lectia_feedback", ".SUBCKT LECTIA_FEEDBACK")
+    copy = bench_inputs.renamed_subcircuit(text)
+    assert ".SUBCKT lectia_feedback_schematic out x20 x80 vss" in copy
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".subckt lectia_feedback out", ".subckt lectia_feedbackx out", "holds 0 subcircuits lectia_feedback"),
+    (".ends lectia_feedback", ".ends lectia_feedback\n.subckt lectia_feedback a b\nr1 a b 1\n.ends",
+     "holds 2 subcircuits lectia_feedback"),
+    (".ends lectia_feedback", "", "has no .ends"),
+    (".ends lectia_feedback", ".subckt other a b\nr1 a b 1\n.ends other", "has no .ends"),
+    (".ends lectia_feedback", ".ends lectia_gainsw", "ends as .ends lectia_gainsw"),
+])
+def test_renamed_copy_of_unreadable_cell_fails(old, new, message):
+    text = FEEDBACK.read_text().replace(old, new)
+    with pytest.raises(ValueError, match=message):
+        bench_inputs.renamed_subcircuit(text)
+
+
+def test_renamed_copy_of_empty_cell_fails():
+    text = ".subckt lectia_feedback out x20 x80 vss\n* nothing\n.ends lectia_feedback\n"
+    with pytest.raises(ValueError, match="holds no device"):
+        bench_inputs.renamed_subcircuit(text)
+
+
+# ----------------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------------
 
-def test_main_writes_both(tmp_path):
+def test_main_writes_all(tmp_path):
     folder = tmp_path / "Build" / "bench"
-    bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(folder)])
-    assert sorted(path.name for path in folder.iterdir()) == ["m6_twin.inc", "select_preset.inc"]
-    assert (folder / "m6_twin.inc").read_text() == bench_inputs.twin(CELL.read_text())
+    bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(FEEDBACK), str(folder)])
+    assert sorted(path.name for path in folder.iterdir()) == OUTPUTS
+    assert (folder / "m6_twin.inc").read_text() == \
+        bench_inputs.twin(CELL.read_text()) + bench_inputs.miller_twin(CELL.read_text())
     assert (folder / "select_preset.inc").read_text() == \
         bench_inputs.select_preset(GATES.read_text())
+    assert (folder / "lectia_feedback_schematic.inc").read_text() == \
+        bench_inputs.renamed_subcircuit(FEEDBACK.read_text())
 
 
 def test_main_usage_fails():
     with pytest.raises(SystemExit, match="usage"):
-        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES)])
+        # the call of the Makefile before the feedback block's copy
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), "build/bench"])
 
 
 def test_main_missing_cell_fails(tmp_path):
     folder = tmp_path / "bench"
     with pytest.raises(SystemExit, match="bench_inputs: .*nocell.sp"):
-        bench_inputs.main(["bench_inputs.py", str(tmp_path / "nocell.sp"), str(GATES), str(folder)])
+        bench_inputs.main(["bench_inputs.py", str(tmp_path / "nocell.sp"), str(GATES), str(FEEDBACK),
+                           str(folder)])
     assert not folder.exists()
 
 
@@ -157,14 +223,24 @@ def test_main_bad_netlist_writes_nothing(tmp_path):
     gates.write_text(GATES.read_text().replace(SELECT + "\n", ""))
     folder = tmp_path / "bench"
     with pytest.raises(SystemExit, match="bench_inputs: the netlist holds 0"):
-        bench_inputs.main(["bench_inputs.py", str(CELL), str(gates), str(folder)])
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(gates), str(FEEDBACK), str(folder)])
+    assert not folder.exists()
+
+
+def test_main_bad_feedback_cell_writes_nothing(tmp_path):
+    feedback = tmp_path / "feedback.sp"
+    feedback.write_text(FEEDBACK.read_text().replace(".ends lectia_feedback", ""))
+    folder = tmp_path / "bench"
+    with pytest.raises(SystemExit, match="bench_inputs: subcircuit lectia_feedback has no .ends"):
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(feedback), str(folder)])
     assert not folder.exists()
 
 
 def test_command_line_from_another_folder(tmp_path):
     work = tmp_path / "Other Work"
     work.mkdir()
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CELL), str(GATES), "Out"], cwd=work,
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CELL), str(GATES), str(FEEDBACK), "Out"],
+                            cwd=work,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     assert (work / "Out" / "m6_twin.inc").is_file()
@@ -174,7 +250,8 @@ def test_command_line_from_another_folder(tmp_path):
 def test_command_line_error(tmp_path):
     cell = tmp_path / "cell.sp"
     cell.write_text(CELL.read_text().replace(M6 + "\n", ""))
-    result = subprocess.run([sys.executable, str(SCRIPT), str(cell), str(GATES), str(tmp_path / "Out")],
+    result = subprocess.run([sys.executable, str(SCRIPT), str(cell), str(GATES), str(FEEDBACK),
+                             str(tmp_path / "Out")],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert result.stdout == ""

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
 import datasheet_tables as tables                        # noqa: E402
 import plot_datasheet as plots                           # noqa: E402
 from meas.common import MeasError                        # noqa: E402

@@ -84,7 +84,7 @@ def test_schematic_fills_the_floorplan():
     assert layout.check_floorplan(schematic) is schematic
     ports, devices, mims = schematic
     assert {"g20", "g80"} <= set(ports)
-    assert devices["m6d"]["g"] == "rtop"
+    assert devices["m6d1"]["g"] == "rtop" and devices["m6d2"]["g"] == "gz2"
     assert set(mims) == {"cc1", "cc2"}
 
 
@@ -95,7 +95,7 @@ def schematic_with(line_filter, extra=""):
 
 
 @pytest.mark.parametrize("gone, message", [
-    ("xm6d ", "places the transistor m6d"),
+    ("xm6d2 ", "places the transistor m6d2"),
     ("xcc2 ", "places the MIM cc2"),
 ])
 def test_missing_device_fails(gone, message):

@@ -24,7 +24,7 @@ FIGURES = {
     "sleep": ["floating_nodes"],
 }
 # these write their own records in their tests, and have garbled cases here only
-GARBLED = [*FIGURES, "ramp", "overload"]
+GARBLED = [*FIGURES, "ramp", "overload", "noise"]
 
 
 def post(module, *arguments, folder=None):

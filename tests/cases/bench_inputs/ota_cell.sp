@@ -19,4 +19,8 @@ xm7   out  vbp  vdd  vdd  sg13_lv_pmos w=200u l=0.7u ng=40
 * ---- nulling device and its replica
 xm6r  rcs  rmid vss  vss  sg13_lv_nmos w=4u   l=0.5u ng=1
 xm6d  out  rz   nz   vss  sg13_lv_nmos w=40u  l=0.5u ng=8
+
+* ---- Miller capacitor in two halves
+xcc1  nz   out  cap_cmim w=12u l=12u
+xcc2  nz2  out  cap_cmim w=15u l=15u
 .ends ota

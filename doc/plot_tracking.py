@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot_tracking.py : R(M6d) n gm6 and phase margin against temperature
+# plot_tracking.py : nulling branches against n gm6, phase margin over temperature
 # ============================================================================
 import argparse
 import re
@@ -19,7 +19,8 @@ CORNERS = {
     "fast_1p32V_125C": "ff, 1.32 V",
 }
 TEMPERATURES = (-40, -10, 27, 60, 90, 125)
-FIGURES = {"dc": "rz_ratio", "loop": "pm_deg"}
+FIGURES = {"dc": ("rz_ratio", "rz_ratio_cc2"), "loop": ("pm_deg",)}
+BRANCHES = {"rz_ratio": ("Cc1", "-"), "rz_ratio_cc2": ("Cc2", "--")}
 
 LINE = re.compile(r"^(\w+) (\w+) temp=(-?[\d.]+): (.*)$")
 
@@ -51,11 +52,14 @@ def simulate(config, bench, corner):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise PlotError(f"{' '.join(command)} exited {result.returncode}:\n{result.stderr}")
-    values = parse(result.stdout, bench, FIGURES[bench])
-    missing = [t for t in TEMPERATURES if (corner, float(t)) not in values]
-    if missing:
-        raise PlotError(f"{bench} {corner}: no figure at {missing} C")
-    return values
+    found = {}
+    for figure in FIGURES[bench]:
+        values = parse(result.stdout, bench, figure)
+        missing = [t for t in TEMPERATURES if (corner, float(t)) not in values]
+        if missing:
+            raise PlotError(f"{bench} {corner}: no {figure} at {missing} C")
+        found[figure] = values
+    return found
 
 
 def main(argv=None):
@@ -65,26 +69,29 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        data = {bench: {} for bench in FIGURES}
+        data = {figure: {} for names in FIGURES.values() for figure in names}
         for bench in FIGURES:
             for corner in CORNERS:
-                data[bench].update(simulate(args.config, bench, corner))
+                for figure, values in simulate(args.config, bench, corner).items():
+                    data[figure].update(values)
     except PlotError as error:
         print(f"plot_tracking: {error}", file=sys.stderr)
         return 1
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
-    for corner, label in CORNERS.items():
-        top.plot(TEMPERATURES, [data["dc"][(corner, float(t))] for t in TEMPERATURES],
-                 marker="o", label=label)
-        bottom.plot(TEMPERATURES, [data["loop"][(corner, float(t))] for t in TEMPERATURES],
-                    marker="o", label=label)
+    for index, (corner, label) in enumerate(CORNERS.items()):
+        colour = f"C{index}"
+        for figure, (branch, style) in BRANCHES.items():
+            top.plot(TEMPERATURES, [data[figure][(corner, float(t))] for t in TEMPERATURES],
+                     marker="o", color=colour, linestyle=style, label=f"{label}, {branch}")
+        bottom.plot(TEMPERATURES, [data["pm_deg"][(corner, float(t))] for t in TEMPERATURES],
+                    marker="o", color=colour, label=label)
     top.axhspan(0.9, 1.1, color="0.9")
-    top.set_ylabel("R(M6d) n gm6")
+    top.set_ylabel("n gm6 R_i C_i / Cc")
     bottom.axhline(55, color="0.5", linestyle="--")
     bottom.set_ylabel("phase margin (deg)")
     bottom.set_xlabel("temperature (C)")
-    top.legend(fontsize=8)
+    top.legend(fontsize=7, ncol=2)
     top.set_title("lectia_ota extracted, 12.5 uA (ratio) and worst of 1, 12.5 and 24 uA (margin)",
                   fontsize=9)
     figure.tight_layout()
