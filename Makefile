@@ -29,8 +29,8 @@ build/seq/lectia_seq.vvp build/seq/lectia_seq_gates.sp: rtl/lectia_seq.sv sim/sy
 bench-inputs: build/bench/m6_twin.inc build/bench/select_preset.inc build/bench/lectia_feedback_schematic.inc
 
 build/bench/m6_twin.inc build/bench/select_preset.inc build/bench/lectia_feedback_schematic.inc &: \
-    benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp cells/lectia_feedback.sp
-	$(PYTHON) benches/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp \
+    sim/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp cells/lectia_feedback.sp
+	$(PYTHON) sim/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp \
 	    cells/lectia_feedback.sp build/bench
 
 # ---------------------------------------------------------------- model

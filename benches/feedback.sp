@@ -4,7 +4,7 @@
 * vref (0.3 V) through a source whose current is the transadmittance Y. The other network's
 * end is held at vref too ("held") or left open, as it floats with its switches off. The block
 * is lectia_feedback (signoff supplies its extracted netlist) and beside it the schematic's
-* copy, renamed by benches/bench_inputs.py so that signoff keeps it.
+* copy, renamed by sim/bench_inputs.py so that signoff keeps it.
 * Figure per case: |Y_extracted - Y_schematic| / (2 pi 5 MHz) in fF, all under one name.
 * ------------------------------------------------------------------------
 .include $ROOT/build/bench/lectia_feedback_schematic.inc

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas.common import MeasError, edges                 # noqa: E402
+from meas.common import MeasError, edges, signal_path_source  # noqa: E402
 from meas.model import printed                           # noqa: E402
 from meas.readers import read_table                      # noqa: E402
 from meas.model_records import corners as locked_corners  # noqa: E402
@@ -23,9 +23,8 @@ TYPICAL = CORNERS[0]
 MARK = re.compile(r"(?ms)^(\.\. generated: (\w+)\n)(.*?)(^\.\. end generated: \2\n)")
 CONDITION = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
-DRAWN = re.compile(r"(?m)^\* lectia_ota, extracted by ")
 
-# sources of a figure, the core's netlist taken from the cell file of each run
+# sources of a figure, the signal path's netlists taken from the cell file of each run
 CORE   = "{core}"
 ROUTED = "{core}, routed sequencer in transistors"
 MODEL  = "model against {core}"
@@ -245,19 +244,18 @@ def electrical(values, units, rows):
 
 
 def source(run, name, places, bench, pattern):
-    """The row's source, with the core extracted or not as the cell file of each of its runs says.
+    """The row's source, with the signal path extracted or not as the cell file of each of its
+    runs says.
 
     signoff's netlist column says "schematic" whenever any block is a schematic, so it cannot
-    tell whether the core was extracted."""
+    tell whether the drawn blocks were extracted."""
     found = set()
     for where in places:
         path = Path(run) / "spec" / bench / re.sub(r"[^\w.+-]", "_", where) / "cells.spice"
-        if not path.is_file():
-            raise MeasError(f"{name}: {path} is missing, so the run's netlists are unknown")
-        found.add(bool(DRAWN.search(path.read_text(errors="replace"))))
+        found.add(signal_path_source(path))
     if len(found) != 1:
-        raise MeasError(f"{name}: the core is extracted in some runs and not in others")
-    return pattern.format(core="extracted core" if found.pop() else "schematic core")
+        raise MeasError(f"{name}: the signal path is extracted in some runs and not in others")
+    return pattern.format(core=found.pop())
 
 
 def second_gain(run, values, units, rows):
@@ -310,8 +308,8 @@ def gain_change(run):
         raise MeasError(f"gain.dat at {TYPICAL}: the gain pin never changes after release")
 
     # the datasheet names this table's source in its introduction
-    if source(run, "gain bench", CORNERS, "gain", CORE) != "extracted core":
-        raise MeasError("the gain bench did not take the core extracted")
+    if source(run, "gain bench", CORNERS, "gain", CORE) != "extracted signal path":
+        raise MeasError("the gain bench did not take the signal path extracted")
     found = {}
     for corner in CORNERS:
         log = Path(run) / "spec" / "gain" / corner / "post.log"

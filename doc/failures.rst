@@ -222,3 +222,29 @@ three corners (slow_1p08V_125C at 0.125 us, fast_1p32V_m40C at 0.965 us and slow
 1.925 us), with or without the bench's resistor copies. The bench went back to the switched
 reference and bias, release at 0.7 us and a 1 ns step limit, which ran at every corner in two
 whole runs.
+
+1.20 Tracking at the second gain after the split
+------------------------------------------------
+
+With the nulling device split into M6d1 (7 of 16 fingers) and M6d2 (9 of 16), the dc bench on the
+extracted core read n gm6 R1 C1 / Cc at 1.119 at typ_1p20V_27C and 1.132 at fast_1p32V_m40C at the
+second gain, against 1.049 and 1.068 at the base gain. Two causes added up. The fingers gave
+M6d1 0.4375 of the width against Cc1's 0.442 share of the capacitance, 1 % high. The larger part is
+the operating point. The replica sets R(M6d) for M6 at its zero-load current (200 uA), and at
+mid-scale M6 carries 187.5 uA at the base gain but 197 uA at the second. M6's higher current
+raises gm6 by 2.8 % and node 1 by about 2.5 mV, which takes 3.8 % off M6d's small overdrive, so
+the ratio rises about 1.4 % for each % of M6's current. No single width put both gains inside
+0.9 to 1.1 at every corner (0.916 to 1.132). The widths now follow the capacitor shares (36.4 and
+46.0 um), and Mt, 2.2 um or 6 % of M6d1, joins Cc1's branch at the second gain only, with its gate
+switched from the replica top as M6d2's is. The ratios now read 0.922 to 1.059 at the base gain
+and 0.929 to 1.066 at the second gain over the five corners.
+
+1.21 A slip the gain switch layout cannot draw
+----------------------------------------------
+
+The planted fault sense_switch_on_force_side moved the base gain's sense switch onto the pin iin in
+the gain switch cell. Once that block was drawn from its cell, its layout script refused the
+slipped cell, since the sense switch's two strips then both fall on the inner track row, 0.17 um
+apart where Metal2 needs 0.21 um. The same slip, the loop sensing on the force side of the network,
+is now planted in the top-level wiring, where the OTA's inverting input is joined to iin instead of
+inn. The dc bench reads +0.47 % at slow_1p08V_m40C against the 0.15 % of the project's own row.

@@ -9,7 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-CORE = "lectia_ota"
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from meas.common import MeasError, signal_path_source  # noqa: E402
 
 
 class PlotError(Exception):
@@ -17,22 +19,11 @@ class PlotError(Exception):
 
 
 def core_source(folder):
-    """How the run simulated the core, in the words of the datasheet's tables."""
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise PlotError(f"{path} is missing, so the core's source is unknown")
-    # signoff heads each cell of the run with a comment naming it and, when
-    # drawn, its extraction.
-    for line in path.read_text().splitlines():
-        words = line.lstrip("*").replace(",", " ").split()
-        if not line.startswith("*") or not words or words[0] != CORE:
-            continue
-        if len(words) == 1:
-            return "schematic"
-        if words[1] == "extracted":
-            return "extracted core"
-        raise PlotError(f"{path}: can't read {line.strip()!r}")
-    raise PlotError(f"{path} holds no {CORE}")
+    """How the run simulated the signal path, in the words of the datasheet's tables."""
+    try:
+        return signal_path_source(Path(folder) / "cells.spice")
+    except MeasError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_burst(folder):

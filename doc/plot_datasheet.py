@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from meas.common import MeasError                        # noqa: E402
+from meas.common import MeasError, signal_path_source    # noqa: E402
 from meas.model import read_complex                      # noqa: E402
 from meas.model_records import corners                   # noqa: E402
 from meas.readers import read_table                      # noqa: E402
@@ -23,7 +23,6 @@ CORNERS = tuple(corners())
 TYPICAL = CORNERS[0]
 LEVELS  = {"low": "1 uA", "mid": "12.5 uA", "top": "24 uA"}
 LEVELS_HIGH = {"low": "0.25 uA", "mid": "3.1 uA", "top": "6 uA"}
-DRAWN   = re.compile(r"(?m)^\* lectia_ota, extracted by ")
 
 
 def corner_folder(run, bench, corner, gain_high=False):
@@ -35,11 +34,8 @@ def corner_folder(run, bench, corner, gain_high=False):
 
 
 def core(folder):
-    """Whether the run took the core extracted, from the cell file that signoff wrote for it."""
-    path = Path(folder) / "cells.spice"
-    if not path.is_file():
-        raise MeasError(f"{path} is missing, so the run's netlists are unknown")
-    return "extracted core" if DRAWN.search(path.read_text(errors="replace")) else "schematic core"
+    """Whether the run took the signal path extracted, from the cell file that signoff wrote."""
+    return signal_path_source(Path(folder) / "cells.spice")
 
 
 def run_name(run):

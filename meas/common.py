@@ -75,3 +75,41 @@ def edges(time, signal, rising):
     else:
         found = np.flatnonzero((signal[:-1] > 0) & (signal[1:] <= 0)) + 1
     return [crossing(time[k - 1], time[k], signal[k - 1], signal[k], 0.0) for k in found]
+
+
+# ----------------------------------------------------------------------------
+# netlists of a run
+# ----------------------------------------------------------------------------
+
+# The drawn blocks of the signal path; a run takes them all extracted or all as schematics.
+SIGNAL_PATH = ("lectia_ota", "lectia_feedback", "lectia_gainsw")
+
+
+def signal_path_source(path):
+    """'extracted signal path' or 'schematic signal path', from the cell file that signoff wrote
+    for a run. signoff heads each cell with a comment naming it and, when drawn, its extraction."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasError(f"{path} is missing, so the run's netlists are unknown")
+    extracted = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.lstrip("*").replace(",", " ").split()
+        # the first comment naming a block is its head
+        if not line.startswith("*") or not words or words[0] not in SIGNAL_PATH:
+            continue
+        if words[0] in extracted:
+            continue
+        if len(words) == 1:
+            extracted[words[0]] = False
+        elif words[1] == "extracted":
+            extracted[words[0]] = True
+        else:
+            raise MeasError(f"{path}: can't read {line.strip()!r}")
+    missing = [block for block in SIGNAL_PATH if block not in extracted]
+    if missing:
+        raise MeasError(f"{path} holds no {', '.join(missing)}")
+    kinds = set(extracted.values())
+    if len(kinds) != 1:
+        drawn = ", ".join(block for block in SIGNAL_PATH if extracted[block])
+        raise MeasError(f"{path}: only {drawn} of the signal path extracted")
+    return "extracted signal path" if kinds.pop() else "schematic signal path"

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_bench_inputs.py : M6 twin and select preset for the benches
+# test_bench_inputs.py : twins, select preset and feedback copy for the benches
 # ============================================================================
 import math
 import re
@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "sim"))
 
 import bench_inputs
 
@@ -19,7 +19,7 @@ CASES  = ROOT / "tests" / "cases" / "bench_inputs"
 CELL   = CASES / "ota_cell.sp"
 GATES  = CASES / "seq_gates.sp"
 FEEDBACK = CASES / "feedback_cell.sp"
-SCRIPT = ROOT / "benches" / "bench_inputs.py"
+SCRIPT = ROOT / "sim" / "bench_inputs.py"
 
 M6 = "xm6   nc   n1   vss  vss  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.4p ad=7.6p"
 SELECT = "x_6_ g80 gated_clock _2_ _3_ vdd vss sg13g2_dfrbpq_1"
@@ -86,6 +86,49 @@ def test_twin_of_unreadable_line_fails(line):
     text = CELL.read_text().replace(M6, line)
     with pytest.raises(ValueError, match="cannot read the line of xm6"):
         bench_inputs.twin(text)
+
+
+# ----------------------------------------------------------------------------
+# Miller twin
+# ----------------------------------------------------------------------------
+
+HALF = "xcc1  nz   out  cap_cmim w=12u l=12u"
+
+
+def test_miller_twin_copies_both_halves():
+    assert HALF in CELL.read_text()
+    assert lines(bench_inputs.miller_twin(CELL.read_text())) == [
+        ".subckt miller_twin t1 t2 b",
+        "xcc1 t1 b cap_cmim w=12u l=12u",
+        "xcc2 t2 b cap_cmim w=15u l=15u",
+        ".ends miller_twin",
+    ]
+
+
+def test_miller_twin_in_ngspice(tmp_path):
+    # 12 um and 15 um squares at 1 fF/um2: shares 144 and 225 of 369
+    (tmp_path / "m6_twin.inc").write_text(bench_inputs.miller_twin(CELL.read_text()))
+    shutil.copy(CASES / "miller.cir", tmp_path)
+    printed = ngspice(tmp_path, "miller.cir")
+    assert printed["share_cc1"] == pytest.approx(144 / 369, rel=1e-6)
+    assert printed["cc2_ff"] == pytest.approx(225, rel=1e-6)
+
+
+def test_miller_twin_without_a_half_fails():
+    text = CELL.read_text().replace(HALF + "\n", "")
+    with pytest.raises(ValueError, match="holds 0 lines of xcc1"):
+        bench_inputs.miller_twin(text)
+
+
+@pytest.mark.parametrize("line", [
+    "xcc1  nz   out  cap_rfcmim w=12u l=12u",
+    "xcc1  nz   out  cap_cmim w = 12u l=12u",
+    "xcc1  nz   cap_cmim w=12u l=12u",
+])
+def test_miller_twin_of_unreadable_line_fails(line):
+    # another device, spaced parameters, a node short
+    with pytest.raises(ValueError, match="cannot read the line of xcc1"):
+        bench_inputs.miller_twin(CELL.read_text().replace(HALF, line))
 
 
 # ----------------------------------------------------------------------------

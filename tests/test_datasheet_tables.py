@@ -114,7 +114,11 @@ CHANGES = {corner: [(0.3 + 0.01 * index + 0.1 * k, 1.1 + 0.01 * k, 20.0 + index 
            for index, corner in enumerate(tables.CORNERS)}
 
 
-EXTRACTED = "* The cells of the bench\n* lectia_ota, extracted by Magic\n.subckt lectia_ota vdd vss\n"
+BLOCKS = ("lectia_ota", "lectia_feedback", "lectia_gainsw")
+EXTRACTED = "* The cells of the bench\n" + "".join(
+    f"* {block}, extracted by Magic\n.subckt {block} vdd vss\n.ends {block}\n" for block in BLOCKS)
+SCHEMATIC = "* The cells of the bench\n" + "".join(
+    f"* {block}\n.subckt {block} vdd vss\n.ends {block}\n" for block in BLOCKS)
 
 
 def write_values(run, rows, change=None):
@@ -189,13 +193,13 @@ def test_second_gain_table_known_answer(whole_run):
     generated = tables.tables(whole_run)["second_gain"]
     assert cells(line_of(generated, "-3 dB bandwidth, 1 pF line, 2 pF load")) == \
         ["-3 dB bandwidth, 1 pF line, 2 pF load", "4.52", "5.85", "7.98", "MHz", "at least 4",
-         "extracted core"]
+         "extracted signal path"]
     assert cells(line_of(generated, "ready after a change of gain"))[-1] == \
-        "extracted core, routed sequencer in transistors"
+        "extracted signal path, routed sequencer in transistors"
     assert cells(line_of(generated, "Model's -3 dB bandwidth against the transistors'"))[-1] == \
-        "model against extracted core"
+        "model against extracted signal path"
     assert cells(line_of(generated, "Supply current in sleep"))[-2:] == \
-        ["extracted core, routed sequencer in transistors", "fast_1p32V_125C"]
+        ["extracted signal path, routed sequencer in transistors", "fast_1p32V_125C"]
     assert cells(line_of(generated, "Input noise current at 100 kHz (.noise estimate)"))[-1] == TYP
 
 
@@ -223,10 +227,10 @@ def test_base_table_takes_the_base_runs(whole_run):
 def test_source_from_the_cell_files(run):
     values, units = tables.read_values(run)
     for corner in tables.CORNERS:
-        (run / "spec" / "ac" / f"{corner}_gain_high_1" / "cells.spice").write_text("* lectia_ota\n")
+        (run / "spec" / "ac" / f"{corner}_gain_high_1" / "cells.spice").write_text(SCHEMATIC)
     generated = tables.second_gain(run, values, units, tables.read_rows())
-    assert cells(line_of(generated, "Peaking"))[-1] == "schematic core"
-    assert cells(line_of(generated, "Systematic output offset"))[-1] == "extracted core"
+    assert cells(line_of(generated, "Peaking"))[-1] == "schematic signal path"
+    assert cells(line_of(generated, "Systematic output offset"))[-1] == "extracted signal path"
 
     (run / "spec" / "ac" / f"{TYP}_gain_high_1" / "cells.spice").write_text(EXTRACTED)
     with pytest.raises(MeasError, match="extracted in some runs"):
@@ -313,13 +317,13 @@ def test_missing_gain_run_fails(run, lost):
         tables.tables(run)
 
 
-def test_gain_change_on_the_schematic_core_fails(run):
-    (run / "spec" / "gain" / "slow_1p08V_m40C" / "cells.spice").write_text("* lectia_ota\n")
+def test_gain_change_on_the_schematic_signal_path_fails(run):
+    (run / "spec" / "gain" / "slow_1p08V_m40C" / "cells.spice").write_text(SCHEMATIC)
     with pytest.raises(MeasError, match="extracted in some runs"):
         tables.gain_change(run)
     for corner in tables.CORNERS:
-        (run / "spec" / "gain" / corner / "cells.spice").write_text("* lectia_ota\n")
-    with pytest.raises(MeasError, match="did not take the core extracted"):
+        (run / "spec" / "gain" / corner / "cells.spice").write_text(SCHEMATIC)
+    with pytest.raises(MeasError, match="did not take the signal path extracted"):
         tables.gain_change(run)
 
 
@@ -397,9 +401,9 @@ def test_plots_of_the_second_gain(run, tmp_path):
 
 def test_plot_names_its_source(run):
     plot_run(run)
-    assert plots.core(run / "spec" / "ac" / TYP) == "extracted core"
-    (run / "spec" / "ac" / TYP / "cells.spice").write_text("* lectia_ota\n")
-    assert plots.core(run / "spec" / "ac" / TYP) == "schematic core"
+    assert plots.core(run / "spec" / "ac" / TYP) == "extracted signal path"
+    (run / "spec" / "ac" / TYP / "cells.spice").write_text(SCHEMATIC)
+    assert plots.core(run / "spec" / "ac" / TYP) == "schematic signal path"
     (run / "spec" / "ac" / TYP / "cells.spice").unlink()
     with pytest.raises(MeasError, match="netlists are unknown"):
         plots.core(run / "spec" / "ac" / TYP)

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_plot_burst.py : the burst plot's data and the core's source
+# test_plot_burst.py : the burst plot's data and the signal path's source
 # ============================================================================
 import sys
 from pathlib import Path
@@ -12,9 +12,20 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plot_burst  # noqa: E402
 
 KICK = "* lectia_kick\n.subckt lectia_kick vdd vss pdb vbp\n.ends lectia_kick\n"
-EXTRACTED = "* The cells of bench burst\n* lectia_ota, extracted by Magic\n" \
-            ".subckt lectia_ota vdd vss\n.ends lectia_ota\n"
-SCHEMATIC = "* lectia_ota\n.subckt lectia_ota vdd vss\n* lectia_ota is read above\n.ends\n"
+BLOCKS = ("lectia_feedback", "lectia_ota", "lectia_gainsw")
+
+
+def cells_of(extracted):
+    """A cell file holding the signal path's blocks, those named extracted by Magic."""
+    text = "* The cells of bench burst\n"
+    for block in BLOCKS:
+        head = f"* {block}, extracted by Magic" if block in extracted else f"* {block}"
+        text += f"{head}\n.subckt {block} vdd vss\n* {block} is read above\n.ends {block}\n"
+    return text
+
+
+EXTRACTED = cells_of(BLOCKS)
+SCHEMATIC = cells_of(())
 
 
 def run_folder(tmp_path, cells, rows=4, columns=5):
@@ -30,8 +41,8 @@ def run_folder(tmp_path, cells, rows=4, columns=5):
 
 
 @pytest.mark.parametrize("cells, source", [
-    (KICK + EXTRACTED, "extracted core"),
-    (KICK + SCHEMATIC, "schematic"),
+    (KICK + EXTRACTED, "extracted signal path"),
+    (KICK + SCHEMATIC, "schematic signal path"),
 ])
 def test_source(tmp_path, cells, source):
     assert plot_burst.core_source(run_folder(tmp_path, cells)) == source
@@ -39,8 +50,11 @@ def test_source(tmp_path, cells, source):
 
 @pytest.mark.parametrize("cells, message", [
     (None, "is missing"),
-    (KICK, "holds no lectia_ota"),
-    ("* lectia_ota, drawn\n", "can't read"),
+    (KICK, "holds no lectia_ota, lectia_feedback, lectia_gainsw"),
+    (KICK + EXTRACTED.split("* lectia_gainsw,")[0], "holds no lectia_gainsw"),
+    (cells_of(("lectia_ota",)), "only lectia_ota of the signal path extracted"),
+    (cells_of(("lectia_ota", "lectia_gainsw")), "only lectia_ota, lectia_gainsw of the signal path"),
+    (EXTRACTED.replace("lectia_ota, extracted", "lectia_ota, drawn"), "can't read"),
 ])
 def test_unknown_source_fails(tmp_path, cells, message):
     with pytest.raises(plot_burst.PlotError, match=message):
@@ -49,7 +63,7 @@ def test_unknown_source_fails(tmp_path, cells, message):
 
 def test_plot_names_its_source(tmp_path):
     target = tmp_path / "burst.png"
-    assert plot_burst.main(run_folder(tmp_path, EXTRACTED), target) == "extracted core"
+    assert plot_burst.main(run_folder(tmp_path, EXTRACTED), target) == "extracted signal path"
     assert target.stat().st_size > 1000
 
 

@@ -34,7 +34,7 @@ def twin(cell_text, device=TWIN_DEVICE):
             or not all(re.fullmatch(r"\w+=\S+", field) for field in fields[6:])):
         raise ValueError(f"cannot read the line of {device}: {line}")
     return "\n".join([
-        "* m6_twin.inc  twin of M6, written by benches/bench_inputs.py from cells/lectia_ota.sp",
+        "* m6_twin.inc  twin of M6, written by sim/bench_inputs.py from cells/lectia_ota.sp",
         ".subckt m6_twin d g s b",
         f"xm6   d g s b {fields[5]} {' '.join(fields[6:])}",
         ".ends m6_twin",
@@ -52,7 +52,7 @@ def miller_twin(cell_text, devices=MILLER_DEVICES):
                 or not all(re.fullmatch(r"\w+=\S+", field) for field in fields[4:])):
             raise ValueError(f"cannot read the line of {device}: {line}")
         lines.append(f"{device} t{index} b cap_cmim {' '.join(fields[4:])}")
-    return "\n".join(["* twin of the Miller capacitor halves, written by benches/bench_inputs.py",
+    return "\n".join(["* twin of the Miller capacitor halves, written by sim/bench_inputs.py",
                       *lines, ".ends miller_twin", ""])
 
 
@@ -77,7 +77,7 @@ def renamed_subcircuit(cell_text, name=FEEDBACK, suffix=SCHEMATIC_SUFFIX):
             if not any(line.strip() and not line.lstrip().startswith(("*", "+")) for line in body):
                 raise ValueError(f"subcircuit {name} holds no device")
             return "\n".join([
-                f"* {name}{suffix}  copy of the schematic's {name}, written by benches/bench_inputs.py",
+                f"* {name}{suffix}  copy of the schematic's {name}, written by sim/bench_inputs.py",
                 " ".join([header[0], name + suffix] + header[2:]),
                 *body,
                 f".ends {name}{suffix}",
@@ -96,7 +96,7 @@ def select_preset(netlist_text, prefix="xdut.xseq"):
                          "expected 1")
     node = f"{prefix}.{found[0][0]}.{SELECT_NODE}"
     return "\n".join([
-        "* select_preset.inc  select register's state at DC, written by benches/bench_inputs.py",
+        "* select_preset.inc  select register's state at DC, written by sim/bench_inputs.py",
         "* from the sequencer's gate netlist",
         "vpreset preset 0      {gain_high*vdd}",
         f"rpreset preset {node} 1k",

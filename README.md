@@ -152,7 +152,7 @@ headroom. At the second gain it is 58.4 dB at slow_1p08V_125C and higher elsewhe
 reads R(M6d) from a 10 Hz test current into nz and n gm6 from a twin of M6 held at the core's
 node-1 and cascode-node voltages, since the extracted core has no device names to probe: 272.8 Ohm
 against 262.7 Ohm at typ_1p20V_27C. The twin is written from the cell's own M6 line by
-`benches/bench_inputs.py`, so a resize of M6 reaches it. At 25 uA the output reaches 0.80 V there
+`sim/bench_inputs.py`, so a resize of M6 reaches it. At 25 uA the output reaches 0.80 V there
 and 0.86 V at slow_1p08V_125C. In the noise bench Rf's own share is 0.91 pA/rtHz of the
 1.76 pA/rtHz total.
 
@@ -370,14 +370,14 @@ bench at the five corners one after another.
 | Folder | Content |
 |--------|---------|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `lectia` |
-| `layout/` | the layout script of lectia_ota, its plot script and the project's own rule measurement |
+| `layout/` | one layout script a drawn block, the cell reader and drawing helpers they share, the plot script and the project's own rule measurement |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
-| `sim/` | the sequencer under d_cosim, its synthesis script, the script that types a gate netlist as kit cells, and the Icarus reset test |
+| `sim/` | the sequencer under d_cosim, its synthesis script, the script that types a gate netlist as kit cells, the Icarus reset test, the script that writes the benches' includes from the cells, and the crossing-corner runner |
 | `flow/` | the ORFS configuration, constraints and scripts of the sequencer's flow |
 | `model/` | the Verilog-A model, its SPICE wrapper and the fitted cards in `params/` |
-| `benches/` | plain ngspice decks, one a bench |
+| `benches/` | plain ngspice decks, one a bench, and their includes |
 | `meas/` | the measurements that the benches leave to Python |
 | `sizing/` | gm/ID tables generated in ngspice, and the sizing lookup |
-| `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and in `crossings/` the crossing corners with their table script |
+| `signoff/` | the sign-off configurations, the copy of the locked limits, the pending list, and in `crossings/` the crossing-corner configuration |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | the datasheet, design review, design notes, the crossing table, the model records and the plots in `img/` |
+| `doc/` | the datasheet with its table and plot scripts, the design review, design notes, the crossing table, the model records and the plots in `img/` |
