@@ -4,7 +4,7 @@
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/gain_static.inc
-.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
 

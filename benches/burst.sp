@@ -27,6 +27,8 @@ cload  out    0      2p
 
 .options method=gear
 .control
+* KLU runs this deck faster than the sparse solver, with the same figures
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(out) v(ready) v(copy) v(copy80) v(fsn20) v(fsn80) v(vdd)

@@ -2,7 +2,7 @@
 .param iin_prog=0 t_release=0.7u t_lead=0.5u
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/flow/lectia_seq_routed.sp
-.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/supplies.inc
 .include $ROOT/benches/switched_bias.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
@@ -22,6 +22,8 @@ cload  out    0      2p
 
 .options method=gear
 .control
+* KLU runs this deck faster than the sparse solver, with the same figures
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(gain) v(out) v(ready) v(vdd) v(prog) v(xdut.xota.rtop)

@@ -2,7 +2,7 @@
 .param iin_prog=24u t_release=0.2u
 .include $ROOT/cells/lectia.sp
 .include $ROOT/build/flow/lectia_seq_routed.sp
-.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/gain_pin.inc
@@ -14,6 +14,8 @@ cload  out    0      2p
 
 .options method=gear
 .control
+* KLU runs this deck faster than the sparse solver, with the same figures
+option klu
 save v(ready) v(vdd) i(vdd)
 tran 0.1n 2.0u 0 1n
 

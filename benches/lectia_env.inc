@@ -1,10 +1,7 @@
 * ------------------------------------------------------------------------
 * lectia_env.inc  bench supplies and resistor copies
 * ------------------------------------------------------------------------
-* ---- supplies
-* the macro's vdd is measured alone; bench sources take theirs from vbench
-vdd    vdd    0      {vdd}
-vbench vbench 0      {vdd}
+.include $ROOT/benches/supplies.inc
 
 * ---- resistor copies
 * The measured input current is copied onto a feedback block from the bench's own 0.3 V, one

@@ -6,7 +6,7 @@
 .include $ROOT/cells/lectia_feedback.sp
 .include $ROOT/cells/lectia_gainsw.sp
 .include $ROOT/cells/lectia_clamp.sp
-.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
 

@@ -26,11 +26,22 @@ cload  out    0      2p
 
 .options method=gear reltol=3e-4
 .control
+* KLU runs this deck faster than the sparse solver, with the same figures
+option klu
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(out) v(ready) i(vdd) i(vmeas)
-tran 0.2n 2.0u 0 1n
-let supply = -i(vdd)
+save v(pd) v(out) v(ready) v(vdd) v(xdut.g20) v(xdut.g80) i(vdd) i(vmeas)
+save i(v.xdut.xseq.vsense_g20) i(v.xdut.xseq.vsense_g80)
+
+* The command sets the stop: the end of the tail, or of the active window where only the
+* currents are taken.
+tran 0.2n {stop} 0 1n
+
+* The RTL view draws nothing from vdd. What a high select line sources into its load, which the
+* gates would draw from vdd, is counted with the supply.
+let select20 = i(v.xdut.xseq.vsense_g20)*(v(xdut.g20) gt v(vdd)/2)
+let select80 = i(v.xdut.xseq.vsense_g80)*(v(xdut.g80) gt v(vdd)/2)
+let supply = -i(vdd) + select20 + select80
 let input = i(vmeas)
 wrdata wake.dat v(pd) v(out) v(ready) supply input
 .endc

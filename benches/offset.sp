@@ -3,8 +3,8 @@
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/gain_static.inc
-.include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/steady_bias.inc
+.include $ROOT/benches/supplies.inc
 
 * ---- no input current, pin loaded by the line only
 cline  iin    0      1p
@@ -17,6 +17,9 @@ xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .control
+* KLU: with the default sparse solver, two mismatch samples at slow_1p08V_m40C found no
+* operating point, which KLU finds.
+option klu
 op
 let output_mv = (v(out) - v(vref))*1000
 print output_mv

@@ -28,6 +28,8 @@ cload  out    0      2p
 * reltol 1e-4: the default stopped on a too-small timestep at slow_1p08V_m40C, 0.17 us into the count
 .options method=gear reltol=1e-4
 .control
+* KLU runs this deck faster than the sparse solver, with the same figures
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(out) v(ready) v(vdd)

@@ -2,7 +2,7 @@
 .param iin_prog=0
 .include $ROOT/cells/lectia.sp
 .include $ROOT/sim/lectia_seq_cosim.sp
-.include $ROOT/benches/lectia_env.inc
+.include $ROOT/benches/supplies.inc
 .include $ROOT/benches/input_mirror.inc
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/gain_pin.inc
@@ -25,6 +25,8 @@ cload  out    0      2p
 
 .options method=gear
 .control
+* KLU runs this deck faster than the sparse solver, with the same figures
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(out) v(ready) v(vdd)

@@ -248,3 +248,14 @@ slipped cell, since the sense switch's two strips then both fall on the inner tr
 apart where Metal2 needs 0.21 um. The same slip, the loop sensing on the force side of the network,
 is now planted in the top-level wiring, where the OTA's inverting input is joined to iin instead of
 inn. The dc bench reads +0.47 % at slow_1p08V_m40C against the 0.15 % of the project's own row.
+
+1.22 Mismatch samples without an operating point
+------------------------------------------------
+
+With the three blocks of the signal path extracted, the offset bench found no operating point for
+one mismatch sample at slow_1p08V_m40C (sample 27), and gmin and source stepping both failed.
+Leaving out the bench's resistor copies, which no figure of that bench reads, moved the failure to
+sample 20. A 1 TOhm shunt on every node and ngspice's KLU solver each found the operating point,
+and gave the same output within 0.2 uV. The bench now runs its operating point with KLU and
+without the copies, which takes all 60 samples through, and the 64 runs of a corner pair take
+38 s on five threads against 200 s before.

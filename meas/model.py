@@ -31,21 +31,25 @@ PROBES = {"lectia":       {"inn": "xdut.inn", "x20": "xdut.x20", "x80": "xdut.x8
           "lectia_model": {"inn": "iin",      "x20": "iin",      "x80": "iin"}}
 
 
-def compose(deck, dut, includes, sequencer=None):
-    """A run deck: the bench with its device under test, probes and sequencer view named, after
-    the given includes."""
+def compose(deck, dut, includes, sequencer=None, fields=None):
+    """A run deck: the bench with its device under test, probes, sequencer view and any other
+    fields named, after the given includes."""
     text = (ROOT / deck).read_text()
     title, _, body = text.partition("\n")
     sequencer = sequencer or ROOT / "build" / "seq" / "lectia_seq_gates.sp"
     body = body.replace("$ROOT", str(ROOT)).replace("{dut}", dut).replace("{sequencer}", str(sequencer))
-    for probe, node in PROBES[dut].items():
-        body = body.replace("{" + probe + "}", node)
+    for name, value in {**PROBES[dut], **(fields or {})}.items():
+        body = body.replace("{" + name + "}", value)
     lines = [title] + [f'.include "{path}"' for path in includes] + [body]
     return "\n".join(lines)
 
 
 # A co-simulator that cannot open its .vvp leaves ngspice waiting with no error.
 RUN_LIMIT = 1200    # s
+
+# the RTL view's output bridge, and the select lines that it drives
+DRIVER = re.compile(r"(?m)^(abridge_out\s+\[[^\]]*\]\s+)\[ready g20 g80\](\s+\S+)[ \t]*$")
+SELECTS = ("g20", "g80")
 
 
 def simulate(folder, name, text):
@@ -70,10 +74,13 @@ def simulate(folder, name, text):
 
 
 def cosim_view(folder):
-    """A copy of the RTL sequencer's ngspice view in the run folder, its paths filled in.
+    """A copy of the RTL sequencer's ngspice view in the run folder, its paths filled in and its
+    select outputs sensed.
 
     ngspice lowers the case of a path in sim_args, so the compiled sequencer is reached through a
-    link with a lower-case name."""
+    link with a lower-case name. The bridge sources its outputs from no supply, so a 0 V source
+    (vsense_g20, vsense_g80) carries each select line's load current, which the gates would draw
+    from vdd while the line is high."""
     compiled = ROOT / "build" / "seq" / "lectia_seq.vvp"
     if not compiled.is_file():
         raise MeasError(f"{compiled} is missing (make seq)")
@@ -83,6 +90,11 @@ def cosim_view(folder):
     text = (ROOT / "sim" / "lectia_seq_cosim.sp").read_text()
     if "$ROOT/build/seq/lectia_seq.vvp" not in text:
         raise MeasError("sim/lectia_seq_cosim.sp no longer names $ROOT/build/seq/lectia_seq.vvp")
+    outputs = " ".join(["ready"] + [f"{line}_bridge" for line in SELECTS])
+    sensed = "\n".join(f"vsense_{line} {line}_bridge {line} 0" for line in SELECTS)
+    text, found = DRIVER.subn(rf"\1[{outputs}]\2\n{sensed}", text)
+    if found != 1:
+        raise MeasError("sim/lectia_seq_cosim.sp no longer drives ready g20 g80 from one abridge_out")
     view = Path(folder) / "lectia_seq_cosim.sp"
     view.write_text(text.replace("$ROOT/build/seq/lectia_seq.vvp", "./lectia_seq.vvp"))
     check_ports(view)
@@ -131,6 +143,12 @@ def si_number(word, where):
 
 def read_wake(folder, filename="wake.dat"):
     table = read_table(folder, filename, ("time", "pd", "out", "ready", "supply", "input"))
+    check_scale(filename, table["time"])
+    return table
+
+
+def read_logic(folder, filename="logic.dat"):
+    table = read_table(folder, filename, ("time", "pd", "supply"))
     check_scale(filename, table["time"])
     return table
 
@@ -263,6 +281,9 @@ def fit_force(sweep):
     return resistance
 
 
+ACTIVE_END = 20e-9      # s from the active window's end to pd's rise
+
+
 def release_time(table):
     """The first time pd falls through half the supply."""
     level = table["pd"] - table["pd"][0] / 2
@@ -274,16 +295,33 @@ def release_time(table):
 
 def supply_currents(table, timing):
     """Sleep current before the bias comes up, and the active current at the end of the burst
-    less the input current, which the output sources from vdd. The burst ends in the count,
-    where the counter's toggling adds about 1.6 % to the current after ready."""
+    less the input current, which the output sources from vdd. A table with no input column
+    (the sequencer alone) draws none. The burst ends in the count, where the counter's toggling
+    adds about 1.6 % to the current after ready."""
     time, release = table["time"], release_time(table)
     bias_on = release - timing["t_lead"] - 100e-9
     isleep = average(time, table["supply"], bias_on - 40e-9, bias_on)
-    end = release + timing["t_burst"] - 20e-9
-    iactive = average(time, table["supply"] - table["input"], end - 400e-9, end)
+    end = release + timing["t_burst"] - ACTIVE_END
+    drawn = table["supply"] - table["input"] if "input" in table else table["supply"]
+    iactive = average(time, drawn, end - 400e-9, end)
     if isleep < 0 or iactive <= isleep:
         raise MeasError(f"supply currents out of order: sleep {isleep:.4g} A, active {iactive:.4g} A")
     return isleep, iactive
+
+
+def supply_parts(analog, logic, timings):
+    """Sleep and active currents (A) of the analog blocks and of the logic, and their sums, each
+    table with its own deck's timing.
+
+    Under d_cosim the sequencer draws nothing from vdd, so the macro's table holds the analog
+    blocks and what their select inputs draw, and the routed sequencer's own table adds the
+    logic."""
+    parts = {}
+    for name, table, timing in zip(("analog", "logic"), (analog, logic), timings):
+        parts[f"{name}_sleep"], parts[f"{name}_active"] = supply_currents(table, timing)
+    parts["isleep"] = parts["analog_sleep"] + parts["logic_sleep"]
+    parts["iactive"] = parts["analog_active"] + parts["logic_active"]
+    return parts
 
 
 def burst_charge(table, timing):
@@ -291,6 +329,12 @@ def burst_charge(table, timing):
     time, release = table["time"], release_time(table)
     stop = release + timing["t_burst"] + timing["t_tail"]
     return average(time, table["supply"], release, stop) * (stop - release)
+
+
+def reference_charge(analog, logic, timings):
+    """Supply charge (C) of the macro through the burst and tail, the analog blocks' and the
+    logic's, each table with its own deck's timing."""
+    return burst_charge(analog, timings[0]) + burst_charge(logic, timings[1])
 
 
 def wake_settling(table, timing):
@@ -301,13 +345,17 @@ def wake_settling(table, timing):
 
 
 def output_miss(reference, trial, timing):
-    """Rms difference (V) of out from release to 0.5 us after it, on the reference's time points."""
+    """Rms difference (V) of out over time, from release to 0.5 us after it.
+
+    The square is averaged over time rather than over the reference's time points, which crowd
+    wherever the reference's own sequencer switches and would weigh those stretches more."""
     start = release_time(reference)
-    window = (reference["time"] >= start) & (reference["time"] <= start + 0.5e-6)
+    time = reference["time"]
+    window = (time >= start) & (time <= start + 0.5e-6)
     if window.sum() < 20:
         raise MeasError("fewer than 20 points of out lie within 0.5 us of release")
-    shifted = np.interp(reference["time"][window] - start + release_time(trial), trial["time"], trial["out"])
-    return float(np.sqrt(np.mean((shifted - reference["out"][window]) ** 2)))
+    shifted = np.interp(time - start + release_time(trial), trial["time"], trial["out"])
+    return float(np.sqrt(average(time, (shifted - reference["out"]) ** 2, start, start + 0.5e-6)))
 
 
 # ----------------------------------------------------------------------------
@@ -337,8 +385,12 @@ def write_parameters(path, parameters, corner, source="from its schematic"):
 # bench
 # ----------------------------------------------------------------------------
 
-WAKE_DECK = "benches/model_wake.sp"
+WAKE_DECK  = "benches/model_wake.sp"
+LOGIC_DECK = "benches/duty_logic.sp"
+DUTY_DECK  = "benches/model_duty.sp"
 WAKE_STEPS = 30                     # evaluations of the model in the wake-up search
+SHARED     = ("t_burst", "t_tail")  # timing that the logic deck takes from the wake deck
+STOP_AFTER = 2e-9                   # s past the last window, which pd's edge delays
 
 
 ROUTED = ROOT / "build" / "flow" / "lectia_seq_routed.sp"
@@ -359,26 +411,55 @@ def check_ports(view, ports=SEQUENCER_PORTS):
     raise MeasError(f"{view} holds no lectia_seq")
 
 
-def transistor_runs(folder, includes):
+def deck_timings():
+    """Timing of the wake deck and of the logic deck, which must share the burst and tail."""
+    wake, logic = deck_parameters(WAKE_DECK), deck_parameters(LOGIC_DECK)
+    for name in SHARED:
+        if name not in wake or wake[name] != logic.get(name):
+            raise MeasError(f"{LOGIC_DECK} and {WAKE_DECK} differ in {name}")
+    return wake, logic
+
+
+def stop_time(timing, tail):
+    """The stop field of a run: the end of the tail, where the burst's charge is taken, or else
+    the end of the active window."""
+    end = timing["t_release"] + timing["t_burst"] + (timing["t_tail"] if tail else -ACTIVE_END)
+    return {"stop": f"{end + STOP_AFTER:.6g}"}
+
+
+def current_runs(folder, includes, tail):
+    """The macro with its RTL sequencer, then the routed sequencer alone in transistors."""
     if not ROUTED.is_file():
         raise MeasError(f"{ROUTED} is missing (make flow-netlist)")
     # a view with its ports in another order would still link, wired wrong
     check_ports(ROUTED)
+    wake, logic = deck_timings()
+    simulate(folder, "wake", compose(WAKE_DECK, "lectia", includes, cosim_view(folder),
+                                     stop_time(wake, tail)))
+    simulate(folder, "logic", compose(LOGIC_DECK, "lectia", includes, ROUTED, stop_time(logic, tail)))
+
+
+def transistor_runs(folder, includes):
     simulate(folder, "feedback", compose("benches/model_feedback.sp", "lectia", includes))
     simulate(folder, "ac", compose("benches/model_ac.sp", "lectia", includes))
-    # the currents with the routed sequencer, as in the pd and iq benches
-    simulate(folder, "wake", compose(WAKE_DECK, "lectia", includes, ROUTED))
+    current_runs(folder, includes, tail=True)
 
 
-def model_run(folder, deck, name, includes, parameters, corner, sequencer=None):
+def model_run(folder, deck, name, includes, parameters, corner, sequencer=None, fields=None):
     """One run of the model with the given parameters; its tables land in folder/name/."""
     place = Path(folder) / name
     place.mkdir(exist_ok=True)
     card = place / "model_parameters.inc"
     write_parameters(card, parameters, corner)
     view = cosim_view(place) if sequencer == "rtl" else None
-    simulate(place, name, compose(deck, "lectia_model", [*includes, card], view))
+    simulate(place, name, compose(deck, "lectia_model", [*includes, card], view, fields))
     return place
+
+
+def duty_run(folder, includes, parameters, corner):
+    """The model through one telemetry period: average_ua and burst_ua."""
+    place = model_run(folder, DUTY_DECK, "duty_model", includes, parameters, corner)
+    return printed(place / "duty_model.log", ("average_ua", "burst_ua"))
 
 
 # closed-loop sweeps of the ac deck at each gain
@@ -412,7 +493,8 @@ def ota_gain(sweeps):
 def fit(folder, includes, corner):
     folder = Path(folder)
     source = ota_source(includes[1])
-    timing = deck_parameters(WAKE_DECK)
+    timings = deck_timings()
+    timing = timings[0]
 
     # base gain
     rf, cf, admittance = fit_feedback(folder)
@@ -430,8 +512,9 @@ def fit(folder, includes, corner):
     cin_high = float(np.mean([fit_input(sweep, admittance_high) for sweep in sweeps_high]))
     rforce_high = float(np.mean([fit_force(sweep) for sweep in sweeps_high]))
 
-    reference = read_wake(folder)
-    isleep, iactive = supply_currents(reference, timing)
+    reference, logic = read_wake(folder), read_logic(folder)
+    currents = supply_parts(reference, logic, timings)
+    isleep, iactive = currents["isleep"], currents["iactive"]
     parameters = {**ota_card(gain), **ota_card(gain_high, "_high"),
                   "rf": rf, "cf": cf, "cin": cin,
                   "rf_high": rf_high, "cf_high": cf_high, "cin_high": cin_high,
@@ -439,9 +522,10 @@ def fit(folder, includes, corner):
                   "twake": 50e-9, "isleep": isleep, "iactive": iactive}
 
     # wake constant and input range: the model's out against the transistors' after release
+    whole = stop_time(timing, tail=True)
     def miss(point):
         trial = dict(parameters, twake=float(np.exp(point[0])), vlin=float(np.exp(point[1])))
-        place = model_run(folder, WAKE_DECK, "wake_model", includes, trial, corner, sequencer="rtl")
+        place = model_run(folder, WAKE_DECK, "wake_model", includes, trial, corner, "rtl", whole)
         return output_miss(reference, read_wake(place), timing)
 
     search = minimize(miss, [np.log(10e-9), np.log(0.1)], method="Nelder-Mead",
@@ -451,7 +535,7 @@ def fit(folder, includes, corner):
                                                    [np.log(10e-9), np.log(0.2)]]})
     parameters["twake"] = float(np.exp(search.x[0]))
     parameters["vlin"] = float(np.exp(search.x[1]))
-    place = model_run(folder, WAKE_DECK, "wake_model", includes, parameters, corner, sequencer="rtl")
+    place = model_run(folder, WAKE_DECK, "wake_model", includes, parameters, corner, "rtl", whole)
     model_wake = read_wake(place)
     write_parameters(folder / "model_parameters.inc", parameters, corner, source)
 
@@ -461,10 +545,10 @@ def fit(folder, includes, corner):
     check_selected(model_sweeps, rf, "model's base gain")
     model_width_high, model_sweeps = bandwidth(place, SECOND_SWEEPS)
     check_selected(model_sweeps, rf_high, "model's second gain")
-    place = model_run(folder, "benches/model_duty.sp", "duty_model", includes, parameters, corner)
-    duty = printed(place / "duty_model.log", ("average_ua", "burst_ua"))
+    duty = duty_run(folder, includes, parameters, corner)
 
-    charge, model_charge = (burst_charge(table, timing) for table in (reference, model_wake))
+    charge = reference_charge(reference, logic, timings)
+    model_charge = burst_charge(model_wake, timing)
     window = timing["t_burst"] + timing["t_tail"]
     settle, model_settle = (wake_settling(table, timing) for table in (reference, model_wake))
     return {
@@ -521,13 +605,19 @@ def printed(path, names):
     return values
 
 
-def bench(folder, args):
+def signoff_includes(folder):
+    """The header and the cells' netlist that signoff hands a command bench."""
     includes = []
     for name, default in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
-        path = os.environ.get(name) or str(folder / default)
+        path = os.environ.get(name) or str(Path(folder) / default)
         if not Path(path).is_file():
             raise MeasError(f"{path} is missing (${name})")
         includes.append(path)
+    return includes
+
+
+def bench(folder, args):
+    includes = signoff_includes(folder)
     if not args.fit_only:
         transistor_runs(folder, includes)
     return fit(folder, includes, os.environ.get("SIGNOFF_CORNER", "unnamed corner"))

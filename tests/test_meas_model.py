@@ -252,6 +252,12 @@ def test_decks_probe_each_view():
     assert "xdut.inn" not in behaviour and "xdut.x80" not in behaviour and "v(iin)" in behaviour
 
 
+def test_wake_deck_takes_its_stop():
+    text = model.compose(model.WAKE_DECK, "lectia_model", [], None, {"stop": "1.902e-06"})
+    assert "tran 0.2n 1.902e-06 0 1n" in text
+    assert "{" not in text.partition(".control")[2]
+
+
 def test_decks_write_every_table():
     sweeps = (ROOT / "benches" / "model_ac.sp").read_text()
     for filename in (*model.BASE_SWEEPS, *model.SECOND_SWEEPS):
@@ -274,6 +280,26 @@ def test_sequencer_ports_in_order(tmp_path):
         model.check_ports(view)
     with pytest.raises(MeasError, match="missing"):
         model.check_ports(tmp_path / "absent.sp")
+
+
+def test_cosim_view_senses_the_selects(tmp_path):
+    view = model.cosim_view(tmp_path).read_text()
+    assert "[ready g20_bridge g80_bridge]" in view
+    for line in model.SELECTS:
+        assert f"vsense_{line} {line}_bridge {line} 0" in view
+        # the wake deck reads the same sources
+        assert f"i(v.xdut.xseq.vsense_{line})" in (ROOT / model.WAKE_DECK).read_text()
+    assert "./lectia_seq.vvp" in view and (tmp_path / "lectia_seq.vvp").is_symlink()
+
+
+def test_cosim_view_with_split_bridges_fails(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    shutil.copytree(CASES / "split", root)
+    (root / "build" / "seq").mkdir(parents=True)
+    (root / "build" / "seq" / "lectia_seq.vvp").write_text("")
+    monkeypatch.setattr(model, "ROOT", root)
+    with pytest.raises(MeasError, match="abridge_out"):
+        model.cosim_view(tmp_path)
 
 
 # ---------------------------------------------------------------- the model's select
@@ -405,6 +431,21 @@ def test_output_miss():
     assert model.output_miss(table, table, TIMING) == 0
     shifted = dict(table, out=table["out"] + 0.01)
     assert model.output_miss(table, shifted, TIMING) == pytest.approx(0.01)
+
+
+def test_output_miss_weighs_time_not_points():
+    # 20 mV off for the first 100 ns of the 500 ns window: 20 mV times the root of 1/5
+    trial = wake_table()
+    release = 1.5e-6
+    for crowded in (False, True):
+        time = np.linspace(0, 4.1e-6, 4101)
+        if crowded:
+            time = np.union1d(time, np.linspace(release + 100e-9, release + 500e-9, 40001))
+        pd = np.where((time > release) & (time < release + 2e-6), 0.0, 1.2)
+        out = np.interp(time, trial["time"], trial["out"])
+        out = out + np.where((time > release) & (time < release + 100e-9), 0.02, 0.0)
+        reference = {"time": time, "pd": pd, "out": out}
+        assert model.output_miss(reference, trial, TIMING) == pytest.approx(0.02 / np.sqrt(5), rel=2e-2)
 
 
 # ---------------------------------------------------------------- model card

@@ -1,0 +1,1 @@
+* netlist stand-in for the duty tests
