@@ -19,13 +19,6 @@ iibias vbench ibias  pwl(0 0 100n 10u {t_sleep+10n} 10u {t_sleep+110n} 0)
 ribias ibias  0      10meg
 iburst vbench ndio   pwl(0 0 {t_release-200n} 0 {t_release-190n} {full} {t_sleep} {full} {t_sleep+10n} 0)
 
-* ---- step limit
-* Nothing is read before the last two clock cycles, so the step limit is 5 ns up to them. The
-* edges of this unloaded pulse are breakpoints every 0.5 ns through the two measured cycles,
-* which holds the steps there under 1 ns.
-vgrid  grid   0      pulse(0 1 11.76u 0.5n 0.5n 0 1n)
-rgrid  grid   0      1k
-
 xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
 
@@ -36,7 +29,7 @@ option klu
 set filetype=ascii
 
 * ---- the last two clock cycles of sleep are kept
-tran 0.1n 11.8u 11.76u 5n
+tran 0.1n 11.8u 11.76u 1n
 meas tran supply_a avg i(vdd) from=11.76u to=11.8u
 let supply_ua = -supply_a*1e6
 print supply_ua

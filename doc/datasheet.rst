@@ -11,8 +11,9 @@ sequencer once the output has settled.
 
 The tables marked as generated are written by ``doc/datasheet_tables.py`` from the run folder of
 ``signoff run signoff/lectia.toml`` (build/signoff/lectia). In that run every bench simulates the
-OTA core drawn and extracted (capacitance only), and the other analog blocks and the sequencer from
-their schematic netlists. The source of each figure is named beside it.
+signal path, the OTA core, the feedback networks and the gain switches, drawn and extracted
+(capacitance only), and the other analog blocks and the sequencer from their schematic netlists.
+The source of each figure is named beside it.
 
 1 Function
 ==========
@@ -162,19 +163,40 @@ The burst-duty average is the model's supply current over a telemetry period of 
 corner, which is what the specification's 2 uA asleep and 1.2 mA awake give at that duty. The
 100-period run of ``make model-records`` gives the same average (doc/model_records.rst).
 
-6 Layout of the core
-====================
+6 Layout
+========
 
-The OTA core (lectia_ota) is drawn by ``layout/lectia_ota.py`` from the kit's PCells, 107.6 um by
-60.7 um (6528 um2), with the two halves of the Miller capacitor in one column beside the devices
-and the compensation switches at the end of the second-stage row. The script takes every size
-from the core's schematic. The input pair is an ABBA common
-centroid with dummies. The kit's DRC deck finds no error and LVS matches
-(``signoff run signoff/lectia_ota.toml``). The project's own script measures the latch-up tie
-distance (LU.b) and the wide-metal spacing on the drawn core with no violation. The layout is
-shown below.
+The blocks of the signal path are drawn from the kit's PCells, each by a script that takes every
+size from the block's schematic, and each is checked in a configuration of its own: the kit's DRC
+deck finds no error, LVS matches, and the block's own row is met at the corners listed in the
+following table. The project's own script measures the latch-up tie distance (LU.b) and the
+wide-metal spacing on every drawn block with no violation.
+
+===============  ==============  ======================================================  ============================
+Block            Size            Own row, worst figure                                   Configuration
+===============  ==============  ======================================================  ============================
+lectia_ota       {ota_size}  open-loop gain at 10 Hz, {ota_row}                   signoff/lectia_ota.toml
+lectia_feedback  {fb_size}  extracted against schematic admittance, {fb_row}        signoff/lectia_feedback.toml
+lectia_gainsw    {sw_size}  force path drop, {sw_row} and {sw_row_high}        signoff/lectia_gainsw.toml
+===============  ==============  ======================================================  ============================
+
+In the OTA core the input pair is an ABBA common centroid with dummies, the second stage, the
+replica and the three parts of the nulling device stand side by side in one orientation, and the
+two halves of the Miller capacitor form one column beside the devices. In the feedback block the
+five rppd strips of R20 and R80 stand side by side between two dummy strips, with R20 at the
+centroid of R80's four units, and C80 and C20 side by side below them. x80 is kept from x20 and
+from out by vss, since at the second gain x20 follows out, and each fF of feedback capacitance
+moves the second gain's phase margin by about 0.065 degrees. The rppd model carries each strip's
+body capacitance, and the extraction leaves the body on a floating node of its own, so that
+capacitance is counted once. In the gain switch block each network's force and sense switches
+stand side by side, with the 2.4 kOhm rppd beside the second gain's force switch. The drawn blocks
+are shown below.
 
 .. image:: img/lectia_ota_layout.png
+
+.. image:: img/lectia_feedback_layout.png
+
+.. image:: img/lectia_gainsw_layout.png
 
 7 Model
 =======

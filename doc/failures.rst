@@ -259,3 +259,14 @@ sample 20. A 1 TOhm shunt on every node and ngspice's KLU solver each found the 
 and gave the same output within 0.2 uV. The bench now runs its operating point with KLU and
 without the copies, which takes all 60 samples through, and the 64 runs of a corner pair take
 38 s on five threads against 200 s before.
+
+1.23 A longer step limit in the pd bench's burst
+------------------------------------------------
+
+Nothing in the pd bench is read before its last two clock cycles, so its step limit was raised
+from 1 ns to 5 ns, with a 0.5 ns breakpoint grid through the two measured cycles. The sleep
+current at fast_1p32V_125C stayed at 1.7157 uA and the run took 17 % fewer iterations, but at
+slow_1p08V_m40C with the gain pin high the run stopped on a too-small timestep 0.37 us after
+release, in the burst. A limit of 10 or 20 ns gave no fewer iterations than 5 ns, since the
+clock's edges set the step through most of the sleep. The bench is back at 1 ns, and runs with
+KLU, which took 23 % off each run with the same figures.

@@ -10,17 +10,22 @@ change, and raises `ready` from a clock-counting sequencer once the output has s
 The signal path is a PMOS-input two-stage Miller OTA closed by an rppd resistor shunted by a
 cap_cmim capacitor. Its second stage is an NMOS common source (M6) under a cascode (Mc), because
 the kit's LV NMOS has an Early voltage near 2 V at 0.5 um. The nulling resistor is a triode NMOS
-(M6d) that carries no drain current. A replica of the second stage (M8, MB, Mcr and M6r) sets its
+that carries no drain current. A replica of the second stage (M8, MB, Mcr and M6r) sets its
 gate so that it conducts like 1/(n gm6) and tracks M6 over process and temperature, and a
-cascode on vdd (Mbc) keeps MB's drain voltage near M6's at low supply.
+cascode on vdd (Mbc) keeps MB's drain voltage near M6's at low supply. The Miller capacitor is
+split into Cc1 (0.66 pF) and Cc2 (0.84 pF), and the nulling device in the same proportion into
+M6d1 and M6d2, so each branch has R_i C_i = R Cc and the two add up to one device with one
+capacitor.
 
 Each gain has its own network from out to its own end (x20 or x80). NMOS switches at the
 virtual-ground end select one: a force switch joins the end to the pin iin and carries the input
 current, and a sense switch joins it to the OTA's input inn and carries none, so the loop holds the
 selected end at vref and no switch's resistance enters the gain. No switch stands between the OTA
 and its load. At the second gain the 80 kOhm loop's feedback factor is about 0.22 against 0.53, so
-0.84 pF of the 1.5 pF Miller capacitor (Cc2) is switched out at nz and the OTA's gain-bandwidth
-rises 2.3 times.
+Cc2 is taken out and the OTA's gain-bandwidth rises 2.3 times. Cc2 leaves by M6d2's gate alone,
+which a PMOS joins to the replica top at the base gain and an NMOS holds at vss at the second gain
+and in sleep, so no switch stands in either branch's zero. A small nulling device (Mt, 6 % of
+M6d1) joins Cc1's branch at the second gain, where M6 runs nearer the replica's current.
 
 ## 1 Block diagram
 
@@ -212,24 +217,50 @@ are given in the following table.
 | sense_switch_on_force_side | the base gain's sense switch taken from the pin iin | transimpedance_error_margin, +0.47 % at slow_1p08V_m40C |
 | layout_mim_top_via_missing | the TopVia1 of Cc2's top plate left out | LVS of `signoff/lectia_ota.toml` |
 
-## 4 Layout of the core
+## 4 Layout
 
-lectia_ota is drawn by `layout/lectia_ota.py` from the kit's PCells, 107.6 um by 60.7 um
-(6528 um2). The script reads every device's model, size and nets, and each MIM's size, from
-`cells/lectia_ota.sp`, and keeps only the floorplan, so a resize in the cell cannot leave the
-layout behind. The rows are, from the bottom, the mirror with the cascode bias and the sleep
-switches, then M6, Mc, M6r, Mcr, MB, Mbc and M6d side by side in one orientation with the
-compensation switches Mcs and Mch at the right end, then the input pair in an ABBA
-common-centroid with dummies, and the PMOS bias units M5, M7, M8 and M9 in one row at the top. The
-two halves of the Miller capacitor form one column beside the devices, Cc1 (0.66 pF, on nz) below
-and Cc2 (0.84 pF, on nz2) above. Substrate and well ties surround the core. The kit's DRC deck
-finds no error, LVS matches, and `layout/rules.py` measures LU.b and the wide-metal spacing rules
-on the drawn core with no violation. It checks the spacing with shielding off. A small KLayout
-script written in the form of the kit deck's M1.e check, with its default shielding, found
-nothing between two 0.31 um Metal1 lines 0.21 um apart, so the own script does not rely on the
-deck for that case. The GDS is built in `build/` and never committed.
+The three blocks of the signal path are drawn, each by a short script of its own in `layout/` from
+the kit's PCells. Each script reads every device's model, size and nets from the block's cell in
+`cells/` and keeps only the floorplan, so a resize in the cell cannot leave the layout behind.
+Each block has a configuration of kind analog of its own, in which the kit's DRC deck finds no
+error, LVS matches and one row on that block alone is met, and `layout/rules.py` measures LU.b
+and the wide-metal spacing rules on every drawn block with no violation. `signoff/lectia.toml`
+simulates all three extracted (capacitance only) in every bench. The GDS files are built in
+`build/` and never committed.
+
+| Block | Size | Configuration | Own row |
+|-------|------|---------------|---------|
+| lectia_ota | {ota_size} | `signoff/lectia_ota.toml` | open_loop_gain, at least 50 dB: {ota_row} |
+| lectia_feedback | {fb_size} | `signoff/lectia_feedback.toml` | admittance_miss, at most 15 fF: {fb_row} |
+| lectia_gainsw | {sw_size} | `signoff/lectia_gainsw.toml` | force_drop, at most 5 mV: {sw_row}; force_drop_high_gain, at most 25 mV: {sw_row_high} |
+
+In lectia_ota the rows are, from the bottom, the mirror with the cascode bias and the sleep
+switches, then M6, Mc, M6r, Mcr, MB, Mbc, M6d1, Mt and M6d2 side by side in one orientation with
+the gate switches at the right end, then the input pair in an ABBA common-centroid with dummies,
+and the PMOS bias units M5, M7, M8 and M9 with the PMOS gate switches in one row at the top. The
+two halves of the Miller capacitor form one column beside the devices, Cc1 on nz below and Cc2
+on nz2 above. Substrate and well ties surround the core.
+
+In lectia_feedback the five rppd strips of R20 and R80 stand side by side, R80a, R80b, R20, R80c
+and R80d, with a dummy strip at each end, so R20 sits at the centroid of R80's four units. R80's
+units end alternately at top and bottom, which puts x80 and out at the bottom and x20 at the top.
+C80 and C20 stand side by side under the strips, x80 drops onto C80 on TopMetal1 beside a vss
+line that keeps it from out, and x20 runs over the top tie and down outside the array, never
+beside x80. The rppd model carries each strip's body capacitance to vss, and Magic extracts the
+body as a floating node of its own, so the extracted netlist carries that capacitance once. The
+block's own row compares its extracted admittance at 5 MHz with the schematic's for each network,
+with the other network's end held and open.
+
+In lectia_gainsw each network's force and sense switches stand side by side, the base gain's in
+the lower band and the second gain's, with the 2.4 kOhm rppd beside its force switch, in the
+upper band. A substrate tie across the block between the two gate lines keeps x20 from x80 and
+inn. The pin iin runs up the left edge and inn up the right.
 
 ![lectia_ota layout](doc/img/lectia_ota_layout.png)
+
+![lectia_feedback layout](doc/img/lectia_feedback_layout.png)
+
+![lectia_gainsw layout](doc/img/lectia_gainsw_layout.png)
 
 ## 5 Sequencer
 
