@@ -168,17 +168,19 @@ corner, which is what the specification's 2 uA asleep and 1.2 mA awake give at t
 
 The blocks of the signal path are drawn from the kit's PCells, each by a script that takes every
 size from the block's schematic, and each is checked in a configuration of its own: the kit's DRC
-deck finds no error, LVS matches, and the block's own row is met at the corners listed in the
-following table. The project's own script measures the latch-up tie distance (LU.b) and the
+deck finds no error, LVS matches, and the block's own row is met at every corner of that
+configuration. The project's own script measures the latch-up tie distance (LU.b) and the
 wide-metal spacing on every drawn block with no violation.
 
-===============  ==============  ======================================================  ============================
-Block            Size            Own row, worst figure                                   Configuration
-===============  ==============  ======================================================  ============================
-lectia_ota       {ota_size}  open-loop gain at 10 Hz, {ota_row}                   signoff/lectia_ota.toml
-lectia_feedback  {fb_size}  extracted against schematic admittance, {fb_row}        signoff/lectia_feedback.toml
-lectia_gainsw    {sw_size}  force path drop, {sw_row} and {sw_row_high}        signoff/lectia_gainsw.toml
-===============  ==============  ======================================================  ============================
+The blocks and their own rows are listed in the following table.
+
+===============  ===============  ===========================================================  ============================
+Block            Size             Own row, worst figure                                        Configuration
+===============  ===============  ===========================================================  ============================
+lectia_ota       113.7 x 66.7 um  open-loop gain at 10 Hz, 56.9 dB at slow_1p08V_125C          signoff/lectia_ota.toml
+lectia_feedback  54.5 x 198.0 um  admittance against the schematic, 3.2 fF at fast_1p32V_125C  signoff/lectia_feedback.toml
+lectia_gainsw    16.5 x 14.4 um   force path drop, 2.91 mV at 25 uA, 20.1 mV at 6.25 uA        signoff/lectia_gainsw.toml
+===============  ===============  ===========================================================  ============================
 
 In the OTA core the input pair is an ABBA common centroid with dummies, the second stage, the
 replica and the three parts of the nulling device stand side by side in one orientation, and the

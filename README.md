@@ -230,9 +230,9 @@ simulates all three extracted (capacitance only) in every bench. The GDS files a
 
 | Block | Size | Configuration | Own row |
 |-------|------|---------------|---------|
-| lectia_ota | {ota_size} | `signoff/lectia_ota.toml` | open_loop_gain, at least 50 dB: {ota_row} |
-| lectia_feedback | {fb_size} | `signoff/lectia_feedback.toml` | admittance_miss, at most 15 fF: {fb_row} |
-| lectia_gainsw | {sw_size} | `signoff/lectia_gainsw.toml` | force_drop, at most 5 mV: {sw_row}; force_drop_high_gain, at most 25 mV: {sw_row_high} |
+| lectia_ota | 113.7 x 66.7 um | `signoff/lectia_ota.toml` | open_loop_gain, at least 50 dB: 56.9 dB at slow_1p08V_125C |
+| lectia_feedback | 54.5 x 198.0 um | `signoff/lectia_feedback.toml` | admittance_miss, at most 15 fF: 3.2 fF at fast_1p32V_125C |
+| lectia_gainsw | 16.5 x 14.4 um | `signoff/lectia_gainsw.toml` | force_drop, at most 5 mV: 2.91 mV at slow_1p08V_m40C; force_drop_high_gain, at most 25 mV: 20.1 mV at slow_1p08V_125C |
 
 In lectia_ota the rows are, from the bottom, the mirror with the cascode bias and the sleep
 switches, then M6, Mc, M6r, Mcr, MB, Mbc, M6d1, Mt and M6d2 side by side in one orientation with
