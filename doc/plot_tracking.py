@@ -69,11 +69,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        data = {figure: {} for names in FIGURES.values() for figure in names}
+        data = {name: {} for names in FIGURES.values() for name in names}
         for bench in FIGURES:
             for corner in CORNERS:
-                for figure, values in simulate(args.config, bench, corner).items():
-                    data[figure].update(values)
+                for name, values in simulate(args.config, bench, corner).items():
+                    data[name].update(values)
     except PlotError as error:
         print(f"plot_tracking: {error}", file=sys.stderr)
         return 1
@@ -81,8 +81,8 @@ def main(argv=None):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 5.5), sharex=True)
     for index, (corner, label) in enumerate(CORNERS.items()):
         colour = f"C{index}"
-        for figure, (branch, style) in BRANCHES.items():
-            top.plot(TEMPERATURES, [data[figure][(corner, float(t))] for t in TEMPERATURES],
+        for name, (branch, style) in BRANCHES.items():
+            top.plot(TEMPERATURES, [data[name][(corner, float(t))] for t in TEMPERATURES],
                      marker="o", color=colour, linestyle=style, label=f"{label}, {branch}")
         bottom.plot(TEMPERATURES, [data["pm_deg"][(corner, float(t))] for t in TEMPERATURES],
                     marker="o", color=colour, label=label)
@@ -92,7 +92,7 @@ def main(argv=None):
     bottom.set_ylabel("phase margin (deg)")
     bottom.set_xlabel("temperature (C)")
     top.legend(fontsize=7, ncol=2)
-    top.set_title("lectia_ota extracted, 12.5 uA (ratio) and worst of 1, 12.5 and 24 uA (margin)",
+    top.set_title("signal path extracted, 12.5 uA (ratio) and worst of 1, 12.5 and 24 uA (margin)",
                   fontsize=9)
     figure.tight_layout()
     Path(args.png).parent.mkdir(parents=True, exist_ok=True)
