@@ -74,7 +74,9 @@ The characteristics over the five corners of the specification (tt at 1.20 V and
 and -40 or 125 C, ff at 1.32 V and -40 or 125 C) are listed in the following table (generated). Min and Max are
 taken over the corners, Typ is the tt corner. A row judged at fewer corners names them. The offset
 sigma comes from 30 fixed-seed mismatch samples. The noise figure is an estimate from ``.noise``,
-since ngspice's devices are silent in transient. Every figure is from the extracted core.
+since ngspice's devices are silent in transient. Every figure is from the extracted signal path.
+n gm6 R_i C_i / Cc is the share of the Miller capacitor that each nulling branch serves, times
+that branch's resistance against 1/(n gm6); it reads 1 where the branch tracks M6.
 
 .. generated: electrical
 
@@ -82,19 +84,20 @@ since ngspice's devices are silent in transient. Every figure is from the extrac
 Parameter                                         Min     Typ     Max     Unit             Limit         Only at
 ================================================  ======  ======  ======  ===============  ============  ==============================
 DC transimpedance error, 1 to 24 uA, against Rf   -0.130  -0.084  -0.068  %                -0.3 to 0.3
--3 dB bandwidth, 1 pF line, 2 pF load             5.04    6.33    8.06    MHz              at least 4
+-3 dB bandwidth, 1 pF line, 2 pF load             5.05    6.33    8.05    MHz              at least 4
 Peaking                                           0.00    0.00    0.00    dB               at most 1
-Phase margin of the TIA loop                      60.1    65.4    69.2    deg              at least 55
-R(M6d) n gm6 at 12.5 uA                           0.923   1.038   1.057                    0.9 to 1.1
-Systematic output offset                          -0.63   0.18    0.58    mV               -1 to 1
-Output offset, sigma of 30 mismatch samples       1.54    1.54    1.57    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
+Phase margin of the TIA loop                      60.0    65.2    68.1    deg              at least 55
+n gm6 R1 C1 / Cc, Cc1's branch, 12.5 uA           0.922   1.036   1.054                    0.9 to 1.1
+n gm6 R2 C2 / Cc, Cc2's branch, 12.5 uA           0.925   1.040   1.059                    0.9 to 1.1
+Systematic output offset                          -0.61   0.18    0.58    mV               -1 to 1
+Output offset, sigma of 30 mismatch samples       2.27    2.27    2.29    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
 Input noise current at 100 kHz (.noise estimate)          1.76            pA/rtHz          at most 2     typ_1p20V_27C
-Output within 1 % after release                   0.106   0.135   0.176   us               at most 1
+Output within 1 % after release                   0.108   0.136   0.177   us               at most 1
 ready after release                               1.065   1.065   1.065   us               at most 1.2
-ready after the output has settled                0.889   0.930   0.959   us               at least 0
-Burst error, whole circuit                        0.042   0.042   0.262   % of full scale  at most 1
-Recovery from 2 us at 50 uA                       0.088   0.168   0.213   us               at most 0.5
-Supply current in sleep                                   1.74            uA               at most 2     fast_1p32V_125C
+ready after the output has settled                0.888   0.929   0.958   us               at least 0
+Burst error, whole circuit                        0.042   0.042   0.258   % of full scale  at most 1
+Recovery from 2 us at 50 uA                       0.088   0.168   0.214   us               at most 0.5
+Supply current in sleep                                   1.72            uA               at most 2     fast_1p32V_125C
 Supply current awake, 24 uA in                            298             uA               at most 1200  typ_1p20V_27C
 Nodes left floating in sleep                      0       0       0                        at most 0
 ================================================  ======  ======  ======  ===============  ============  ==============================
@@ -105,8 +108,9 @@ The transimpedance against frequency at 1 uA is plotted below for the five corne
 
 .. image:: img/zt_corners.png
 
-R(M6d) times n gm6 and the phase margin over temperature at tt (1.20 V), ss (1.08 V) and ff
-(1.32 V) are plotted below, from ``make tracking`` on the extracted core.
+Both nulling branches' n gm6 R_i C_i / Cc and the phase margin over temperature at tt (1.20 V),
+ss (1.08 V) and ff (1.32 V) are plotted below, from ``make tracking`` with the signal path
+extracted.
 
 .. image:: img/rz_tracking.png
 
@@ -125,18 +129,20 @@ The wake-up runs as follows.
    gain pin's level before the count starts.
 5. A pd pulse at any time clears ready at once and restarts the count.
 
-The wake-up at 24 uA at the typical corner is plotted below (extracted core, sequencer under
-d_cosim).
+The wake-up at 24 uA at the typical corner is plotted below (extracted signal path, sequencer
+under d_cosim).
 
 .. image:: img/wake_typ.png
 
 5 Supply currents
 =================
 
-The sleep current is 1.74 uA at fast_1p32V_125C, at either level of the gain pin, and the active
-current 298 uA at the typical corner with 24 uA in (table 3, pd and iq benches, extracted core, the sequencer's routed netlist as
-the kit's standard cells in transistors). The model bench measures the currents again at every
-corner in its own wake-up deck, with the routed sequencer, and the model carries them. Its figures
+The sleep current is 1.72 uA at fast_1p32V_125C, at either level of the gain pin, after a burst
+at full scale and 10 us of sleep, and the active current 298 uA at the typical corner with 24 uA
+in (table 3, pd and iq benches, extracted signal path, the sequencer's routed netlist as the kit's
+standard cells in transistors). The model and duty commands measure the currents again at every
+corner, the analog blocks' in a wake-up deck with the sequencer under d_cosim and the logic's in
+a deck of the routed sequencer alone, and the model carries their sums. Its figures
 are listed in the following table (generated, model bench): the sleep current before the bias
 comes up, the active current in the count less the output current, the average over a 1.1 us
 window from release on transistors and on the model (a 0.8 us burst at 12.5 uA and 0.3 us of
@@ -149,11 +155,11 @@ model's figure is slightly high.
 ===============  ==========  ========================  ===============================  =========================  ====================
 Corner           sleep (uA)  awake, in the count (uA)  1.1 us window, transistors (uA)  1.1 us window, model (uA)  1 % duty, model (uA)
 ===============  ==========  ========================  ===============================  =========================  ====================
-typ_1p20V_27C    0.0152      295.8                     222.3                            223.7                      3.22
-slow_1p08V_m40C  0.000728    269.8                     202.5                            204.6                      2.95
-slow_1p08V_125C  0.134       277.6                     208.7                            210.4                      3.16
-fast_1p32V_125C  1.72        318.0                     240.8                            240.5                      5.14
-fast_1p32V_m40C  0.0318      322.0                     241.9                            243.0                      3.50
+typ_1p20V_27C    0.0159      295.8                     222.4                            223.7                      3.22
+slow_1p08V_m40C  0.00211     269.8                     202.5                            204.6                      2.95
+slow_1p08V_125C  0.136       277.6                     208.7                            210.4                      3.16
+fast_1p32V_125C  1.72        318.0                     240.8                            240.5                      5.13
+fast_1p32V_m40C  0.0298      322.0                     242.0                            243.0                      3.50
 ===============  ==========  ========================  ===============================  =========================  ====================
 
 .. end generated: supply
@@ -226,11 +232,11 @@ wake constant and vlin are fitted to the output's rise after release. The fitted
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 Corner           A0 (dB)  p1 (kHz)  p2 (MHz)  zero (MHz)  Rf (kOhm)  Cf (pF)  Cin (pF)  wake (ns)  vlin (mV)
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
-typ_1p20V_27C    61.1     18.9      96.7      -81.9       20.000     1.503    0.377     2.49       156
-slow_1p08V_m40C  62.4     16.6      130.1     -85.8       21.788     1.652    0.380     3.28       142
-slow_1p08V_125C  56.2     22.6      95.7      -52.3       22.444     1.653    0.365     3.27       158
-fast_1p32V_125C  56.1     30.9      68.1      -75.3       18.369     1.354    0.372     1.88       139
-fast_1p32V_m40C  63.1     21.1      95.4      -125.8      17.834     1.353    0.392     1.62       142
+typ_1p20V_27C    61.1     18.9      92.6      -83.1       20.000     1.506    0.397     2.46       157
+slow_1p08V_m40C  62.4     16.6      112.0     -85.1       21.788     1.655    0.401     3.23       152
+slow_1p08V_125C  56.2     22.5      90.0      -52.9       22.444     1.656    0.386     3.17       160
+fast_1p32V_125C  56.1     30.8      65.7      -78.3       18.369     1.357    0.392     1.85       146
+fast_1p32V_m40C  63.1     21.1      92.3      -128.9      17.834     1.356    0.411     1.67       145
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 
 .. end generated: model
@@ -245,11 +251,11 @@ bench).
 ===============  ====================  ==============  =========  =======================  =================
 Corner           bw transistors (MHz)  bw model (MHz)  error (%)  settle transistors (us)  settle model (us)
 ===============  ====================  ==============  =========  =======================  =================
-typ_1p20V_27C    6.327                 6.276           -0.80      0.109                    0.116
-slow_1p08V_m40C  5.071                 5.043           -0.55      0.076                    0.112
-slow_1p08V_125C  5.039                 4.983           -1.10      0.095                    0.141
-fast_1p32V_125C  8.003                 7.924           -0.98      0.116                    0.114
-fast_1p32V_m40C  8.057                 7.991           -0.82      0.091                    0.097
+typ_1p20V_27C    6.328                 6.281           -0.74      0.113                    0.117
+slow_1p08V_m40C  5.090                 5.063           -0.53      0.073                    0.111
+slow_1p08V_125C  5.045                 4.991           -1.07      0.093                    0.142
+fast_1p32V_125C  7.991                 7.911           -1.00      0.118                    0.114
+fast_1p32V_m40C  8.051                 7.991           -0.74      0.093                    0.097
 ===============  ====================  ==============  =========  =======================  =================
 
 .. end generated: agreement
@@ -296,8 +302,10 @@ selected. A force switch joins its end x80 to the pin iin through a 2.4 kOhm rpp
 input current, and a sense switch joins x80 to the OTA's input and carries none, so the loop holds
 x80 at vref and out = vref + iin * R80 exactly. The rppd isolates the 1 pF line from x80 above
 about 70 MHz, which gives the 80 kOhm loop about 3 degrees. Because the loop's feedback factor is
-about 0.22 against 0.53, Cc2 (0.84 pF of the 1.5 pF Miller capacitor) is switched out at nz and
-shorted to out, and the OTA's gain-bandwidth rises 2.3 times. Above 6.25 uA the second gain
+about 0.22 against 0.53, Cc2 (0.84 pF of the 1.5 pF Miller capacitor) is taken out and shorted
+to out, and the OTA's gain-bandwidth rises 2.3 times. Cc2 leaves by the gate of its own nulling
+device (M6d2), which is held at vss, so no switch stands in the zero of either branch, and a small
+nulling device (Mt) joins Cc1's branch, where M6 runs nearer the replica's current. Above 6.25 uA the second gain
 overloads, and a change back to the base gain from there settles within the same time.
 
 A change of the gain pin while awake runs as follows.
@@ -315,53 +323,54 @@ are listed in the following table (generated).
 
 .. generated: second_gain
 
-==================================================  ======  ======  ======  ===============  ===========  ===============================================  ===============
-Parameter                                           Min     Typ     Max     Unit             Limit        Source                                           Only at
-==================================================  ======  ======  ======  ===============  ===========  ===============================================  ===============
-DC transimpedance error, 0.25 to 6 uA, against R80  -0.067  -0.044  -0.035  %                -0.3 to 0.3  extracted core
--3 dB bandwidth, 1 pF line, 2 pF load               4.60    5.91    7.71    MHz              at least 4   extracted core
-Peaking                                             0.00    0.00    0.00    dB               at most 1    extracted core
-Phase margin of the TIA loop                        57.0    65.5    71.2    deg              at least 55  extracted core
-Systematic output offset                            -0.62   0.19    0.60    mV               -1 to 1      extracted core
-Input noise current at 100 kHz (.noise estimate)            0.59            pA/rtHz          at most 1    extracted core                                   typ_1p20V_27C
-Output within 1 % after release                     0.103   0.142   0.197   us               at most 1    extracted core
-ready after release                                 1.065   1.065   1.065   us               at most 1.2  extracted core
-ready after the output has settled                  0.869   0.924   0.962   us               at least 0   extracted core
-Burst error, whole circuit                          0.032   0.032   0.207   % of full scale  at most 1    extracted core
-Output within 1 % after a change of gain            0.157   0.195   0.229   us               at most 1    extracted core, routed sequencer in transistors
-ready after a change of gain                        0.865   0.865   0.866   us               at most 1.2  extracted core, routed sequencer in transistors
-ready after the output has settled, gain changed    0.637   0.670   0.708   us               at least 0   extracted core, routed sequencer in transistors
-ready low before the output leaves 1 %              20.2    20.3    20.4    ns               at least 0   extracted core, routed sequencer in transistors
-Supply current in sleep                                     1.74            uA               at most 2    extracted core, routed sequencer in transistors  fast_1p32V_125C
-Nodes left floating in sleep                        0       0       0                        at most 0    extracted core, routed sequencer in transistors
-Model's -3 dB bandwidth against the transistors'    -0.98   -0.77   -0.28   %                -10 to 10    model against extracted core
-==================================================  ======  ======  ======  ===============  ===========  ===============================================  ===============
+==================================================  ======  ======  ======  ===============  ===========  ======================================================  ===============
+Parameter                                           Min     Typ     Max     Unit             Limit        Source                                                  Only at
+==================================================  ======  ======  ======  ===============  ===========  ======================================================  ===============
+DC transimpedance error, 0.25 to 6 uA, against R80  -0.067  -0.044  -0.035  %                -0.3 to 0.3  extracted signal path
+-3 dB bandwidth, 1 pF line, 2 pF load               4.53    5.78    7.51    MHz              at least 4   extracted signal path
+Peaking                                             0.00    0.00    0.00    dB               at most 1    extracted signal path
+Phase margin of the TIA loop                        58.7    67.2    72.9    deg              at least 55  extracted signal path
+n gm6 R1 C1 / Cc, Cc1's branch, 3.1 uA              0.929   1.054   1.066                    0.9 to 1.1   extracted signal path
+Systematic output offset                            -0.62   0.19    0.60    mV               -1 to 1      extracted signal path
+Input noise current at 100 kHz (.noise estimate)            0.59            pA/rtHz          at most 1    extracted signal path                                   typ_1p20V_27C
+Output within 1 % after release                     0.106   0.137   0.199   us               at most 1    extracted signal path
+ready after release                                 1.065   1.065   1.065   us               at most 1.2  extracted signal path
+ready after the output has settled                  0.866   0.928   0.959   us               at least 0   extracted signal path
+Burst error, whole circuit                          0.032   0.032   0.209   % of full scale  at most 1    extracted signal path
+Output within 1 % after a change of gain            0.162   0.194   0.220   us               at most 1    extracted signal path, routed sequencer in transistors
+ready after a change of gain                        0.865   0.865   0.866   us               at most 1.2  extracted signal path, routed sequencer in transistors
+ready after the output has settled, gain changed    0.646   0.672   0.703   us               at least 0   extracted signal path, routed sequencer in transistors
+ready low before the output leaves 1 %              20.2    20.3    20.6    ns               at least 0   extracted signal path, routed sequencer in transistors
+Supply current in sleep                                     1.72            uA               at most 2    extracted signal path, routed sequencer in transistors  fast_1p32V_125C
+Nodes left floating in sleep                        0       0       0                        at most 0    extracted signal path, routed sequencer in transistors
+Model's -3 dB bandwidth against the transistors'    -0.11   0.34    0.72    %                -10 to 10    model against extracted signal path
+==================================================  ======  ======  ======  ===============  ===========  ======================================================  ===============
 
 .. end generated: second_gain
 
 The timing of each change of the gain pin in the gain bench is listed in the following table
-(generated, extracted core, routed sequencer in transistors).
+(generated, extracted signal path, routed sequencer in transistors).
 
 .. generated: gain_change
 
 ======================  ===============  ===========  ==========  =======================  ==================
 Change                  Corner           settle (us)  ready (us)  ready after settle (us)  lead of ready (ns)
 ======================  ===============  ===========  ==========  =======================  ==================
-1: to 20 kOhm at 5 uA   typ_1p20V_27C    0.170        0.865       0.696                    20.4
-1: to 20 kOhm at 5 uA   slow_1p08V_m40C  0.197        0.866       0.669                    20.8
-1: to 20 kOhm at 5 uA   slow_1p08V_125C  0.198        0.866       0.668                    20.7
-1: to 20 kOhm at 5 uA   fast_1p32V_125C  0.147        0.865       0.719                    20.3
-1: to 20 kOhm at 5 uA   fast_1p32V_m40C  0.146        0.865       0.719                    20.2
-2: to 80 kOhm at 5 uA   typ_1p20V_27C    0.173        0.865       0.692                    20.3
-2: to 80 kOhm at 5 uA   slow_1p08V_m40C  0.214        0.866       0.652                    20.4
-2: to 80 kOhm at 5 uA   slow_1p08V_125C  0.200        0.866       0.666                    20.4
-2: to 80 kOhm at 5 uA   fast_1p32V_125C  0.183        0.865       0.683                    20.2
-2: to 80 kOhm at 5 uA   fast_1p32V_m40C  0.150        0.865       0.716                    20.2
-3: to 20 kOhm at 12 uA  typ_1p20V_27C    0.195        0.865       0.670                    20.4
-3: to 20 kOhm at 12 uA  slow_1p08V_m40C  0.229        0.866       0.637                    20.6
-3: to 20 kOhm at 12 uA  slow_1p08V_125C  0.221        0.866       0.645                    20.6
-3: to 20 kOhm at 12 uA  fast_1p32V_125C  0.157        0.865       0.709                    20.3
-3: to 20 kOhm at 12 uA  fast_1p32V_m40C  0.157        0.865       0.708                    20.2
+1: to 20 kOhm at 5 uA   typ_1p20V_27C    0.169        0.865       0.697                    20.5
+1: to 20 kOhm at 5 uA   slow_1p08V_m40C  0.198        0.866       0.668                    20.9
+1: to 20 kOhm at 5 uA   slow_1p08V_125C  0.196        0.866       0.670                    20.9
+1: to 20 kOhm at 5 uA   fast_1p32V_125C  0.164        0.865       0.702                    20.3
+1: to 20 kOhm at 5 uA   fast_1p32V_m40C  0.146        0.865       0.720                    20.2
+2: to 80 kOhm at 5 uA   typ_1p20V_27C    0.176        0.865       0.689                    20.3
+2: to 80 kOhm at 5 uA   slow_1p08V_m40C  0.216        0.866       0.650                    20.6
+2: to 80 kOhm at 5 uA   slow_1p08V_125C  0.203        0.866       0.663                    20.6
+2: to 80 kOhm at 5 uA   fast_1p32V_125C  0.181        0.865       0.685                    20.2
+2: to 80 kOhm at 5 uA   fast_1p32V_m40C  0.152        0.865       0.713                    20.2
+3: to 20 kOhm at 12 uA  typ_1p20V_27C    0.194        0.865       0.672                    20.5
+3: to 20 kOhm at 12 uA  slow_1p08V_m40C  0.220        0.866       0.646                    20.8
+3: to 20 kOhm at 12 uA  slow_1p08V_125C  0.218        0.866       0.648                    20.8
+3: to 20 kOhm at 12 uA  fast_1p32V_125C  0.158        0.865       0.707                    20.3
+3: to 20 kOhm at 12 uA  fast_1p32V_m40C  0.162        0.865       0.703                    20.2
 ======================  ===============  ===========  ==========  =======================  ==================
 
 .. end generated: gain_change
@@ -373,3 +382,16 @@ The transimpedance against frequency at both gains at the typical corner is plot
 The changes of gain in the gain bench at the typical corner are plotted below.
 
 .. image:: img/gain_change.png
+
+10 Verification and CI
+======================
+
+CI builds the sequencer, the model, the routed sequencer and the drawn blocks' layouts, runs the
+project's own tests and the whole circuit through one burst, and then runs ``signoff run`` on
+every configuration in ``signoff/`` side by side: ``lectia.toml`` with every row of the
+specification, its addendum and the project's own over the five corners, and one configuration of
+kind analog for each drawn block. The transient benches run with ngspice's KLU solver, which gave
+the same figures as the sparse solver at their worst corners and took 23 % off the pd bench's
+runs. The phases of the run on the submitted design are listed in the following table.
+
+{ci_table}

@@ -9,11 +9,14 @@ The plan was reviewed before design work by working concrete cases through it, a
 second time by reading the plan against the specification. Findings 11 to 15 come from a third
 review of the first cut's sign-off figures, and findings 16 to 20 from a review of the model, the
 sequencer's bench and its flow. Findings 21 to 26 come from the review of the second gain's plan,
-made with the as-built circuit and the model's fitted cards of each corner. Each finding is listed below with its failing case,
-severity, fix and the test or run that covers it. The status column says whether that run has
-been made on the current design, and where. Figures marked extracted come from
-``signoff run signoff/lectia.toml`` with lectia_ota drawn and extracted (capacitance only) and the
-other blocks as schematic netlists.
+made with the as-built circuit and the model's fitted cards of each corner. Findings 27 to 32 come
+from the review of the landed second gain and of the plan to draw the signal path, read with the
+sign-off logs of every corner and single kit devices at the stated bias. Each finding is listed
+below with its failing case, severity, fix and the test or run that covers it. The status column
+says whether that run has been made on the current design, and where. The status of findings 1 to
+26 gives the figures of the run that closed each one. Figures of findings 27 to 32 come from
+``signoff run signoff/lectia.toml`` with the OTA, the feedback networks and the gain switches drawn
+and extracted (capacitance only) and the other blocks as schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +212,7 @@ other blocks as schematic netlists.
      - 0.84 pF of the 1.5 pF Miller capacitor (Cc2) is switched out at nz at the second gain, so
        the gain-bandwidth rises 2.3 times, and C80 is 0.44 pF. The 80 kOhm force path is a 4 um
        switch with a 2.4 kOhm rppd, which isolates the 1 pF line from x80 above about 70 MHz.
+       Finding 27 replaced the switch at nz by M6d2's gate.
      - loop and ac benches at 80 kOhm, 0.25, 3.1 and 6 uA, every corner (phase_margin_high_gain,
        bandwidth_high_gain, peaking_high_gain)
      - run: 57.0 deg at fast_1p32V_125C and 4.60 MHz at slow_1p08V_m40C, 0 dB of
@@ -259,3 +263,84 @@ other blocks as schematic netlists.
        fault is aimed at the dc bench); the comment now gives 1.50 pF and 5.3 MHz.
      - dc bench (the copy), gain bench, cells/lectia_feedback.sp
      - run: the gain bench takes 5 to 8 minutes a corner on one thread of a loaded machine
+   * - 27
+     - At the base gain Cc2 (0.84 pF of 1.5 pF) reached nz through a 20/0.13 um switch at about
+       V_GS6, 346 Ohm at slow_1p08V_m40C and 41 to 51 Ohm at fast_1p32V, against R(M6d) near
+       270 Ohm, so Cc2's branch saw 1.1 to 2.3 times 1/(n gm6) and the nulling resistance no longer
+       tracked M6 for most of the Miller capacitance.
+     - serious
+     - The nulling device is split by the capacitance that each part serves, M6d1 (36.4 um) for
+       Cc1 and M6d2 (46.0 um) for Cc2, the same total width. Cc2 leaves at the second gain by
+       M6d2's gate alone, which a PMOS joins to the replica top and an NMOS holds at vss, so no
+       switch stands in either branch's zero.
+     - dc bench, a test current into each branch's node (rz_tracking, rz_tracking_cc2,
+       rz_tracking_high_gain), and the loop bench at every corner
+     - run: 0.922 to 1.054 (Cc1) and 0.925 to 1.059 (Cc2) at the base gain, 0.929 to 1.066 at
+       the second; phase margin 60.0 and 58.7 deg at fast_1p32V_125C
+   * - 28
+     - With M6d2's gate switched by the select alone, its PMOS stays on in sleep (the select is
+       the base gain) and stops a threshold above vss as the replica top falls, which leaves the
+       gate at 0.20 to 0.41 V 10 us after a burst. A pd bench that starts asleep finds the node at
+       0 V.
+     - serious
+     - An NMOS on pdi holds M6d2's gate at vss in sleep, and another holds nz2. The pd bench runs
+       a burst at full scale, with reference, bias and input on, before its 10 us of sleep.
+     - pd bench at both gains, every corner (sleep_nodes_held, sleep_nodes_held_high_gain,
+       powerdown_current, powerdown_current_high_gain)
+     - run: no node floating at any corner at either gain; 1.716 and 1.718 uA at
+       fast_1p32V_125C
+   * - 29
+     - After the split a test current into nz measures M6d1 alone (36.4 of 82.4 um), so the
+       tracking figure reads 2.27 times the old one and M6d2 is never measured. The second gain's
+       figure already stood at 1.107 (typ_1p20V_27C) and 1.120 (fast_1p32V_m40C) against 1.038
+       and 1.057 at the base gain.
+     - serious
+     - A test current into each branch's own node, with each half's share of Cc from twins of
+       both halves, and n gm6 R_i C_i / Cc held between 0.9 and 1.1 for each branch in use at
+       both gains. The gap comes from the operating point. The replica sets R for M6 near its
+       zero-load current, and at mid-scale M6 carries 187.5 uA at the base gain and 197 uA at the
+       second, which raises gm6 by 2.8 % and node 1 by about 2.5 mV, 3.8 % of M6d's overdrive. No
+       single width held both gains at every corner (0.916 to 1.132), so Mt, 6 % of M6d1, joins
+       Cc1's branch at the second gain, its gate switched as M6d2's is (design notes, section 1.20).
+     - dc bench, rows rz_tracking, rz_tracking_cc2 and rz_tracking_high_gain; ``make tracking``
+     - run: as finding 27, every corner at both gains
+   * - 30
+     - The second gain has about 80 fF of room on C80: each fF across the network is worth
+       +0.065 deg at fast_1p32V_125C and -0.011 MHz at slow_1p08V_m40C. The rppd model carries
+       35.8 fF of body capacitance for each strip, and extracted a second time it takes the phase
+       margin to 55.0 deg. A run of x20 beside x80 or inn is feedback capacitance at the second
+       gain, where x20 follows out.
+     - serious
+     - The feedback block is drawn with x80 kept from x20 and out by vss, and the gain switch block
+       with a substrate tie between x20 and x80 or inn. Magic extracts each resistor body as a
+       floating node of its own, so the body capacitance is counted once, by the model. The
+       block's own row bounds its extracted admittance at 5 MHz within 15 fF of the schematic's.
+     - lectia_feedback's configuration (admittance_miss), and the ac and loop rows at both gains
+       with all three blocks extracted
+     - run: misses of 0.61 to 3.2 fF; a second copy of the body in the netlist gave 21.7 fF. With
+       the networks and switches drawn, the second gain reads 58.7 deg and 4.53 MHz against 58.6
+       deg and 4.58 MHz with them as schematics, and the base gain 60.0 deg and 5.05 MHz against
+       60.1 deg and 5.05 MHz
+   * - 31
+     - The faults phase took 10 minutes, five corners of a two-minute model command for the
+       bias-unit fault, and the rows 14.6 minutes at 108 CPU-minutes, so CI did not fit in 20
+       minutes.
+     - serious
+     - The bias-unit fault moves a figure of a duty command that runs only the analog blocks with
+       the sequencer under d_cosim, the routed sequencer alone and the model. The transient decks
+       run with KLU, which gives the same figures, and the offset bench's operating point too. The
+       ramp rows are listed first among the project's own.
+     - CI's phase times in the README and the datasheet
+     - run: see the README, section 7
+   * - 32
+     - Lesser points: the planted fault on M6d's gate must move every nulling gate after the
+       split, or Cc2's branch keeps the phase margin above 55 deg; R80's strips in series end
+       alternately at top and bottom; the gain bench should show the replica top through a change
+       from 80 to 20 kOhm.
+     - minor
+     - The fault's patch takes M6d1's gate and the sources of M6d2's and Mt's gate switches from
+       the middle of the replica stack. The feedback block's pins sit where the chain's ends fall.
+       The gain bench prints the replica top before the change and its lowest point after.
+     - planted fault m6d_gate_from_replica_mid; gain bench (rtop_before_v, rtop_dip_v)
+     - run: the replica top dips 0.135 V (0.904 to 0.769 V) at slow_1p08V_m40C, and that change
+       settles in 0.198 us

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares, minimize
 
-from meas.common import MeasError, average, check_scale, edges, folder_parser, run
+from meas.common import (MeasError, average, check_scale, edges, folder_parser, run,
+                         signal_path_source)
 from meas.ac import closed_loop
 from meas.readers import read_table
 from meas.wake import settling
@@ -363,17 +364,14 @@ def output_miss(reference, trial, timing):
 # ----------------------------------------------------------------------------
 
 def ota_source(netlist):
-    """How the netlist that the bench simulated holds the OTA core, for the card's title."""
-    if not Path(netlist).is_file():
-        raise MeasError(f"{netlist} is missing")
-    text = Path(netlist).read_text()
-    return "extracted" if re.search(r"(?m)^\*\s*lectia_ota, extracted", text) else "from its schematic"
+    """How the netlist that the bench simulated holds the signal path, for the card's title."""
+    return signal_path_source(netlist).replace(" signal path", "")
 
 
-def write_parameters(path, parameters, corner, source="from its schematic"):
+def write_parameters(path, parameters, corner, source="schematic"):
     """The model card lectia_fit, one parameter a line."""
     lines = [f"* lectia model parameters at {corner}, written by meas/model.py from that corner's",
-             f"* transistor runs (the OTA core {source})",
+             f"* transistor runs (the signal path {source})",
              ".model lectia_fit lectia_va ("]
     for name, value in parameters.items():
         lines.append(f"+ {name:<11} = {value:.6g}")

@@ -450,15 +450,22 @@ def test_output_miss_weighs_time_not_points():
 
 # ---------------------------------------------------------------- model card
 
-def test_card_names_the_source_of_the_core(tmp_path):
+def test_card_names_the_source_of_the_signal_path(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* The cells of bench model\n* lectia_ota, extracted by Magic\n.subckt lectia_ota\n")
+    blocks = ("lectia_ota", "lectia_feedback", "lectia_gainsw")
+    netlist.write_text("* The cells of bench model\n" + "".join(
+        f"* {block}, extracted by Magic\n.subckt {block}\n" for block in blocks))
     assert model.ota_source(netlist) == "extracted"
-    netlist.write_text("* The cells of bench model\n* lectia_ota\n.subckt lectia_ota\n")
-    assert model.ota_source(netlist) == "from its schematic"
+    netlist.write_text("* The cells of bench model\n" + "".join(
+        f"* {block}\n.subckt {block}\n" for block in blocks))
+    assert model.ota_source(netlist) == "schematic"
+    netlist.write_text("* The cells of bench model\n* lectia_ota, extracted by Magic\n"
+                       "* lectia_feedback\n* lectia_gainsw\n")
+    with pytest.raises(MeasError, match="only lectia_ota of the signal path extracted"):
+        model.ota_source(netlist)
     model.write_parameters(tmp_path / "card.inc", {"a0": 1133.7, "rforce_high": 2969.17}, "typ", "extracted")
     text = (tmp_path / "card.inc").read_text()
-    assert "(the OTA core extracted)" in text and "+ rforce_high = 2969.17" in text
+    assert "(the signal path extracted)" in text and "+ rforce_high = 2969.17" in text
     with pytest.raises(MeasError, match="missing"):
         model.ota_source(tmp_path / "absent.spice")
 

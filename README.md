@@ -61,13 +61,14 @@ still rising at release would leave out short of its final value when ready rise
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/lectia.toml`, in which every bench simulates
-lectia_ota drawn and extracted (capacitance only, the netlist that `signoff extract` writes) and
-the other blocks from their schematic netlists. The column Source says so row by row. The
-sequencer runs under d_cosim in the wake and burst benches, as its routed netlist in the kit's
-standard cells in transistors in the iq, pd and gain benches and the model bench's wake-up deck,
-and as its synthesised netlist in the dc, ac, noise, offset, overload and ramp benches and the
-model bench's ac deck. The loop bench opens the loop between the analog blocks and has no
+The figures below come from `signoff run signoff/lectia.toml` on commit 7ea67c2, in which every
+bench simulates the signal path, lectia_ota, lectia_feedback and lectia_gainsw, drawn and extracted
+(capacitance only, the netlists that `signoff extract` writes) and the other blocks from their
+schematic netlists. The column Source says so row by row. The sequencer runs under d_cosim in the
+wake and burst benches and the model and duty commands' decks of the analog blocks, as its routed
+netlist in the kit's standard cells in transistors in the iq, pd and gain benches and the duty
+command's logic deck, and as its synthesised netlist in the dc, ac, noise, offset, overload and
+ramp benches and the model bench's ac deck. The loop bench opens the loop between the analog blocks and has no
 sequencer. The worst corner is the worst of the five corners, or of the mismatch samples where the
 row says so. The datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical and
 maximum. The rows below are at the base gain (gain pin low), with the second gain's switches in
@@ -75,21 +76,21 @@ the circuit.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error | within +-0.3 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted core |
-| bandwidth | at least 4 MHz | 6.33 MHz | 5.04 MHz, slow_1p08V_125C | ac | extracted core |
-| peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted core |
-| phase_margin | at least 55 deg | 65.4 deg | 60.1 deg, fast_1p32V_125C | loop | extracted core |
-| wake_settle | at most 1.0 us | 0.135 us | 0.176 us, slow_1p08V_125C | wake | extracted core |
-| ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted core |
-| ready_after_settle | at least 0 us | 0.930 us | 0.889 us, slow_1p08V_125C | wake | extracted core |
-| function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted core |
-| function | at most 1 % of full scale | 0.042 % | 0.262 %, fast_1p32V_125C | burst | extracted core |
-| powerdown_current | at most 2 uA | | 1.74 uA, fast_1p32V_125C | pd, routed sequencer | extracted core |
-| sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted core |
-| active_current | at most 1200 uA | 298 uA | typical corner only | iq, routed sequencer | extracted core |
-| offset_sigma | at most 4 mV | 1.54 mV | 1.57 mV, slow_1p08V_m40C | offset, 30 samples | extracted core |
-| input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted core |
-| model_bandwidth | within +-10 % | -0.80 % | -1.10 %, slow_1p08V_125C | model | model against extracted core |
+| transimpedance_error | within +-0.3 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted signal path |
+| bandwidth | at least 4 MHz | 6.33 MHz | 5.05 MHz, slow_1p08V_125C | ac | extracted signal path |
+| peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted signal path |
+| phase_margin | at least 55 deg | 65.2 deg | 60.0 deg, fast_1p32V_125C | loop | extracted signal path |
+| wake_settle | at most 1.0 us | 0.136 us | 0.177 us, slow_1p08V_125C | wake | extracted signal path |
+| ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted signal path |
+| ready_after_settle | at least 0 us | 0.929 us | 0.888 us, slow_1p08V_125C | wake | extracted signal path |
+| function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted signal path |
+| function | at most 1 % of full scale | 0.042 % | 0.258 %, fast_1p32V_125C | burst | extracted signal path |
+| powerdown_current | at most 2 uA | | 1.72 uA, fast_1p32V_125C | pd, routed sequencer | extracted signal path |
+| sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted signal path |
+| active_current | at most 1200 uA | 298 uA | typical corner only | iq, routed sequencer | extracted signal path |
+| offset_sigma | at most 4 mV | 2.27 mV | 2.29 mV, slow_1p08V_m40C | offset, 30 samples | extracted signal path |
+| input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted signal path |
+| model_bandwidth | within +-10 % | -0.74 % | -1.07 %, slow_1p08V_125C | model | model against extracted signal path |
 
 The bandwidth, peaking and phase margin rows are the worst of 1, 12.5 and 24 uA. The second gain's
 rows, from the same benches with the gain pin high (`gain_high = 1`) and from the gain bench, are
@@ -97,31 +98,32 @@ given in the following table.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error_high_gain | within +-0.3 % | -0.044 % | -0.067 %, slow_1p08V_125C | dc | extracted core |
-| bandwidth_high_gain | at least 4 MHz | 5.91 MHz | 4.60 MHz, slow_1p08V_m40C | ac | extracted core |
-| peaking_high_gain | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted core |
-| phase_margin_high_gain | at least 55 deg | 65.5 deg | 57.0 deg, fast_1p32V_125C | loop | extracted core |
-| offset_nominal_high_gain | within +-1 mV | +0.19 mV | -0.62 mV, fast_1p32V_125C | offset, no mismatch | extracted core |
-| function_high_gain | at most 1 % of 0.5 V | 0.032 % | 0.207 %, fast_1p32V_125C | burst | extracted core |
-| wake_settle_high_gain | at most 1.0 us | 0.142 us | 0.197 us, slow_1p08V_125C | wake | extracted core |
-| ready_high_gain | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted core |
-| ready_after_settle_high_gain | at least 0 us | 0.924 us | 0.869 us, slow_1p08V_125C | wake | extracted core |
-| gain_change_settle | at most 1.0 us | 0.195 us | 0.229 us, slow_1p08V_m40C | gain, routed sequencer | extracted core |
-| gain_change_ready | at most 1.2 us | 0.865 us | 0.866 us, slow_1p08V_m40C | gain, routed sequencer | extracted core |
-| gain_change_ready_after_settle | at least 0 us | 0.670 us | 0.637 us, slow_1p08V_m40C | gain, routed sequencer | extracted core |
-| gain_change_ready_lead | at least 0 ns | 20.3 ns | 20.2 ns, fast_1p32V_m40C | gain, routed sequencer | extracted core |
-| powerdown_current_high_gain | at most 2 uA | | 1.74 uA, fast_1p32V_125C | pd, routed sequencer | extracted core |
-| sleep_nodes_held_high_gain | 0 | 0 | 0, every corner | pd | extracted core |
-| input_noise_high_gain (stretch) | at most 1 pA/rtHz | 0.59 pA/rtHz | typical corner only | noise, 3.1 uA | extracted core |
-| model_bandwidth_high_gain | within +-10 % | -0.77 % | -0.98 %, fast_1p32V_m40C | model | model against extracted core |
+| transimpedance_error_high_gain | within +-0.3 % | -0.044 % | -0.067 %, slow_1p08V_125C | dc | extracted signal path |
+| bandwidth_high_gain | at least 4 MHz | 5.78 MHz | 4.53 MHz, slow_1p08V_m40C | ac | extracted signal path |
+| peaking_high_gain | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted signal path |
+| phase_margin_high_gain | at least 55 deg | 67.2 deg | 58.7 deg, fast_1p32V_125C | loop | extracted signal path |
+| offset_nominal_high_gain | within +-1 mV | +0.19 mV | -0.62 mV, fast_1p32V_125C | offset, no mismatch | extracted signal path |
+| function_high_gain | at most 1 % of 0.5 V | 0.032 % | 0.209 %, fast_1p32V_125C | burst | extracted signal path |
+| wake_settle_high_gain | at most 1.0 us | 0.137 us | 0.199 us, slow_1p08V_125C | wake | extracted signal path |
+| ready_high_gain | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted signal path |
+| ready_after_settle_high_gain | at least 0 us | 0.928 us | 0.866 us, slow_1p08V_125C | wake | extracted signal path |
+| gain_change_settle | at most 1.0 us | 0.194 us | 0.220 us, slow_1p08V_m40C | gain, routed sequencer | extracted signal path |
+| gain_change_ready | at most 1.2 us | 0.865 us | 0.866 us, slow_1p08V_m40C | gain, routed sequencer | extracted signal path |
+| gain_change_ready_after_settle | at least 0 us | 0.672 us | 0.646 us, slow_1p08V_m40C | gain, routed sequencer | extracted signal path |
+| gain_change_ready_lead | at least 0 ns | 20.3 ns | 20.2 ns, fast_1p32V_m40C | gain, routed sequencer | extracted signal path |
+| powerdown_current_high_gain | at most 2 uA | | 1.72 uA, fast_1p32V_125C | pd, routed sequencer | extracted signal path |
+| sleep_nodes_held_high_gain | 0 | 0 | 0, every corner | pd | extracted signal path |
+| input_noise_high_gain (stretch) | at most 1 pA/rtHz | 0.59 pA/rtHz | typical corner only | noise, 3.1 uA | extracted signal path |
+| model_bandwidth_high_gain | within +-10 % | 0.34 % | 0.72 %, slow_1p08V_m40C | model | model against extracted signal path |
 
 The bandwidth, peaking and phase margin rows of the second gain are the worst of 0.25, 3.1 and
 6 uA. The gain bench releases at the second gain at 0.7 us with 5 uA in, changes to the base gain
 at 1.9 us, back at 2.9 us, steps the input to 12 uA (where 80 kOhm overloads) at 3.85 us and
-changes to the base gain from there at 4.3 us. It takes 5 to 8 minutes a corner on one thread of
-a loaded machine, so no fault is aimed at it. The table gives the worst of the three changes. Ready is low
-one clock period before the switches move, which is the lead. In noise, 80 kOhm's own share is
-0.46 pA/rtHz of the 0.59 pA/rtHz total.
+changes to the base gain from there at 4.3 us. It takes 3 to 4 minutes a corner on one thread, so
+no fault is aimed at it. The table gives the worst of the three changes. Ready is low one clock
+period before the switches move, which is the lead. Through the change from 80 to 20 kOhm the
+replica top dips by 32 mV (fast_1p32V_125C) to 135 mV (slow_1p08V_m40C), as M6d2's gate takes
+its charge. In noise, the feedback block's own share is 0.46 pA/rtHz of the 0.59 pA/rtHz total.
 
 The rows of the sequencer's bench, reset test and flow are given in section 5.
 
@@ -131,40 +133,46 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted core |
-| rz_tracking | 0.9 to 1.1 | 1.038 | 0.923, fast_1p32V_125C; 1.057, fast_1p32V_m40C | dc | extracted core |
-| offset_nominal | within +-1 mV | +0.18 mV | -0.63 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted core |
-| offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted core |
-| phase_margin_mismatch | at least 55 deg | | 59.8 deg, fast_1p32V_125C, 10 samples | loop | extracted core |
+| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted signal path |
+| rz_tracking | 0.9 to 1.1 | 1.036 | 0.922, fast_1p32V_125C; 1.054, fast_1p32V_m40C | dc | extracted signal path |
+| rz_tracking_cc2 | 0.9 to 1.1 | 1.040 | 0.925, fast_1p32V_125C; 1.059, fast_1p32V_m40C | dc | extracted signal path |
+| rz_tracking_high_gain | 0.9 to 1.1 | 1.054 | 0.929, fast_1p32V_125C; 1.066, fast_1p32V_m40C | dc, 3.1 uA | extracted signal path |
+| offset_nominal | within +-1 mV | +0.18 mV | -0.61 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted signal path |
+| offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted signal path |
+| phase_margin_mismatch | at least 55 deg | | 59.8 deg, fast_1p32V_125C, 10 samples | loop | extracted signal path |
 | open_loop_gain | at least 50 dB | 65.2 dB | 56.9 dB, slow_1p08V_125C | loop | extracted core |
-| ramp_ready_low | at most 30 % of vdd | 14.6 % | 26.2 %, slow_1p08V_m40C | ramp | extracted core |
-| ramp_out_held | at most 50 mV | 16.6 mV | 27.0 mV, slow_1p08V_m40C | ramp | extracted core |
-| pulse_ready_low | at most 5 % of vdd | 0.08 % | 0.09 %, fast_1p32V_m40C | ramp | extracted core |
-| pulse_out_held | at most 50 mV | 0.02 mV | 0.18 mV, fast_1p32V_125C | ramp | extracted core |
-| ramp_settle | at most 1.0 us | 0.109 us | 0.116 us, fast_1p32V_125C | ramp | extracted core |
-| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.066 us, slow_1p08V_m40C | ramp | extracted core |
-| ramp_ready_after_settle | at least 0 us | 0.956 us | 0.950 us, fast_1p32V_125C | ramp | extracted core |
-| overload_recovery (stretch) | at most 0.5 us | 0.168 us | 0.214 us, slow_1p08V_m40C | overload | extracted core |
-| model_duty_average | at most 13.98 uA | 3.22 uA | 5.14 uA, fast_1p32V_125C | model | model fitted to extracted core |
-| model_gain_fit | at most 0.05 | 0.0047 | 0.0073, fast_1p32V_125C | model | fit to extracted core |
-| model_gain_fit_high_gain | at most 0.05 | 0.0021 | 0.0111, fast_1p32V_125C | model | fit to extracted core |
-| ready_after_settle_high_gain | at least 0 us | 0.924 us | 0.869 us, slow_1p08V_125C | wake | extracted core |
+| ramp_ready_low | at most 30 % of vdd | 14.6 % | 26.3 %, slow_1p08V_m40C | ramp | extracted signal path |
+| ramp_out_held | at most 50 mV | 16.7 mV | 27.3 mV, slow_1p08V_m40C | ramp | extracted signal path |
+| pulse_ready_low | at most 5 % of vdd | 0.08 % | 0.09 %, fast_1p32V_m40C | ramp | extracted signal path |
+| pulse_out_held | at most 50 mV | 0.02 mV | 0.18 mV, fast_1p32V_125C | ramp | extracted signal path |
+| ramp_settle | at most 1.0 us | 0.113 us | 0.118 us, fast_1p32V_125C | ramp | extracted signal path |
+| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.065 us, fast_1p32V_m40C | ramp | extracted signal path |
+| ramp_ready_after_settle | at least 0 us | 0.952 us | 0.947 us, fast_1p32V_125C | ramp | extracted signal path |
+| overload_recovery (stretch) | at most 0.5 us | 0.168 us | 0.214 us, slow_1p08V_m40C | overload | extracted signal path |
+| model_duty_average | at most 13.98 uA | 3.22 uA | 5.13 uA, fast_1p32V_125C | duty | model, currents of the extracted signal path and the routed sequencer |
+| model_gain_fit | at most 0.05 | 0.0047 | 0.0074, fast_1p32V_125C | model | fit to extracted signal path |
+| model_gain_fit_high_gain | at most 0.05 | 0.0022 | 0.0104, fast_1p32V_125C | model | fit to extracted signal path |
+| ready_after_settle_high_gain | at least 0 us | 0.928 us | 0.866 us, slow_1p08V_125C | wake | extracted signal path |
 
 The loop bench prints the DC loop gain, read at 10 Hz, the lowest of 1, 12.5 and 24 uA: 65.2 dB at
 typ_1p20V_27C, 63.4 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 60.2 dB at
 fast_1p32V_125C and 68.4 dB at fast_1p32V_m40C. The lowest figure is at 24 uA, where M7 has least
 headroom. At the second gain it is 58.4 dB at slow_1p08V_125C and higher elsewhere. The dc bench
-reads R(M6d) from a 10 Hz test current into nz and n gm6 from a twin of M6 held at the core's
-node-1 and cascode-node voltages, since the extracted core has no device names to probe: 272.8 Ohm
-against 262.7 Ohm at typ_1p20V_27C. The twin is written from the cell's own M6 line by
-`sim/bench_inputs.py`, so a resize of M6 reaches it. At 25 uA the output reaches 0.80 V there
-and 0.86 V at slow_1p08V_125C. In the noise bench Rf's own share is 0.91 pA/rtHz of the
-1.76 pA/rtHz total.
+reads each nulling branch's R from a 10 Hz test current into its own node (nz for M6d1, nz2 for
+M6d2), n gm6 from a twin of M6 held at the core's node-1 and cascode-node voltages, and each
+half's share of Cc from twins of both halves, since the extracted core has no device names to
+probe. At typ_1p20V_27C M6d1 reads 615.8 Ohm and M6d2 489.9 Ohm against 1/(n gm6) = 262.7 Ohm,
+with Cc1's share 0.442, so n gm6 R_i C_i / Cc reads 1.036 and 1.040. The twins are written from
+the cell's own lines by `sim/bench_inputs.py`, so a resize reaches them. At the second gain M6
+carries 197 uA at mid-scale against 187.5 uA at the base gain, which would put Cc1's branch 6 %
+higher, so Mt joins it there and it reads 1.054. At 25 uA the output reaches 0.80 V at
+typ_1p20V_27C and 0.86 V at slow_1p08V_125C. In the noise bench the feedback block's own share,
+summed over its resistors, is 0.91 pA/rtHz of the 1.76 pA/rtHz total.
 
-The ratio and the phase margin over temperature are plotted below at tt (1.20 V), ss (1.08 V) and
-ff (1.32 V), from `make tracking` on the extracted core.
+Both branches' ratios and the phase margin over temperature are plotted below at tt (1.20 V),
+ss (1.08 V) and ff (1.32 V), from `make tracking` with the signal path extracted.
 
-![R(M6d) n gm6 and phase margin over temperature](doc/img/rz_tracking.png)
+![Nulling branches against n gm6, and phase margin, over temperature](doc/img/rz_tracking.png)
 
 The ramp bench ramps vdd from 0 to the corner's supply in 10 us with pd high and the sequencer in
 transistors, releases pd, pulses it high for 100 ns half a microsecond into the count and releases
@@ -176,9 +184,11 @@ clamp fully on, against 0.75 to 10.9 mV before the gain switches were added. The
 holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and then steps back to
 12 uA. Out is within 1 % of its final value 0.09 to 0.21 us after the step back.
 
-In sleep the pd bench draws 1.74 uA at fast_1p32V_125C with the routed sequencer, and the same
-with the gain pin high, which leaves 0.26 uA of the 2 uA row. Before the second gain it drew
-1.62 uA. A run of the routed sequencer alone at that corner, with the clock running, drew 1.18 uA,
+The pd bench releases the macro, runs a burst at full scale (25 uA, or 6.25 uA with the gain pin
+high) for 1.2 us with reference, bias and input on, and then holds it asleep for 10 us with all
+three off, so that a node that only leaks down after a burst is seen at the end. In sleep it draws
+1.72 uA at fast_1p32V_125C with the routed sequencer, and 1.72 uA with the gain pin high, which
+leaves 0.28 uA of the 2 uA row. Before the second gain it drew 1.62 uA. A run of the routed sequencer alone at that corner, with the clock running, drew 1.18 uA,
 0.10 uA more than the sequencer without the gain path. The rest is the analog blocks, whose sleep
 leakage was traced, before the second gain, in a schematic run with the device currents printed:
 M7, the 224 um PMOS source of the second stage, leaks 0.19 uA with its gate at vdd, the bias
@@ -204,18 +214,19 @@ with fast transistors and slow passives at 1.32 V and -40 C. The typical-corner 
 offset_nominal_typical (+-0.3 mV), which the crossings hold at every corner, is missed at 7 of
 the 10, by up to -0.64 mV; offset_nominal (+-1 mV) holds at all of them.
 
-Every row of `signoff/lectia.toml` is met and its five planted faults are caught, and
-`signoff run signoff/lectia_ota.toml` ends SIGNOFF PASS with its layout fault caught. The faults
-are given in the following table.
+Every row of `signoff/lectia.toml` is met and its five planted faults are caught, and the
+configurations of the three drawn blocks end SIGNOFF PASS, each with its own row, and two of them
+with a planted layout fault caught. The faults are given in the following table.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
-| m6d_gate_from_replica_mid | M6d's gate from the middle of the replica stack | phase_margin, -26.1 deg at slow_1p08V_m40C |
-| bias_unit_width_slip | a PMOS bias unit ten times too narrow | model_duty_average, 19.1 to 24.4 uA |
+| m6d_gate_from_replica_mid | every nulling gate (M6d1's, and M6d2's and Mt's through their switches) from the middle of the replica stack | phase_margin, -24.3 deg at slow_1p08V_m40C |
+| bias_unit_width_slip | a PMOS bias unit ten times too narrow | model_duty_average (duty command), 19.1 to 24.4 uA |
 | seq_count_clear_on_gated_clock | the count cleared by pd on the gated clock | logic_bench, 36 failures |
 | seq_select_on_clear_edge | the select loaded on the edge that clears ready | logic_bench, 33 failures |
-| sense_switch_on_force_side | the base gain's sense switch taken from the pin iin | transimpedance_error_margin, +0.47 % at slow_1p08V_m40C |
+| sense_switch_on_force_side | the OTA's inverting input wired to the pin iin instead of inn, so the loop senses on the force side | transimpedance_error_margin, +0.47 % at slow_1p08V_m40C |
 | layout_mim_top_via_missing | the TopVia1 of Cc2's top plate left out | LVS of `signoff/lectia_ota.toml` |
+| layout_feedback_link_on_metal1 | the link from R80b to R80c, which passes R20's pad, drawn on Metal1 | LVS of `signoff/lectia_feedback.toml` |
 
 ## 4 Layout
 
@@ -333,30 +344,39 @@ sets. The 1 pF line and the 2 pF load stay outside. `model/lectia_model.sp` puts
 RTL sequencer behind the ports of `lectia`, with the select on the sequencer's g80.
 
 The model bench (`meas/model.py`, a command bench of `signoff/lectia.toml`) fits every parameter
-at each corner from the transistor blocks, the core extracted. Each network's R and C come from an
-ac run of the feedback block alone, driven at that network's own end. A0, p1, p2 and the zero are
-fitted to the OTA's gain in place, out/(vref - inn), in the closed-loop ac deck at 1 and 24 uA at
-the base gain and at 0.25, 3.1 and 6 uA at the second gain, from 1 kHz to 20 MHz, and the input
-capacitance to the same runs. A transient through sleep, release and a 0.8 us burst, with the
-routed sequencer, gives the sleep and active currents, and the wake constant and vlin are fitted
-to the output's rise. The bench writes the model card into its run folder, simulates the model in
-the same closed-loop ac and wake decks, and prints the bandwidth error against the transistors at
-both gains with every parameter. It also runs the model through a telemetry period of 1 ms with
-one 10 us burst at 25 uA, a duty of 1 %, and prints that average supply current.
+at each corner from the transistor blocks, the signal path extracted. Each network's R and C come
+from an ac run of the feedback block alone, driven at that network's own end. A0, p1, p2 and the
+zero are fitted to the OTA's gain in place, out/(vref - inn), in the closed-loop ac deck at 1 and
+24 uA at the base gain and at 0.25, 3.1 and 6 uA at the second gain, from 1 kHz to 20 MHz, and the
+input capacitance to the same runs. A transient of the analog blocks through sleep, release and a
+0.8 us burst, with the sequencer under d_cosim, gives the analog sleep and active currents, and a
+deck of the routed sequencer alone, clocked through the same windows, gives the logic's. The wake
+constant and vlin are fitted to the output's rise, by the time average of the output's miss. The
+bench writes the model card into its run folder, simulates the model in the same closed-loop ac
+and wake decks, and prints the bandwidth error against the transistors at both gains with every
+parameter.
 
-The model's figures are given in the following table (model bench, core extracted).
+The duty command (`meas/duty.py`) runs only the two current decks and the model through a
+telemetry period of 1 ms with one 10 us burst at 25 uA, a duty of 1 %, with the measured sleep and
+active currents on the model's card and its other parameters at their defaults, since they reach
+the supply current only through the output current, which is the input current. It prints that
+average supply current, which the row model_duty_average judges, in 45 to 70 s a corner. Its
+figure lies within 0.06 % of the model bench's own duty run with the whole fitted card.
+
+The model's figures are given in the following table (model bench and duty command, signal path
+extracted).
 
 | Corner | bw error, 20 kOhm | bw error, 80 kOhm | bw 80 kOhm, transistors / model | 1 % duty average |
 |--------|-------------------|-------------------|---------------------------------|------------------|
-| typ_1p20V_27C | -0.80 % | -0.77 % | 5.914 / 5.869 MHz | 3.22 uA |
-| slow_1p08V_m40C | -0.55 % | -0.28 % | 4.602 / 4.589 MHz | 2.95 uA |
-| slow_1p08V_125C | -1.10 % | -0.69 % | 4.770 / 4.737 MHz | 3.16 uA |
-| fast_1p32V_125C | -0.98 % | -0.97 % | 7.710 / 7.635 MHz | 5.14 uA |
-| fast_1p32V_m40C | -0.82 % | -0.98 % | 7.485 / 7.412 MHz | 3.50 uA |
+| typ_1p20V_27C | -0.74 % | +0.34 % | 5.784 / 5.803 MHz | 3.22 uA |
+| slow_1p08V_m40C | -0.53 % | +0.72 % | 4.527 / 4.560 MHz | 2.95 uA |
+| slow_1p08V_125C | -1.07 % | +0.24 % | 4.669 / 4.680 MHz | 3.16 uA |
+| fast_1p32V_125C | -1.00 % | -0.11 % | 7.508 / 7.500 MHz | 5.13 uA |
+| fast_1p32V_m40C | -0.74 % | +0.32 % | 7.305 / 7.328 MHz | 3.50 uA |
 
-The fitted card at typ_1p20V_27C gives A0 61.1 dB, p1 18.9 kHz, p2 96.7 MHz and a zero at
--81.9 MHz (right half-plane) at the base gain, and A0 66.8 dB, p1 22.3 kHz, p2 54.2 MHz and a zero
-at -254 MHz at the second gain, with 20.000 kOhm and 1.503 pF, and 80.001 kOhm and 0.440 pF.
+The fitted card at typ_1p20V_27C gives A0 61.1 dB, p1 18.9 kHz, p2 92.6 MHz and a zero at
+-83.1 MHz (right half-plane) at the base gain, and A0 66.8 dB, p1 22.3 kHz, p2 58.6 MHz and a zero
+at -334 MHz at the second gain, with 20.000 kOhm and 1.506 pF, and 80.001 kOhm and 0.441 pF.
 
 The burst-duty average is held under 13.98 uA at every corner by the row model_duty_average,
 which is what 2 uA asleep and 1.2 mA awake give at 1 % duty. The fitted cards are kept in
@@ -373,11 +393,11 @@ commands below install what they need on a fresh machine.
 
 | Command | What it does |
 |---------|--------------|
-| `make burst` | builds the sequencer, the model and the core's layout, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
-| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer, the core's layout and the bench includes drawn from them (M6's twin and the select preset), measures LU.b and the wide-metal spacing on the core and runs the project's own tests |
-| `make layout` | draws lectia_ota into `build/layout/lectia_ota.gds` |
-| `make layout-plot` | redraws `doc/img/lectia_ota_layout.png` from the GDS |
-| `make tracking` | runs the dc and loop benches from -40 to 125 C at tt, ss and ff and redraws `doc/img/rz_tracking.png` (about a minute on 8 cores) |
+| `make burst` | builds the sequencer, the model and the drawn blocks' layouts, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
+| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer, the drawn blocks' layouts and the bench includes drawn from them (the twins of M6 and of the Miller halves, the select preset and the feedback block's renamed copy), measures LU.b and the wide-metal spacing on every drawn block and runs the project's own tests |
+| `make layout` | draws lectia_ota, lectia_feedback and lectia_gainsw into `build/layout/` |
+| `make layout-plot` | redraws the drawn blocks' plots in `doc/img/` from their GDS files |
+| `make tracking` | runs the dc and loop benches from -40 to 125 C at tt, ss and ff and redraws `doc/img/rz_tracking.png` with both nulling branches (about two minutes on 8 cores) |
 | `make crossings` | runs the dc, ac, loop, wake and pd benches, each at both gains where it has second-gain rows, at the ten crossing corners and writes `doc/crossings.rst`, failures included (about 50 minutes on 2 cores, outside CI; `CROSSING_BENCHES="dc ac loop offset wake"` takes 10 minutes) |
 | `make model` | compiles `model/lectia.va` with OpenVAF into `build/model/lectia.osdi` |
 | `make model-params` | copies the model cards that the model bench fitted in the last sign-off run into `model/params/` |
