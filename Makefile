@@ -85,15 +85,16 @@ layout-plot: layout
 # ---------------------------------------------------------------- main job
 
 # signoff/lectia.toml loads the model in every deck, and the burst deck loads the
-# sequencer's cosim image and the drawn core, so all three are built first.
+# sequencer's cosim image and the drawn blocks, so all of them are built first.
 burst: deps seq model layout
-	signoff extract signoff/lectia.toml lectia_ota
+	signoff extract signoff/lectia.toml $(DRAWN)
 	signoff sim signoff/lectia.toml burst --corner $(CORNER)
 	$(PYTHON) doc/plot_burst.py $(BURST) build/burst/burst.png
 
-# R(M6d) n gm6 and phase margin over temperature at tt, ss and ff, extracted core
+# both nulling branches against n gm6 and the phase margin over temperature at tt, ss and ff,
+# signal path extracted
 tracking: deps seq model bench-inputs layout
-	signoff extract signoff/lectia.toml lectia_ota
+	signoff extract signoff/lectia.toml $(DRAWN)
 	$(PYTHON) doc/plot_tracking.py signoff/lectia.toml doc/img/rz_tracking.png
 
 # ---------------------------------------------------------------- datasheet

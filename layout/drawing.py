@@ -287,3 +287,23 @@ def write(library, out, top):
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     print(f"{out}: {top}")
+
+
+def script(argv, top, read_cell, check_floorplan, build):
+    """A block's layout script: its cell read and checked against the floorplan, drawn, and
+    written to the path given or to build/layout; nothing is written on an error."""
+    root = Path(__file__).resolve().parents[1]
+    schematic = root / "cells" / f"{top}.sp"
+    out = Path(argv[1]) if len(argv) > 1 else root / "build" / "layout" / f"{top}.gds"
+    try:
+        source = str(schematic.relative_to(root))
+        cell = check_floorplan(read_cell(schematic.read_text(), source), source)
+        kit = Kit()
+        library = build(kit, cell)
+        for pcell in kit.cells.values():
+            library.add(pcell)
+    except (LayoutError, OSError) as error:
+        print(f"{top}.py: {error}", file=sys.stderr)
+        return 1
+    write(library, out, top)
+    return 0

@@ -9,12 +9,10 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import (CUT, METAL1, METAL2, METAL5, TOP_WIDTH, TOPMETAL1, VIA1,  # noqa: E402
-                     Drawing, Kit, LayoutError, boxes, um, write)
+                     Drawing, LayoutError, boxes, um)
 import drawing  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 TOP = "lectia_feedback"
-SCHEMATIC = ROOT / "cells" / f"{TOP}.sp"
 
 OUT, SUBSTRATE = "out", "vss"
 PSD = (14, 0)
@@ -294,22 +292,11 @@ def build(kit, schematic):
     if missing:
         raise LayoutError(f"no label for the port {', '.join(missing)}")
 
-    for cell in kit.cells.values():
-        library.add(cell)
     return library
 
 
 def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build/layout/lectia_feedback.gds"
-    try:
-        source = str(SCHEMATIC.relative_to(ROOT))
-        schematic = check_floorplan(read_cell(SCHEMATIC.read_text(), source), source)
-        library = build(Kit(), schematic)
-    except (LayoutError, OSError) as error:
-        print(f"lectia_feedback.py: {error}", file=sys.stderr)
-        return 1
-    write(library, out, TOP)
-    return 0
+    return drawing.script(argv, TOP, read_cell, check_floorplan, build)
 
 
 if __name__ == "__main__":

@@ -10,12 +10,10 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, MOS_MODELS, VIA1,  # noqa: E402
-                     Drawing, Kit, LayoutError, boxes, largest, snap, um, unique, write)
+                     Drawing, Kit, LayoutError, boxes, largest, snap, um, unique)
 import drawing  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 TOP = "lectia_gainsw"
-SCHEMATIC = ROOT / "cells" / f"{TOP}.sp"
 
 
 def read_cell(text, source="schematic"):
@@ -303,22 +301,11 @@ def build(kit, schematic):
             y, left = placed[0]
             draw.label(METAL2, net, left + WIRE / 2, y)
 
-    for cell in kit.cells.values():
-        library.add(cell)
     return library
 
 
 def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build/layout/lectia_gainsw.gds"
-    try:
-        source = str(SCHEMATIC.relative_to(ROOT))
-        schematic = check_floorplan(read_cell(SCHEMATIC.read_text(), source), source)
-        library = build(Kit(), schematic)
-    except (LayoutError, OSError) as error:
-        print(f"lectia_gainsw.py: {error}", file=sys.stderr)
-        return 1
-    write(library, out, TOP)
-    return 0
+    return drawing.script(argv, TOP, read_cell, check_floorplan, build)
 
 
 if __name__ == "__main__":

@@ -10,12 +10,10 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5,  # noqa: E402
                      MOS_MODELS, NWELL, TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4,
-                     Drawing, Kit, LayoutError, boxes, snap, um, unique, write)
+                     Drawing, LayoutError, boxes, snap, um, unique)
 import drawing  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 TOP = "lectia_ota"
-SCHEMATIC = ROOT / "cells" / f"{TOP}.sp"
 
 
 def read_cell(text, source="schematic"):
@@ -327,22 +325,11 @@ def build(kit, schematic):
         ty, x = placed[0]
         draw.label(METAL2, net, x, ty)
 
-    for cell in kit.cells.values():
-        library.add(cell)
     return library
 
 
 def main(argv):
-    out = Path(argv[1]) if len(argv) > 1 else ROOT / "build/layout/lectia_ota.gds"
-    try:
-        source = str(SCHEMATIC.relative_to(ROOT))
-        schematic = check_floorplan(read_cell(SCHEMATIC.read_text(), source), source)
-        library = build(Kit(), schematic)
-    except (LayoutError, OSError) as error:
-        print(f"lectia_ota.py: {error}", file=sys.stderr)
-        return 1
-    write(library, out, TOP)
-    return 0
+    return drawing.script(argv, TOP, read_cell, check_floorplan, build)
 
 
 if __name__ == "__main__":

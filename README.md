@@ -408,13 +408,20 @@ commands below install what they need on a fresh machine.
 | `make flow-netlist` | types the routed netlist as kit cells into `build/flow/lectia_seq_routed.sp` for the pd and iq benches |
 | `make datasheet` | redraws the datasheet's curves and renews its tables from the last `signoff run signoff/lectia.toml` |
 
-`.ci/run` runs `make burst` and `make test`, then `signoff run` on every configuration in `signoff/`, side by side,
-(`lectia.toml` of kind models, `lectia_ota.toml` of kind analog for the drawn core), and prints the
-pending list `signoff/pending`, which is empty. It took 43 minutes on 8 cores in a fresh clone,
-over the 25 minutes aimed at once the second gain is in. The spec rows took 29 minutes, led by
-the gain bench and the ramp bench (each 5 to 10 minutes a corner on a loaded machine) and pd at
-both gains, and the faults 13 minutes, almost all of it the bias-unit fault, which reruns the model
-bench at the five corners one after another.
+`.ci/run` runs `make burst` and `make test`, then `signoff run` on every configuration in
+`signoff/` side by side (`lectia.toml` of kind models, and `lectia_ota.toml`, `lectia_feedback.toml`
+and `lectia_gainsw.toml` of kind analog for the drawn blocks), and prints the pending list
+`signoff/pending`, which is empty. It prints the time of each phase, and signoff prints each
+check's. The phases of the last run in a fresh clone on 8 cores are given in the following table.
+
+{ci_table}
+
+The rows spend {ci_rows_cpu} CPU-minutes, led by pd (ten runs of about 3.5 minutes, five of them
+with the gain pin high), ramp (five runs of about 5.3 minutes, whose supply ramp, pulse and second
+release are all read) and gain (five runs of about 3.5 minutes). signoff starts the runs in the
+order of the rows, the locked file's first, so the ramp and gain rows are listed first among the
+project's own. The faults run side by side, each with its corners one after another, and the
+bias-unit fault's duty command (45 to 70 s a corner) sets that phase.
 
 ## 8 Layout of the repository
 
