@@ -65,9 +65,11 @@ xmch  nz2  g80  out  vss  sg13_lv_nmos w=2u   l=0.13u ng=1 as=0.68p ad=0.68p ps=
 
 * The replica sets R n gm6 for M6 near its zero-load current, and the ratio falls about 1.4 %
 * for each % that the output current takes from M6. At mid-scale M6 carries 187.5 uA at the base
-* gain and 197 uA at the second, so Cc1's branch reads 6 % higher there. Mt adds 6 % of M6d1 at
-* the second gain only, its gate switched like M6d2's; in sleep g20 is high and holds it at vss.
-xmt   nz   gzt  n1   vss  sg13_lv_nmos w=2.2u  l=0.5u ng=1  as=0.75p ad=0.75p ps=5.08u pd=5.08u
+* gain and 197 uA at the second, so Cc1's branch reads 6 % higher there. Mt adds 7.4 % of M6d1
+* at the second gain only, its gate switched like M6d2's; in sleep g20 is high and holds it at
+* vss. 7.4 % centres the second gain's ratio between the crossings ff_wcs_1p08V_125C and
+* ss_bcs_1p32V_m40C, which 6 % left 0.9 % over its bound.
+xmt   nz   gzt  n1   vss  sg13_lv_nmos w=2.7u  l=0.5u ng=1  as=0.92p ad=0.92p ps=6.08u pd=6.08u
 xmtp  gzt  g20  rtop vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmtn  gzt  g20  vss  vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 

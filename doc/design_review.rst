@@ -275,7 +275,7 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        switch stands in either branch's zero.
      - dc bench, a test current into each branch's node (rz_tracking, rz_tracking_cc2,
        rz_tracking_high_gain), and the loop bench at every corner
-     - run: 0.922 to 1.054 (Cc1) and 0.925 to 1.059 (Cc2) at the base gain, 0.929 to 1.066 at
+     - run: 0.922 to 1.054 (Cc1) and 0.925 to 1.059 (Cc2) at the base gain, 0.917 to 1.052 at
        the second; phase margin 60.0 and 58.7 deg at fast_1p32V_125C
    * - 28
      - With M6d2's gate switched by the select alone, its PMOS stays on in sleep (the select is
@@ -300,7 +300,7 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        both gains. The gap comes from the operating point. The replica sets R for M6 near its
        zero-load current, and at mid-scale M6 carries 187.5 uA at the base gain and 197 uA at the
        second, which raises gm6 by 2.8 % and node 1 by about 2.5 mV, 3.8 % of M6d's overdrive. No
-       single width held both gains at every corner (0.916 to 1.132), so Mt, 6 % of M6d1, joins
+       single width held both gains at every corner (0.916 to 1.132), so Mt, 7.4 % of M6d1, joins
        Cc1's branch at the second gain, its gate switched as M6d2's is (design notes, section 1.20).
      - dc bench, rows rz_tracking, rz_tracking_cc2 and rz_tracking_high_gain; ``make tracking``
      - run: as finding 27, every corner at both gains

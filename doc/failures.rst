@@ -237,7 +237,7 @@ the ratio rises about 1.4 % for each % of M6's current. No single width put both
 0.9 to 1.1 at every corner (0.916 to 1.132). The widths now follow the capacitor shares (36.4 and
 46.0 um), and Mt, 2.2 um or 6 % of M6d1, joins Cc1's branch at the second gain only, with its gate
 switched from the replica top as M6d2's is. The ratios now read 0.922 to 1.059 at the base gain
-and 0.929 to 1.066 at the second gain over the five corners.
+and 0.929 to 1.066 at the second gain over the five corners (section 1.24 widened Mt since).
 
 1.21 A slip the gain switch layout cannot draw
 ----------------------------------------------
@@ -270,3 +270,13 @@ slow_1p08V_m40C with the gain pin high the run stopped on a too-small timestep 0
 release, in the burst. A limit of 10 or 20 ns gave no fewer iterations than 5 ns, since the
 clock's edges set the step through most of the sleep. The bench is back at 1 ns, and runs with
 KLU, which took 23 % off each run with the same figures.
+
+1.24 The second gain's tracking at a crossing corner
+----------------------------------------------------
+
+With Mt at 2.2 um the crossing run read n gm6 R1 C1 / Cc at the second gain at 1.109 with slow
+transistors and fast passives at 1.32 V and -40 C, against 0.914 with fast transistors and slow
+passives at 1.08 V and 125 C, so the spread just fitted inside 0.9 to 1.1 but sat high. Mt was
+widened to 2.7 um (7.4 % of M6d1), which takes about 1.2 % off every second-gain ratio and none
+off the base gain's. The crossings now read 0.902 to 1.094 at the second gain, and the five
+corners 0.917 to 1.052.

@@ -24,7 +24,7 @@ selected end at vref and no switch's resistance enters the gain. No switch stand
 and its load. At the second gain the 80 kOhm loop's feedback factor is about 0.22 against 0.53, so
 Cc2 is taken out and the OTA's gain-bandwidth rises 2.3 times. Cc2 leaves by M6d2's gate alone,
 which a PMOS joins to the replica top at the base gain and an NMOS holds at vss at the second gain
-and in sleep, so no switch stands in either branch's zero. A small nulling device (Mt, 6 % of
+and in sleep, so no switch stands in either branch's zero. A small nulling device (Mt, 7.4 % of
 M6d1) joins Cc1's branch at the second gain, where M6 runs nearer the replica's current.
 
 ## 1 Block diagram
@@ -165,7 +165,7 @@ probe. At typ_1p20V_27C M6d1 reads 615.8 Ohm and M6d2 489.9 Ohm against 1/(n gm6
 with Cc1's share 0.442, so n gm6 R_i C_i / Cc reads 1.036 and 1.040. The twins are written from
 the cell's own lines by `sim/bench_inputs.py`, so a resize reaches them. At the second gain M6
 carries 197 uA at mid-scale against 187.5 uA at the base gain, which would put Cc1's branch 6 %
-higher, so Mt joins it there and it reads 1.054. At 25 uA the output reaches 0.80 V at
+higher, so Mt joins it there and it reads 1.040. At 25 uA the output reaches 0.80 V at
 typ_1p20V_27C and 0.86 V at slow_1p08V_125C. In the noise bench the feedback block's own share,
 summed over its resistors, is 0.91 pA/rtHz of the 1.76 pA/rtHz total.
 
@@ -204,15 +204,18 @@ more than 50 mV from both rails, held by leakage alone.
 The crossing corners (slow transistors with fast passives and the reverse, at both ends of supply
 and temperature, fast transistors at 1.08 V and 125 C, slow ones at 1.32 V and -40 C) are run by
 `make crossings` outside CI, and their figures stand in `doc/crossings.rst`. The last run took
-the dc, ac, loop, offset and wake benches at both gains to every crossing corner; the pd bench was
-left out of it, since its ten runs a corner would take about 40 minutes more. Every limit of the
-specification and every second-gain row is met there. The closest are a phase margin of 59.8 deg
-and a slope error of -0.147 % with fast transistors and slow passives at 1.08 V and 125 C, R(M6d)
-n gm6 of 0.905 with fast transistors at 1.08 V and 125 C, and at the second gain a phase margin of
-56.2 deg with slow transistors and fast passives at 1.08 V and 125 C and a bandwidth of 4.53 MHz
-with fast transistors and slow passives at 1.32 V and -40 C. The typical-corner row
-offset_nominal_typical (+-0.3 mV), which the crossings hold at every corner, is missed at 7 of
-the 10, by up to -0.64 mV; offset_nominal (+-1 mV) holds at all of them.
+the dc, ac, loop, offset and wake benches at both gains to every crossing corner with the signal
+path extracted; the pd bench was left out of it, since its ten runs a corner would take about
+35 CPU-minutes more. Every limit of the specification and every second-gain row is met there. A
+first run read the second gain's tracking at 1.109 with slow transistors and fast passives at
+1.32 V and -40 C, and Mt was widened from 2.2 to 2.7 um (design notes, section 1.24). The closest
+figures now are a slope error of -0.147 % with fast transistors and passives at 1.08 V and 125 C,
+tracking ratios of 0.904 (base gain) and 0.902 (second gain) with fast transistors and slow
+passives at 1.08 V and 125 C and 1.095 for Cc2's branch with slow transistors and fast passives at
+1.32 V and -40 C, and at the second gain a phase margin of 57.8 deg with slow transistors and fast
+passives at 1.08 V and 125 C and a bandwidth of 4.47 MHz with fast transistors and slow passives at
+1.32 V and -40 C. The typical-corner row offset_nominal_typical (+-0.3 mV) is missed at 7 of the
+10 crossings, by up to -0.61 mV; offset_nominal (+-1 mV) holds at all of them.
 
 Every row of `signoff/lectia.toml` is met and its five planted faults are caught, and the
 configurations of the three drawn blocks end SIGNOFF PASS, each with its own row, and two of them
