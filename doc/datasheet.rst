@@ -92,7 +92,7 @@ n gm6 R2 C2 / Cc, Cc2's branch, 12.5 uA           0.925   1.040   1.059         
 Systematic output offset                          -0.61   0.18    0.58    mV               -1 to 1
 Output offset, sigma of 30 mismatch samples       2.27    2.27    2.29    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
 Input noise current at 100 kHz (.noise estimate)          1.76            pA/rtHz          at most 2     typ_1p20V_27C
-Output within 1 % after release                   0.108   0.136   0.177   us               at most 1
+Output within 1 % after release                   0.107   0.136   0.177   us               at most 1
 ready after release                               1.065   1.065   1.065   us               at most 1.2
 ready after the output has settled                0.888   0.929   0.958   us               at least 0
 Burst error, whole circuit                        0.042   0.042   0.258   % of full scale  at most 1
@@ -233,9 +233,9 @@ wake constant and vlin are fitted to the output's rise after release. The fitted
 Corner           A0 (dB)  p1 (kHz)  p2 (MHz)  zero (MHz)  Rf (kOhm)  Cf (pF)  Cin (pF)  wake (ns)  vlin (mV)
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 typ_1p20V_27C    61.1     18.9      92.6      -83.1       20.000     1.506    0.397     2.46       157
-slow_1p08V_m40C  62.4     16.6      112.0     -85.1       21.788     1.655    0.401     3.23       152
-slow_1p08V_125C  56.2     22.5      90.0      -52.9       22.444     1.656    0.386     3.17       160
-fast_1p32V_125C  56.1     30.8      65.7      -78.3       18.369     1.357    0.392     1.85       146
+slow_1p08V_m40C  62.4     16.6      111.9     -85.1       21.788     1.655    0.401     3.23       152
+slow_1p08V_125C  56.2     22.5      89.9      -52.9       22.444     1.656    0.386     3.21       166
+fast_1p32V_125C  56.1     30.8      65.6      -78.3       18.369     1.357    0.392     1.85       146
 fast_1p32V_m40C  63.1     21.1      92.3      -128.9      17.834     1.356    0.411     1.67       145
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 
@@ -253,9 +253,9 @@ Corner           bw transistors (MHz)  bw model (MHz)  error (%)  settle transis
 ===============  ====================  ==============  =========  =======================  =================
 typ_1p20V_27C    6.328                 6.281           -0.74      0.113                    0.117
 slow_1p08V_m40C  5.090                 5.063           -0.53      0.073                    0.111
-slow_1p08V_125C  5.045                 4.991           -1.07      0.093                    0.142
+slow_1p08V_125C  5.045                 4.991           -1.07      0.093                    0.141
 fast_1p32V_125C  7.991                 7.911           -1.00      0.118                    0.114
-fast_1p32V_m40C  8.051                 7.991           -0.74      0.093                    0.097
+fast_1p32V_m40C  8.052                 7.992           -0.74      0.093                    0.097
 ===============  ====================  ==============  =========  =======================  =================
 
 .. end generated: agreement
@@ -330,7 +330,7 @@ DC transimpedance error, 0.25 to 6 uA, against R80  -0.067  -0.044  -0.035  %   
 -3 dB bandwidth, 1 pF line, 2 pF load               4.53    5.78    7.51    MHz              at least 4   extracted signal path
 Peaking                                             0.00    0.00    0.00    dB               at most 1    extracted signal path
 Phase margin of the TIA loop                        58.7    67.2    72.9    deg              at least 55  extracted signal path
-n gm6 R1 C1 / Cc, Cc1's branch, 3.1 uA              0.929   1.054   1.066                    0.9 to 1.1   extracted signal path
+n gm6 R1 C1 / Cc, Cc1's branch, 3.1 uA              0.917   1.040   1.052                    0.9 to 1.1   extracted signal path
 Systematic output offset                            -0.62   0.19    0.60    mV               -1 to 1      extracted signal path
 Input noise current at 100 kHz (.noise estimate)            0.59            pA/rtHz          at most 1    extracted signal path                                   typ_1p20V_27C
 Output within 1 % after release                     0.106   0.137   0.199   us               at most 1    extracted signal path
@@ -360,8 +360,8 @@ Change                  Corner           settle (us)  ready (us)  ready after se
 1: to 20 kOhm at 5 uA   slow_1p08V_m40C  0.198        0.866       0.668                    20.9
 1: to 20 kOhm at 5 uA   slow_1p08V_125C  0.196        0.866       0.670                    20.9
 1: to 20 kOhm at 5 uA   fast_1p32V_125C  0.164        0.865       0.702                    20.3
-1: to 20 kOhm at 5 uA   fast_1p32V_m40C  0.146        0.865       0.720                    20.2
-2: to 80 kOhm at 5 uA   typ_1p20V_27C    0.176        0.865       0.689                    20.3
+1: to 20 kOhm at 5 uA   fast_1p32V_m40C  0.146        0.865       0.719                    20.2
+2: to 80 kOhm at 5 uA   typ_1p20V_27C    0.176        0.865       0.690                    20.3
 2: to 80 kOhm at 5 uA   slow_1p08V_m40C  0.216        0.866       0.650                    20.6
 2: to 80 kOhm at 5 uA   slow_1p08V_125C  0.203        0.866       0.663                    20.6
 2: to 80 kOhm at 5 uA   fast_1p32V_125C  0.181        0.865       0.685                    20.2
@@ -392,6 +392,20 @@ every configuration in ``signoff/`` side by side: ``lectia.toml`` with every row
 specification, its addendum and the project's own over the five corners, and one configuration of
 kind analog for each drawn block. The transient benches run with ngspice's KLU solver, which gave
 the same figures as the sparse solver at their worst corners and took 23 % off the pd bench's
-runs. The phases of the run on the submitted design are listed in the following table.
+runs. The phases of the CI run on commit 2ba17f4, in a fresh clone on 8 cores, are listed in the
+following table.
 
-{ci_table}
+=====================================================  ===========  ====================
+Phase                                                  Time         Budget
+=====================================================  ===========  ====================
+Build and tests (753 tests)                            131 s        3 min
+Rows of lectia.toml (54 items, 118 CPU-minutes)        896 s        10 min, 70 CPU-min
+Faults of lectia.toml (5, side by side)                261 s        4 min
+The drawn blocks' configurations, longest of three     21 s         3 min
+Whole run                                              21 min 29 s  20 min
+=====================================================  ===========  ====================
+
+The whole run took 1.5 minutes more than its 20-minute budget, all of it in the rows: pd (ten
+runs, five with the gain pin high), ramp (five runs whose supply ramp, pulse and second release
+are all read) and gain (five runs) take 85 of the 118 CPU-minutes. No row, corner, sample count,
+level or load was eased to shorten them.

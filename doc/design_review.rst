@@ -318,9 +318,9 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
      - lectia_feedback's configuration (admittance_miss), and the ac and loop rows at both gains
        with all three blocks extracted
      - run: misses of 0.61 to 3.2 fF; a second copy of the body in the netlist gave 21.7 fF. With
-       the networks and switches drawn, the second gain reads 58.7 deg and 4.53 MHz against 58.6
+       the networks and switches drawn, the second gain read 58.7 deg and 4.53 MHz against 58.6
        deg and 4.58 MHz with them as schematics, and the base gain 60.0 deg and 5.05 MHz against
-       60.1 deg and 5.05 MHz
+       60.1 deg and 5.05 MHz (both with Mt at 2.2 um)
    * - 31
      - The faults phase took 10 minutes, five corners of a two-minute model command for the
        bias-unit fault, and the rows 14.6 minutes at 108 CPU-minutes, so CI did not fit in 20
@@ -331,7 +331,8 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        run with KLU, which gives the same figures, and the offset bench's operating point too. The
        ramp rows are listed first among the project's own.
      - CI's phase times in the README and the datasheet
-     - run: see the README, section 7
+     - run, not met: 21 min 29 s in a fresh clone (build 131 s, rows 896 s at 118 CPU-minutes,
+       faults 261 s), 1.5 minutes over the 20-minute budget, all of it in the rows
    * - 32
      - Lesser points: the planted fault on M6d's gate must move every nulling gate after the
        split, or Cc2's branch keeps the phase margin above 55 deg; R80's strips in series end

@@ -61,10 +61,10 @@ still rising at release would leave out short of its final value when ready rise
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/lectia.toml` on commit 7ea67c2, in which every
-bench simulates the signal path, lectia_ota, lectia_feedback and lectia_gainsw, drawn and extracted
-(capacitance only, the netlists that `signoff extract` writes) and the other blocks from their
-schematic netlists. The column Source says so row by row. The sequencer runs under d_cosim in the
+The figures below come from `signoff run signoff/lectia.toml` in the CI run on commit 2ba17f4, in
+which every bench simulates the signal path, lectia_ota, lectia_feedback and lectia_gainsw, drawn
+and extracted (capacitance only, the netlists that `signoff extract` writes) and the other blocks
+from their schematic netlists. The column Source says so row by row. The sequencer runs under d_cosim in the
 wake and burst benches and the model and duty commands' decks of the analog blocks, as its routed
 netlist in the kit's standard cells in transistors in the iq, pd and gain benches and the duty
 command's logic deck, and as its synthesised netlist in the dc, ac, noise, offset, overload and
@@ -136,7 +136,7 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 | transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted signal path |
 | rz_tracking | 0.9 to 1.1 | 1.036 | 0.922, fast_1p32V_125C; 1.054, fast_1p32V_m40C | dc | extracted signal path |
 | rz_tracking_cc2 | 0.9 to 1.1 | 1.040 | 0.925, fast_1p32V_125C; 1.059, fast_1p32V_m40C | dc | extracted signal path |
-| rz_tracking_high_gain | 0.9 to 1.1 | 1.054 | 0.929, fast_1p32V_125C; 1.066, fast_1p32V_m40C | dc, 3.1 uA | extracted signal path |
+| rz_tracking_high_gain | 0.9 to 1.1 | 1.040 | 0.917, fast_1p32V_125C; 1.052, fast_1p32V_m40C | dc, 3.1 uA | extracted signal path |
 | offset_nominal | within +-1 mV | +0.18 mV | -0.61 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted signal path |
 | offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted signal path |
 | phase_margin_mismatch | at least 55 deg | | 59.8 deg, fast_1p32V_125C, 10 samples | loop | extracted signal path |
@@ -371,20 +371,22 @@ extracted).
 
 | Corner | bw error, 20 kOhm | bw error, 80 kOhm | bw 80 kOhm, transistors / model | 1 % duty average |
 |--------|-------------------|-------------------|---------------------------------|------------------|
-| typ_1p20V_27C | -0.74 % | +0.34 % | 5.784 / 5.803 MHz | 3.22 uA |
-| slow_1p08V_m40C | -0.53 % | +0.72 % | 4.527 / 4.560 MHz | 2.95 uA |
-| slow_1p08V_125C | -1.07 % | +0.24 % | 4.669 / 4.680 MHz | 3.16 uA |
-| fast_1p32V_125C | -1.00 % | -0.11 % | 7.508 / 7.500 MHz | 5.13 uA |
-| fast_1p32V_m40C | -0.74 % | +0.32 % | 7.305 / 7.328 MHz | 3.50 uA |
+| typ_1p20V_27C | -0.74 % | +0.34 % | 5.785 / 5.805 MHz | 3.22 uA |
+| slow_1p08V_m40C | -0.53 % | +0.72 % | 4.528 / 4.561 MHz | 2.95 uA |
+| slow_1p08V_125C | -1.07 % | +0.24 % | 4.670 / 4.681 MHz | 3.16 uA |
+| fast_1p32V_125C | -1.00 % | -0.11 % | 7.511 / 7.502 MHz | 5.13 uA |
+| fast_1p32V_m40C | -0.74 % | +0.32 % | 7.306 / 7.330 MHz | 3.50 uA |
 
 The fitted card at typ_1p20V_27C gives A0 61.1 dB, p1 18.9 kHz, p2 92.6 MHz and a zero at
--83.1 MHz (right half-plane) at the base gain, and A0 66.8 dB, p1 22.3 kHz, p2 58.6 MHz and a zero
-at -334 MHz at the second gain, with 20.000 kOhm and 1.506 pF, and 80.001 kOhm and 0.441 pF.
+-83.1 MHz (right half-plane) at the base gain, and A0 66.8 dB, p1 22.3 kHz, p2 58.5 MHz and a zero
+at -331 MHz at the second gain, with 20.000 kOhm and 1.506 pF, and 80.001 kOhm and 0.441 pF.
 
 The burst-duty average is held under 13.98 uA at every corner by the row model_duty_average,
 which is what 2 uA asleep and 1.2 mA awake give at 1 % duty. The fitted cards are kept in
-`model/params/`, one a corner, copied from a sign-off run by `make model-params`. The logic bench
-uses the typical corner's card. `make model-records` runs the linearity sweep (0 to 25 uA in
+`model/params/`, one a corner, copied from a sign-off run by `make model-params`; the cards in
+the tree come from the run on commit 7ea67c2, before Mt was widened, which moved the second gain's
+fitted p2 and zero by under 1 % and left the base gain's as they were. The logic bench uses the
+typical corner's card. `make model-records` runs the linearity sweep (0 to 25 uA in
 0.1 uA steps at the base gain and 0 to 6.25 uA in 0.025 uA steps at the second) and 100 periods of the burst-duty run on the model at every corner, outside CI, and
 writes `doc/model_records.rst`, failures included.
 
@@ -415,12 +417,20 @@ commands below install what they need on a fresh machine.
 `signoff/` side by side (`lectia.toml` of kind models, and `lectia_ota.toml`, `lectia_feedback.toml`
 and `lectia_gainsw.toml` of kind analog for the drawn blocks), and prints the pending list
 `signoff/pending`, which is empty. It prints the time of each phase, and signoff prints each
-check's. The phases of the last run in a fresh clone on 8 cores are given in the following table.
+check's. The phases of the CI run on commit 2ba17f4, in a fresh clone on 8 cores, are given in the
+following table.
 
-{ci_table}
+| Phase | Time | Budget (plan, section 6) |
+|-------|------|--------------------------|
+| Build and tests (`make burst`, `make test`, 753 tests) | 131 s | 3 min |
+| Rows of `lectia.toml` (54 items, 118 CPU-minutes on 8 cores) | 896 s | 10 min, 70 CPU-minutes |
+| Faults of `lectia.toml` (5, side by side) | 261 s | 4 min |
+| `lectia_ota.toml`, `lectia_feedback.toml`, `lectia_gainsw.toml` (DRC, LVS, extraction, own rows, faults), side by side with the rows | 21 s, 17 s, 16 s | 3 min |
+| Whole run of `.ci/run` | 21 min 29 s | 20 min |
 
-The rows spend {ci_rows_cpu} CPU-minutes, led by pd (ten runs of about 3.5 minutes, five of them
-with the gain pin high), ramp (five runs of about 5.3 minutes, whose supply ramp, pulse and second
+The run took 1.5 minutes more than the plan's 20, all of it in the rows; the build, the faults
+and the drawn blocks are inside their budgets. The rows spend 118 CPU-minutes against the 70
+budgeted, led by pd (ten runs of about 3.5 minutes, five of them with the gain pin high), ramp (five runs of about 5.3 minutes, whose supply ramp, pulse and second
 release are all read) and gain (five runs of about 3.5 minutes). signoff starts the runs in the
 order of the rows, the locked file's first, so the ramp and gain rows are listed first among the
 project's own. The faults run side by side, each with its corners one after another, and the
