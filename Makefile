@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CORNER  ?= typ_1p20V_27C
 BURST    = build/signoff/lectia.sim.burst/spec/burst/$(CORNER)
 
-.PHONY: all burst test deps seq bench-inputs model model-params model-records datasheet sizing layout layout-rules layout-plot tracking clean
+.PHONY: all burst test deps seq bench-inputs model model-params model-records datasheet sizing layout macro straps lef layout-rules layout-plot tracking clean
 
 all: test
 
@@ -26,12 +26,14 @@ build/seq/lectia_seq.vvp build/seq/lectia_seq_gates.sp: rtl/lectia_seq.sv sim/sy
 # Twins of M6 and of the Miller halves for the dc bench, the select preset of the static benches
 # and a renamed copy of the feedback block for its own bench, from the cells and the sequencer's
 # gate netlist
-bench-inputs: build/bench/m6_twin.inc build/bench/select_preset.inc build/bench/lectia_feedback_schematic.inc
+BENCH_INPUTS = m6_twin.inc select_preset.inc select_preset_macro.inc lectia_feedback_schematic.inc
 
-build/bench/m6_twin.inc build/bench/select_preset.inc build/bench/lectia_feedback_schematic.inc &: \
-    sim/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp cells/lectia_feedback.sp
+bench-inputs: $(BENCH_INPUTS:%=build/bench/%)
+
+$(BENCH_INPUTS:%=build/bench/%) &: sim/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp \
+    cells/lectia_feedback.sp build/flow/lectia_seq_routed.sp
 	$(PYTHON) sim/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp \
-	    cells/lectia_feedback.sp build/bench
+	    cells/lectia_feedback.sp build/flow/lectia_seq_routed.sp build/bench
 
 # ---------------------------------------------------------------- model
 
@@ -46,11 +48,17 @@ build/model/lectia.osdi: model/lectia.va
 MODEL_CORNERS = typ_1p20V_27C slow_1p08V_m40C slow_1p08V_125C fast_1p32V_125C fast_1p32V_m40C
 MODEL_RUN    ?= build/signoff/lectia/spec/model
 
+# Each card names the run and the commit that it came from; the run must have
+# been made on that commit with no change to the circuit since.
+MODEL_COMMIT ?= $(shell git rev-parse --short HEAD)
+
 model-params:
+	@test -n "$(MODEL_COMMIT)" || { echo "model-params: no commit to name" >&2; exit 1; }
 	@for corner in $(MODEL_CORNERS); do \
 	    card=$(MODEL_RUN)/$$corner/model_parameters.inc; \
 	    test -f $$card || { echo "model-params: no fit for $$corner in $(MODEL_RUN)" >&2; exit 1; }; \
-	    cp $$card model/params/$$corner.inc; \
+	    { echo "* from $(MODEL_RUN) (signoff run signoff/lectia.toml) on commit $(MODEL_COMMIT)"; \
+	      cat $$card; } > model/params/$$corner.inc; \
 	done
 
 # Outside CI: linearity sweep and 100 ms burst-duty run on the model, recorded pass or fail
@@ -63,21 +71,54 @@ sizing: deps
 # ---------------------------------------------------------------- layout
 
 # Every drawn analog block is one script in layout/ that reads its sizes from its cell.
-DRAWN = lectia_ota lectia_gainsw lectia_feedback
+DRAWN = lectia_ota lectia_gainsw lectia_feedback lectia_bias lectia_kick lectia_pdctl lectia_clamp
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.py layout/drawing.py cells/%.sp | deps
+
 	$(PYTHON) layout/$*.py $@
 
-layout-rules: layout
-	@for cell in $(DRAWN); do \
+# The macro places the drawn blocks and the routed sequencer. Its straps'
+# capacitance, less the blocks' own, goes into the benches' copy of the top
+# level; the macro's cell itself holds instances only.
+macro: build/layout/lectia.gds
+
+build/layout/lectia.gds: layout/lectia.py layout/drawing.py cells/lectia.sp $(DRAWN:%=build/layout/%.gds) \
+    build/flow/flow.done build/flow/lectia_seq_routed.sp
+	$(PYTHON) layout/lectia.py $@
+
+straps: build/macro/lectia_wired.sp
+
+build/extracted/lectia.spice: build/layout/lectia.gds signoff/lectia_macro.toml
+	signoff extract signoff/lectia_macro.toml lectia
+
+build/macro/lectia_wired.sp: build/extracted/lectia.spice layout/straps.py $(DRAWN:%=build/layout/%.gds)
+	signoff extract signoff/lectia.toml $(DRAWN)
+	$(PYTHON) layout/straps.py build/extracted/lectia.spice cells/lectia.sp $@ \
+	    $(foreach cell,$(DRAWN),$(cell)=build/extracted/$(cell).spice)
+
+# ---------------------------------------------------------------- views
+# The macro's LEF comes from its GDS and its extraction's transistors, the
+# Liberty from the routed sequencer's timing (flow/views.mk), the stub is
+# rtl/lectia.v.
+
+lef: build/layout/lectia.lef
+
+build/layout/lectia.lef: build/layout/lectia.gds build/extracted/lectia.spice layout/lef.py
+	$(PYTHON) layout/lef.py build/layout/lectia.gds build/extracted/lectia.spice $@
+
+layout-rules: layout macro
+	@for cell in $(DRAWN) lectia; do \
 	    echo "layout-rules: $$cell"; \
 	    $(PYTHON) layout/rules.py build/layout/$$cell.gds $$cell || exit 1; \
 	done
 
-layout-plot: layout
-	@for cell in $(DRAWN); do \
+# the signal path's blocks and the whole macro, which shows the small blocks
+PLOTTED = lectia_ota lectia_gainsw lectia_feedback lectia
+
+layout-plot: layout macro
+	@for cell in $(PLOTTED); do \
 	    $(PYTHON) layout/plot_layout.py doc/img/$${cell}_layout.png \
 	        --gds build/layout/$$cell.gds --cell $$cell || exit 1; \
 	done
@@ -86,15 +127,13 @@ layout-plot: layout
 
 # signoff/lectia.toml loads the model in every deck, and the burst deck loads the
 # sequencer's cosim image and the drawn blocks, so all of them are built first.
-burst: deps seq model layout
-	signoff extract signoff/lectia.toml $(DRAWN)
+burst: deps seq model layout straps
 	signoff sim signoff/lectia.toml burst --corner $(CORNER)
 	$(PYTHON) doc/plot_burst.py $(BURST) build/burst/burst.png
 
 # both nulling branches against n gm6 and the phase margin over temperature at tt, ss and ff,
 # signal path extracted
-tracking: deps seq model bench-inputs layout
-	signoff extract signoff/lectia.toml $(DRAWN)
+tracking: deps seq model bench-inputs layout straps
 	$(PYTHON) doc/plot_tracking.py signoff/lectia.toml doc/img/rz_tracking.png
 
 # ---------------------------------------------------------------- datasheet
@@ -108,7 +147,7 @@ datasheet: deps
 
 # ---------------------------------------------------------------- tests
 
-test: deps seq model bench-inputs flow-netlist sizing layout-rules
+test: deps seq model bench-inputs flow-netlist sizing layout-rules straps views
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -127,9 +166,9 @@ CROSSING_OUT     = build/crossings
 CROSSING_CORNERS =
 CROSSING_LOGS    = $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(CROSSING_OUT)/$(bench)/%.log))
 
-.PHONY: crossings crossing-runs
+.PHONY: crossings crossing-runs coupling
 
-crossings: deps seq model bench-inputs flow-netlist layout
+crossings: deps seq model bench-inputs flow-netlist layout straps
 	rm -rf $(CROSSING_OUT)
 	signoff extract $(CROSSINGS) -j 2
 	$(MAKE) -j2 --no-print-directory crossing-runs \
@@ -149,7 +188,25 @@ $(CROSSING_OUT)/%.log:
 	mv $@.part $@; \
 	echo "crossings: $* exit $$status"
 
+# ---------------------------------------------------------------- coupling
+# Outside CI. The ac and loop benches at every corner with a capacitor from out
+# to the input line outside the macro, at both gains; the datasheet gives the
+# largest value that keeps every row.
+
+COUPLING     ?= 40f
+COUPLING_OUT  = build/coupling
+
+coupling: deps seq model bench-inputs flow-netlist layout straps
+	@mkdir -p $(COUPLING_OUT)
+	@for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/lectia.toml ac --corner $$corner --at c_out_iin=$(COUPLING) \
+	        --out $(COUPLING_OUT)/ac_$$corner -j 2 || exit 1; \
+	    signoff sim signoff/lectia.toml loop --corner $$corner --at c_out_iin=$(COUPLING) \
+	        --samples 0 --out $(COUPLING_OUT)/loop_$$corner -j 2 || exit 1; \
+	done 2>&1 | tee $(COUPLING_OUT)/coupling.log
+
 # ---------------------------------------------------------------- logic and flow
 
 include sim/logic.mk
 include flow/flow.mk
+include flow/views.mk

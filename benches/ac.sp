@@ -1,6 +1,6 @@
 * lectia closed-loop transimpedance response at the selected gain
 .param iin_prog=1u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/gain_static.inc
@@ -19,6 +19,9 @@ vpd    pd     0      0
 vclk   clk    0      0
 xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
 cload  out    0      2p
+* coupling from out to the input line outside the macro, none unless a sweep sets it
+.param c_out_iin=0
+cext   out    iin    {c_out_iin}
 
 .control
 set wr_singlescale

@@ -1,6 +1,6 @@
 * lectia whole circuit through a telemetry burst at the selected gain
 .param iin_prog=0 t_release=1u t_lead=0.5u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/sim/lectia_seq_cosim.sp
 .include $ROOT/benches/lectia_env.inc
 .include $ROOT/benches/switched_bias.inc

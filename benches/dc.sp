@@ -1,6 +1,6 @@
 * lectia dc transimpedance at the selected gain
 .param iin_prog=12u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/build/bench/m6_twin.inc
 .include $ROOT/benches/seq_nodeset.inc

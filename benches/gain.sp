@@ -1,6 +1,6 @@
 * lectia gain changes while awake, sequencer in transistors
 .param iin_prog=0 t_release=0.7u t_lead=0.5u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/flow/lectia_seq_routed.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/switched_bias.inc

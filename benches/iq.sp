@@ -1,6 +1,6 @@
 * lectia active supply current at 24 uA, sequencer in transistors
 .param iin_prog=24u t_release=0.2u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/flow/lectia_seq_routed.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc

@@ -6,6 +6,7 @@
 .include $ROOT/cells/lectia_feedback.sp
 .include $ROOT/cells/lectia_gainsw.sp
 .include $ROOT/cells/lectia_clamp.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
@@ -21,12 +22,12 @@ iinj   0      out    0
 xfb    out x20 x80 0                          lectia_feedback
 xsw    iin inn x20 x80 g20 g80 0              lectia_gainsw
 xclamp 0 out pdi                              lectia_clamp
-cw1    iin    0      20f
-cw2    out    0      20f
-cw5    inn    0      10f
-cw6    x20    0      10f
-cw7    x80    0      10f
+* the macro's straps from its extraction, clk, gain and ready held at vss
+xstraps vdd 0 pd 0 0 vref ibias iin out 0 pdi pdb vbp inn x20 x80 g20 g80 lectia_straps
 cload  out    0      2p
+* coupling from out to the input line outside the macro, none unless a sweep sets it
+.param c_out_iin=0
+cext   out    iin    {c_out_iin}
 
 * ---- the select as the sequencer's cells drive it, base gain first
 vsel   sel    0      0

@@ -1,6 +1,6 @@
 * lectia closed-loop response at both gains for the model fit and comparison
 .param iin_prog=1u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/model/lectia_model.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc

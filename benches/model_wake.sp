@@ -1,6 +1,6 @@
 * lectia sleep, wake-up and one short burst for the model fit
 .param iin_prog=0 t_release=0.8u t_lead=0.5u t_burst=0.8u t_tail=0.3u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/model/lectia_model.sp
 .include {sequencer}
 .include $ROOT/benches/switched_bias.inc

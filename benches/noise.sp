@@ -1,5 +1,5 @@
 * lectia input-referred noise current at the selected gain
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/gain_static.inc

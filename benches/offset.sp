@@ -1,5 +1,5 @@
 * lectia output offset at the selected gain, one mismatch sample
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/gain_static.inc

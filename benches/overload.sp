@@ -1,6 +1,6 @@
 * lectia recovery from a 50 uA input overload
 .param iin_prog=0 t_step=0.5u t_hold=2u t_edge=5n
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/seq_nodeset.inc
 .include $ROOT/benches/supplies.inc

@@ -1,6 +1,6 @@
 * lectia sleep current and held nodes after a burst, sequencer in transistors
 .param iin_prog=0 t_release=0.6u t_sleep=1.8u
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/flow/lectia_seq_routed.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/input_mirror.inc

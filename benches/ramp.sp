@@ -1,6 +1,6 @@
 * lectia supply ramp in sleep, release, and a pd pulse during the count
 .param iin_prog=12.5u t_ramp=10u t_release=10.7u t_lead=0.5u t_pulse=11.2u t_width=100n
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/build/seq/lectia_seq_gates.sp
 .include $ROOT/benches/switched_bias.inc
 .include $ROOT/benches/input_mirror.inc

@@ -1,6 +1,6 @@
 * lectia wake-up from sleep at the selected gain, released near zero and near full scale
 .param iin_prog=0
-.include $ROOT/cells/lectia.sp
+.include $ROOT/build/macro/lectia_wired.sp
 .include $ROOT/sim/lectia_seq_cosim.sp
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/input_mirror.inc

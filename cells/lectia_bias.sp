@@ -15,6 +15,4 @@ xmn1  vbp  nbm  vss  vss  sg13_lv_nmos w=4u  l=2u    ng=1 as=1.36p ad=1.36p ps=4
 xmp0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=11.2u l=0.7u ng=2 as=3.81p ad=2.13p ps=12.6u pd=0.76u
 xsw3  vbp  pdb  vdd  vdd  sg13_lv_pmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=1.68u pd=1.68u
 
-* ---- estimated wire loads
-cw1   vbp  vss  20f
 .ends lectia_bias

@@ -3,10 +3,14 @@
 * ------------------------------------------------------------------------
 .subckt lectia_kick vdd vss pdb vbp
 * ---- slow fall of the delay node
-* long NMOS discharges 0.4 pF in 20 to 70 ns after pdb rises; a longer pulse holds
-* vbp under its bias after it has arrived and delays the output's settling
+* The delay node discharges 0.4 pF through about 140 kOhm of rppd after pdb rises, about
+* 35 to 55 ns to the gate threshold. A long NMOS in its place spread 3.6 times over the
+* corners (mobility and overdrive), the resistor and MIM about 1.6 times. A longer pulse
+* holds vbp under its bias after it has arrived and delays the output's settling.
 xp1   dly  pdb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
-xn1   dly  pdb  vss  vss  sg13_lv_nmos w=0.3u l=6u    ng=1 as=0.1p  ad=0.1p  ps=0.98u pd=0.98u
+* 18 segments of 15 um, 270 um at 0.5 um wide, folded to fit between the rails
+xr1   dly  dlr  vss  rppd w=0.5u l=15u b=17
+xn1   dlr  pdb  vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.18u pd=1.18u
 xc1   dly  vss  cap_cmim w=16u l=16u
 
 * ---- pulse while pdb is high and dly has not yet fallen

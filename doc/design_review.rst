@@ -11,7 +11,9 @@ review of the first cut's sign-off figures, and findings 16 to 20 from a review 
 sequencer's bench and its flow. Findings 21 to 26 come from the review of the second gain's plan,
 made with the as-built circuit and the model's fitted cards of each corner. Findings 27 to 32 come
 from the review of the landed second gain and of the plan to draw the signal path, read with the
-sign-off logs of every corner and single kit devices at the stated bias. Each finding is listed
+sign-off logs of every corner and single kit devices at the stated bias. Findings 33 to 38 come
+from the review of the plan to draw the remaining blocks and assemble the macro with its views.
+Each finding is listed
 below with its failing case, severity, fix and the test or run that covers it. The status column
 says whether that run has been made on the current design, and where. The status of findings 1 to
 26 gives the figures of the run that closed each one. Figures of findings 27 to 32 come from
@@ -345,3 +347,84 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
      - planted fault m6d_gate_from_replica_mid; gain bench (rtop_before_v, rtop_dip_v)
      - run: the replica top dips 0.135 V (0.904 to 0.769 V) at slow_1p08V_m40C, and that change
        settles in 0.198 us
+   * - 33
+     - The flow's platform settings put a 17.5 um core margin, a supply ring and stripes on
+       TopMetal1 and TopMetal2 around the sequencer's 709 um2 of cells. A 40 um die then leaves a
+       5 um core, a macro strap on TopMetal1 across the sequencer lands on the other supply, and
+       its TopMetal2 lies on the layer left to the SoC.
+     - serious
+     - The flow has a die of its own, 40.32 x 43.26 um with a margin of two tracks, eleven rows,
+       Metal1 followpins, two pairs of Metal4 stripes that join the rows, and one Metal5 stripe for
+       each supply as its pin, nothing on TopMetal1 or TopMetal2. The Metal4 stripes were added
+       because the inner rows' followpins reach the Metal5 stripes through nothing else, and the
+       grid generator stopped on them. ``layout/lectia.py`` refuses a sequencer GDS with shapes on
+       either top metal.
+     - the flow's violation and slack rows; the macro's DRC, LVS and lef checks; a test of the
+       refusal
+     - run: 0 route violations; setup and hold slack 4.111 and 0.286 ns (slow), 4.588 and
+       0.091 ns (fast)
+   * - 34
+     - The macro's cell held the estimated wire loads cw1 to cw9 as plain capacitors, and
+       signoff's LVS refuses a schematic with ideal elements.
+     - serious
+     - ``cells/lectia.sp`` holds the instances only, with the leaf cells and the routed sequencer
+       included for LVS. ``layout/straps.py`` takes the macro's extraction less the leaf blocks'
+       own into ``lectia_straps``, and every bench of the models configuration reads the macro's
+       top level with it. The loop bench, which opens the loop inside the macro, places
+       ``lectia_straps`` itself, so no wire load is typed by hand.
+     - the macro configuration's lvs check; tests of the straps' script
+     - run: LVS matches. The largest strap capacitances are 3.04 fF at x80, 1.25 fF at inn,
+       4.72 fF at iin and 16.85 fF at out, each to vss
+   * - 35
+     - A burst compares out about 1 us after each step, so it reads the same with 60 fF more across
+       R80, which takes the second gain's bandwidth at slow_1p08V_m40C from 4.60 to 3.94 MHz.
+       Loads typed by hand to vss carry no coupling across the network, and at the second gain iin
+       is one node with x80 up to about 50 MHz.
+     - serious
+     - The macro configuration holds bandwidth and peaking at both gains, mid-scale included, at
+       typ_1p20V_27C, slow_1p08V_m40C and fast_1p32V_125C on the whole extracted macro. The
+       straps' include comes from the extraction. iin and out leave by the bottom edge with a vss
+       pin between them, and the datasheet bounds the coupling from out to iin outside the macro.
+     - the macro's ac rows; ``make coupling`` (ac and loop benches at every corner with a
+       capacitor from out to iin)
+     - run: on the whole extracted macro, 5.07 MHz at 20 kOhm and 4.48 MHz at 80 kOhm at
+       slow_1p08V_m40C, no peaking at any of the three corners. With 40 fF from out to iin outside
+       the macro every ac and loop row of both gains holds at every corner, the second gain's
+       bandwidth at slow_1p08V_m40C falling to 4.02 MHz; 45 fF takes it to 3.97 MHz. x80 (39 um)
+       and iin (51.5 um) run longer than the 30 um aimed at, with 0.28 and 0.64 fF to out
+   * - 36
+     - A timing abstract from write_timing_model gives ready arcs from clk alone, setup checks on
+       pd and gain (0.42 and -0.18 ns at the slow corner), and keeps g20 and g80, which the LEF
+       does not have.
+     - serious
+     - ``flow/liberty.py`` writes the Liberty from the macro's own pin list and from OpenSTA runs
+       on the routed sequencer: the arc from clk to ready and the clear arc from pd to ready at
+       the slow and fast corners, no setup or hold check on pd or gain, no arc on the analog and
+       supply pins, no g20 or g80.
+     - tests that OpenSTA and Yosys read the Liberty, that OpenSTA reports both arcs at both
+       corners, and that the pin lists of the Liberty, the LEF, the stub and the macro's cell agree
+     - run: clk to ready 0.829 and 0.371 ns, pd to ready 1.049 and 0.483 ns (slow and fast, at
+       0.2 ns input transition and 0.01 pF)
+   * - 37
+     - The feedback block's x20 descent and the top plates of C20 and C80 are TopMetal1, so a
+       supply strap on TopMetal1 across the block lands on x20 or x80, and one 2 um TopMetal2 wire
+       of the SoC across C80 couples about 2 fF onto x80, 5 mV at out.
+     - serious
+     - The supply straps on TopMetal1 run over the OTA and the bias, off the feedback block and
+       every MIM. The LEF blocks TopMetal2 over the feedback block, the gain switches, the OTA, the
+       bias and the kick, and over the span from the feedback block to the OTA down to the bottom
+       edge, where x20, x80, inn, iin and out run.
+     - the lef check; tests that no TopMetal2 left open lies over x20, x80, inn or nz and that
+       no supply strap lies over the feedback block or a MIM
+     - run: the test first found inn's strap open in the gap between the feedback block and the
+       OTA, which the last obstruction closes
+   * - 38
+     - Six bursts with the sequencer in transistors cost at least 23 CPU-minutes, against 15 to 20
+       planned, with the rows already keeping 7.9 of 8 cores busy.
+     - minor
+     - Bursts at typ_1p20V_27C only, at both gains; ac runs at three corners; the bursts' rows
+       come first in the macro's configuration, so they start first.
+     - CI's phase times in the README and the datasheet
+     - run: 20 min 54 s in a fresh clone on commit 94732f9 (build and tests 112 s, the rows of
+       lectia.toml 895 s, its faults 246 s, the macro's configuration about 300 s beside them);
+       runs of nearly the same tree took up to 26 min 25 s

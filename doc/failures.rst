@@ -280,3 +280,68 @@ passives at 1.08 V and 125 C, so the spread just fitted inside 0.9 to 1.1 but sa
 widened to 2.7 um (7.4 % of M6d1), which takes about 1.2 % off every second-gain ratio and none
 off the base gain's. The crossings now read 0.902 to 1.094 at the second gain, and the five
 corners 0.917 to 1.052.
+
+1.25 The kick's pulse width over the corners
+--------------------------------------------
+
+The kick's own row holds the one-shot's width at vdd/2 between 20 and 70 ns. Its delay node was
+discharged by a long NMOS (0.3/6 um) from a 0.38 pF MIM, and drawn and extracted it read 70.65 ns
+at slow_1p08V_125C and 19.69 ns at fast_1p32V_m40C (67.7 and 18.8 ns on the schematic). The NMOS's
+current spreads 3.6 times over the corners, with mobility and overdrive, while the window allows
+3.5, so no size of the capacitor or the device could centre it. A first floorplan with every spine
+at the right edge carried 45.7 fF of wiring and read 21.0 to 75.6 ns, and spines over their own
+devices cut the wiring to 25.2 fF (19.7 to 70.7 ns). The delay node now discharges through a folded
+rppd of 270 um at 0.5 um (about 140 kOhm) and a short switch, so the width follows the resistor and
+the MIM, which spread far less: 34.5 to 53.4 ns on the schematic, 35.9 to 57.2 ns drawn and
+extracted. The wake rows hold at every corner with the longer typical pulse.
+
+1.26 The bias mirror's copy of 10 uA
+------------------------------------
+
+The bias block's own row compares the current that MN1 copies into the PMOS unit with the 10 uA at
+the ibias pin. It reads +3.5 % at slow_1p08V_m40C and up to +16.2 % at fast_1p32V_m40C, drawn and on
+the schematic alike. MN1's drain sits at vbp, 0.55 to 0.95 V, while MN0's sits at its own V_GS,
+0.32 to 0.44 V, and MN1's output conductance is about 2.6 uS at this bias. Longer devices
+were tried on the schematic: 8/4 um gave +8.8 % (typ) and +14.3 % (fast_1p32V_m40C), 16/8 um
++7.9 % and +12.5 %. The OTA's currents scale with the copy, and every row of both gains is met with
+it, so the circuit was not changed. A reference whose drain is held at the copy's voltage, which
+the self-test current needs as well, is the fix. The row stays in the pending list.
+
+1.27 The sequencer's supply grid on its own die
+-----------------------------------------------
+
+With one Metal5 stripe for each supply and Metal1 followpins alone, the flow's grid generator first
+refused the stripes' total width (PDN-0185), and with the spacing set from the grid's own 37.8 um
+it stopped on the inner rows' followpins, which reached no stripe (PDN-0179). Two pairs of Metal4
+stripes now join the rows to the Metal5 stripes. The slack rows hold at both corners.
+
+1.28 The macro's first DRC and LVS
+----------------------------------
+
+The first macro failed DRC three times and LVS once. The pdi and pdb straps from the pd buffer
+turned down in one column, so their via pads stood 0.2 um apart on Metal2 and Metal3 (M2.b and
+M3.b); their turns are now 0.8 um apart. The out pin jogged 0.5 um off its via and left a
+0.18 um notch (M2.b); the pin now lies on the grid under the strap. The pd buffer was placed by a
+fixed offset, so the stack meant for its vdd rail stood above it (M1.d) and LVS found its N-well
+on no supply; the buffer is now placed from the sequencer's vdd stripe. LVS also matched the
+sequencer's nets badly, because the routed netlist came from the route before the die changed;
+``make`` now rebuilds it with the flow.
+
+1.29 TopMetal2 left open over inn
+---------------------------------
+
+The LEF first blocked TopMetal2 over each sensitive block alone. The test that follows x20, x80, inn
+and nz through KLayout's connectivity of the GDS found inn's strap open in the 6 um gap between the
+feedback block and the OTA. The obstruction now spans from the feedback block to the OTA and down
+to the bottom edge.
+
+1.30 A kit module lost while two layout scripts started together
+----------------------------------------------------------------
+
+Two CI runs failed one fault's build: the OTA's and the bias block's layout scripts, started side
+by side by two faults, each loaded the kit's PCell library, and one of them stopped on a kit
+module that it could not find (SVaricap_code.py in one run, ptap1_code.py in the other). The
+library preprocesses each module into one fixed file name in the temporary folder, loads it and
+removes it, so the second script found the file gone. Writing no bytecode into the kit, tried
+first, did not help. Each layout script now loads the library with a temporary folder of its own,
+and twelve scripts started together all finished.

@@ -27,8 +27,18 @@ export LIB_FILES          = $(TYP_LIB_FILES)
 
 # ---------------------------------------------------------------- floorplan
 
-export CORE_UTILIZATION   = 15
+# A die of its own inside the macro, 40.32 x 42.0 um on the cells' grid:
+# eleven rows of 3.78 um, so the bottom and top rails are vss and vdd, and a
+# margin of two tracks. The supply grid is pdn.tcl's.
+export DIE_AREA           = 0 0 40.32 43.26
+export CORE_AREA          = 0.96 0.84 39.36 42.42
 export PLACE_DENSITY      = 0.60
+export PDN_TCL            = $(FLOW_SOURCE)/pdn.tcl
+export IO_CONSTRAINTS     = $(FLOW_SOURCE)/io.tcl
+export LECTIA_STRIPE         = 1.6
+export LECTIA_STRIPE_SPACING = 34.6
+export LECTIA_STRIPE_PITCH   = 100.0
+export LECTIA_STRIPE_OFFSET  = 0.0
 export MAKE_TRACKS        = $(FLOW_SOURCE)/tracks.tcl
 export FASTROUTE_TCL      = $(FLOW_SOURCE)/fastroute.tcl
 export PRE_FLOORPLAN_TCL  = $(FLOW_SOURCE)/preserve.tcl

@@ -5,7 +5,7 @@
 PYTHON       ?= python3
 FLOW_OUT      = build/flow
 FLOW_RESULTS  = $(FLOW_OUT)/work/results/ihp-sg13g2/lectia_seq/base
-FLOW_INPUTS   = rtl/lectia_seq.sv $(wildcard flow/*)
+FLOW_INPUTS   = rtl/lectia_seq.sv $(filter-out flow/liberty.py flow/liberty_timing.tcl flow/views.mk,$(wildcard flow/*))
 
 .PHONY: flow flow-figures flow-netlist
 

@@ -58,10 +58,8 @@ SHIELD    = 0.4      # vss Metal1 line between x80's and out's drops
 
 def read_cell(text, source="schematic"):
     """Ports, MIMs and rppd strips of the feedback block's subcircuit."""
-    ports, devices, mims, resistors = drawing.read_cell(text, TOP, source)
-    if devices:
-        raise LayoutError(f"{source}: the feedback block draws no transistor, but has "
-                          f"{', '.join('x' + name for name in devices)}")
+    ports, mims, resistors = drawing.read_kinds(text, TOP, source, ("mim", "res"),
+                                                "the feedback block")
     for port in (OUT, SUBSTRATE):
         if port not in ports:
             raise LayoutError(f"{source}: {TOP} has no port {port}")
@@ -103,15 +101,7 @@ def chains(resistors, ports=(), source="schematic"):
 def check_floorplan(schematic, source="schematic"):
     """The floorplan's strips and MIMs against the schematic, and the unit strip."""
     ports, mims, resistors = schematic
-    for names, table, what in ((STRIPS, resistors, "strip"), (MIM_ROW, mims, "MIM")):
-        for name in names:
-            if name not in table:
-                raise LayoutError(f"{source}: the floorplan places the {what} {name}, "
-                                  f"which the schematic lacks")
-    placed = STRIPS + MIM_ROW
-    for name in list(resistors) + list(mims):
-        if placed.count(name) != 1:
-            raise LayoutError(f"{source}: x{name} is placed {placed.count(name)} times by the floorplan")
+    drawing.check_placed(STRIPS + MIM_ROW, [resistors, mims], source)
     unit = resistors[STRIPS[0]]
     for name, strip in resistors.items():
         for key in ("model", "w", "l", "bends"):

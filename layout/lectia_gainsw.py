@@ -9,8 +9,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (ACTIV, CONT, GATPOLY, METAL1, METAL2, MOS_MODELS, VIA1,  # noqa: E402
-                     Drawing, Kit, LayoutError, boxes, largest, snap, um, unique)
+from drawing import (CONT, GATPOLY, METAL1, METAL2, MOS_MODELS, Drawing, LayoutError,  # noqa: E402
+                     boxes, snap, um, unique)
 import drawing  # noqa: E402
 
 TOP = "lectia_gainsw"
@@ -18,11 +18,7 @@ TOP = "lectia_gainsw"
 
 def read_cell(text, source="schematic"):
     """Ports, transistors and rppd resistors of the switches' subcircuit."""
-    ports, devices, mims, resistors = drawing.read_cell(text, TOP, source)
-    if mims:
-        raise LayoutError(f"{source}: the switches draw no MIM, but have "
-                          f"{', '.join('x' + name for name in mims)}")
-    return ports, devices, resistors
+    return drawing.read_kinds(text, TOP, source, ("mos", "res"), "the switch block")
 
 
 # ============================================================================
@@ -44,13 +40,7 @@ RAIL   = "vss"
 
 def check_floorplan(schematic, source="schematic"):
     ports, devices, resistors = schematic
-    placed = [name for band in BANDS for name in band]
-    for name in placed:
-        if name not in devices and name not in resistors:
-            raise LayoutError(f"{source}: the floorplan places x{name}, which the schematic lacks")
-    for name in list(devices) + list(resistors):
-        if placed.count(name) != 1:
-            raise LayoutError(f"{source}: x{name} is placed {placed.count(name)} times by the floorplan")
+    drawing.check_placed([name for band in BANDS for name in band], [devices, resistors], source)
 
     for name, device in devices.items():
         if MOS_MODELS[device["model"]] != "nmos":
@@ -116,16 +106,7 @@ def rotate(box):
 
 
 def mos_item(kit, name, device):
-    width = snap(device["w"] / device["ng"])
-    if width < 0.3 and round(width / 0.01, 6) % 1:
-        raise LayoutError(f"x{name}: finger width {width} um is off the 10 nm grid")
-    cell = kit.cell(MOS_MODELS[device["model"]], model=device["model"], w=um(device["w"]),
-                    l=um(device["l"]), ng=device["ng"])
-    activ = largest(cell, ACTIV)
-    metal = [b for b in boxes(cell, METAL1) if b[1] <= activ[1] + 0.01]
-    poly = boxes(cell, GATPOLY)
-    if len(metal) != device["ng"] + 1 or len(poly) != device["ng"]:
-        raise LayoutError(f"x{name}: the PCell drew {len(metal)} strips and {len(poly)} gates")
+    cell, activ, metal, poly = drawing.pcell_mos(kit, name, device)
     nets = [device["s"] if i % 2 == 0 else device["d"] for i in range(device["ng"] + 1)]
     return dict(name=name, cell=cell, rotation=0, left=activ[0], right=activ[2], bottom=activ[1],
                 height=activ[3] - activ[1], strips=metal, nets=nets, gate=device["g"],
@@ -152,30 +133,6 @@ def orient(item):
     if item["symmetric"] and (SPINES.get(first) == "right" or SPINES.get(last) == "left"):
         item["nets"] = item["nets"][::-1]
     return item
-
-
-class Band:
-    """Local coordinates with the tracks at the bottom; a mirrored band turns
-    them upside down."""
-
-    def __init__(self, draw, offset, mirrored):
-        self.draw, self.offset, self.mirrored = draw, offset, mirrored
-
-    def y(self, local):
-        return self.offset - local if self.mirrored else self.offset + local
-
-    def rect(self, layer, x0, y0, x1, y1):
-        a, b = self.y(y0), self.y(y1)
-        self.draw.rect(layer, x0, min(a, b), x1, max(a, b))
-
-    def via(self, x, y):
-        self.draw.via(METAL1, VIA1, METAL2, x, self.y(y))
-
-    def place(self, cell, x, y, rotation):
-        if self.mirrored:
-            self.draw.place_reflected(cell, x, self.y(y), -rotation)
-        else:
-            self.draw.place(cell, x, self.y(y), rotation)
 
 
 # ============================================================================
@@ -215,8 +172,8 @@ def build(kit, schematic):
         band["top"] = band["contact"] + CONTACT + 0.07
     rail = bands[0]["top"] + RAIL_GAP
     rail_top = rail + TAP
-    bands[0]["frame"] = Band(draw, 0.0, False)
-    bands[1]["frame"] = Band(draw, rail_top + RAIL_GAP + bands[1]["top"], True)
+    bands[0]["frame"] = drawing.Frame(draw, 0.0, False)
+    bands[1]["frame"] = drawing.Frame(draw, rail_top + RAIL_GAP + bands[1]["top"], True)
 
     # ---------------------------------------------------------------- devices
     tracks, spine_rows = [], {}

@@ -18,26 +18,14 @@ TOP = "lectia_ota"
 
 def read_cell(text, source="schematic"):
     """Ports, transistors and MIMs of the core's subcircuit."""
-    ports, devices, mims, resistors = drawing.read_cell(text, TOP, source)
-    if resistors:
-        raise LayoutError(f"{source}: the core draws no resistor, but has "
-                          f"{', '.join('x' + name for name in resistors)}")
-    return ports, devices, mims
+    return drawing.read_kinds(text, TOP, source, ("mos", "mim"), "the core")
 
 
 def check_floorplan(schematic, source="schematic"):
     _, devices, mims = schematic
     banded = [name for _, entries in BANDS for entry in entries
               for name in entry.rstrip("+").split("/")]
-    for names, table, what in ((banded, devices, "transistor"), (MIM_COLUMN, mims, "MIM")):
-        for name in names:
-            if name not in table:
-                raise LayoutError(f"{source}: the floorplan places the {what} {name}, "
-                                  f"which the schematic lacks")
-    placed = banded + MIM_COLUMN
-    for name in list(devices) + list(mims):
-        if placed.count(name) != 1:
-            raise LayoutError(f"{source}: x{name} is placed {placed.count(name)} times by the floorplan")
+    drawing.check_placed(banded + MIM_COLUMN, [devices, mims], source)
     return schematic
 
 

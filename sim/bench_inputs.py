@@ -86,18 +86,25 @@ def renamed_subcircuit(cell_text, name=FEEDBACK, suffix=SCHEMATIC_SUFFIX):
     raise ValueError(f"subcircuit {name} has no .ends")
 
 
-def select_preset(netlist_text, prefix="xdut.xseq"):
-    """A pull that starts the gate netlist's select register at the pin's level."""
+def select_preset(netlist_text, prefix="xdut.xseq", flat=False):
+    """A pull that starts the gate netlist's select register at the pin's level.
+    In the macro's flat extraction the register's inner node is named
+    xseq_<instance>_<node>, in lower case."""
     instances = [fields for fields in map(str.split, netlist_text.splitlines())
                  if len(fields) > 2 and fields[0].lower().startswith("x")]
     found = [fields for fields in instances if fields[-1] == SELECT_CELL and fields[1] == SELECT]
     if len(found) != 1:
         raise ValueError(f"the netlist holds {len(found)} {SELECT_CELL} driving {SELECT}, "
                          "expected 1")
-    node = f"{prefix}.{found[0][0]}.{SELECT_NODE}"
+    if flat:
+        node = f"{prefix}_{found[0][0].lower()}_{SELECT_NODE}"
+        title = ("select_preset_macro.inc", "routed netlist, as the macro's extraction names it")
+    else:
+        node = f"{prefix}.{found[0][0]}.{SELECT_NODE}"
+        title = ("select_preset.inc", "gate netlist")
     return "\n".join([
-        "* select_preset.inc  select register's state at DC, written by sim/bench_inputs.py",
-        "* from the sequencer's gate netlist",
+        f"* {title[0]}  select register's state at DC, written by sim/bench_inputs.py",
+        f"* from the sequencer's {title[1]}",
         "vpreset preset 0      {gain_high*vdd}",
         f"rpreset preset {node} 1k",
         "",
@@ -105,13 +112,14 @@ def select_preset(netlist_text, prefix="xdut.xseq"):
 
 
 def main(argv):
-    if len(argv) != 5:
-        sys.exit("usage: bench_inputs.py OTA_CELL GATE_NETLIST FEEDBACK_CELL FOLDER")
-    cell, netlist, feedback, folder = (Path(name) for name in argv[1:])
+    if len(argv) != 6:
+        sys.exit("usage: bench_inputs.py OTA_CELL GATE_NETLIST FEEDBACK_CELL ROUTED_NETLIST FOLDER")
+    cell, netlist, feedback, routed, folder = (Path(name) for name in argv[1:])
     try:
         text = cell.read_text()
         outputs = {"m6_twin.inc": twin(text) + miller_twin(text),
                    "select_preset.inc": select_preset(netlist.read_text()),
+                   "select_preset_macro.inc": select_preset(routed.read_text(), flat=True),
                    f"{FEEDBACK}{SCHEMATIC_SUFFIX}.inc": renamed_subcircuit(feedback.read_text())}
     except (OSError, ValueError) as error:
         sys.exit(f"bench_inputs: {error}")

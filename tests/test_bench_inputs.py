@@ -23,7 +23,8 @@ SCRIPT = ROOT / "sim" / "bench_inputs.py"
 
 M6 = "xm6   nc   n1   vss  vss  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.4p ad=7.6p"
 SELECT = "x_6_ g80 gated_clock _2_ _3_ vdd vss sg13g2_dfrbpq_1"
-OUTPUTS = ["lectia_feedback_schematic.inc", "m6_twin.inc", "select_preset.inc"]
+OUTPUTS = ["lectia_feedback_schematic.inc", "m6_twin.inc", "select_preset.inc",
+           "select_preset_macro.inc"]
 
 
 def ngspice(folder, deck):
@@ -237,7 +238,7 @@ def test_renamed_copy_of_empty_cell_fails():
 
 def test_main_writes_all(tmp_path):
     folder = tmp_path / "Build" / "bench"
-    bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(FEEDBACK), str(folder)])
+    bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(FEEDBACK), str(GATES), str(folder)])
     assert sorted(path.name for path in folder.iterdir()) == OUTPUTS
     assert (folder / "m6_twin.inc").read_text() == \
         bench_inputs.twin(CELL.read_text()) + bench_inputs.miller_twin(CELL.read_text())
@@ -249,15 +250,15 @@ def test_main_writes_all(tmp_path):
 
 def test_main_usage_fails():
     with pytest.raises(SystemExit, match="usage"):
-        # the call of the Makefile before the feedback block's copy
-        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), "build/bench"])
+        # the call of the Makefile before the routed netlist's preset
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(FEEDBACK), "build/bench"])
 
 
 def test_main_missing_cell_fails(tmp_path):
     folder = tmp_path / "bench"
     with pytest.raises(SystemExit, match="bench_inputs: .*nocell.sp"):
         bench_inputs.main(["bench_inputs.py", str(tmp_path / "nocell.sp"), str(GATES), str(FEEDBACK),
-                           str(folder)])
+                           str(GATES), str(folder)])
     assert not folder.exists()
 
 
@@ -266,7 +267,7 @@ def test_main_bad_netlist_writes_nothing(tmp_path):
     gates.write_text(GATES.read_text().replace(SELECT + "\n", ""))
     folder = tmp_path / "bench"
     with pytest.raises(SystemExit, match="bench_inputs: the netlist holds 0"):
-        bench_inputs.main(["bench_inputs.py", str(CELL), str(gates), str(FEEDBACK), str(folder)])
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(gates), str(FEEDBACK), str(GATES), str(folder)])
     assert not folder.exists()
 
 
@@ -275,14 +276,14 @@ def test_main_bad_feedback_cell_writes_nothing(tmp_path):
     feedback.write_text(FEEDBACK.read_text().replace(".ends lectia_feedback", ""))
     folder = tmp_path / "bench"
     with pytest.raises(SystemExit, match="bench_inputs: subcircuit lectia_feedback has no .ends"):
-        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(feedback), str(folder)])
+        bench_inputs.main(["bench_inputs.py", str(CELL), str(GATES), str(feedback), str(GATES), str(folder)])
     assert not folder.exists()
 
 
 def test_command_line_from_another_folder(tmp_path):
     work = tmp_path / "Other Work"
     work.mkdir()
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CELL), str(GATES), str(FEEDBACK), "Out"],
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CELL), str(GATES), str(FEEDBACK), str(GATES), "Out"],
                             cwd=work,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
@@ -294,8 +295,15 @@ def test_command_line_error(tmp_path):
     cell = tmp_path / "cell.sp"
     cell.write_text(CELL.read_text().replace(M6 + "\n", ""))
     result = subprocess.run([sys.executable, str(SCRIPT), str(cell), str(GATES), str(FEEDBACK),
-                             str(tmp_path / "Out")],
+                             str(GATES), str(tmp_path / "Out")],
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "bench_inputs: the cell holds 0 lines of xm6" in result.stderr
+
+
+def test_select_preset_in_the_flat_extraction():
+    text = bench_inputs.select_preset(GATES.read_text(), flat=True)
+    node = lines(bench_inputs.select_preset(GATES.read_text()))[-1].split()[2]
+    instance = node.split(".")[2]
+    assert f"rpreset preset xdut.xseq_{instance.lower()}_net5 1k" in text

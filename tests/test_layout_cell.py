@@ -1,20 +1,19 @@
 # ============================================================================
 # test_layout_cell.py : the layout script's reading of the core's schematic
 # ============================================================================
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "lectia_ota.py"
 CELL = ROOT / "cells" / "lectia_ota.sp"
 
-SPEC = importlib.util.spec_from_file_location("layout_ota", SCRIPT)
-layout = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(layout)
+layout = load("layout", SCRIPT.stem)
 
 SAMPLE = """\
 * ------------------------------------------------------------------------
@@ -95,8 +94,8 @@ def schematic_with(line_filter, extra=""):
 
 
 @pytest.mark.parametrize("gone, message", [
-    ("xm6d2 ", "places the transistor m6d2"),
-    ("xcc2 ", "places the MIM cc2"),
+    ("xm6d2 ", "places xm6d2, which"),
+    ("xcc2 ", "places xcc2, which"),
 ])
 def test_missing_device_fails(gone, message):
     text = schematic_with(lambda line: not line.startswith(gone))

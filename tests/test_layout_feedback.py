@@ -1,7 +1,6 @@
 # ============================================================================
 # test_layout_feedback.py : the feedback block's layout script and its reading of the cell
 # ============================================================================
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -9,13 +8,13 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "lectia_feedback.py"
 CELL = ROOT / "cells" / "lectia_feedback.sp"
 
-SPEC = importlib.util.spec_from_file_location("layout_feedback", SCRIPT)
-layout = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(layout)
+layout = load("layout", SCRIPT.stem)
 
 SAMPLE = """\
 * ------------------------------------------------------------------------
@@ -127,8 +126,8 @@ def test_error_names_the_line():
 
 @pytest.mark.parametrize("old, new, message", [
     # a device gone or one more
-    ("xr80c r80b r80c vss rppd w=2u l=154.5u b=0\n", "", "places the strip r80c"),
-    ("xc80  x80  out  cap_cmim w=17.5u l=17.5u\n", "", "places the MIM c80"),
+    ("xr80c r80b r80c vss rppd w=2u l=154.5u b=0\n", "", "places xr80c, which"),
+    ("xc80  x80  out  cap_cmim w=17.5u l=17.5u\n", "", "places xc80, which"),
     ("xc80  x80  out  cap_cmim w=17.5u l=17.5u",
      "xc80  x80  out  cap_cmim w=17.5u l=17.5u\nxr80e out x80 vss rppd w=2u l=154.5u b=0",
      "xr80e is placed 0 times"),

@@ -1,7 +1,6 @@
 # ============================================================================
 # test_layout_gainsw.py : the switches' layout script and its reading of the cell
 # ============================================================================
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -9,13 +8,13 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "lectia_gainsw.py"
 CELL = ROOT / "cells" / "lectia_gainsw.sp"
 
-SPEC = importlib.util.spec_from_file_location("layout_gainsw", SCRIPT)
-layout = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(layout)
+layout = load("layout", SCRIPT.stem)
 
 SAMPLE = """\
 * ------------------------------------------------------------------------
@@ -111,7 +110,7 @@ def test_error_names_the_line():
     ("xrf80 f80  iin  vss  rppd w=1u l=9u b=0\n", "", "places xrf80, which the schematic lacks"),
     (".ends lectia_gainsw", "xk1 inn g20 vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n.ends lectia_gainsw",
      "xk1 is placed 0 times"),
-    (".ends lectia_gainsw", "xc1 inn x20 cap_cmim w=5u l=5u\n.ends lectia_gainsw", "draw no MIM"),
+    (".ends lectia_gainsw", "xc1 inn x20 cap_cmim w=5u l=5u\n.ends lectia_gainsw", "draws no MIM"),
     ("inn  vss  sg13_lv_nmos w=4e-6", "inn  vss  sg13_lv_pmos w=4e-6", "NMOS only"),
     ("x80  g80  inn  vss  sg13", "x80  g80  inn  x80  sg13", "bulk on x80"),
     ("iin  vss  rppd", "iin  inn  rppd", "body on inn"),
@@ -185,7 +184,7 @@ def test_overlapping_tracks_fail(monkeypatch):
     monkeypatch.setattr(layout, "BANDS", [["s20", "f20"], ["rf80", "f80", "s80"]])
     schematic = layout.check_floorplan(layout.read_cell(CELL.read_text()))
     with pytest.raises(layout.LayoutError, match="iin and inn overlap on one track row"):
-        layout.build(layout.Kit(), schematic)
+        layout.build(layout.drawing.Kit(), schematic)
 
 
 def test_script_fails_without_writing(tmp_path):

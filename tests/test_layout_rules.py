@@ -1,7 +1,6 @@
 # ============================================================================
 # test_layout_rules.py : LU.b and wide-metal spacing on drawn samples
 # ============================================================================
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -9,12 +8,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from scripts import load
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 
-SPEC = importlib.util.spec_from_file_location("layout_rules", SCRIPT)
-rules = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(rules)
+rules = load("layout", SCRIPT.stem)
 
 ACTIV     = (1, 0)
 PSD       = (14, 0)

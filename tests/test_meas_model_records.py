@@ -90,3 +90,18 @@ def test_record_names_each_failure():
     assert "fail: slope_error_high_gain_pct, inl_high_gain_pct" in text
     assert "3 of 4 corners failed." in text
     assert "run failed: ngspice failed" in text
+
+
+def test_record_names_the_cards_run(tmp_path):
+    card = tmp_path / "typ.inc"
+    card.write_text("* from build/run (signoff run) on commit abc1234\n.model x y ()\n")
+    bare = tmp_path / "bare.inc"
+    bare.write_text("* lectia model parameters\n")
+    assert model_records.provenance(card) == "build/run (signoff run) on commit abc1234"
+    assert model_records.provenance(bare) is None
+    good = {"slope_error_pct": -0.1, "inl_pct": 0.0, "slope_error_high_gain_pct": 0.1,
+            "inl_high_gain_pct": 0.0, "duty_average_ua": 4.0}
+    text = model_records.record({"typ": good}, 0, [model_records.provenance(card)])
+    assert "The cards were fitted in build/run (signoff run) on commit abc1234." in text
+    text = model_records.record({"typ": good}, 0, [None])
+    assert "Some cards name no run or commit." in text

@@ -1,0 +1,6 @@
+// lectia port stub with a missing semicolon
+module lectia (vdd, vss, pd, gain, clk, vref, ibias, iin, out, ready);
+    inout  vdd;
+    inout  vss
+    input  pd;
+endmodule

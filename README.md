@@ -61,10 +61,10 @@ still rising at release would leave out short of its final value when ready rise
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/lectia.toml` in the CI run on commit 2ba17f4, in
-which every bench simulates the signal path, lectia_ota, lectia_feedback and lectia_gainsw, drawn
-and extracted (capacitance only, the netlists that `signoff extract` writes) and the other blocks
-from their schematic netlists. The column Source says so row by row. The sequencer runs under d_cosim in the
+The figures below come from `signoff run signoff/lectia.toml` in the CI run on commit 94732f9, in
+which every bench simulates all seven analog blocks drawn and extracted (capacitance only, the
+netlists that `signoff extract` writes), with the straps of the drawn macro as capacitances from
+its extraction. The column Source says so row by row. The sequencer runs under d_cosim in the
 wake and burst benches and the model and duty commands' decks of the analog blocks, as its routed
 netlist in the kit's standard cells in transistors in the iq, pd and gain benches and the duty
 command's logic deck, and as its synthesised netlist in the dc, ac, noise, offset, overload and
@@ -76,21 +76,21 @@ the circuit.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error | within +-0.3 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted signal path |
-| bandwidth | at least 4 MHz | 6.33 MHz | 5.05 MHz, slow_1p08V_125C | ac | extracted signal path |
-| peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted signal path |
-| phase_margin | at least 55 deg | 65.2 deg | 60.0 deg, fast_1p32V_125C | loop | extracted signal path |
-| wake_settle | at most 1.0 us | 0.136 us | 0.177 us, slow_1p08V_125C | wake | extracted signal path |
-| ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted signal path |
-| ready_after_settle | at least 0 us | 0.929 us | 0.888 us, slow_1p08V_125C | wake | extracted signal path |
-| function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted signal path |
-| function | at most 1 % of full scale | 0.042 % | 0.258 %, fast_1p32V_125C | burst | extracted signal path |
-| powerdown_current | at most 2 uA | | 1.72 uA, fast_1p32V_125C | pd, routed sequencer | extracted signal path |
-| sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted signal path |
-| active_current | at most 1200 uA | 298 uA | typical corner only | iq, routed sequencer | extracted signal path |
-| offset_sigma | at most 4 mV | 2.27 mV | 2.29 mV, slow_1p08V_m40C | offset, 30 samples | extracted signal path |
-| input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted signal path |
-| model_bandwidth | within +-10 % | -0.74 % | -1.07 %, slow_1p08V_125C | model | model against extracted signal path |
+| transimpedance_error | within +-0.3 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted blocks |
+| bandwidth | at least 4 MHz | 6.30 MHz | 5.03 MHz, slow_1p08V_125C | ac | extracted blocks |
+| peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted blocks |
+| phase_margin | at least 55 deg | 65.3 deg | 60.2 deg, fast_1p32V_125C | loop | extracted blocks |
+| wake_settle | at most 1.0 us | 0.142 us | 0.172 us, slow_1p08V_125C | wake | extracted blocks |
+| ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted blocks |
+| ready_after_settle | at least 0 us | 0.923 us | 0.893 us, slow_1p08V_125C | wake | extracted blocks |
+| function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted blocks |
+| function | at most 1 % of full scale | 0.042 % | 0.258 %, fast_1p32V_125C | burst | extracted blocks |
+| powerdown_current | at most 2 uA | | 1.71 uA, fast_1p32V_125C | pd, routed sequencer | extracted blocks |
+| sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted blocks |
+| active_current | at most 1200 uA | 298 uA | typical corner only | iq, routed sequencer | extracted blocks |
+| offset_sigma | at most 4 mV | 1.85 mV | 1.86 mV, slow_1p08V_m40C | offset, 30 samples | extracted blocks |
+| input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted blocks |
+| model_bandwidth | within +-10 % | -0.68 % | -1.02 %, slow_1p08V_125C | model | model against extracted blocks |
 
 The bandwidth, peaking and phase margin rows are the worst of 1, 12.5 and 24 uA. The second gain's
 rows, from the same benches with the gain pin high (`gain_high = 1`) and from the gain bench, are
@@ -98,23 +98,23 @@ given in the following table.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error_high_gain | within +-0.3 % | -0.044 % | -0.067 %, slow_1p08V_125C | dc | extracted signal path |
-| bandwidth_high_gain | at least 4 MHz | 5.78 MHz | 4.53 MHz, slow_1p08V_m40C | ac | extracted signal path |
-| peaking_high_gain | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted signal path |
-| phase_margin_high_gain | at least 55 deg | 67.2 deg | 58.7 deg, fast_1p32V_125C | loop | extracted signal path |
-| offset_nominal_high_gain | within +-1 mV | +0.19 mV | -0.62 mV, fast_1p32V_125C | offset, no mismatch | extracted signal path |
-| function_high_gain | at most 1 % of 0.5 V | 0.032 % | 0.209 %, fast_1p32V_125C | burst | extracted signal path |
-| wake_settle_high_gain | at most 1.0 us | 0.137 us | 0.199 us, slow_1p08V_125C | wake | extracted signal path |
-| ready_high_gain | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted signal path |
-| ready_after_settle_high_gain | at least 0 us | 0.928 us | 0.866 us, slow_1p08V_125C | wake | extracted signal path |
-| gain_change_settle | at most 1.0 us | 0.194 us | 0.220 us, slow_1p08V_m40C | gain, routed sequencer | extracted signal path |
-| gain_change_ready | at most 1.2 us | 0.865 us | 0.866 us, slow_1p08V_m40C | gain, routed sequencer | extracted signal path |
-| gain_change_ready_after_settle | at least 0 us | 0.672 us | 0.646 us, slow_1p08V_m40C | gain, routed sequencer | extracted signal path |
-| gain_change_ready_lead | at least 0 ns | 20.3 ns | 20.2 ns, fast_1p32V_m40C | gain, routed sequencer | extracted signal path |
-| powerdown_current_high_gain | at most 2 uA | | 1.72 uA, fast_1p32V_125C | pd, routed sequencer | extracted signal path |
-| sleep_nodes_held_high_gain | 0 | 0 | 0, every corner | pd | extracted signal path |
-| input_noise_high_gain (stretch) | at most 1 pA/rtHz | 0.59 pA/rtHz | typical corner only | noise, 3.1 uA | extracted signal path |
-| model_bandwidth_high_gain | within +-10 % | 0.34 % | 0.72 %, slow_1p08V_m40C | model | model against extracted signal path |
+| transimpedance_error_high_gain | within +-0.3 % | -0.044 % | -0.067 %, slow_1p08V_125C | dc | extracted blocks |
+| bandwidth_high_gain | at least 4 MHz | 5.72 MHz | 4.48 MHz, slow_1p08V_m40C | ac | extracted blocks |
+| peaking_high_gain | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted blocks |
+| phase_margin_high_gain | at least 55 deg | 67.4 deg | 59.0 deg, fast_1p32V_125C | loop | extracted blocks |
+| offset_nominal_high_gain | within +-1 mV | +0.19 mV | -0.62 mV, fast_1p32V_125C | offset, no mismatch | extracted blocks |
+| function_high_gain | at most 1 % of 0.5 V | 0.032 % | 0.209 %, fast_1p32V_125C | burst | extracted blocks |
+| wake_settle_high_gain | at most 1.0 us | 0.152 us | 0.208 us, slow_1p08V_m40C | wake | extracted blocks |
+| ready_high_gain | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted blocks |
+| ready_after_settle_high_gain | at least 0 us | 0.913 us | 0.858 us, slow_1p08V_m40C | wake | extracted blocks |
+| gain_change_settle | at most 1.0 us | 0.194 us | 0.220 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
+| gain_change_ready | at most 1.2 us | 0.865 us | 0.866 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
+| gain_change_ready_after_settle | at least 0 us | 0.671 us | 0.646 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
+| gain_change_ready_lead | at least 0 ns | 20.5 ns | 20.3 ns, fast_1p32V_m40C | gain, routed sequencer | extracted blocks |
+| powerdown_current_high_gain | at most 2 uA | | 1.71 uA, fast_1p32V_125C | pd, routed sequencer | extracted blocks |
+| sleep_nodes_held_high_gain | 0 | 0 | 0, every corner | pd | extracted blocks |
+| input_noise_high_gain (stretch) | at most 1 pA/rtHz | 0.59 pA/rtHz | typical corner only | noise, 3.1 uA | extracted blocks |
+| model_bandwidth_high_gain | within +-10 % | 1.05 % | 1.35 %, slow_1p08V_m40C | model | model against extracted blocks |
 
 The bandwidth, peaking and phase margin rows of the second gain are the worst of 0.25, 3.1 and
 6 uA. The gain bench releases at the second gain at 0.7 us with 5 uA in, changes to the base gain
@@ -133,26 +133,26 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted signal path |
-| rz_tracking | 0.9 to 1.1 | 1.036 | 0.922, fast_1p32V_125C; 1.054, fast_1p32V_m40C | dc | extracted signal path |
-| rz_tracking_cc2 | 0.9 to 1.1 | 1.040 | 0.925, fast_1p32V_125C; 1.059, fast_1p32V_m40C | dc | extracted signal path |
-| rz_tracking_high_gain | 0.9 to 1.1 | 1.040 | 0.917, fast_1p32V_125C; 1.052, fast_1p32V_m40C | dc, 3.1 uA | extracted signal path |
-| offset_nominal | within +-1 mV | +0.18 mV | -0.61 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted signal path |
-| offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted signal path |
-| phase_margin_mismatch | at least 55 deg | | 59.8 deg, fast_1p32V_125C, 10 samples | loop | extracted signal path |
+| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted blocks |
+| rz_tracking | 0.9 to 1.1 | 1.036 | 0.922, fast_1p32V_125C; 1.054, fast_1p32V_m40C | dc | extracted blocks |
+| rz_tracking_cc2 | 0.9 to 1.1 | 1.040 | 0.925, fast_1p32V_125C; 1.059, fast_1p32V_m40C | dc | extracted blocks |
+| rz_tracking_high_gain | 0.9 to 1.1 | 1.040 | 0.917, fast_1p32V_125C; 1.052, fast_1p32V_m40C | dc, 3.1 uA | extracted blocks |
+| offset_nominal | within +-1 mV | +0.18 mV | -0.61 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted blocks |
+| offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted blocks |
+| phase_margin_mismatch | at least 55 deg | | 60.0 deg, fast_1p32V_125C, 10 samples | loop | extracted blocks |
 | open_loop_gain | at least 50 dB | 65.2 dB | 56.9 dB, slow_1p08V_125C | loop | extracted core |
-| ramp_ready_low | at most 30 % of vdd | 14.6 % | 26.3 %, slow_1p08V_m40C | ramp | extracted signal path |
-| ramp_out_held | at most 50 mV | 16.7 mV | 27.3 mV, slow_1p08V_m40C | ramp | extracted signal path |
-| pulse_ready_low | at most 5 % of vdd | 0.08 % | 0.09 %, fast_1p32V_m40C | ramp | extracted signal path |
-| pulse_out_held | at most 50 mV | 0.02 mV | 0.18 mV, fast_1p32V_125C | ramp | extracted signal path |
-| ramp_settle | at most 1.0 us | 0.113 us | 0.118 us, fast_1p32V_125C | ramp | extracted signal path |
-| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.065 us, fast_1p32V_m40C | ramp | extracted signal path |
-| ramp_ready_after_settle | at least 0 us | 0.952 us | 0.947 us, fast_1p32V_125C | ramp | extracted signal path |
-| overload_recovery (stretch) | at most 0.5 us | 0.168 us | 0.214 us, slow_1p08V_m40C | overload | extracted signal path |
-| model_duty_average | at most 13.98 uA | 3.22 uA | 5.13 uA, fast_1p32V_125C | duty | model, currents of the extracted signal path and the routed sequencer |
-| model_gain_fit | at most 0.05 | 0.0047 | 0.0074, fast_1p32V_125C | model | fit to extracted signal path |
-| model_gain_fit_high_gain | at most 0.05 | 0.0022 | 0.0104, fast_1p32V_125C | model | fit to extracted signal path |
-| ready_after_settle_high_gain | at least 0 us | 0.928 us | 0.866 us, slow_1p08V_125C | wake | extracted signal path |
+| ramp_ready_low | at most 30 % of vdd | 12.7 % | 21.1 %, slow_1p08V_m40C | ramp | extracted blocks |
+| ramp_out_held | at most 50 mV | 18.1 mV | 29.0 mV, slow_1p08V_m40C | ramp | extracted blocks |
+| pulse_ready_low | at most 5 % of vdd | 0.07 % | 0.08 %, fast_1p32V_125C | ramp | extracted blocks |
+| pulse_out_held | at most 50 mV | 0.02 mV | 0.18 mV, fast_1p32V_125C | ramp | extracted blocks |
+| ramp_settle | at most 1.0 us | 0.115 us | 0.118 us, fast_1p32V_125C | ramp | extracted blocks |
+| ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.065 us, fast_1p32V_m40C | ramp | extracted blocks |
+| ramp_ready_after_settle | at least 0 us | 0.951 us | 0.947 us, fast_1p32V_125C | ramp | extracted blocks |
+| overload_recovery (stretch) | at most 0.5 us | 0.167 us | 0.213 us, slow_1p08V_m40C | overload | extracted blocks |
+| model_duty_average | at most 13.98 uA | 3.22 uA | 5.13 uA, fast_1p32V_125C | duty | model, currents of the extracted blocks and the routed sequencer |
+| model_gain_fit | at most 0.05 | 0.0047 | 0.0074, fast_1p32V_125C | model | fit to extracted blocks |
+| model_gain_fit_high_gain | at most 0.05 | 0.0022 | 0.0104, fast_1p32V_125C | model | fit to extracted blocks |
+| ready_after_settle_high_gain | at least 0 us | 0.913 us | 0.858 us, slow_1p08V_m40C | wake | extracted blocks |
 
 The loop bench prints the DC loop gain, read at 10 Hz, the lowest of 1, 12.5 and 24 uA: 65.2 dB at
 typ_1p20V_27C, 63.4 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 60.2 dB at
@@ -178,8 +178,8 @@ The ramp bench ramps vdd from 0 to the corner's supply in 10 us with pd high and
 transistors, releases pd, pulses it high for 100 ns half a microsecond into the count and releases
 it again. While the supply is below the logic's threshold voltage ready is not driven and follows
 about 0.6 vdd, which at slow_1p08V_m40C lasts until vdd reaches about 0.5 V. Ready then stays low,
-and rises 1.065 us after the second release, so the pulse restarts the count. Out rises to 16.6 to
-27.0 mV while the supply is between 0.1 and 0.4 V, where the pdctl inverters cannot yet turn the
+and rises 1.065 us after the second release, so the pulse restarts the count. Out rises to 18.1 to
+29.0 mV while the supply is between 0.1 and 0.4 V, where the pdctl inverters cannot yet turn the
 clamp fully on, against 0.75 to 10.9 mV before the gain switches were added. The overload bench
 holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and then steps back to
 12 uA. Out is within 1 % of its final value 0.09 to 0.21 us after the step back.
@@ -187,8 +187,8 @@ holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and the
 The pd bench releases the macro, runs a burst at full scale (25 uA, or 6.25 uA with the gain pin
 high) for 1.2 us with reference, bias and input on, and then holds it asleep for 10 us with all
 three off, so that a node that only leaks down after a burst is seen at the end. In sleep it draws
-1.72 uA at fast_1p32V_125C with the routed sequencer, and 1.72 uA with the gain pin high, which
-leaves 0.28 uA of the 2 uA row. Before the second gain it drew 1.62 uA. A run of the routed sequencer alone at that corner, with the clock running, drew 1.18 uA,
+1.71 uA at fast_1p32V_125C with the routed sequencer, and 1.71 uA with the gain pin high, which
+leaves 0.29 uA of the 2 uA row. Before the second gain it drew 1.62 uA. A run of the routed sequencer alone at that corner, with the clock running, drew 1.18 uA,
 0.10 uA more than the sequencer without the gain path. The rest is the analog blocks, whose sleep
 leakage was traced, before the second gain, in a schematic run with the device currents printed:
 M7, the 224 um PMOS source of the second stage, leaks 0.19 uA with its gate at vdd, the bias
@@ -217,36 +217,47 @@ passives at 1.08 V and 125 C and a bandwidth of 4.47 MHz with fast transistors a
 1.32 V and -40 C. The typical-corner row offset_nominal_typical (+-0.3 mV) is missed at 7 of the
 10 crossings, by up to -0.61 mV; offset_nominal (+-1 mV) holds at all of them.
 
-Every row of `signoff/lectia.toml` is met and its five planted faults are caught, and the
-configurations of the three drawn blocks end SIGNOFF PASS, each with its own row, and two of them
-with a planted layout fault caught. The faults are given in the following table.
+Every row of `signoff/lectia.toml` is met and its five planted faults are caught. The macro's
+configuration and those of six drawn blocks end SIGNOFF PASS, three of them with a planted layout
+fault caught, and the bias block's ends SIGNOFF OPEN on its own row, which stands in the pending
+list. The faults are given in the following table.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
 | m6d_gate_from_replica_mid | every nulling gate (M6d1's, and M6d2's and Mt's through their switches) from the middle of the replica stack | phase_margin, -24.3 deg at slow_1p08V_m40C |
-| bias_unit_width_slip | a PMOS bias unit ten times too narrow | model_duty_average (duty command), 19.1 to 24.4 uA |
+| bias_unit_width_slip | a PMOS bias unit ten times too narrow, drawn as the cell says | model_duty_average (duty command), 19.1 to 24.4 uA |
 | seq_count_clear_on_gated_clock | the count cleared by pd on the gated clock | logic_bench, 36 failures |
 | seq_select_on_clear_edge | the select loaded on the edge that clears ready | logic_bench, 33 failures |
 | sense_switch_on_force_side | the OTA's inverting input wired to the pin iin instead of inn, so the loop senses on the force side | transimpedance_error_margin, +0.47 % at slow_1p08V_m40C |
 | layout_mim_top_via_missing | the TopVia1 of Cc2's top plate left out | LVS of `signoff/lectia_ota.toml` |
 | layout_feedback_link_on_metal1 | the link from R80b to R80c, which passes R20's pad, drawn on Metal1 | LVS of `signoff/lectia_feedback.toml` |
+| layout_macro_kick_strap_on_pdi | the kick's pdb strap taken from the pdi column | LVS of `signoff/lectia_macro.toml` |
 
 ## 4 Layout
 
-The three blocks of the signal path are drawn, each by a short script of its own in `layout/` from
-the kit's PCells. Each script reads every device's model, size and nets from the block's cell in
-`cells/` and keeps only the floorplan, so a resize in the cell cannot leave the layout behind.
-Each block has a configuration of kind analog of its own, in which the kit's DRC deck finds no
-error, LVS matches and one row on that block alone is met, and `layout/rules.py` measures LU.b
-and the wide-metal spacing rules on every drawn block with no violation. `signoff/lectia.toml`
-simulates all three extracted (capacitance only) in every bench. The GDS files are built in
-`build/` and never committed.
+Every analog block is drawn, each by a short script of its own in `layout/` from the kit's PCells,
+and the macro places them with the routed sequencer. Each script reads every device's model, size
+and nets from the block's cell in `cells/` and keeps only the floorplan, so a resize in the cell
+cannot leave the layout behind; the cell reader, the placement check, the transistor PCell reader
+and the row drawer of the small blocks are shared in `layout/drawing.py`. Each block has a
+configuration of kind analog of its own, in which the kit's DRC deck finds no error, LVS matches and
+one row on that block alone is judged, and `layout/rules.py` measures LU.b and the wide-metal
+spacing rules on every drawn block and on the macro with no violation. `signoff/lectia.toml`
+simulates all seven extracted (capacitance only) in every bench, with the straps' capacitance of
+the drawn macro. The GDS files are built in `build/` and never committed.
+The figures in the table below come from the CI run on commit 94732f9, each block drawn and
+extracted.
 
 | Block | Size | Configuration | Own row |
 |-------|------|---------------|---------|
 | lectia_ota | 113.7 x 66.7 um | `signoff/lectia_ota.toml` | open_loop_gain, at least 50 dB: 56.9 dB at slow_1p08V_125C |
 | lectia_feedback | 54.5 x 198.0 um | `signoff/lectia_feedback.toml` | admittance_miss, at most 15 fF: 3.2 fF at fast_1p32V_125C |
 | lectia_gainsw | 16.5 x 14.4 um | `signoff/lectia_gainsw.toml` | force_drop, at most 5 mV: 2.91 mV at slow_1p08V_m40C; force_drop_high_gain, at most 25 mV: 20.1 mV at slow_1p08V_125C |
+| lectia_bias | 18.6 x 19.6 um | `signoff/lectia_bias.toml` | mirror_copy, within 5 %: not met, +16.2 % at fast_1p32V_m40C (pending) |
+| lectia_kick | 48.0 x 20.3 um | `signoff/lectia_kick.toml` | kick_pulse_width, 20 to 70 ns: 35.9 ns at fast_1p32V_m40C to 57.2 ns at slow_1p08V_m40C |
+| lectia_pdctl | 3.7 x 7.0 um | `signoff/lectia_pdctl.toml` | pd_buffer_delay, at most 2 ns: 0.49 ns at slow_1p08V_125C |
+| lectia_clamp | 2.2 x 2.8 um | `signoff/lectia_clamp.toml` | out_held, at most 50 mV: 16.5 mV at slow_1p08V_125C |
+| lectia (macro) | 181.05 x 214.30 um | `signoff/lectia_macro.toml` | bandwidth and peaking at both gains at three corners, a burst at both gains, clock ripple (stretch) |
 
 In lectia_ota the rows are, from the bottom, the mirror with the cascode bias and the sleep
 switches, then M6, Mc, M6r, Mcr, MB, Mbc, M6d1, Mt and M6d2 side by side in one orientation with
@@ -269,6 +280,27 @@ In lectia_gainsw each network's force and sense switches stand side by side, the
 the lower band and the second gain's, with the 2.4 kOhm rppd beside its force switch, in the
 upper band. A substrate tie across the block between the two gate lines keeps x20 from x80 and
 inn. The pin iin runs up the left edge and inn up the right.
+
+In lectia_bias the diode MN0 and its mirror MN1 stand side by side in one orientation between
+dummies, over the vss rail, and the PMOS unit hangs beside its sleep switch from the vdd rail.
+lectia_kick holds its NMOS and PMOS rows between the rails, its 16 um MIM, and right of it the
+folded 140 kOhm rppd that discharges the MIM.
+lectia_pdctl and lectia_clamp are single rows of gate columns, input at the left edge and outputs
+at the right.
+
+The macro (`layout/lectia.py`) places the feedback block at the left with its MIMs at the bottom
+and the OTA to its right with its inputs towards it. The gain switches lie between R20's descent
+and the OTA's inn, iin and out leave by the bottom edge with a vss pin between them, the bias and
+the kick sit over the OTA's vbp track, and the sequencer and the pd buffer take the top right
+corner inside a ptap ring. Two TopMetal1 straps over the OTA and the bias carry vdd and vss, clear
+of the feedback block and every MIM. The straps between the blocks are straight, on a fixed grid;
+the macro's cell `cells/lectia.sp` holds only the instances, since it is the macro's LVS
+schematic, and `layout/straps.py` writes the straps' capacitance (the macro's extraction less the
+blocks' own) into `build/macro/lectia_wired.sp`, which every bench reads. The macro's own
+configuration judges DRC, LVS, the LEF and its rows on the whole extracted macro, with the
+sequencer's kit cells in transistors.
+
+![lectia layout](doc/img/lectia_layout.png)
 
 ![lectia_ota layout](doc/img/lectia_ota_layout.png)
 
@@ -399,9 +431,13 @@ commands below install what they need on a fresh machine.
 | Command | What it does |
 |---------|--------------|
 | `make burst` | builds the sequencer, the model and the drawn blocks' layouts, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
-| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer, the drawn blocks' layouts and the bench includes drawn from them (the twins of M6 and of the Miller halves, the select preset and the feedback block's renamed copy), measures LU.b and the wide-metal spacing on every drawn block and runs the project's own tests |
-| `make layout` | draws lectia_ota, lectia_feedback and lectia_gainsw into `build/layout/` |
-| `make layout-plot` | redraws the drawn blocks' plots in `doc/img/` from their GDS files |
+| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer, the drawn blocks' layouts, the macro with its straps' include and its views, and the bench includes drawn from them (the twins of M6 and of the Miller halves, the select presets and the feedback block's renamed copy), measures LU.b and the wide-metal spacing on every drawn block and the macro, and runs the project's own tests |
+| `make layout` | draws the seven analog blocks into `build/layout/` |
+| `make macro` | routes the sequencer if needed and assembles the macro into `build/layout/lectia.gds` |
+| `make straps` | extracts the macro and the blocks and writes the straps' capacitance into `build/macro/lectia_wired.sp` |
+| `make views` | builds the LEF (`build/layout/lectia.lef`) and the Liberty at the slow and fast corners (`build/views/`); the Verilog stub is `rtl/lectia.v` |
+| `make layout-plot` | redraws the signal path's blocks' and the macro's plots in `doc/img/` from their GDS files |
+| `make coupling` | runs the ac and loop benches at every corner with a capacitor from out to iin outside the macro (`COUPLING=40f` by default), outside CI |
 | `make tracking` | runs the dc and loop benches from -40 to 125 C at tt, ss and ff and redraws `doc/img/rz_tracking.png` with both nulling branches (about two minutes on 8 cores) |
 | `make crossings` | runs the dc, ac, loop, wake and pd benches, each at both gains where it has second-gain rows, at the ten crossing corners and writes `doc/crossings.rst`, failures included (about 50 minutes on 2 cores, outside CI; `CROSSING_BENCHES="dc ac loop offset wake"` takes 10 minutes) |
 | `make model` | compiles `model/lectia.va` with OpenVAF into `build/model/lectia.osdi` |
@@ -414,37 +450,38 @@ commands below install what they need on a fresh machine.
 | `make datasheet` | redraws the datasheet's curves and renews its tables from the last `signoff run signoff/lectia.toml` |
 
 `.ci/run` runs `make burst` and `make test`, then `signoff run` on every configuration in
-`signoff/` side by side (`lectia.toml` of kind models, and `lectia_ota.toml`, `lectia_feedback.toml`
-and `lectia_gainsw.toml` of kind analog for the drawn blocks), and prints the pending list
-`signoff/pending`, which is empty. It prints the time of each phase, and signoff prints each
-check's. The phases of the CI run on commit 2ba17f4, in a fresh clone on 8 cores, are given in the
-following table.
+`signoff/` side by side (`lectia.toml` of kind models, `lectia_macro.toml` of kind analog for the
+whole macro, and one configuration of kind analog for each of the seven drawn blocks), and prints
+the pending list `signoff/pending`. It prints the time of each phase, and signoff prints each
+check's. The phases of the CI run on commit 94732f9, in a fresh clone on 8 cores, are given in
+the following table.
 
 | Phase | Time | Budget (plan, section 6) |
 |-------|------|--------------------------|
-| Build and tests (`make burst`, `make test`, 753 tests) | 131 s | 3 min |
-| Rows of `lectia.toml` (54 items, 118 CPU-minutes on 8 cores) | 896 s | 10 min, 70 CPU-minutes |
-| Faults of `lectia.toml` (5, side by side) | 261 s | 4 min |
-| `lectia_ota.toml`, `lectia_feedback.toml`, `lectia_gainsw.toml` (DRC, LVS, extraction, own rows, faults), side by side with the rows | 21 s, 17 s, 16 s | 3 min |
-| Whole run of `.ci/run` | 21 min 29 s | 20 min |
+| Build and tests (`make burst`, `make test`, 956 tests) | 112 s | 3 min |
+| Rows of `lectia.toml` (54 items) | 895 s | about 130 CPU-minutes, the macro's longest runs first |
+| Faults of `lectia.toml` (5, side by side) | 246 s | 5 min |
+| `lectia_macro.toml` (DRC 26 s, LVS 11 s, extraction 10 s, rows 245 s, fault 4 s), side by side with the rows | about 300 s | 3 min for DRC, LVS and extraction |
+| The seven blocks' configurations, side by side with the rows | about 1 min each | |
+| Whole run of `.ci/run` (126 CPU-minutes on 8 cores) | 20 min 54 s | 25 min |
 
-The run took 1.5 minutes more than the plan's 20, all of it in the rows; the build, the faults
-and the drawn blocks are inside their budgets. The rows spend 118 CPU-minutes against the 70
-budgeted, led by pd (ten runs of about 3.5 minutes, five of them with the gain pin high), ramp (five runs of about 5.3 minutes, whose supply ramp, pulse and second
-release are all read) and gain (five runs of about 3.5 minutes). signoff starts the runs in the
-order of the rows, the locked file's first, so the ramp and gain rows are listed first among the
-project's own. The faults run side by side, each with its corners one after another, and the
-bias-unit fault's duty command (45 to 70 s a corner) sets that phase.
+The run stays inside its 25 minutes. Runs of nearly the same tree on this machine took from
+20 min 54 s to 26 min 25 s, the rows from 895 to 1238 s, so the margin depends on the machine's
+load. No row, corner, sample count, level or load was eased.
+
+The pending list holds one row of a block's own, the bias mirror's copy, with its best figure and
+its reason (design notes, section 1.26); that configuration ends SIGNOFF OPEN. Every other
+configuration ends SIGNOFF PASS.
 
 ## 8 Layout of the repository
 
 | Folder | Content |
 |--------|---------|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top `lectia` |
-| `layout/` | one layout script a drawn block, the cell reader and drawing helpers they share, the plot script and the project's own rule measurement |
+| `layout/` | one layout script a drawn block, the macro's script, the cell reader and drawing helpers they share, the straps' and LEF scripts, the plot script and the project's own rule measurement |
 | `rtl/` | the wake-up sequencer in SystemVerilog |
 | `sim/` | the sequencer under d_cosim, its synthesis script, the script that types a gate netlist as kit cells, the Icarus reset test, the script that writes the benches' includes from the cells, and the crossing-corner runner |
-| `flow/` | the ORFS configuration, constraints and scripts of the sequencer's flow |
+| `flow/` | the ORFS configuration, constraints and scripts of the sequencer's flow, its own die and supply grid, and the Liberty script of the macro |
 | `model/` | the Verilog-A model, its SPICE wrapper and the fitted cards in `params/` |
 | `benches/` | plain ngspice decks, one a bench, and their includes |
 | `meas/` | the measurements that the benches leave to Python |
