@@ -35,6 +35,12 @@ $(BENCH_INPUTS:%=build/bench/%) &: sim/bench_inputs.py cells/lectia_ota.sp build
 	$(PYTHON) sim/bench_inputs.py cells/lectia_ota.sp build/seq/lectia_seq_gates.sp \
 	    cells/lectia_feedback.sp build/flow/lectia_seq_routed.sp build/bench
 
+# the test block with its drain loop opened, for the loop bench of its own configuration
+bench-inputs: build/bench/lectia_test_open.inc
+
+build/bench/lectia_test_open.inc: sim/open_loop.py sim/bench_inputs.py cells/lectia_test.sp
+	$(PYTHON) sim/open_loop.py cells/lectia_test.sp $@
+
 # ---------------------------------------------------------------- model
 
 model: build/model/lectia.osdi
@@ -71,7 +77,7 @@ sizing: deps
 # ---------------------------------------------------------------- layout
 
 # Every drawn analog block is one script in layout/ that reads its sizes from its cell.
-DRAWN = lectia_ota lectia_gainsw lectia_feedback lectia_bias lectia_kick lectia_pdctl lectia_clamp
+DRAWN = lectia_ota lectia_gainsw lectia_feedback lectia_test lectia_bias lectia_kick lectia_pdctl lectia_clamp
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

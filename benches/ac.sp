@@ -17,7 +17,7 @@
 * ---- pins held awake
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 * coupling from out to the input line outside the macro, none unless a sweep sets it
 .param c_out_iin=0

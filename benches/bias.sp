@@ -3,6 +3,7 @@
 * bias.sp  mirror copy error at vbp, awake
 * ------------------------------------------------------------------------
 .include $ROOT/cells/lectia_bias.sp
+.include $ROOT/cells/lectia_test.sp
 
 * The block's vdd is measured alone, so its current is the PMOS unit's. The OTA's sources take
 * theirs from vload, and the bench's from vbench.
@@ -19,7 +20,13 @@ vpin   isrc   ibias  0
 rpdi   0      pdi    100
 rpdb   vbench pdb    100
 
-xbias  vdd 0 ibias pdi pdb vbp lectia_bias
+* ---- reference: the test block at vref, both outputs steered to vdd
+vvref  vref   0      0.3
+vtest  t      0      0
+xref   vbench 0 ibias vref iin t t pdi nbias vbp lectia_test
+viin   iin    0      0.3
+
+xbias  vdd 0 nbias pdi pdb vbp lectia_bias
 
 * ---- load: the OTA's PMOS sources M5, M7, M9 and M8 with their drains held near their levels
 xm5    tail   vbp    vload  vload  sg13_lv_pmos w=22.4u l=0.7u ng=4  as=5.94p ad=4.26p ps=13.3u pd=1.52u

@@ -22,7 +22,7 @@ ifs20  0      fsn20  25u
 xfs80  fsn80  fsn80  fsref  0               lectia_feedback
 ifs80  0      fsn80  6.25u
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

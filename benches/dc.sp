@@ -24,7 +24,7 @@
 * ---- pins held awake
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 * ---- twins of M6 and of the Miller halves, and a test current into each branch's node

@@ -15,7 +15,7 @@ vpds   pds    0      pwl(0 {vdd} {t_release} {vdd} {t_release+200p} 0
 +                        {t_release+t_burst} 0 {t_release+t_burst+200p} {vdd})
 rpd    pds    pd     100
 
-xseq   clk pd gain ready g20 g80 vdd 0 lectia_seq
+xseq   clk pd gain test ready g20 g80 t20 t80 vdd 0 lectia_seq
 
 .options method=gear reltol=3e-4
 .control

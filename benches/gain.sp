@@ -17,7 +17,10 @@ gprog  vbench ndio   prog   0      1
 vgains gains  0      pwl(0 {vdd} 1.9u {vdd} 1.9002u 0 2.9u 0 2.9002u {vdd} 4.3u {vdd} 4.3002u 0)
 rgain  gains  gain   100
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+* ---- test pin low
+rtest  0      test   100
+
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

@@ -9,7 +9,7 @@
 .include $ROOT/benches/clock.inc
 .include $ROOT/benches/release.inc
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

@@ -4,7 +4,7 @@
 .include $ROOT/model/lectia_model.sp
 .include $ROOT/sim/lectia_seq_cosim.sp
 
-* ---- clk, pd, gain, iin_prog and the run's length, written into the run folder by meas.logic
+* ---- clk, pd, gain, test, iin_prog and the run's length, written into the run folder by meas.logic
 .include logic_stimulus.inc
 
 * ---- supply and reference
@@ -24,8 +24,9 @@ cline  iin    0      1p
 rclk   clks   clk    100
 rpd    pds    pd     100
 rgain  gains  gain   100
+rtest  tests  test   100
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia_model
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia_model
 cload  out    0      2p
 
 .control
@@ -33,8 +34,8 @@ pre_osdi $ROOT/build/model/lectia.osdi
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(pd) v(gain) v(out) v(ready) v(xdut.g20) v(xdut.g80) v(vdd)
+save v(clk) v(pd) v(gain) v(test) v(out) v(ready) v(xdut.g20) v(xdut.g80) v(xdut.t20) v(xdut.t80) v(vdd)
 tran 0.1n $&stop 0 1n
-wrdata logic.dat v(clk) v(pd) v(gain) v(out) v(ready) v(xdut.g20) v(xdut.g80) v(vdd)
+wrdata logic.dat v(clk) v(pd) v(gain) v(test) v(out) v(ready) v(xdut.g20) v(xdut.g80) v(xdut.t20) v(xdut.t80) v(vdd)
 .endc
 .end

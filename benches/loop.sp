@@ -1,6 +1,7 @@
 * lectia TIA loop gain by two injections at the OTA output, at both gains
 .param iin_prog=1u
 .include $ROOT/cells/lectia_pdctl.sp
+.include $ROOT/cells/lectia_test.sp
 .include $ROOT/cells/lectia_bias.sp
 .include $ROOT/cells/lectia_kick.sp
 .include $ROOT/cells/lectia_feedback.sp
@@ -14,7 +15,9 @@
 * ---- the macro's analog blocks, with the loop opened between oa and out
 vpd    pd     0      0
 xpdctl vdd 0 pd pdi pdb                       lectia_pdctl
-xbias  vdd 0 ibias pdi pdb vbp                lectia_bias
+xtest  vdd 0 ibias vref iin 0 0 pdi nbias vbp lectia_test
+xbias  vdd 0 nbias pdi pdb vbp                lectia_bias
+.nodeset v(nbias)=0.35
 xkick  vdd 0 pdb vbp                          lectia_kick
 xota   vdd 0 vref inn oa vbp pdi g20 g80      lectia_ota
 vinj   oa     out    0
@@ -22,8 +25,8 @@ iinj   0      out    0
 xfb    out x20 x80 0                          lectia_feedback
 xsw    iin inn x20 x80 g20 g80 0              lectia_gainsw
 xclamp 0 out pdi                              lectia_clamp
-* the macro's straps from its extraction, clk, gain and ready held at vss
-xstraps vdd 0 pd 0 0 vref ibias iin out 0 pdi pdb vbp inn x20 x80 g20 g80 lectia_straps
+* the macro's straps from its extraction, clk, gain, test, ready and the test selects at vss
+xstraps vdd 0 pd 0 0 0 vref ibias iin out 0 pdi pdb vbp inn x20 x80 g20 g80 nbias 0 0 lectia_straps
 cload  out    0      2p
 * coupling from out to the input line outside the macro, none unless a sweep sets it
 .param c_out_iin=0

@@ -17,7 +17,7 @@ vbench vbench 0      {vdd}
 * ---- pins held awake
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd gain clk vref ibias iin out ready {dut}
+xdut   vdd 0 pd gain test clk vref ibias iin out ready {dut}
 cload  out    0      2p
 
 .control

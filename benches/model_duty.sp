@@ -16,10 +16,12 @@ rline  line   0      10meg
 cline  line   0      1p
 vmeas  iin    line   0
 
-* ---- base gain
+* ---- base gain, test current off
 vsel   g80    0      0
+vt20   t20    0      0
+vt80   t80    0      0
 
-nmacro vdd 0 pd vref iin out g80 lectia_fit
+nmacro vdd 0 pd vref iin out g80 t20 t80 lectia_fit
 cload  out    0      2p
 
 .control

@@ -14,9 +14,11 @@ rline  line   0      10meg
 cline  line   0      1p
 vmeas  iin    line   0
 
-* ---- select, base gain first
+* ---- select, base gain first, test current off
 vsel   g80    0      0
-nmacro vdd 0 pd vref iin out g80 lectia_fit
+vt20   t20    0      0
+vt80   t80    0      0
+nmacro vdd 0 pd vref iin out g80 t20 t80 lectia_fit
 cload  out    0      2p
 
 .control

@@ -21,7 +21,7 @@ rpd    pds    pd     100
 iburst vbench ndio   pwl(0 0 {t_release-200n} 0 {t_release-190n} 12.5u
 +                        {t_release+t_burst} 12.5u {t_release+t_burst+10n} 0)
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready {dut}
+xdut   vdd 0 pd gain test clk vref ibias iin out ready {dut}
 cload  out    0      2p
 
 .options method=gear reltol=3e-4
@@ -30,8 +30,9 @@ cload  out    0      2p
 option klu
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(out) v(ready) v(vdd) v(xdut.g20) v(xdut.g80) i(vdd) i(vmeas)
+save v(pd) v(out) v(ready) v(vdd) v(xdut.g20) v(xdut.g80) v(xdut.t20) v(xdut.t80) i(vdd) i(vmeas)
 save i(v.xdut.xseq.vsense_g20) i(v.xdut.xseq.vsense_g80)
+save i(v.xdut.xseq.vsense_t20) i(v.xdut.xseq.vsense_t80)
 
 * The command sets the stop: the end of the tail, or of the active window where only the
 * currents are taken.
@@ -41,7 +42,9 @@ tran 0.2n {stop} 0 1n
 * gates would draw from vdd, is counted with the supply.
 let select20 = i(v.xdut.xseq.vsense_g20)*(v(xdut.g20) gt v(vdd)/2)
 let select80 = i(v.xdut.xseq.vsense_g80)*(v(xdut.g80) gt v(vdd)/2)
-let supply = -i(vdd) + select20 + select80
+let test20 = i(v.xdut.xseq.vsense_t20)*(v(xdut.t20) gt v(vdd)/2)
+let test80 = i(v.xdut.xseq.vsense_t80)*(v(xdut.t80) gt v(vdd)/2)
+let supply = -i(vdd) + select20 + select80 + test20 + test80
 let input = i(vmeas)
 wrdata wake.dat v(pd) v(out) v(ready) supply input
 .endc

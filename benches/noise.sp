@@ -13,7 +13,7 @@ vmeas  iin    line   0
 
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options sparse

@@ -17,7 +17,7 @@ gprog  vbench ndio   prog   0      1
 * ---- pins held awake
 vpd    pd     0      0
 vclk   clk    0      0
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

@@ -19,7 +19,7 @@ iibias vbench ibias  pwl(0 0 100n 10u {t_sleep+10n} 10u {t_sleep+110n} 0)
 ribias ibias  0      10meg
 iburst vbench ndio   pwl(0 0 {t_release-200n} 0 {t_release-190n} {full} {t_sleep} {full} {t_sleep+10n} 0)
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

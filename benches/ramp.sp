@@ -22,7 +22,7 @@ vpds   pds    0      pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release+200p} 0
 +                        {t_pulse+t_width} {vdd} {t_pulse+t_width+200p} 0)
 rpd    pds    pd     100
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 * reltol 1e-4: the default stopped on a too-small timestep at slow_1p08V_m40C, 0.17 us into the count

@@ -20,7 +20,7 @@ rvref  vrefs  vref   1k
 iibias vbench ibias  pwl(0 0 0.4u 0 0.5u 10u 3u 10u 3.01u 0 3.4u 0 3.5u 10u)
 ribias ibias  0      10meg
 
-xdut   vdd 0 pd gain clk vref ibias iin out ready lectia
+xdut   vdd 0 pd gain test clk vref ibias iin out ready lectia
 cload  out    0      2p
 
 .options method=gear

@@ -464,7 +464,48 @@ The changes of gain in the gain bench at the typical corner are plotted below.
 
 .. image:: img/gain_change.png
 
-10 Verification and CI
+10 Self-test current
+====================
+
+With the pin ``test`` high the macro draws a known current I_t out of its input node, as the
+input current itself is drawn: I_t equals the current at the ibias pin at 20 kOhm and a quarter of
+it at 80 kOhm, so out steps by about 0.2 V at either gain. The rppd sheet spreads about 10 % over
+process and drifts with temperature, so the SoC learns the selected gain in the field from this
+step, to the accuracy of its own bias current and of one on-chip mirror, and sees that the force
+switch, the network, the sense switch and the OTA all work.
+
+The current comes from the block lectia_test. Its reference device (24/12 um) carries the ibias
+pin's current, and a small amplifier drives the mirror gates so that the reference's drain stays at
+vref, where the outputs' drains sit on iin. A replica of the unit output's switch in the
+reference's path matches the switch drop. The outputs, 24/12 and 6/12 um in one common-centroid
+row with the reference, are steered to iin by t20 or t80 from the sequencer, and to vdd otherwise,
+so an off switch never has vss at its far end. The bias block's mirror to vbp copies the same
+reference. In sleep the amplifier is off, the reference is a diode for a bias current that is
+already on, and every output node is held at vss.
+
+The self-test is used as follows.
+
+1. With the rail current steady and ``test`` low, out is read (V0).
+2. ``test`` is set high. ready falls within two clock periods and rises again about 0.87 us after
+   the pin changed, once out has settled; out is read (V1).
+3. ``test`` is set low, and after ready has risen again out is read (V2).
+4. The selected resistance is (V1 - (V0 + V2) / 2) / I_t, with I_t the bias current (20 kOhm) or a
+   quarter of it (80 kOhm). A difference between V0 and V2 shows that the rail current moved.
+
+The input current and I_t together must stay within full scale, so the test is used with at most
+15 uA of input at 20 kOhm and 3.75 uA at 80 kOhm. The line on the ibias pin must stay under 1 pF,
+since the ibias pin is the second pole of the reference's drain loop. ``test`` is synchronised
+like ``gain``, and a change of it while asleep has no effect until release. The step against I_t
+times the selected network's resistance at each corner, its spread over mismatch and the timing
+of the changes are listed in the following table (generated).
+
+.. generated: self_test
+
+.. end generated: self_test
+
+@@TESTBLOCK@@
+
+11 Verification and CI
 ======================
 
 CI builds the sequencer, the model, the routed sequencer, the drawn blocks' layouts and the macro

@@ -28,6 +28,8 @@ CONDITION = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 CORE   = "{core}"
 ROUTED = "{core}, routed sequencer in transistors"
 MODEL  = "model against {core}"
+COSIM  = "{core}, sequencer's RTL under d_cosim"
+HELD   = "{core}, selects held from the pins"
 
 ELECTRICAL = [
     # row, parameter, decimals
@@ -70,6 +72,21 @@ SECOND_GAIN = [
     ("powerdown_current_high_gain",    "Supply current in sleep", 2, ROUTED),
     ("sleep_nodes_held_high_gain",     "Nodes left floating in sleep", 0, ROUTED),
     ("model_bandwidth_high_gain",      "Model's -3 dB bandwidth against the transistors'", 2, MODEL),
+]
+
+SELF_TEST = [
+    # row, parameter, decimals, source
+    ("test_step_error",                         "Step error, 20 kOhm, 5 uA in", 2, HELD),
+    ("test_step_error_high_gain",               "Step error, 80 kOhm, 1.25 uA in", 2, HELD),
+    ("test_step_sigma",                         "Step error, sigma of 30 samples, 20 kOhm", 2, HELD),
+    ("test_step_sigma_high_gain",               "Step error, sigma of 30 samples, 80 kOhm", 2, HELD),
+    ("test_change_settle",                      "Output within 1 % after a change of test, 20 kOhm", 3, COSIM),
+    ("test_change_settle_high_gain",            "Output within 1 % after a change of test, 80 kOhm", 3, COSIM),
+    ("test_change_ready",                       "ready after a change of test, 20 kOhm", 3, COSIM),
+    ("test_change_ready_high_gain",             "ready after a change of test, 80 kOhm", 3, COSIM),
+    ("test_change_ready_after_settle",          "ready after the output has settled, 20 kOhm", 3, COSIM),
+    ("test_change_ready_after_settle_high_gain", "ready after the output has settled, 80 kOhm", 3, COSIM),
+    ("powerdown_current_test",                  "Supply current in sleep, test pin high", 2, ROUTED),
 ]
 
 # the gain bench's figures of each change of the pin, and ready's margin from two of them
@@ -260,9 +277,9 @@ def source(run, name, places, bench, pattern):
     return pattern.format(core=found.pop())
 
 
-def second_gain(run, values, units, rows):
+def sourced(run, values, units, rows, table):
     lines = []
-    for name, parameter, decimals, pattern in SECOND_GAIN:
+    for name, parameter, decimals, pattern in table:
         least, typical, greatest, corners = row_spread(name, values, rows)
         note = "" if len(corners) == len(CORNERS) else ", ".join(corners)
         origin = source(run, name, values[name], rows[name]["bench"], pattern)
@@ -335,7 +352,8 @@ def tables(run):
     rows = read_rows()
     limits = {name: row["bounds"] for name, row in rows.items()}
     return {"electrical": electrical(values, units, rows),
-            "second_gain": second_gain(run, values, units, rows),
+            "second_gain": sourced(run, values, units, rows, SECOND_GAIN),
+            "self_test": sourced(run, values, units, rows, SELF_TEST),
             "gain_change": gain_change(run),
             "logic": logic(values, limits),
             "model": per_corner(run, MODEL),

@@ -12,8 +12,8 @@ sequencer's bench and its flow. Findings 21 to 26 come from the review of the se
 made with the as-built circuit and the model's fitted cards of each corner. Findings 27 to 32 come
 from the review of the landed second gain and of the plan to draw the signal path, read with the
 sign-off logs of every corner and single kit devices at the stated bias. Findings 33 to 38 come
-from the review of the plan to draw the remaining blocks and assemble the macro with its views.
-Each finding is listed
+from the review of the plan to draw the remaining blocks and assemble the macro with its views,
+and findings 39 to 42 from the review of the plan for the self-test current. Each finding is listed
 below with its failing case, severity, fix and the test or run that covers it. The status column
 says whether that run has been made on the current design, and where. The status of findings 1 to
 26 gives the figures of the run that closed each one. Figures of findings 27 to 32 come from
@@ -428,3 +428,46 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
      - run: 20 min 54 s in a fresh clone on commit 94732f9 (build and tests 112 s, the rows of
        lectia.toml 895 s, its faults 246 s, the macro's configuration about 300 s beside them);
        runs of nearly the same tree took up to 26 min 25 s
+   * - 39
+     - A diode cannot keep its V_DS near the output's. An equal copy of MN0 (4/2 um, V_GS 0.32 to
+       0.44 V) with its output at the pin (vref less 3.5 mV, or 21 mV at 80 kOhm) reads -0.9 to
+       -6.2 %, and a wide diode at low inversion +6.7 to +7.8 %, against a 3 % step row.
+     - serious
+     - The reference's drain is held at vref by an amplifier with gate loads only (vref and the
+       pin), which drives the mirror gates; a replica of the unit output's switch in the
+       reference's path matches the switch drop. The amplifier senses vref rather than iin, so
+       that iin's excursions in wake-up and overload never reach the bias; iin's 3 to 21 mV under
+       vref is budgeted in the row.
+     - test_current_error on lectia_test alone, at both ratios and both pin voltages, every
+       corner; test_step_error at both gains
+     - @@F39@@
+   * - 40
+     - MN0 as drawn (8 um2) and an equal output give 2.1 % of sigma at typ_1p20V_27C and 2.5 % at
+       slow_1p08V_m40C, and a 1/2 um quarter output up to 4 %, against 1 %.
+     - serious
+     - The device that carries ibias is the reference, 24/12 um (288 um2), with the unit output
+       equal to it and the quarter output 6/12 um (72 um2) in one common-centroid row with
+       dummies. MN1 in the bias block copies the same reference at 22.8/12 um, 5 % narrower
+       because its drain sits at vbp, so vbp keeps its 10 uA within the mirror row's 5 %.
+     - test_step_sigma at both gains, the block's sigma rows, mirror_copy
+     - @@F40@@
+   * - 41
+     - An off switch with its far end held at vss by a biased output in triode leaks 15.5 to
+       19.4 nA at fast_1p32V_125C, +1.4 mV at out at 80 kOhm against 1 mV of offset.
+     - serious
+     - Each output is steered to vdd by a second NMOS while its select is low, so the off switch
+       to iin has both ends at 0.3 V or more; in sleep the steering gates fall, the drains are
+       held at vss and the outputs carry nothing.
+     - test_leakage; offset_nominal and offset_nominal_high_gain
+     - @@F41@@
+   * - 42
+     - The benches' 10 MOhm across the ibias source takes 0.3 to 0.4 % of the current, a reversed
+       I_t gives a step of the same size, and about seven more cells take the sleep current from
+       1.72 to about 1.9 uA at fast_1p32V_125C.
+     - minor
+     - The step row takes I_t from a 0 V source at the ibias pin and compares the signed step.
+       The sequencer's cells are counted from the routed netlist and chosen for their leakage in
+       the sleep state; the test block's steering and hold devices are minimum NMOS.
+     - test_step_error; powerdown_current and powerdown_current_test
+     - @@F42@@
+

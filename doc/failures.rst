@@ -304,8 +304,11 @@ the schematic alike. MN1's drain sits at vbp, 0.55 to 0.95 V, while MN0's sits a
 0.32 to 0.44 V, and MN1's output conductance is about 2.6 uS at this bias. Longer devices
 were tried on the schematic: 8/4 um gave +8.8 % (typ) and +14.3 % (fast_1p32V_m40C), 16/8 um
 +7.9 % and +12.5 %. The OTA's currents scale with the copy, and every row of both gains is met with
-it, so the circuit was not changed. A reference whose drain is held at the copy's voltage, which
-the self-test current needs as well, is the fix. The row stays in the pending list.
+it, so the circuit was not changed at first. MN1 now copies from the self-test block's reference
+(section 1.31), 24/12 um with its drain held at 0.3 V, through a switch in its drain, so its gate
+stays on the reference in sleep. At the reference's width the copy read +3.3 to +9.2 % on the
+schematic, since MN1's drain still sits at vbp. MN1 is drawn 5 % narrower (22.8/12 um), which
+reads -3.3 to +2.4 %.
 
 1.27 The sequencer's supply grid on its own die
 -----------------------------------------------
@@ -345,3 +348,36 @@ library preprocesses each module into one fixed file name in the temporary folde
 removes it, so the second script found the file gone. Writing no bytecode into the kit, tried
 first, did not help. Each layout script now loads the library with a temporary folder of its own,
 and twelve scripts started together all finished.
+
+1.31 The self-test current's copy error
+---------------------------------------
+
+The first test block had its reference (20/8 um) directly at the ibias pin, held at vref by the
+amplifier, while each output reaches iin through its steering switch (2/0.13 um for the unit
+output). The switch drop at 10 uA and iin's level below vref added up to -0.54 % at the base
+gain's pin voltage and -1.16 % at the second gain's, at slow_1p08V_m40C on the schematic, against
+1 %. A replica of the unit output's switch, always on, now stands in the reference's path, so the
+drops match by construction, and the worst case became -0.75 %. A mismatch run of 30 samples then
+gave 0.93 % of sigma for the quarter output (5/8 um, 40 um2), too close to the step row's 1 %. The
+devices are now 24/12 and 6/12 um (288 and 72 um2), at 0.65 %.
+
+1.32 The test block's drain loop with a line on ibias
+-----------------------------------------------------
+
+The reference and the amplifier form a two-stage loop whose second pole is the ibias pin. With a
+0.6 pF Miller capacitor and 0.6 uA of tail it had 67 degrees of phase margin with the pin bare, but
+46 degrees at fast_1p32V_125C with 1 pF of line on ibias, and the larger 24/12 um devices took it
+lower. A 30 x 30 um capacitor (about 1.35 pF) and 0.45 uA of tail give at least 72 degrees bare and
+58 degrees with 1 pF. The datasheet limits the line on ibias to 1 pF.
+
+1.33 A dead operating point of the reference
+--------------------------------------------
+
+The amplifier's tail comes from vbp, and vbp from MN1, whose gate the amplifier drives, so the bias
+block's own bench first found the state with no current anywhere and the pin at its source's
+compliance (-99.9 % copy error). A weak NMOS from vdd to the mirror gates, with its gate on the pin,
+now starts the loop: it conducts only when the pin rises well above the mirror gates' level. The
+macro's ac bench then found no operating point at all at slow_1p08V_m40C with gmin and source
+stepping, and the static benches now start the mirror gate and the pin at their working levels
+with a nodeset.
+

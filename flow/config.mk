@@ -15,6 +15,15 @@ export VERILOG_FILES      = $(FLOW_SOURCE)/../rtl/lectia_seq.sv
 export SDC_FILE           = $(FLOW_SOURCE)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# ---------------------------------------------------------------- sleep leakage
+
+# In sleep every register holds 0. With those inputs these cells leak 25 to
+# 47 nA each at fast_1p32V_125C, against 1 to 17 nA for a NAND, a NOR with
+# high inputs or an inverter, and leaving them out takes about 75 nA off the
+# sequencer's sleep current.
+export DONT_USE_CELLS    += sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_nand2b_1 sg13g2_nand2b_2 \
+                            sg13g2_xor2_1
+
 # ---------------------------------------------------------------- corners
 
 # The flow repairs both corners that the figures are timed at, from the kit's
@@ -55,7 +64,7 @@ export DONT_BUFFER_PORTS  = 1
 # The Liberty's fanout limit of 8 binds the tree too.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
-# A hold cell (dlygate4sd3) leaks almost as much as a register. The gain
+# A hold cell (dlygate4sd3) leaks almost as much as a register. Each
 # synchroniser's direct register-to-register path, near 0.08 ns before repair
 # at the fast corner, takes one at a margin of 0.10 ns. 0.05 ns still leaves
 # margin on top of the hold uncertainty and derate.
@@ -65,13 +74,13 @@ export SETUP_SLACK_MARGIN     = 0.10
 # The tree is built without dummy loads. A dummy load leaves a cell output
 # floating, which the transistor netlist rejects and on which the flow's
 # final image step hangs. ORFS has no variable for it, so the arguments are
-# given whole. Its buffers are held to buf_2, which drives two leaves of five
-# registers each, because CTS otherwise takes buf_4, which leaks twice as much
-# in sleep.
+# given whole. Its buffers are held to buf_1, which drives two leaves of six
+# or seven registers each within the slew limit, because CTS otherwise takes
+# buf_4, which leaks more than twice as much in sleep.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
                   -sink_clustering_size $(CTS_CLUSTER_SIZE) \
                   -distance_between_buffers $(CTS_BUF_DISTANCE) \
-                  -root_buf sg13g2_buf_2 -buf_list sg13g2_buf_2
+                  -root_buf sg13g2_buf_1 -buf_list sg13g2_buf_1
 
 # Repair after the tree runs in post_cts.tcl, which reads the SDC again once
 # the tree is built. ORFS unsets SDC_FILE by then, so the path goes by its own name.

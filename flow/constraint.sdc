@@ -42,6 +42,11 @@ set_input_delay 0.0 -clock clk [get_ports gain]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports gain]
 set_false_path -hold -from [get_ports gain]
 
+# test is a static register bit like gain, with its own synchroniser.
+set_input_delay 0.0 -clock clk [get_ports test]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports test]
+set_false_path -hold -from [get_ports test]
+
 # ready is read outside the macro on the rising edge of the same clock. The
 # receiver keeps 6 ns for its wiring and setup, and -min 0 keeps a hold check.
 set_output_delay -max 6.0 -clock clk [get_ports ready]
@@ -53,3 +58,8 @@ set_output_delay -min 0.0 -clock clk [get_ports ready]
 # give or take the spread of the two outputs.
 set_load 0.08 [get_ports {g20 g80}]
 set_output_delay -max 6.0 -clock clk [get_ports {g20 g80}]
+
+# t20 and t80 drive the test block's steering switch and gate, about 30 fF
+# with the strap, and keep the same bound as the gain selects.
+set_load 0.03 [get_ports {t20 t80}]
+set_output_delay -max 6.0 -clock clk [get_ports {t20 t80}]

@@ -34,7 +34,7 @@ flow-figures: $(FLOW_OUT)/timing_slow.rpt $(FLOW_OUT)/timing_fast.rpt
 
 # The flow writes the ports in alphabetical order. Every SPICE view of
 # lectia_seq keeps the RTL's.
-SEQ_PORTS = clk,pd,gain,ready,g20,g80
+SEQ_PORTS = clk,pd,gain,test,ready,g20,g80,t20,t80
 
 flow-netlist: $(FLOW_OUT)/lectia_seq_routed.sp
 

@@ -20,6 +20,7 @@ PINS = {
     "vss":   ("ground", None),
     "pd":    ("input",  "digital"),
     "gain":  ("input",  "digital"),
+    "test":  ("input",  "digital"),
     "clk":   ("input",  "clock"),
     "vref":  ("input",  "analog"),
     "ibias": ("input",  "analog"),
@@ -27,7 +28,7 @@ PINS = {
     "out":   ("output", "analog"),
     "ready": ("output", "digital"),
 }
-LOADED = ("clk", "pd", "gain")
+LOADED = ("clk", "pd", "gain", "test")
 
 # (from, to, edge of ready) as the timing Tcl prints them
 ARCS = [("clk", "ready", "rise"), ("clk", "ready", "fall"), ("pd", "ready", "fall")]
@@ -431,8 +432,8 @@ def liberty(corner, kit_name, ports, header, capacitances, slews, loads, arcs, a
         if port in capacitances:
             text += f"            capacitance : {capacitances[port]:.5f};\n"
 
-        # pd and gain go to their own synchronisers inside (pd to the reset
-        # pins and the clock gate), so they get no setup or hold check on clk.
+        # pd, gain and test go to their own synchronisers inside (pd to the
+        # reset pins and the clock gate), so none gets a setup or hold check.
         if port == "ready":
             text += ("            timing () {\n"
                      '                related_pin : "clk";\n'

@@ -43,11 +43,11 @@ puts "corner $corner"
 puts "liberty $libraries($corner)"
 report_units
 
-# pd and gain carry input delays on clk, so a path from the clock would list
-# pd's clear path as well. The clock arc starts at the registers' clock pins,
-# and the expanded clock shows the latency from the clk port.
+# pd, gain and test carry input delays on clk, so a path from the clock would
+# list pd's clear path as well. The clock arc starts at the registers' clock
+# pins, and the expanded clock shows the latency from the clk port.
 foreach slew $slews {
-    set_input_transition $slew [get_ports {clk pd gain}]
+    set_input_transition $slew [get_ports {clk pd gain test}]
     foreach load $loads {
         set_load $load [get_ports ready]
         foreach edge {rise fall} {

@@ -272,6 +272,11 @@ def largest(cell, layer):
     return max(found, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
 
 
+def finger(device):
+    """One finger of a transistor, the size of its dummy."""
+    return dict(device, w=round(device["w"] / device["ng"], 6), ng=1)
+
+
 def pcell_mos(kit, name, device):
     """A transistor's PCell with its source and drain strips and its gate
     fingers, each as a box."""

@@ -26,7 +26,10 @@ TOP_LAYERS = {TOPMETAL1: "TopMetal1", TOPMETAL2: "TopMetal2"}
 # ============================================================================
 EDGE      = 2.4      # outline to the nearest block
 WIRE      = 0.3      # Metal2 to Metal4 straps
+SEQ_WIRE  = 0.2      # the sequencer's pins, each strap's first micron
 SUPPLY    = 2.0      # TopMetal1 supply straps
+TOP_SPACE = 1.64     # TopMetal1 to TopMetal1, TM1.b
+TRACK     = 0.8      # pitch of the corridors' tracks and the guard lines
 BUS       = 2.0      # Metal4 vss bus along the bottom edge
 GRID_X    = 0.48     # Metal2 routing pitch, for the edge pins
 PIN_DEPTH = 0.6      # pin stub length inside the outline
@@ -39,8 +42,8 @@ RING      = 0.78
 # ============================================================================
 # The macro's cell holds instances only: each line is a block and the top
 # nets on its ports, in the block's own port order.
-BLOCKS = ["lectia_pdctl", "lectia_bias", "lectia_kick", "lectia_ota", "lectia_feedback",
-          "lectia_gainsw", "lectia_clamp", "lectia_seq"]
+BLOCKS = ["lectia_pdctl", "lectia_test", "lectia_bias", "lectia_kick", "lectia_ota",
+          "lectia_feedback", "lectia_gainsw", "lectia_clamp", "lectia_seq"]
 
 
 def read_top(text, source="schematic"):
@@ -196,11 +199,16 @@ def on_grid(value):
 # sits to its right with its inputs towards it, and the gain switches lie in
 # the empty corner between R20's descent and the OTA's inn, so x20, x80 and
 # inn stay short. iin and out leave by the bottom edge with vss between them.
-# The bias and the kick sit over the OTA's vbp track; the sequencer and the pd
-# buffer take the top right corner inside a ptap ring, and the SoC's digital
-# pins, vref and ibias leave by the top edge. Two TopMetal1 straps over the
-# OTA and the bias carry vdd and vss, clear of every MIM and of the feedback
-# block, and branch to the sequencer's Metal5 stripes.
+# The test block stands over the OTA with its iin edge over the switches' iin
+# spine, and a corridor between them carries the selects to the switches,
+# vref to the OTA's input and pdi to its sleep track. The bias and the kick
+# sit over the test block, across a second corridor that brings t20, t80,
+# pdi and nbias to it, and vbp drops from between them past the test block
+# onto the OTA's vbp track. The sequencer and the pd buffer take the top right
+# corner inside a ptap ring; the SoC's digital pins, vref and ibias leave by
+# the top edge. Two TopMetal1 straps right of the test block's MIM carry vdd
+# and vss, clear of every MIM and of the feedback block, and branch to the
+# sequencer's Metal5 stripes.
 def build(kit, schematic):
     _, instances = schematic
     library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
@@ -217,7 +225,7 @@ def build(kit, schematic):
 
     fb, ota, sw = blocks["lectia_feedback"], blocks["lectia_ota"], blocks["lectia_gainsw"]
     bias, kick, pdctl = blocks["lectia_bias"], blocks["lectia_kick"], blocks["lectia_pdctl"]
-    clamp = blocks["lectia_clamp"]
+    clamp, test = blocks["lectia_clamp"], blocks["lectia_test"]
 
     # ---------------------------------------------------------------- placement
     band = 8.0                               # bottom band: vss bus and pins
@@ -246,14 +254,33 @@ def build(kit, schematic):
     clamp.place(clamp_x, 0, "MY")
     clamp.place(clamp_x, snap(pdi_track[1] - clamp.port("pdi")[1]), "MY")
 
-    # bias and kick over the OTA, rails level
-    ox = ota.map(0, 0)[0]
-    row_y = ota.box[3] + 3.0
-    bias.place(ox + 26.0, row_y)
-    kick.place(bias.box[2] + 3.0, row_y)
+    # test block over the OTA, its iin stub over the switches' iin spine
+    spine = [b for b in sw.shapes(METAL2) if b[0] <= sw.port("iin")[0] <= b[2]
+             and b[3] - b[1] > 5]
+    if len(spine) != 1:
+        raise LayoutError("lectia_gainsw: no single Metal2 spine for iin")
+    spine = spine[0]
+    lower = corridor(ota.box[3], ["g80", "g20", "pdi", "vref"])
+    test.place(0, lower["top"])
+    test.place(snap(sw.port("iin")[0] - test.port("iin")[0]), lower["top"])
+    if test.box[0] < riser[2] + 2.5:
+        raise LayoutError("lectia_test: no room for vref and ibias beside x20's descent")
+
+    # bias and kick over the test block, vbp dropping between them on the
+    # OTA's vbp track
+    upper = corridor(test.box[3], ["t80", "t20", "guard", "nbias", None, "pdi"])
+    vbp_track = ota.port("vbp")
+    track = [b for b in ota.shapes(METAL2) if b[1] <= vbp_track[1] <= b[3] and b[2] - b[0] > 20]
+    if not track:
+        raise LayoutError("lectia_ota: no Metal2 vbp track along its top")
+    jog_x = snap(min(track, key=lambda b: b[0])[2] - 0.6)
+    bias.place(jog_x - 1.5 - (bias.local[2] - bias.local[0]), upper["top"])
+    kick.place(jog_x + 1.5, upper["top"])
+    if kick.box[2] > ota.box[2]:
+        raise LayoutError("lectia_kick: reaches past the OTA's right edge")
 
     # sequencer and pd buffer at the top right
-    height = max(fb.box[3], row_y + 60.0)
+    height = max(fb.box[3], bias.box[3] + RING_GAP + RING + 4.0 + (seq.local[3] - seq.local[1]))
     seq_x = on_grid(ota.box[2] - (seq.local[2] - seq.local[0]) - RING - RING_GAP)
     seq.place(seq_x, on_grid(height - (seq.local[3] - seq.local[1])))
     pdctl.place(seq.box[0] - 3.0 - (pdctl.local[2] - pdctl.local[0]), 0, "MY")
@@ -333,25 +360,51 @@ def build(kit, schematic):
     straps.line(METAL2, [(ring_x, ring_y), (drop_x, ring_y), (drop_x, bus_y)])
     straps.via(drop_x, bus_y, METAL2, METAL4)
 
-    # gain switches' rail, over iin as a shield down to the bus
+    # iin up from the switches' spine to the test block, on Metal3 across x20
+    test_iin = test.port("iin")
+    straps.via(iin_x, spine[3] - 0.2, METAL2, METAL3)
+    straps.line(METAL3, [(iin_x, spine[3] - 0.2), (iin_x, test_iin[1])])
+    straps.via(iin_x, test_iin[1], METAL2, METAL3)
+
+    # switches' rail, as a Metal4 shield over iin from the bus to the test
+    # block's rail
     rail = sw.port("vss")
+    test_rail = test.port("vss")
     shield = (iin_x - 0.9, iin_x + 1.6)
     straps.via(shield[1] - 0.2, rail[1], METAL1, METAL4)
-    draw.rect(METAL4, shield[0], bus_y, shield[1], rail[1] + 0.2)
+    straps.via(shield[1] - 0.2, test_rail[1], METAL1, METAL4)
+    draw.rect(METAL4, shield[0], bus_y, shield[1], test_iin[1] + 0.5)
 
     # clamp's rail and the OTA's rail to the bus
     clamp_rail = clamp.port("vss")
     straps.via(clamp_rail[0], clamp_rail[1], METAL1, METAL4)
     straps.line(METAL4, [clamp_rail, (clamp_rail[0], bus_y)])
     ota_rail = ota.port("vss")
+    ox = ota.map(0, 0)[0]
     straps.via(ox + 2.0, ota_rail[1], METAL1, METAL4)
     straps.line(METAL4, [(ox + 2.0, ota_rail[1]), (ox + 2.0, bus_y)])
 
     # ---------------------------------------------------------------- supplies
-    vdd_x, vss_x = ox + 36.0, ox + 42.0
+    # Both straps stand right of the test block's MIM, whose top plate is
+    # TopMetal1, by at least its spacing. Where the vss strap passes the test
+    # block's edge, its bottom rail is carried out to it on Metal1.
+    mim_edge = max(b[2] for b in test.shapes(TOPMETAL1))
+    vdd_x = snap(mim_edge + TOP_SPACE + SUPPLY / 2 + 0.6)
+    vss_x = snap(vdd_x + SUPPLY + TOP_SPACE + 0.1)
+    if vdd_x + 0.5 > test.box[2]:
+        raise LayoutError("lectia_test: no room for the vdd strap right of its MIM")
+    rail_run = [b for b in test.shapes(METAL1) if b[0] <= test_rail[0] <= b[2]
+                and b[1] <= test_rail[1] <= b[3] and b[2] - b[0] > 50]
+    if not rail_run:
+        raise LayoutError("lectia_test: no Metal1 vss rail along its bottom")
+    rail_run = min(rail_run, key=lambda b: b[3] - b[1])
+    if vss_x + 0.5 > rail_run[2]:
+        draw.rect(METAL1, rail_run[2] - 0.1, rail_run[1], vss_x + 0.5, rail_run[3])
     straps.top(vss_x, bus_y, METAL4)
     straps.top(vss_x, ota_rail[1])
     straps.top(vdd_x, ota.port("vdd")[1])
+    straps.top(vss_x, test_rail[1])
+    straps.top(vdd_x, test.port("vdd")[1])
     straps.top(vss_x, bias.port("vss")[1])
     straps.top(vdd_x, bias.port("vdd")[1])
     seq_vss = seq.port("VSS")
@@ -371,6 +424,7 @@ def build(kit, schematic):
                bus_y + SUPPLY / 2)
 
     # bias and kick rails joined across their gap
+    bridge = {}
     for net in ("vss", "vdd"):
         a = [b for b in bias.shapes(METAL1) if b[2] - b[0] > 15 and abs((b[1] + b[3]) / 2
              - bias.port(net)[1]) < 0.8]
@@ -380,29 +434,89 @@ def build(kit, schematic):
         if high - low < 0.3:
             raise LayoutError(f"bias and kick {net} rails do not line up")
         draw.rect(METAL1, bias.box[2] - 0.1, low, kick.box[0] + 0.1, high)
+        bridge[net] = (low + high) / 2
 
     # ---------------------------------------------------------------- vbp
+    # The drop runs between two vss lines from the bias and kick rails down to
+    # the OTA, and the test block's tap between two more.
     bias_vbp, kick_vbp = bias.port("vbp"), kick.port("vbp")
-    jog_x = (bias.box[2] + kick.box[0]) / 2
     straps.line(METAL2, [bias_vbp, (jog_x, bias_vbp[1]), (jog_x, kick_vbp[1]), kick_vbp])
-    vbp_track = ota.port("vbp")
     straps.via(jog_x, kick_vbp[1] + 2.0, METAL2, METAL4)
     straps.via(jog_x, vbp_track[1], METAL2, METAL4)
     straps.line(METAL4, [(jog_x, kick_vbp[1] + 2.0), (jog_x, vbp_track[1])])
+    guards = (jog_x - TRACK, jog_x + TRACK)
+    for x in guards:
+        straps.via(x, bridge["vss"], METAL1, METAL4)
+        straps.line(METAL4, [(x, bridge["vss"]), (x, ota.box[3] - 3.5)])
 
-    # ---------------------------------------------------------------- bias inputs
-    # ibias comes in below pdi and pdb, which come down from the top
-    columns = {"vref": ox + 12.0, "pdi": ox + 20.0, "ibias": ox + 22.0, "pdb": ox + 24.5}
-    for net in ("ibias", "pdi", "pdb"):
+    test_vbp = test.port("vbp")
+    straps.line(METAL2, [test_vbp, (jog_x, test_vbp[1])])
+    straps.via(jog_x, test_vbp[1], METAL2, METAL4)
+    for y in (test_vbp[1] - TRACK, test_vbp[1] + TRACK):
+        straps.line(METAL2, [(test.box[2] + 2.0, y), (guards[0], y)])
+        straps.via(guards[0], y, METAL2, METAL4)
+
+    # ---------------------------------------------------------------- left columns
+    # vref and ibias come down from the top edge beside x20's descent, vref
+    # nearer to it; nbias, pdi and pdb meet the bias block's left edge.
+    columns = {"vref": snap(riser[2] + 0.8), "ibias": snap(riser[2] + 0.8 + TRACK),
+               "nbias": bias.box[0] - 3 * TRACK, "pdi": bias.box[0] - 2 * TRACK,
+               "pdb": bias.box[0] - TRACK}
+    for net in ("nbias", "pdi", "pdb"):
         stub = bias.port(net)
         x = columns[net]
         straps.line(METAL2, [stub, (x, stub[1])])
         straps.via(x, stub[1], METAL2, METAL4)
-    pdi_drop = (columns["pdi"], pdi_track[1])
-    straps.via(*pdi_drop, METAL2, METAL4)
-    straps.line(METAL4, [pdi_drop, (columns["pdi"], bias.port("pdi")[1])])
+
+    test_ibias, test_vref = test.port("ibias"), test.port("vref")
+    for net, stub in (("ibias", test_ibias), ("vref", test_vref)):
+        straps.line(METAL2, [stub, (columns[net], stub[1])])
+        straps.via(columns[net], stub[1], METAL2, METAL4)
+
+    # ---------------------------------------------------------------- lower corridor
+    # vref and pdi reach the OTA's input and sleep tracks under the test block,
+    # and the selects run on to the switches
     inp = ota.port("inp")
-    straps.via(columns["vref"], inp[1], METAL2, METAL4)
+    vref_x = ox + 12.0
+    straps.via(columns["vref"], lower["vref"], METAL2, METAL4)
+    straps.line(METAL2, [(columns["vref"], lower["vref"]), (vref_x, lower["vref"])])
+    straps.via(vref_x, lower["vref"], METAL2, METAL4)
+    straps.line(METAL4, [(vref_x, lower["vref"]), (vref_x, inp[1])])
+    straps.via(vref_x, inp[1], METAL2, METAL4)
+
+    pdi_x = ox + 20.0
+    pdi_drop = snap(test.box[2] + 5.2)
+    straps.via(pdi_x, pdi_track[1], METAL2, METAL4)
+    straps.line(METAL4, [(pdi_x, pdi_track[1]), (pdi_x, lower["pdi"])])
+    straps.via(pdi_x, lower["pdi"], METAL3, METAL4)
+    straps.line(METAL3, [(pdi_x, lower["pdi"]), (pdi_drop, lower["pdi"])])
+    straps.via(pdi_drop, lower["pdi"], METAL3, METAL4)
+    straps.line(METAL4, [(pdi_drop, lower["pdi"]), (pdi_drop, upper["pdi"])])
+
+    # ---------------------------------------------------------------- upper corridor
+    # nbias from the test block's right edge round to the bias block's left
+    test_nbias = test.port("nbias")
+    nbias_x = snap(test.box[2] + 1.2)
+    straps.line(METAL2, [test_nbias, (nbias_x, test_nbias[1])])
+    straps.via(nbias_x, test_nbias[1], METAL2, METAL4)
+    straps.line(METAL4, [(nbias_x, test_nbias[1]), (nbias_x, upper["nbias"])])
+    straps.via(nbias_x, upper["nbias"], METAL3, METAL4)
+    straps.line(METAL3, [(nbias_x, upper["nbias"]), (columns["nbias"], upper["nbias"])])
+    straps.via(columns["nbias"], upper["nbias"], METAL3, METAL4)
+    straps.line(METAL4, [(columns["nbias"], upper["nbias"]),
+                         (columns["nbias"], bias.port("nbias")[1])])
+
+    # vss between nbias and the test selects, from the vss strap
+    straps.line(METAL3, [(columns["nbias"] + 1.0, upper["guard"]), (vss_x, upper["guard"])])
+    straps.top(vss_x, upper["guard"], METAL3)
+
+    # pdi along the corridor into the test block's top and on down to the OTA
+    test_pdi = test.port("pdi")
+    spine_end = test.box[3] - 0.2
+    straps.line(METAL4, [(columns["pdi"], bias.port("pdi")[1]), (columns["pdi"], upper["pdi"]),
+                         (pdi_drop, upper["pdi"])])
+    straps.line(METAL4, [(test_pdi[0], upper["pdi"]), (test_pdi[0], spine_end)])
+    straps.via(test_pdi[0], spine_end, METAL3, METAL4)
 
     # ---------------------------------------------------------------- pd buffer
     buffer_pdi, buffer_pdb = pdctl.port("pdi"), pdctl.port("pdb")
@@ -424,18 +538,20 @@ def build(kit, schematic):
     straps.via(*entry, METAL2, METAL3)
 
     # ---------------------------------------------------------------- pins at the top
-    for net in ("vref", "ibias"):
+    for net, start in (("vref", lower["vref"]), ("ibias", test_ibias[1])):
         x = on_grid(columns[net])
-        start = inp[1] if net == "vref" else bias.port("ibias")[1]
         straps.line(METAL4, [(columns[net], start), (columns[net], top_edge - 2.0)])
         straps.via(columns[net], top_edge - 2.0, METAL2, METAL4)
         straps.line(METAL2, [(columns[net], top_edge - 2.0), (x, top_edge - 2.0),
                              (x, top_edge - WIRE / 2)])
         straps.pin(net, METAL2, x - WIRE / 2, top_edge - PIN_DEPTH, x + WIRE / 2, top_edge)
 
-    seq_pins = {net: seq.port(net) for net in ("clk", "pd", "gain", "ready")}
+    seq_pins = {net: seq.port(net) for net in ("clk", "pd", "gain", "test", "ready")}
     for net, (x, y) in seq_pins.items():
-        straps.line(METAL2, [(x, y), (x, top_edge - WIRE / 2)])
+        if abs(x - on_grid(x)) > 1e-6:
+            raise LayoutError(f"lectia_seq: its pin {net} is off the {GRID_X} um grid")
+        straps.line(METAL2, [(x, y), (x, seq.box[3] + 0.5)], SEQ_WIRE)
+        straps.line(METAL2, [(x, seq.box[3] + 0.5), (x, top_edge - WIRE / 2)])
         straps.pin(net, METAL2, x - WIRE / 2, top_edge - PIN_DEPTH, x + WIRE / 2, top_edge)
 
     # pd to the buffer, under the other pins on Metal3
@@ -451,9 +567,32 @@ def build(kit, schematic):
     # pd buffer's supply on the branches
     straps.top(pdctl.port("vdd")[0], seq_vdd[1])
 
-    # ---------------------------------------------------------------- gain selects
-    select_y = {"g20": seq.box[1] - 2.5, "g80": seq.box[1] - 3.5}
-    spine_top = {}
+    # ---------------------------------------------------------------- selects
+    # Each select leaves the sequencer's bottom edge on Metal2 and drops on
+    # Metal4 past the kick's MIM, the gain selects to the lower corridor and
+    # the test selects to the upper one.
+    kick_mim = max(kick.shapes(METAL5), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    leave_y = seq.box[1] - RING_GAP - RING - 1.5
+    drops = {}
+    for net in ("g20", "g80", "t20", "t80"):
+        x, y = seq.port(net)
+        straps.line(METAL2, [(x, y), (x, seq.box[1] - 0.5)], SEQ_WIRE)
+        if x > kick_mim[2] + 1.0:
+            straps.line(METAL2, [(x, seq.box[1] - 0.5), (x, leave_y)])
+            straps.via(x, leave_y, METAL2, METAL4)
+            drops[net] = (x, leave_y)
+            continue
+        drop = snap(kick_mim[2] + 1.0 + 4 * TRACK)
+        straps.line(METAL2, [(x, seq.box[1] - 0.5), (x, leave_y + TRACK)])
+        straps.via(x, leave_y + TRACK, METAL2, METAL3)
+        straps.line(METAL3, [(x, leave_y + TRACK), (drop, leave_y + TRACK)])
+        straps.via(drop, leave_y + TRACK, METAL3, METAL4)
+        drops[net] = (drop, leave_y + TRACK)
+    spread = sorted(x for x, _ in drops.values())
+    if any(b - a < TRACK for a, b in zip(spread, spread[1:])):
+        raise LayoutError("lectia_seq: its select pins leave no room for their drops")
+
+    # gain selects along the lower corridor to the OTA's spines and the switches
     for net in ("g20", "g80"):
         label = ota.port(net)
         tracks = [b for b in ota.shapes(METAL2) if b[0] <= label[0] <= b[2]
@@ -463,25 +602,27 @@ def build(kit, schematic):
                   and abs(b[1] - tracks[0][1]) < 0.1]
         if len(spines) != 1:
             raise LayoutError(f"lectia_ota: no single Metal3 spine for {net}")
-        spine = spines[0]
-        spine_top[net] = ((spine[0] + spine[2]) / 2, spine[3] - 0.2)
-    feed_y = {"g20": kick.box[3] + 2.0, "g80": kick.box[3] + 3.0}
-    for net in ("g20", "g80"):
-        pin = seq.port(net)
-        x, y = spine_top[net]
-        straps.line(METAL2, [pin, (pin[0], select_y[net])])
-        straps.via(pin[0], select_y[net], METAL2, METAL3)
-        straps.line(METAL3, [(pin[0], select_y[net]), (x, select_y[net])])
-        straps.via(x, select_y[net], METAL3, METAL4)
-        straps.via(x, y, METAL3, METAL4)
-        straps.line(METAL4, [(x, y), (x, select_y[net])])
-        straps.via(x, feed_y[net], METAL3, METAL4)
+        spine_x, spine_top = (spines[0][0] + spines[0][2]) / 2, spines[0][3] - 0.2
+        y = lower[net]
+        straps.line(METAL4, [drops[net], (drops[net][0], y)])
+        straps.via(drops[net][0], y, METAL3, METAL4)
         bus = sw.port(net)
         drop_x = bus[0] - 1.2 if net == "g20" else bus[0] + 0.8
-        straps.line(METAL3, [(x, feed_y[net]), (drop_x, feed_y[net])])
-        straps.via(drop_x, feed_y[net], METAL3, METAL4)
-        straps.line(METAL4, [(drop_x, feed_y[net]), (drop_x, bus[1])])
+        straps.line(METAL3, [(drops[net][0], y), (drop_x, y)])
+        straps.via(spine_x, y, METAL3, METAL4)
+        straps.line(METAL4, [(spine_x, y), (spine_x, spine_top)])
+        straps.via(spine_x, spine_top, METAL3, METAL4)
+        straps.via(drop_x, y, METAL3, METAL4)
+        straps.line(METAL4, [(drop_x, y), (drop_x, bus[1])])
         straps.via(drop_x, bus[1], METAL1, METAL4)
+
+    # test selects along the upper corridor into the test block's top
+    for net in ("t20", "t80"):
+        x = test.port(net)[0]
+        y = upper[net]
+        straps.line(METAL4, [drops[net], (drops[net][0], y)])
+        straps.via(drops[net][0], y, METAL3, METAL4)
+        straps.line(METAL3, [(drops[net][0], y), (x, y), (x, test.box[3])])
 
     # ---------------------------------------------------------------- sequencer ring
     ring = (min(seq.box[0], pdctl.box[0]) - RING_GAP - RING, seq.box[1] - RING_GAP - RING,
@@ -492,6 +633,19 @@ def build(kit, schematic):
     draw.rect(METAL1, ring[0] + 0.1, pdctl_vss[1] - 0.3, pdctl.box[2], pdctl_vss[1] + 0.3)
 
     return library, outline
+
+
+def corridor(bottom, nets):
+    """Track heights of a corridor over a block's top edge, one TRACK apart, a
+    None leaving a track empty, and the height of the block above it."""
+    heights = {}
+    y = bottom + 0.9
+    for net in nets:
+        if net is not None:
+            heights[net] = snap(y)
+        y += TRACK
+    heights["top"] = snap(y + 0.2)
+    return heights
 
 
 def main(argv):

@@ -26,15 +26,15 @@ def read_cell(text, source="schematic"):
 # The NMOS band stands on the vss rail at the bottom edge and the PMOS band
 # hangs from the vdd rail at the top edge, both with their gates towards one
 # channel of gate tracks in the middle. Source and drain tracks lie between
-# each band and its rail. A + is a dummy of the matched devices' size with
-# every terminal on the rail. Nets on more than one track meet on Metal3
+# each band and its rail. A + is a dummy of one finger of the matched devices
+# with every terminal on the rail. Nets on more than one track meet on Metal3
 # spines at the right.
 BANDS = [
-    ("nmos", "vss", ["+", "mn0", "mn1", "+", "sw1", "sw2"]),
+    ("nmos", "vss", ["+", "mn1", "+", "sw1", "sw2"]),
     ("pmos", "vdd", ["mp0", "sw3"]),
 ]
-MATCHED = ["mn0", "mn1"]
-EDGES   = {"ibias": "left", "pdi": "left", "pdb": "left", "vbp": "right"}
+MATCHED = ["mn1"]
+EDGES   = {"nbias": "left", "pdi": "left", "pdb": "left", "vbp": "right"}
 DUMMY   = "+"
 
 
@@ -130,8 +130,9 @@ def build(kit, schematic):
 
     bands = []
     for kind, rail, names in BANDS:
-        items = [mos_item(kit, MATCHED[0] + "dummy", devices[MATCHED[0]], dummy=True)
-                 if name == DUMMY else mos_item(kit, name, devices[name]) for name in names]
+        dummy = drawing.finger(devices[MATCHED[0]])
+        items = [mos_item(kit, MATCHED[0] + "dummy", dummy, dummy=True) if name == DUMMY
+                 else mos_item(kit, name, devices[name]) for name in names]
         x = EDGE_GAP
         for index, item in enumerate(items):
             item["x"] = x - item["activ"][0]

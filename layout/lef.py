@@ -22,14 +22,17 @@ ROUTED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
 # The SoC keeps TopMetal2 off these blocks: the feedback networks, the gain
 # switches and the OTA with its Miller capacitors and inputs, since one wire
-# across C80 puts about 2 fF onto x80.
-SHIELDED = ["lectia_feedback", "lectia_gainsw", "lectia_ota", "lectia_bias", "lectia_kick"]
+# across C80 puts about 2 fF onto x80, and the test block, whose MIM holds
+# the mirror's gates (nbias) on TopMetal1.
+SHIELDED = ["lectia_feedback", "lectia_gainsw", "lectia_ota", "lectia_test", "lectia_bias",
+            "lectia_kick"]
 
 PORTS = {
     "vdd":   ("INOUT", "POWER"),
     "vss":   ("INOUT", "GROUND"),
     "pd":    ("INPUT", "SIGNAL"),
     "gain":  ("INPUT", "SIGNAL"),
+    "test":  ("INPUT", "SIGNAL"),
     "clk":   ("INPUT", "CLOCK"),
     "vref":  ("INPUT", "ANALOG"),
     "ibias": ("INPUT", "ANALOG"),

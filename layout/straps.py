@@ -16,7 +16,7 @@ GROUND = "vss"
 # The macro's nets between its blocks, in the order that lectia_straps takes
 # them after the macro's own ports. The loop bench, which opens the loop inside
 # the macro, instantiates lectia_straps by this order.
-INNER = ["pdi", "pdb", "vbp", "inn", "x20", "x80", "g20", "g80"]
+INNER = ["pdi", "pdb", "vbp", "inn", "x20", "x80", "g20", "g80", "nbias", "t20", "t80"]
 
 
 class StrapError(Exception):
@@ -148,7 +148,7 @@ def main(argv=None):
         print(f"straps: {error}", file=sys.stderr)
         return 1
     write(args.out, ports, body, table)
-    for net in ("x80", "inn", "iin", "out"):
+    for net in ("x80", "inn", "iin", "out", "nbias"):
         pairs = sorted(((value, pair) for pair, value in table.items() if net in pair), reverse=True)
         if pairs:
             value, pair = pairs[0]

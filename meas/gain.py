@@ -1,5 +1,5 @@
 # ============================================================================
-# gain.py : settling and ready around changes of the gain pin
+# gain.py : settling and ready around changes of a select pin
 # ============================================================================
 import sys
 
@@ -10,13 +10,14 @@ from meas.readers import read_table
 from meas.wake import BAND, settling
 
 TABLE   = "gain.dat"
-COLUMNS = ("time", "pd", "gain", "out", "ready", "vdd", "iin")
+# the second column is the pin that changes, gain or test
+COLUMNS = ("time", "pd", "pin", "out", "ready", "vdd", "iin")
 STEP    = 1e-6      # A, a step of the programmed input that ends a change's window
 BEFORE  = 50e-9     # s, window for out's old value
 
 
 def window_end(time, iin, change, following):
-    """End of a change's window: the next gain change, or where iin moves, or the record's end."""
+    """End of a change's window: the next change, or where iin moves, or the record's end."""
     end = following if following is not None else time[-1]
     start = np.interp(change, time, iin)
     moved = np.flatnonzero((time > change) & (time < end) & (np.abs(iin - start) > STEP))
@@ -34,57 +35,57 @@ def leaves_band(time, out, change, old):
     return crossing(time[k - 1], time[k], out[k - 1], out[k], edge)
 
 
-def change_timing(table, ready_edges, change, end):
-    """Settle, ready and lead (s) for the gain change at time change, judged up to end.
+def change_timing(table, ready_edges, change, end, name=TABLE):
+    """Settle, ready and lead (s) for the change at time change, judged up to end.
 
     ready_edges holds ready's falls and rises through vdd/2 over the whole record.
     """
     time, out = table["time"], table["out"]
     ready = table["ready"] - table["vdd"] / 2
     if change - BEFORE < time[0]:
-        raise MeasError(f"{TABLE}: less than 50 ns of record before the change at "
+        raise MeasError(f"{name}: less than 50 ns of record before the change at "
                         f"{change * 1e6:.4f} us")
     before = (time >= change - BEFORE) & (time <= change)
     old = float(np.mean(out[before]))
 
     inside = time <= end
-    settle = settling(TABLE, time[inside], out[inside], change, "the change")
+    settle = settling(name, time[inside], out[inside], change, "the change")
 
     all_falls, all_rises = ready_edges
     falls = [moment for moment in all_falls if change < moment < end]
     rises = [moment for moment in all_rises if change < moment < end]
     if np.interp(change, time, ready) <= 0:
-        raise MeasError(f"{TABLE}: ready is low at the change at {change * 1e6:.4f} us")
+        raise MeasError(f"{name}: ready is low at the change at {change * 1e6:.4f} us")
     if not falls:
-        raise MeasError(f"{TABLE}: ready does not fall after the change at {change * 1e6:.4f} us")
+        raise MeasError(f"{name}: ready does not fall after the change at {change * 1e6:.4f} us")
     rises = [moment for moment in rises if moment > falls[0]]
     if not rises:
-        raise MeasError(f"{TABLE}: ready does not rise again after the change at "
+        raise MeasError(f"{name}: ready does not rise again after the change at "
                         f"{change * 1e6:.4f} us")
     if len(falls) > 1:
-        raise MeasError(f"{TABLE}: ready falls twice after the change at {change * 1e6:.4f} us")
+        raise MeasError(f"{name}: ready falls twice after the change at {change * 1e6:.4f} us")
 
     departure = leaves_band(time[inside], out[inside], change, old)
     if departure is None:
-        raise MeasError(f"{TABLE}: out never leaves its old band after the change at "
+        raise MeasError(f"{name}: out never leaves its old band after the change at "
                         f"{change * 1e6:.4f} us")
     return settle, rises[0] - change, departure - falls[0]
 
 
-def figures(folder):
-    table = read_table(folder, TABLE, COLUMNS)
+def figures(folder, name=TABLE):
+    table = read_table(folder, name, COLUMNS)
     time = table["time"]
-    check_scale(TABLE, time, strict=False)
+    check_scale(name, time, strict=False)
     half = table["vdd"] / 2
 
     releases = edges(time, table["pd"] - half, rising=False)
     if len(releases) != 1:
-        raise MeasError(f"{TABLE}: pd falls {len(releases)} times, expected once")
-    changes = sorted(edges(time, table["gain"] - half, rising=True) +
-                     edges(time, table["gain"] - half, rising=False))
+        raise MeasError(f"{name}: pd falls {len(releases)} times, expected once")
+    changes = sorted(edges(time, table["pin"] - half, rising=True) +
+                     edges(time, table["pin"] - half, rising=False))
     changes = [moment for moment in changes if moment > releases[0]]
     if not changes:
-        raise MeasError(f"{TABLE}: the gain pin never changes after release")
+        raise MeasError(f"{name}: the pin never changes after release")
 
     ready = table["ready"] - half
     ready_edges = (edges(time, ready, rising=False), edges(time, ready, rising=True))
@@ -92,7 +93,7 @@ def figures(folder):
     for k, change in enumerate(changes):
         following = changes[k + 1] if k + 1 < len(changes) else None
         end = window_end(time, table["iin"], change, following)
-        results.append(change_timing(table, ready_edges, change, end))
+        results.append(change_timing(table, ready_edges, change, end, name))
 
     found = {}
     for k, (settle, ready, lead) in enumerate(results, 1):
@@ -107,7 +108,9 @@ def figures(folder):
 
 
 def main(argv=None):
-    return run(folder_parser("meas.gain"), lambda folder, args: figures(folder), argv)
+    parser = folder_parser("meas.gain")
+    parser.add_argument("--table", default=TABLE, help=f"record of the run (default: {TABLE})")
+    return run(parser, lambda folder, args: figures(folder, args.table), argv)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ OSDI        = ROOT / "build" / "model" / "lectia.osdi"
 
 TABLE     = "logic.dat"
 STIMULUS  = "logic_stimulus.inc"
-COLUMNS   = ("time", "clk", "pd", "gain", "out", "ready", "g20", "g80", "vdd")
+COLUMNS   = ("time", "clk", "pd", "gain", "test", "out", "ready", "g20", "g80", "t20", "t80", "vdd")
 PARALLEL  = 2
 
 
@@ -46,7 +46,7 @@ SYNC_EDGES   = 2                                    # rising edges through eithe
 RELEASE_EDGE = SYNC_EDGES + rtl_count("WAKE_EDGES")  # rising edge after release that raises ready
 GAIN_EDGES   = rtl_count("GAIN_EDGES")              # rising edges from a clear or select to ready
 CLEAR_EDGE   = SYNC_EDGES + 1                       # rising edge after a pin change that clears ready
-SELECT_EDGES = (CLEAR_EDGE, CLEAR_EDGE + 1)         # edges after a pin change that may move the select
+SELECT_EDGES = (CLEAR_EDGE, CLEAR_EDGE + 1)         # edges after a pin change that may move its select
 LOAD_EDGE    = SYNC_EDGES                           # rising edge after release that loads the select
 
 # ----------------------------------------------------------------------------
@@ -54,7 +54,7 @@ LOAD_EDGE    = SYNC_EDGES                           # rising edge after release 
 # ----------------------------------------------------------------------------
 
 EARLIEST   = RELEASE_EDGE - 2   # periods from release
-DEADLINE   = 1.2e-6             # s from release or a change of the pin
+DEADLINE   = 1.2e-6             # s from release or a change of either pin
 TAIL       = 50e-9              # s, window for out's final value
 BAND       = 0.01               # of |final|
 GAP        = 1.5                # periods between rising edges that make a stopped clock
@@ -64,13 +64,27 @@ GAP        = 1.5                # periods between rising edges that make a stopp
 # gate-level view and is a tenth of a period, so a missed or extra edge always shows.
 DELAY      = 2e-9               # s
 
-CHECKS = ("settle", "late", "early", "count", "stop", "hold", "fall", "sleep", "lead", "select")
+CHECKS = ("settle", "late", "early", "count", "stop", "hold", "fall", "sleep", "lead", "select",
+          "test")
 
 
 @dataclass
 class Failure:
     check: str
     message: str
+
+
+@dataclass
+class Select:
+    """One select register as the record shows it, with the check that judges it."""
+    check: str
+    pin: str            # the pin that loads it
+    moving: str         # what moves with it, for the messages
+    event: str
+    pin_level: np.ndarray
+    level: np.ndarray
+    moves: np.ndarray
+    changes: np.ndarray
 
 
 def stops(release, end, clock, period):
@@ -85,13 +99,26 @@ def crossings(time, signal):
     return np.array(sorted(edges(time, signal, rising=True) + edges(time, signal, rising=False)))
 
 
+def lasting(moves, width=DELAY):
+    """Moves that are not an edge of a pulse shorter than width."""
+    kept, index = [], 0
+    while index < len(moves):
+        if index + 1 < len(moves) and moves[index + 1] - moves[index] < width:
+            index += 2
+            continue
+        kept.append(moves[index])
+        index += 1
+    return np.array(kept)
+
+
 def check_record(name, table):
     """Failed checks of one record, one for each check and event."""
     time = table["time"]
     check_scale(name, time, strict=False)
     half = table["vdd"] / 2
-    clk, pd, pin, ready, g20, g80 = (table[key] - half
-                                     for key in ("clk", "pd", "gain", "ready", "g20", "g80"))
+    clk, pd, gain, test, ready, g20, g80, t20, t80 = (
+        table[key] - half for key in ("clk", "pd", "gain", "test", "ready", "g20", "g80", "t20",
+                                      "t80"))
     out = table["out"]
     if pd[0] <= 0:
         raise MeasError(f"{name}: the record must begin in sleep, with pd high")
@@ -106,8 +133,17 @@ def check_record(name, table):
     period = float(np.median(np.diff(clock)))
     rises = np.array(edges(time, ready, rising=True))
     falls = np.array(edges(time, ready, rising=False))
-    changes = crossings(time, pin)
-    moves = crossings(time, g80)
+
+    # The test select is on while either test line is high. When the gain select moves with the
+    # test select on, the two lines swap on one edge, and a gap between them shorter than 2 ns is
+    # no move of the test select.
+    tested = table["t20"] + table["t80"] - half
+    selects = [Select("select", "gain", "the switches move", "switch move", gain, g80,
+                      crossings(time, g80), crossings(time, gain)),
+               Select("test", "test", "the test current moves", "test move", test, tested,
+                      lasting(crossings(time, tested)), crossings(time, test))]
+    changes = sorted([(moment, select.pin) for select in selects for moment in select.changes])
+    change_times = np.array([moment for moment, _ in changes])
 
     failures = []
 
@@ -129,6 +165,8 @@ def check_record(name, table):
         window = (time > start + DELAY) & (time < stop)
         if (g20[window] <= 0).any() or (g80[window] > 0).any():
             fail("sleep", start, "the switches leave the base gain while pd is high", event="sleep")
+        if (t20[window] > 0).any() or (t80[window] > 0).any():
+            fail("sleep", start, "the test current is on while pd is high", event="sleep")
 
     for moment in sleeps:
         if np.interp(moment, time, ready) <= 0:
@@ -159,9 +197,8 @@ def check_record(name, table):
             fail("early", release, "ready is already high at release")
             continue
 
-        pin_changes = inside(changes)
-
-        def from_pin(moment, counts):
+        def from_pin(moment, counts, moments=change_times):
+            pin_changes = inside(moments)
             return any(with_edge(moment, change, count)
                        for change in pin_changes[pin_changes < moment] for count in counts)
 
@@ -172,27 +209,30 @@ def check_record(name, table):
                 anchors.append((fall, GAIN_EDGES, "clear"))
             else:
                 fail("hold", fall, f"ready falls while pd is low, not on clk edge {CLEAR_EDGE} "
-                                   "after a gain change", event="ready fall")
+                                   "after a gain or test change", event="ready fall")
 
-        # The select moves at the release's load edge or on the pin's select edges, and then only
-        # with ready low for at least a period. A move after the load restarts the count.
-        for move in inside(moves):
-            if with_edge(move, release, LOAD_EDGE):
-                continue
-            if not from_pin(move, SELECT_EDGES):
-                fail("select", move, f"the switches move, not on clk edge {SELECT_EDGES[0]} or "
-                                     f"{SELECT_EDGES[1]} after a gain change", event="switch move")
-                continue
-            anchors.append((move, GAIN_EDGES, "select"))
-            risen = rises[(rises > release) & (rises <= move)]
-            fallen = falls[(falls > release) & (falls <= move)]
-            if risen.size and (fallen.size == 0 or risen[-1] >= fallen[-1]):
-                lead = 0.0
-            else:
-                lead = move - (fallen[-1] if fallen.size else release)
-            if lead < period - DELAY:
-                fail("lead", move, f"ready is low for {lead * 1e9:.3g} ns before the switches move, "
-                                   "under a clock period", event="switch move")
+        # A select moves at the release's load edge or on its own pin's select edges, and then
+        # only with ready low for at least a period. A move after the load restarts the count.
+        for select in selects:
+            for move in inside(select.moves):
+                if with_edge(move, release, LOAD_EDGE):
+                    continue
+                if not from_pin(move, SELECT_EDGES, select.changes):
+                    fail(select.check, move, f"{select.moving}, not on clk edge {SELECT_EDGES[0]} "
+                                             f"or {SELECT_EDGES[1]} after a {select.pin} change",
+                         event=select.event)
+                    continue
+                anchors.append((move, GAIN_EDGES, "select"))
+                risen = rises[(rises > release) & (rises <= move)]
+                fallen = falls[(falls > release) & (falls <= move)]
+                if risen.size and (fallen.size == 0 or risen[-1] >= fallen[-1]):
+                    lead = 0.0
+                else:
+                    lead = move - (fallen[-1] if fallen.size else release)
+                if lead < period - DELAY:
+                    fail("lead", move, f"ready is low for {lead * 1e9:.3g} ns before "
+                                       f"{select.moving}, under a clock period",
+                         event=select.event)
 
         anchors.sort()
         for index, (anchor, count, kind) in enumerate(anchors):
@@ -222,18 +262,19 @@ def check_record(name, table):
 
         # ready high within 1.2 us of the release and of every pin change, unless a later change,
         # a stopped clock or sleep comes first
-        deadlines = [release, *pin_changes]
-        for index, moment in enumerate(deadlines):
+        deadlines = [(release, "release")] + [(moment, f"{pin} change") for moment, pin in changes
+                                              if release < moment < end]
+        for index, (moment, event) in enumerate(deadlines):
             due = moment + DEADLINE
-            following = deadlines[index + 1] if index + 1 < len(deadlines) else math.inf
+            following = deadlines[index + 1][0] if index + 1 < len(deadlines) else math.inf
             if following <= due or due >= end or any(start < due and stop > moment
                                                      for start, stop in stopped):
                 continue
             if not level(ready, due):
-                event = "release" if index == 0 else "gain change"
                 fail("late", moment, "ready is not high 1.2 us later", event=event)
 
-        # out within 1% of the final value of each high stretch of ready, at the gain it selects
+        # out within 1% of the final value of each high stretch of ready, at the gain and test
+        # current that it selects
         for rise in inside(rises):
             later = inside(falls, rise)
             stop = later[0] if later.size else end
@@ -246,23 +287,36 @@ def check_record(name, table):
                                      f"{final:.4g} V after ready rose", event="ready rise")
 
         # g20 and g80 complementary, each move of one within 2 ns of the other's
-        pairs, others = inside(moves), inside(crossings(time, g20))
+        pairs, others = inside(selects[0].moves), inside(crossings(time, g20))
         if (level(g20, release + DELAY) == level(g80, release + DELAY) or pairs.size != others.size
                 or (np.abs(pairs - others) > DELAY).any()):
             fail("select", release, "g20 and g80 are not complementary")
 
-        # the select at the pin's level after its load edge and after the select edges of every
-        # change that the pin holds that long
-        checks = [(release, LOAD_EDGE, "release")]
-        checks += [(change, SELECT_EDGES[-1], "gain change") for change in pin_changes]
-        for index, (moment, count, event) in enumerate(checks):
-            edge = nth(moment, count)
-            following = checks[index + 1][0] if index + 1 < len(checks) else end
-            if edge is None or edge + DELAY >= min(following, end):
-                continue
-            if level(g80, edge + DELAY) != level(pin, edge + DELAY):
-                fail("select", moment, f"the select is not at the gain pin's level after clk "
-                                       f"edge {count}", event=event)
+        # t20 with the base gain and t80 with the second, never both, halfway between clk edges
+        samples = edges_in + period / 2
+        for sample in samples[samples < end - DELAY]:
+            on20, on80, second = level(t20, sample), level(t80, sample), level(g80, sample)
+            if (on20 and on80) or (on20 and second) or (on80 and not second):
+                fail("test", sample, f"t20 is {'high' if on20 else 'low'} and t80 "
+                                     f"{'high' if on80 else 'low'} with the "
+                                     f"{'second' if second else 'base'} gain selected",
+                     event="sample")
+                break
+
+        # each select at its pin's level after its load edge and after the select edges of every
+        # change of its pin that the pin holds that long
+        for select in selects:
+            checks = [(release, LOAD_EDGE, "release")]
+            checks += [(change, SELECT_EDGES[-1], f"{select.pin} change")
+                       for change in inside(select.changes)]
+            for index, (moment, count, event) in enumerate(checks):
+                edge = nth(moment, count)
+                following = checks[index + 1][0] if index + 1 < len(checks) else end
+                if edge is None or edge + DELAY >= min(following, end):
+                    continue
+                if level(select.level, edge + DELAY) != level(select.pin_level, edge + DELAY):
+                    fail(select.check, moment, f"the {select.pin} select is not at its pin's level "
+                                               f"after clk edge {count}", event=event)
 
     return failures
 
@@ -272,8 +326,8 @@ def check_record(name, table):
 # ----------------------------------------------------------------------------
 
 FREQUENCIES = (50e6, 47.5e6, 52.5e6)    # Hz, nominal and +-5%
-CURRENTS    = (1e-6, 6e-6)              # A, inside the second gain's range
-EDGE        = 200e-12                   # s, pd, gain and clk
+CURRENTS    = (1e-6, 3.75e-6)           # A, with the test current inside either gain's range
+EDGE        = 200e-12                   # s, pd, gain, test and clk
 PULSE       = 100e-9                    # s, pd pulse in the count, crossing to crossing
 STOP_AFTER  = 40                        # rising edges from the last release to the stop
 STOP_EDGES  = 15                        # rising edges left out
@@ -287,6 +341,14 @@ PHASES = ((0.15, 0.55, 0.35, 0.75),
           (0.30, 0.70, 0.50, 0.15),
           (0.55, 0.10, 0.80, 0.35))
 
+# clock phases of the test pin's changes and of the changes of both pins, one row a run
+TEST_PHASES = ((0.25, 0.65, 0.45, 0.85, 0.50, 0.15),
+               (0.50, 0.90, 0.70, 0.10, 0.75, 0.40),
+               (0.75, 0.15, 0.20, 0.35, 0.90, 0.65),
+               (0.10, 0.40, 0.80, 0.60, 0.25, 0.85),
+               (0.35, 0.85, 0.15, 0.55, 0.40, 0.70),
+               (0.60, 0.30, 0.55, 0.80, 0.15, 0.25))
+
 
 @dataclass
 class Plan:
@@ -298,18 +360,22 @@ class Plan:
     sleeps: list                        # pd rising crossings, s
     clock: list                         # clk rising crossings, s
     gains: list                         # gain crossings (s, level 0 or 1)
+    tests: list                         # test crossings (s, level 0 or 1)
     end: float
 
 
 def plan(frequency, current, index):
-    """Stimulus of one run: releases at either gain, gain changes awake and asleep, a pd pulse
-    in a count, and a clock stop in the count after it.
+    """Stimulus of one run: releases at each pair of gain and test levels, changes of either pin
+    awake and asleep, alone, together and on successive edges, a pd pulse in a count, and a clock
+    stop in the count after it.
 
-    Each pd and gain crossing is placed at a set phase of the clock. The short gain pulse holds
-    a rising clk edge in even runs and none in odd ones."""
+    Each pd, gain and test crossing is placed at a set phase of the clock. The short gain pulse
+    holds a rising clk edge in even runs and none in odd ones."""
     period = 1 / frequency
     shift = 0.05 * (index % 2)
     up, down, again, back = PHASES[index % len(PHASES)]
+    test_on, with_test, test_off, together, successive, test_back = \
+        TEST_PHASES[index % len(TEST_PHASES)]
 
     def at(moment, phase):
         return (math.ceil(moment / period - phase - shift) + phase + shift) * period
@@ -321,19 +387,33 @@ def plan(frequency, current, index):
     blip = at(fall + SETTLED, 0.70 if index % 2 == 0 else 0.20)
     blip_end = blip + period / 2
 
-    # up in sleep and released at the second gain, then a change that the pin takes back
-    # during its count
-    first_sleep = at(blip + SETTLED, 0.20)
+    # the test current on alone, the gain up under it, the test current off alone, both pins at
+    # once, and the test pin then the gain pin a period apart
+    test_up = at(blip + SETTLED, test_on)
+    gain_under_test = at(test_up + SETTLED, with_test)
+    test_down = at(gain_under_test + SETTLED, test_off)
+    both = at(test_down + SETTLED, together)
+    test_first = at(both + SETTLED, successive)
+    gain_next = test_first + period
+
+    # test up in sleep and released at the second gain with the test current on, then a gain
+    # change that the pin takes back during its count, and a test change in the same count
+    first_sleep = at(test_first + SETTLED, 0.20)
     asleep = first_sleep + 0.1e-6
     second = at(first_sleep + 0.3e-6, 0.70)
     restart = at(second + 1.3e-6, again)
     restart_back = at(restart + 0.3e-6, back)
+    test_in_count = at(restart_back + 0.3e-6, test_back)
 
-    # down during a pd pulse in the next count
-    second_sleep = at(restart_back + SETTLED, 0.65)
+    # gain down and test up in sleep, then gain up and test down during a pd pulse in the next
+    # count
+    second_sleep = at(test_in_count + SETTLED, 0.65)
+    asleep_gain = second_sleep + 0.1e-6
+    asleep_test = second_sleep + 0.2e-6
     third = at(second_sleep + 0.3e-6, 0.85)
     pulse = at(third + 0.5e-6, 0.15)
-    in_pulse = pulse + PULSE / 2
+    gain_in_pulse = pulse + PULSE / 3
+    test_in_pulse = pulse + 2 * PULSE / 3
     fourth = pulse + PULSE
     end = math.ceil((fourth + 2.0e-6) * 1e9) * 1e-9
 
@@ -343,11 +423,14 @@ def plan(frequency, current, index):
     skipped = set(after[STOP_AFTER:STOP_AFTER + STOP_EDGES])
     clock = [moment for k, moment in enumerate(clock) if k not in skipped]
 
-    gains = [(rise, 1), (fall, 0), (blip, 1), (blip_end, 0), (asleep, 1), (restart, 0),
-             (restart_back, 1), (in_pulse, 0)]
+    gains = [(rise, 1), (fall, 0), (blip, 1), (blip_end, 0), (gain_under_test, 1), (both, 0),
+             (gain_next, 1), (restart, 0), (restart_back, 1), (asleep_gain, 0),
+             (gain_in_pulse, 1)]
+    tests = [(test_up, 1), (test_down, 0), (both, 1), (test_first, 0), (asleep, 1),
+             (test_in_count, 0), (asleep_test, 1), (test_in_pulse, 0)]
     name = f"{frequency / 1e6:g}mhz_{current * 1e6:g}ua".replace(".", "p")
     return Plan(name, period, current, index % 2 == 1, [first, second, third, fourth],
-                [first_sleep, second_sleep, pulse], clock, gains, end)
+                [first_sleep, second_sleep, pulse], clock, gains, tests, end)
 
 
 def plans():
@@ -380,6 +463,7 @@ def stimulus(item):
     pd = sorted([(moment, 0) for moment in item.releases] +
                 [(moment, "{vdd}") for moment in item.sleeps])
     gain = [(moment, "{vdd}" if high else 0) for moment, high in item.gains]
+    test = [(moment, "{vdd}" if high else 0) for moment, high in item.tests]
     lines = [f"* {STIMULUS}  {item.name}, written by meas.logic",
              f".param iin_prog={item.current:g}",
              f".csparam stop={item.end * 1e9:.0f}n",
@@ -389,6 +473,8 @@ def stimulus(item):
     lines += [f"+ {point}" for point in pwl(pd, "{vdd}")]
     lines += ["+ )", "vgains gains  0      pwl("]
     lines += [f"+ {point}" for point in pwl(gain, 0)]
+    lines += ["+ )", "vtests tests  0      pwl("]
+    lines += [f"+ {point}" for point in pwl(test, 0)]
     lines += ["+ )", ""]
     return "\n".join(lines)
 
@@ -406,6 +492,8 @@ def verify(item, table):
             ("pd rises", edges(time, table["pd"] - half, rising=True), item.sleeps),
             ("gain changes", crossings(time, table["gain"] - half),
              [moment for moment, _ in item.gains]),
+            ("test changes", crossings(time, table["test"] - half),
+             [moment for moment, _ in item.tests]),
             ("clk rises", edges(time, table["clk"] - half, rising=True), item.clock)):
         if len(found) != len(planned) or np.max(np.abs(np.subtract(found, planned))) > 1e-9:
             raise MeasError(f"{item.name}: {label} {len(found)} times, not as planned "

@@ -49,8 +49,8 @@ def compose(deck, dut, includes, sequencer=None, fields=None):
 RUN_LIMIT = 1200    # s
 
 # the RTL view's output bridge, and the select lines that it drives
-DRIVER = re.compile(r"(?m)^(abridge_out\s+\[[^\]]*\]\s+)\[ready g20 g80\](\s+\S+)[ \t]*$")
-SELECTS = ("g20", "g80")
+DRIVER = re.compile(r"(?m)^(abridge_out\s+\[[^\]]*\]\s+)\[ready g20 g80 t20 t80\](\s+\S+)[ \t]*$")
+SELECTS = ("g20", "g80", "t20", "t80")
 
 
 def simulate(folder, name, text):
@@ -80,8 +80,8 @@ def cosim_view(folder):
 
     ngspice lowers the case of a path in sim_args, so the compiled sequencer is reached through a
     link with a lower-case name. The bridge sources its outputs from no supply, so a 0 V source
-    (vsense_g20, vsense_g80) carries each select line's load current, which the gates would draw
-    from vdd while the line is high."""
+    (vsense_g20 to vsense_t80) carries each select line's load current, which the gates would
+    draw from vdd while the line is high."""
     compiled = ROOT / "build" / "seq" / "lectia_seq.vvp"
     if not compiled.is_file():
         raise MeasError(f"{compiled} is missing (make seq)")
@@ -95,7 +95,8 @@ def cosim_view(folder):
     sensed = "\n".join(f"vsense_{line} {line}_bridge {line} 0" for line in SELECTS)
     text, found = DRIVER.subn(rf"\1[{outputs}]\2\n{sensed}", text)
     if found != 1:
-        raise MeasError("sim/lectia_seq_cosim.sp no longer drives ready g20 g80 from one abridge_out")
+        raise MeasError("sim/lectia_seq_cosim.sp no longer drives ready g20 g80 t20 t80 from one "
+                        "abridge_out")
     view = Path(folder) / "lectia_seq_cosim.sp"
     view.write_text(text.replace("$ROOT/build/seq/lectia_seq.vvp", "./lectia_seq.vvp"))
     check_ports(view)
@@ -392,7 +393,7 @@ STOP_AFTER = 2e-9                   # s past the last window, which pd's edge de
 
 
 ROUTED = ROOT / "build" / "flow" / "lectia_seq_routed.sp"
-SEQUENCER_PORTS = ["clk", "pd", "gain", "ready", "g20", "g80", "vdd", "vss"]
+SEQUENCER_PORTS = ["clk", "pd", "gain", "test", "ready", "g20", "g80", "t20", "t80", "vdd", "vss"]
 
 
 def check_ports(view, ports=SEQUENCER_PORTS):

@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lectia_va (vdd, vss, pd, vref, iin, out, g80);
-    inout vdd, vss, pd, vref, iin, out, g80;
-    electrical vdd, vss, pd, vref, iin, out, g80;
+module lectia_va (vdd, vss, pd, vref, iin, out, g80, t20, t80);
+    inout vdd, vss, pd, vref, iin, out, g80, t20, t80;
+    electrical vdd, vss, pd, vref, iin, out, g80, t20, t80;
     electrical wake, first, lead, second, x20, x80, inn;
 
     // ------------------------------------------------------------ OTA
@@ -42,7 +42,12 @@ module lectia_va (vdd, vss, pd, vref, iin, out, g80);
     parameter real rforce_high = 100       from (0:inf);    // second gain's force switch, on, Ohm
     parameter real rsense      = 1         from (0:inf);    // sense switch, on, Ohm
     parameter real roff        = 1e12      from (0:inf);    // any switch, off, Ohm
-    parameter real vselwidth   = 0.02      from (0:inf);    // width of the g80 threshold, fraction of vdd
+    parameter real vselwidth   = 0.02      from (0:inf);    // width of the select thresholds, fraction of vdd
+
+    // ------------------------------------------------------------ self-test current
+    // Cards written before the test current load with these values.
+    parameter real itest       = 10e-6     from [0:inf);    // drawn from iin with t20 high, A
+    parameter real itest_high  = itest / 4 from [0:inf);    // drawn from iin with t80 high, A
 
     // ------------------------------------------------------------ wake-up and supply
     parameter real twake       = 50e-9     from (0:inf);    // wake constant, s
@@ -60,6 +65,7 @@ module lectia_va (vdd, vss, pd, vref, iin, out, g80);
 
     real supply, awake, w, drive, vd, hi, lo, knee;
     real high, gain, speed1, speed2, lag, cshared;
+    real test20, test80;
 
 
     analog begin
@@ -74,6 +80,10 @@ module lectia_va (vdd, vss, pd, vref, iin, out, g80);
 
         // gain select, 1 at the second gain and 0 at the base gain
         high = 1 / (1 + limexp((0.5 * supply - V(g80, vss)) / (vselwidth * max(supply, 0.1))));
+
+        // test selects, 1 while each draws its current
+        test20 = 1 / (1 + limexp((0.5 * supply - V(t20, vss)) / (vselwidth * max(supply, 0.1))));
+        test80 = 1 / (1 + limexp((0.5 * supply - V(t80, vss)) / (vselwidth * max(supply, 0.1))));
 
         // The select scales each stage's conductance against its fixed capacitance, which moves a
         // pole without a step of charge. Every ddt keeps a constant factor, because a ddt under a
@@ -120,6 +130,9 @@ module lectia_va (vdd, vss, pd, vref, iin, out, g80);
         I(x80, iin) <+ (high / rforce_high + 1 / roff) * V(x80, iin);
         I(x20, inn) <+ ((1 - high) / rsense + 1 / roff) * V(x20, inn);
         I(x80, inn) <+ (high / rsense + 1 / roff) * V(x80, inn);
+
+        // self-test current, drawn out of the pin like the input
+        I(iin, vss) <+ w * (test20 * itest + test80 * itest_high);
 
         // input capacitance
         // What one gain adds over the other sits at that network's end.

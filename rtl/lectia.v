@@ -8,6 +8,7 @@ module lectia (
     vss,
     pd,
     gain,
+    test,
     clk,
     vref,
     ibias,
@@ -23,6 +24,7 @@ module lectia (
     // ------------------------------------------------------------ logic
     input  pd;
     input  gain;
+    input  test;
     input  clk;
     output ready;
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// lectia_seq.sv  wake-up and gain sequencer of the lectia macro
+// lectia_seq.sv  wake-up, gain and self-test sequencer of lectia
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -8,13 +8,16 @@ module lectia_seq (
     input  logic clk,
     input  logic pd,
     input  logic gain,
+    input  logic test,
     output logic ready,
     output logic g20,
-    output logic g80
+    output logic g80,
+    output logic t20,
+    output logic t80
 );
 
     // rising edges counted after the two that synchronise the release, and
-    // after the edge that loads a new gain select
+    // after the edge that loads a new gain or test select
     localparam int unsigned WAKE_EDGES = 52;
     localparam int unsigned GAIN_EDGES = 40;
 
@@ -40,7 +43,12 @@ module lectia_seq (
 
     logic       gated_clock;
     logic [1:0] gain_sync;
+    logic [1:0] test_sync;
     logic       select;
+    logic       test_select;
+    logic       next_select;
+    logic       next_test;
+    logic       first;
     logic       change;
     logic [5:0] count;
 
@@ -56,45 +64,61 @@ module lectia_seq (
         .B (pd)
     );
 
-    // ------------------------------------------------------------ gain select
+    // ------------------------------------------------------------ pin synchronisers
 
     always_ff @(posedge gated_clock or posedge pd)
-        if (pd)
+        if (pd) begin
             gain_sync <= 2'b00;
-        else
+            test_sync <= 2'b00;
+        end else begin
             gain_sync <= {gain_sync[0], gain};
+            test_sync <= {test_sync[0], test};
+        end
 
-    assign change = gain_sync[1] ^ select;
+    assign change = (gain_sync[1] ^ select) | (test_sync[1] ^ test_select);
 
-    // Until the release is synchronised (count in its first two states) the
-    // select follows the pin's first register, so it holds the pin's level
-    // before a change can be seen. Awake it moves only while ready is low: a
-    // change seen with ready high clears ready on that edge and reaches the
-    // switches one edge later.
-    //
-    // The select and ready are written only when they change. Icarus reports
+    // ------------------------------------------------------------ selects
+
+    // Until the release is synchronised (count in its first two states) each
+    // select follows its pin's first register, so it holds the pin's level
+    // before a change can be seen. Awake a select moves only while ready is
+    // low: a change of either pin seen with ready high clears ready on that
+    // edge and reaches the switches one edge later.
+    assign first       = count[5:1] == '0;
+    assign next_select = first ? gain_sync[0] : ready ? select      : gain_sync[1];
+    assign next_test   = first ? test_sync[0] : ready ? test_select : test_sync[1];
+
+    // The selects and ready are written only when they change. Icarus reports
     // every write to a register behind an output to d_cosim, even of the same
     // value, and each report cuts ngspice's time step. Around the model that
     // stalled the logic bench.
     always_ff @(posedge gated_clock or posedge pd)
         if (pd)
             select <= 1'b0;
-        else if (count[5:1] == '0 && select != gain_sync[0])
-            select <= gain_sync[0];
-        else if (!ready && change)
-            select <= gain_sync[1];
+        else if (next_select != select)
+            select <= next_select;
 
+    always_ff @(posedge gated_clock or posedge pd)
+        if (pd)
+            test_select <= 1'b0;
+        else if (next_test != test_select)
+            test_select <= next_test;
+
+    // Where both selects move on one edge, t20 or t80 can pulse for a gate
+    // delay. Ready is low by then, so no reading is taken.
     assign g80 = select;
     assign g20 = ~select;
+    assign t20 = test_select & ~select;
+    assign t80 = test_select & select;
 
     // ------------------------------------------------------------ wake count
 
     // The count's first two registers synchronise the release. On edge 1 only
     // count[0] leaves its reset state, and only count[1] reads it before it
     // settles, since every other use of count[0] is masked by bits still low.
-    // Ready rises with edge 54, 53 to 54 periods after pd falls. A change and a
-    // high ready hold the count at RESTART, so ready rises GAIN_EDGES edges
-    // after the select edge.
+    // Ready rises with edge 54, 53 to 54 periods after pd falls. A change of
+    // either pin and a high ready hold the count at RESTART, so ready rises
+    // GAIN_EDGES edges after the last select edge.
     always_ff @(posedge gated_clock or posedge pd)
         if (pd)
             count <= '0;

@@ -8,10 +8,14 @@ from pathlib import Path
 
 TWIN_DEVICE  = "xm6"
 MILLER_DEVICES = ("xcc1", "xcc2")
-SELECT       = "g80"
 SELECT_CELL  = "sg13g2_dfrbpq_1"
 FEEDBACK     = "lectia_feedback"
 SCHEMATIC_SUFFIX = "_schematic"
+
+# select registers by the net on their output, with the bench parameter of their pin and
+# the suffix of their pull's names
+SELECTS = (("g80",         "gain_high", ""),
+           ("test_select", "test_high", "_test"))
 
 # Node of the kit's sg13g2_dfrbpq_1 that holds its state with the clock still: the slave
 # latch, which Q follows.
@@ -87,28 +91,30 @@ def renamed_subcircuit(cell_text, name=FEEDBACK, suffix=SCHEMATIC_SUFFIX):
 
 
 def select_preset(netlist_text, prefix="xdut.xseq", flat=False):
-    """A pull that starts the gate netlist's select register at the pin's level.
-    In the macro's flat extraction the register's inner node is named
+    """Pulls that start the gate netlist's select registers at their pins' levels.
+    In the macro's flat extraction a register's inner node is named
     xseq_<instance>_<node>, in lower case."""
     instances = [fields for fields in map(str.split, netlist_text.splitlines())
                  if len(fields) > 2 and fields[0].lower().startswith("x")]
-    found = [fields for fields in instances if fields[-1] == SELECT_CELL and fields[1] == SELECT]
-    if len(found) != 1:
-        raise ValueError(f"the netlist holds {len(found)} {SELECT_CELL} driving {SELECT}, "
-                         "expected 1")
     if flat:
-        node = f"{prefix}_{found[0][0].lower()}_{SELECT_NODE}"
         title = ("select_preset_macro.inc", "routed netlist, as the macro's extraction names it")
     else:
-        node = f"{prefix}.{found[0][0]}.{SELECT_NODE}"
         title = ("select_preset.inc", "gate netlist")
-    return "\n".join([
-        f"* {title[0]}  select register's state at DC, written by sim/bench_inputs.py",
-        f"* from the sequencer's {title[1]}",
-        "vpreset preset 0      {gain_high*vdd}",
-        f"rpreset preset {node} 1k",
-        "",
-    ])
+    lines = [f"* {title[0]}  select registers' state at DC, written by sim/bench_inputs.py",
+             f"* from the sequencer's {title[1]}"]
+    for output, parameter, suffix in SELECTS:
+        found = [fields for fields in instances if fields[-1] == SELECT_CELL and fields[1] == output]
+        if len(found) != 1:
+            raise ValueError(f"the netlist holds {len(found)} {SELECT_CELL} driving {output}, "
+                             "expected 1")
+        if flat:
+            node = f"{prefix}_{found[0][0].lower()}_{SELECT_NODE}"
+        else:
+            node = f"{prefix}.{found[0][0]}.{SELECT_NODE}"
+        source, pull, preset = f"vpreset{suffix}", f"rpreset{suffix}", f"preset{suffix}"
+        lines += [f"{source:<12} {preset:<11} 0      {{{parameter}*vdd}}",
+                  f"{pull:<12} {preset:<11} {node} 1k"]
+    return "\n".join(lines + [""])
 
 
 def main(argv):

@@ -8,6 +8,10 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/seq
 
+# Synthesis may write the ports in another order. Every SPICE view of
+# lectia_seq keeps the RTL's.
+ports=clk,pd,gain,test,ready,g20,g80,t20,t80
+
 fail() {
     echo "build_seq: error: $*" >&2
     exit 1
@@ -34,7 +38,7 @@ iverilog -g2012 -Wall -o "$out/lectia_seq.vvp" rtl/lectia_seq.sv \
 SEQ_OUT="$out" yosys -q -l "$out/synth.log" -c sim/synth_seq.tcl \
     || fail "synthesis failed, see $out/synth.log"
 
-python3 sim/type_netlist.py "$out/lectia_seq_gates.v" "$out/lectia_seq_gates.sp" \
+python3 sim/type_netlist.py "$out/lectia_seq_gates.v" "$out/lectia_seq_gates.sp" --ports "$ports" \
     || fail "typing the gate netlist failed"
 
 echo "build_seq: wrote $out/lectia_seq.vvp and $out/lectia_seq_gates.sp"

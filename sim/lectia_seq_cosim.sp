@@ -2,12 +2,12 @@
 * lectia_seq_cosim.sp  lectia_seq as RTL under d_cosim (Icarus)
 * ============================================================================
 
-.subckt lectia_seq clk pd gain ready g20 g80 vdd vss
+.subckt lectia_seq clk pd gain test ready g20 g80 t20 t80 vdd vss
 
 * d_cosim takes the module's inputs, then its outputs, in declaration order
-abridge_in  [clk pd gain]         [clk_d pd_d gain_d]  seq_receiver
-acosim      [clk_d pd_d gain_d]   [ready_d g20_d g80_d] seq_rtl
-abridge_out [ready_d g20_d g80_d] [ready g20 g80]      seq_driver
+abridge_in  [clk pd gain test]                 [clk_d pd_d gain_d test_d]                 seq_receiver
+acosim      [clk_d pd_d gain_d test_d]         [ready_d g20_d g80_d t20_d t80_d]          seq_rtl
+abridge_out [ready_d g20_d g80_d t20_d t80_d]  [ready g20 g80 t20 t80]                    seq_driver
 
 * The receiver has one threshold at half the corner's supply. A band between
 * in_low and in_high passes through X, and the RTL would then count two rising

@@ -13,19 +13,24 @@ module lectia_seq_reset_tb;
 
     logic             pd;
     logic             gain;
+    logic             test;
     logic [LANES-1:0] clk;
     logic [LANES-1:0] ready;
     logic [LANES-1:0] g20;
     logic [LANES-1:0] g80;
+    logic [LANES-1:0] t20;
+    logic [LANES-1:0] t80;
     logic [LANES-1:0] armed;
     int unsigned      unknowns;
     int unsigned      rises [LANES];
     int unsigned      selects [LANES];
+    int unsigned      tests [LANES];
 
     // Icarus reports any indexed bits in one concatenation as unknown, so each
     // output is tested alone.
     function automatic bit unknown(input int lane);
-        return $isunknown(ready[lane]) || $isunknown(g20[lane]) || $isunknown(g80[lane]);
+        return $isunknown(ready[lane]) || $isunknown(g20[lane]) || $isunknown(g80[lane])
+            || $isunknown(t20[lane]) || $isunknown(t80[lane]);
     endfunction
 
     // ------------------------------------------------------------ lanes
@@ -42,9 +47,12 @@ module lectia_seq_reset_tb;
             .clk   (clk[lane]),
             .pd    (pd),
             .gain  (gain),
+            .test  (test),
             .ready (ready[lane]),
             .g20   (g20[lane]),
-            .g80   (g80[lane])
+            .g80   (g80[lane]),
+            .t20   (t20[lane]),
+            .t80   (t80[lane])
         );
 
         initial begin
@@ -70,7 +78,7 @@ module lectia_seq_reset_tb;
             armed[lane] = 1'b1;
         end
 
-        always @(ready[lane] or g20[lane] or g80[lane])
+        always @(ready[lane] or g20[lane] or g80[lane] or t20[lane] or t80[lane])
             if (armed[lane] && unknown(lane))
                 unknowns++;
 
@@ -81,6 +89,10 @@ module lectia_seq_reset_tb;
         always @(posedge g80[lane])
             if (g80[lane] === 1'b1)
                 selects[lane]++;
+
+        always @(posedge t20[lane] or posedge t80[lane])
+            if (t20[lane] === 1'b1 || t80[lane] === 1'b1)
+                tests[lane]++;
     end
 
     // ------------------------------------------------------------ samples
@@ -109,6 +121,7 @@ module lectia_seq_reset_tb;
         for (int lane = 0; lane < LANES; lane++) begin
             rises[lane] = 0;
             selects[lane] = 0;
+            tests[lane] = 0;
         end
         pd = 1'bx;
         reach(1.3);     pd = 1'b1;
@@ -123,8 +136,8 @@ module lectia_seq_reset_tb;
         if (armed !== '1)
             $fatal(1, "reset_test: lanes %b never saw %0d clk edges with pd high", ~armed, BOUND);
         for (int lane = 0; lane < LANES; lane++)
-            $display("reset_test: lane %0d  ready rose %0d times, g80 %0d times", lane,
-                     rises[lane], selects[lane]);
+            $display("reset_test: lane %0d  ready rose %0d times, g80 %0d times, test %0d times",
+                     lane, rises[lane], selects[lane], tests[lane]);
         $display("reset_unknowns = %0d", unknowns);
         $display("reset_test_end");
         $finish;
@@ -145,6 +158,22 @@ module lectia_seq_reset_tb;
         reach(1810.3);  gain = 1'b1;
         reach(2050.3);  gain = 1'b0;
         reach(3200.3);  gain = 1'b1;
+    end
+
+    // ------------------------------------------------------------ test
+
+    // test is unknown until pd has been high for a while, so the first release
+    // has the test current on. It then changes with gain while ready is high, in
+    // the pd pulse, a period after gain's pulse in the second count, in sleep,
+    // and a period after gain with ready high again.
+    initial begin
+        test = 1'bx;
+        reach(100.3);   test = 1'b1;
+        reach(1300.3);  test = 1'b0;
+        reach(1480.3);  test = 1'b1;
+        reach(1820.3);  test = 1'b0;
+        reach(2060.3);  test = 1'b1;
+        reach(3220.3);  test = 1'b0;
     end
 
 endmodule

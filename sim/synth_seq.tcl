@@ -7,6 +7,9 @@ yosys -import
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set out     $::env(SEQ_OUT)
 
+# the cells that the flow leaves out for their leakage in sleep (flow/config.mk)
+set leaky   {sg13g2_mux2_1 sg13g2_mux2_2 sg13g2_nand2b_1 sg13g2_nand2b_2 sg13g2_xor2_1}
+
 # ---------------------------------------------------------------- read
 
 read_liberty -lib $liberty
@@ -20,7 +23,7 @@ synth -top lectia_seq -flatten
 # dfflibmap puts an inverter on pd at every flop, and opt merges them
 dfflibmap -liberty $liberty
 opt
-abc -liberty $liberty
+abc -liberty $liberty {*}[concat {*}[lmap cell $leaky {list -dont_use $cell}]]
 opt_clean -purge
 
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
@@ -33,6 +36,9 @@ check -assert
 select -assert-count 1 c:clock_gate t:sg13g2_or2_1 %i
 select -assert-count 1 w:clk %co c:* %i
 select -assert-none t:sg13g2_buf_*
+foreach cell $leaky {
+    select -assert-none t:$cell
+}
 
 # ---------------------------------------------------------------- write
 

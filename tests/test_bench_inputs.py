@@ -23,6 +23,7 @@ SCRIPT = ROOT / "sim" / "bench_inputs.py"
 
 M6 = "xm6   nc   n1   vss  vss  sg13_lv_nmos w=40u  l=0.5u ng=8  as=8.4p ad=7.6p"
 SELECT = "x_6_ g80 gated_clock _2_ _3_ vdd vss sg13g2_dfrbpq_1"
+TEST_SELECT = "x_8_ test_select gated_clock _4_ _3_ vdd vss sg13g2_dfrbpq_1"
 OUTPUTS = ["lectia_feedback_schematic.inc", "m6_twin.inc", "select_preset.inc",
            "select_preset_macro.inc"]
 
@@ -136,35 +137,45 @@ def test_miller_twin_of_unreadable_line_fails(line):
 # select preset
 # ----------------------------------------------------------------------------
 
-def test_preset_pulls_the_select_latch():
-    assert SELECT in GATES.read_text()
+def test_preset_pulls_each_select_latch():
+    assert SELECT in GATES.read_text() and TEST_SELECT in GATES.read_text()
     assert lines(bench_inputs.select_preset(GATES.read_text())) == [
-        "vpreset preset 0      {gain_high*vdd}",
-        "rpreset preset xdut.xseq.x_6_.net5 1k",
+        "vpreset      preset      0      {gain_high*vdd}",
+        "rpreset      preset      xdut.xseq.x_6_.net5 1k",
+        "vpreset_test preset_test 0      {test_high*vdd}",
+        "rpreset_test preset_test xdut.xseq.x_8_.net5 1k",
     ]
 
 
 def test_preset_in_ngspice(tmp_path):
-    # the pull meets 1 kOhm in the stand-in latch, so the select's latch sits at vdd/2
+    # Each pull meets 1 kOhm in its stand-in latch, so a select's latch sits at vdd/2 with its
+    # pin's parameter at 1. The deck moves the parameters with alterparam and reset.
     (tmp_path / "select_preset.inc").write_text(bench_inputs.select_preset(GATES.read_text()))
     shutil.copy(CASES / "preset.cir", tmp_path)
     shutil.copy(GATES, tmp_path)
     values = ngspice(tmp_path, "preset.cir")
-    assert values["v(xdut.xseq.x_6_.net5)"] == pytest.approx(0.6, rel=1e-6)
-    assert values["v(xdut.g80)"] == pytest.approx(0.6, rel=1e-6)
-    assert values["v(xdut.xseq.x_4_.net5)"] == 0.0
-    assert values["v(xdut.xseq.x_5_.net5)"] == 0.0
+    assert values["gain_alone_select"] == pytest.approx(0.6, rel=1e-6)
+    assert values["gain_alone_test"] == 0.0
+    assert values["both_select"] == pytest.approx(0.6, rel=1e-6)
+    assert values["both_test"] == pytest.approx(0.6, rel=1e-6)
+    assert values["test_alone_select"] == 0.0
+    assert values["test_alone_test"] == pytest.approx(0.6, rel=1e-6)
+    for register in ("x_4_", "x_5_", "x_10_"):
+        assert values[f"v(xdut.xseq.{register}.net5)"] == 0.0
 
 
-def test_preset_without_select_fails():
-    text = GATES.read_text().replace(SELECT + "\n", "")
-    with pytest.raises(ValueError, match="holds 0 sg13g2_dfrbpq_1 driving g80"):
+@pytest.mark.parametrize("line, output", [(SELECT, "g80"), (TEST_SELECT, "test_select")])
+def test_preset_without_a_select_fails(line, output):
+    text = GATES.read_text().replace(line + "\n", "")
+    with pytest.raises(ValueError, match=f"holds 0 sg13g2_dfrbpq_1 driving {output},"):
         bench_inputs.select_preset(text)
 
 
-def test_preset_with_two_selects_fails():
-    text = GATES.read_text().replace(SELECT, SELECT + "\n" + SELECT.replace("x_6_", "x_9_"))
-    with pytest.raises(ValueError, match="holds 2 sg13g2_dfrbpq_1 driving g80"):
+@pytest.mark.parametrize("line, output", [(SELECT, "g80"), (TEST_SELECT, "test_select")])
+def test_preset_with_two_selects_fails(line, output):
+    other = line.replace(line.split()[0], "x_99_", 1)
+    text = GATES.read_text().replace(line, line + "\n" + other)
+    with pytest.raises(ValueError, match=f"holds 2 sg13g2_dfrbpq_1 driving {output},"):
         bench_inputs.select_preset(text)
 
 
@@ -303,7 +314,10 @@ def test_command_line_error(tmp_path):
 
 
 def test_select_preset_in_the_flat_extraction():
-    text = bench_inputs.select_preset(GATES.read_text(), flat=True)
-    node = lines(bench_inputs.select_preset(GATES.read_text()))[-1].split()[2]
-    instance = node.split(".")[2]
-    assert f"rpreset preset xdut.xseq_{instance.lower()}_net5 1k" in text
+    text = bench_inputs.select_preset(GATES.read_text().replace("x_8_", "X_8_"), flat=True)
+    assert lines(text) == [
+        "vpreset      preset      0      {gain_high*vdd}",
+        "rpreset      preset      xdut.xseq_x_6__net5 1k",
+        "vpreset_test preset_test 0      {test_high*vdd}",
+        "rpreset_test preset_test xdut.xseq_x_8__net5 1k",
+    ]

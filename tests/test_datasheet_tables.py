@@ -203,6 +203,21 @@ def test_second_gain_table_known_answer(whole_run):
     assert cells(line_of(generated, "Input noise current at 100 kHz (.noise estimate)"))[-1] == TYP
 
 
+def test_self_test_table_known_answer(whole_run):
+    generated = tables.tables(whole_run)["self_test"]
+    step = cells(line_of(generated, "Step error, 80 kOhm, 1.25 uA in"))
+    assert step[4:7] == ["%", "-3 to 3", "extracted signal path, selects held from the pins"]
+    # the made-up run gives each row's corners 0.1 apart, the typical corner first
+    assert float(step[2]) == float(step[1])
+    assert float(step[3]) - float(step[1]) == pytest.approx(0.4)
+    sigma = cells(line_of(generated, "Step error, sigma of 30 samples, 20 kOhm"))
+    assert sigma[-1] == f"{TYP}, slow_1p08V_m40C"
+    assert cells(line_of(generated, "ready after a change of test, 80 kOhm"))[-1] == \
+        "extracted signal path, sequencer's RTL under d_cosim"
+    assert cells(line_of(generated, "Supply current in sleep, test pin high"))[-2:] == \
+        ["extracted signal path, routed sequencer in transistors", "fast_1p32V_125C"]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_second_gain_picks_in_both_orders(tmp_path, order):
     rows = config_rows()[::order]
@@ -210,7 +225,7 @@ def test_second_gain_picks_in_both_orders(tmp_path, order):
         where, {TYP: 2.0, "slow_1p08V_m40C": 3.0, "slow_1p08V_125C": 1.0}.get(tables.corner_of(where), 2.5)
         if name == "transimpedance_error_high_gain" else value))
     values, units = tables.read_values(tmp_path)
-    generated = tables.second_gain(tmp_path, values, units, tables.read_rows())
+    generated = tables.sourced(tmp_path, values, units, tables.read_rows(), tables.SECOND_GAIN)
     assert cells(line_of(generated, "DC transimpedance error, 0.25 to 6 uA, against R80"))[1:5] == \
         ["1.000", "2.000", "3.000", "%"]
 
@@ -228,16 +243,16 @@ def test_source_from_the_cell_files(run):
     values, units = tables.read_values(run)
     for corner in tables.CORNERS:
         (run / "spec" / "ac" / f"{corner}_gain_high_1" / "cells.spice").write_text(SCHEMATIC)
-    generated = tables.second_gain(run, values, units, tables.read_rows())
+    generated = tables.sourced(run, values, units, tables.read_rows(), tables.SECOND_GAIN)
     assert cells(line_of(generated, "Peaking"))[-1] == "schematic signal path"
     assert cells(line_of(generated, "Systematic output offset"))[-1] == "extracted signal path"
 
     (run / "spec" / "ac" / f"{TYP}_gain_high_1" / "cells.spice").write_text(EXTRACTED)
     with pytest.raises(MeasError, match="extracted in some runs"):
-        tables.second_gain(run, values, units, tables.read_rows())
+        tables.sourced(run, values, units, tables.read_rows(), tables.SECOND_GAIN)
     (run / "spec" / "ac" / f"{TYP}_gain_high_1" / "cells.spice").unlink()
     with pytest.raises(MeasError, match="netlists are unknown"):
-        tables.second_gain(run, values, units, tables.read_rows())
+        tables.sourced(run, values, units, tables.read_rows(), tables.SECOND_GAIN)
 
 
 def test_gain_change_known_answer(whole_run):

@@ -24,28 +24,26 @@ SAMPLE = """\
 xm1  out  pdi  vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1
 .ends lectia_clamp
 
-.subckt lectia_bias vdd vss ibias pdi pdb vbp
-xmn0  ibias ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p
-+ ps=4.68u pd=4.68u
-* ---- gate switch
-xsw1  nbm  pdb  ibias vss sg13_lv_nmos w=0.5u l=130n ng=1
-xsw2  nbm  pdi  vss  vss  sg13_lv_nmos w=5e-7 l=0.13u ng=1
-* ---- mirror
-XMN1  vbp  nbm  vss  vss  sg13_lv_nmos w=4u l=2u ng=1
-xmp0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=11.2u l=0.7u ng=2
-xsw3  vbp  pdb  vdd  vdd  sg13_lv_pmos w=1u l=0.13u ng=1
+.subckt lectia_bias vdd vss nbias pdi pdb vbp
+* ---- copy of the reference
+xmn1  nb1  nbias vss  vss  sg13_lv_nmos w=22.8u l=12u ng=4 as=6.04p ad=4.33p
++ ps=13.5u pd=1.52u
+* ---- drain switch
+xsw1  vbp  pdb  nb1  vss  sg13_lv_nmos w=2u   l=130n  ng=1
+xsw2  nb1  pdi  vss  vss  sg13_lv_nmos w=5e-7 l=0.13u ng=1
+XMP0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=11.2u l=0.7u ng=2
+xsw3  vbp  pdb  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 .ends lectia_bias
 """
 
 DEVICES = {
-    "mn0": dict(model="sg13_lv_nmos", w=4.0, l=2.0, ng=1, d="ibias", g="ibias", s="vss", b="vss"),
-    "sw1": dict(model="sg13_lv_nmos", w=0.5, l=0.13, ng=1, d="nbm", g="pdb", s="ibias", b="vss"),
-    "sw2": dict(model="sg13_lv_nmos", w=0.5, l=0.13, ng=1, d="nbm", g="pdi", s="vss", b="vss"),
-    "mn1": dict(model="sg13_lv_nmos", w=4.0, l=2.0, ng=1, d="vbp", g="nbm", s="vss", b="vss"),
+    "mn1": dict(model="sg13_lv_nmos", w=22.8, l=12.0, ng=4, d="nb1", g="nbias", s="vss", b="vss"),
+    "sw1": dict(model="sg13_lv_nmos", w=2.0, l=0.13, ng=1, d="vbp", g="pdb", s="nb1", b="vss"),
+    "sw2": dict(model="sg13_lv_nmos", w=0.5, l=0.13, ng=1, d="nb1", g="pdi", s="vss", b="vss"),
     "mp0": dict(model="sg13_lv_pmos", w=11.2, l=0.7, ng=2, d="vbp", g="vbp", s="vdd", b="vdd"),
     "sw3": dict(model="sg13_lv_pmos", w=1.0, l=0.13, ng=1, d="vbp", g="pdb", s="vdd", b="vdd"),
 }
-PORTS = ["vdd", "vss", "ibias", "pdi", "pdb", "vbp"]
+PORTS = ["vdd", "vss", "nbias", "pdi", "pdb", "vbp"]
 
 
 def with_line(old, new, text=SAMPLE):
@@ -71,20 +69,21 @@ def test_cell_fills_the_floorplan():
     assert layout.check_floorplan(schematic) is schematic
     ports, devices = schematic
     assert ports == PORTS
-    assert (devices["mn0"]["w"], devices["mn0"]["l"]) == (devices["mn1"]["w"], devices["mn1"]["l"])
+    assert (devices["mn1"]["w"], devices["mn1"]["l"], devices["mn1"]["ng"]) == (22.8, 12.0, 4)
+    assert (devices["mn1"]["g"], devices["sw1"]["d"], devices["sw1"]["s"]) == ("nbias", "vbp", "nb1")
     assert (devices["mp0"]["ng"], devices["mp0"]["d"], devices["mp0"]["g"]) == (2, "vbp", "vbp")
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("w=11.2u l=0.7u ng=2", "w=11.2u l=0.7u ng=two", "ng=two"),
-    ("w=4u l=2u ng=1 as", "w=4u l=2uu ng=1 as", "length '2uu'"),
+    ("w=22.8u l=12u ng=4", "w=22.8u l=12uu ng=4", "length '12uu'"),
     ("l=130n", "l=-130n", "'-130n'"),
-    ("w=1u l=0.13u ng=1\n.ends", "w=1u ng=1\n.ends", "no l"),
-    ("w=1u l=0.13u ng=1\n.ends", "w=1u l=0.13u ng=1 m=2\n.ends", "can't draw m"),
+    ("w=1u   l=0.13u ng=1\n.ends", "w=1u   ng=1\n.ends", "no l"),
+    ("w=1u   l=0.13u ng=1\n.ends", "w=1u   l=0.13u ng=1 m=2\n.ends", "can't draw m"),
     ("vdd  vdd  sg13_lv_pmos w=1u", "vdd  vdd  sg13_hv_pmos w=1u", "draws no sg13_hv_pmos"),
-    ("nbm  pdi  vss  vss  sg13", "nbm  pdi  vss  sg13", "takes 4 nets, not 3"),
+    ("nb1  pdi  vss  vss  sg13", "nb1  pdi  vss  sg13", "takes 4 nets, not 3"),
     ("xsw3 ", "xsw1 ", "there twice"),
-    ("+ ps=4.68u", "ps=4.68u", "can't read 'ps=4.68u pd=4.68u'"),
+    ("+ ps=13.5u", "ps=13.5u", "can't read 'ps=13.5u pd=1.52u'"),
     (".ends lectia_bias\n", "", "has no .ends"),
     (".subckt lectia_bias", ".subckt lectia_biass", "no subcircuit lectia_bias"),
 ])
@@ -94,7 +93,7 @@ def test_garbled_line_fails(old, new, message):
 
 
 def test_error_names_the_line():
-    with pytest.raises(layout.LayoutError, match=r"^sample.sp:16: can't read ng=0$"):
+    with pytest.raises(layout.LayoutError, match=r"^sample.sp:15: can't read ng=0$"):
         layout.read_cell(with_line("w=11.2u l=0.7u ng=2", "w=11.2u l=0.7u ng=0"), "sample.sp")
 
 
@@ -108,28 +107,32 @@ def test_wire_load_is_refused():
 # Floorplan
 # ============================================================================
 @pytest.mark.parametrize("old, new, message", [
-    ("xsw2  nbm  pdi  vss  vss  sg13_lv_nmos w=5e-7 l=0.13u ng=1\n", "",
+    ("xsw2  nb1  pdi  vss  vss  sg13_lv_nmos w=5e-7 l=0.13u ng=1\n", "",
      "places xsw2, which the schematic lacks"),
     (".ends lectia_bias", "xk1 vbp pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n.ends lectia_bias",
      "xk1 is placed 0 times"),
     (".ends lectia_bias", "xc1 vbp vss cap_cmim w=5u l=5u\n.ends lectia_bias", "draws no MIM"),
-    ("vss  vss  sg13_lv_nmos w=4u l=2u", "vss  vss  sg13_lv_nmos w=4u l=1u", "xmn1 differs from xmn0 in l"),
-    ("vss  vss  sg13_lv_nmos w=4u l=2u", "vss  vss  sg13_lv_nmos w=8u l=2u", "xmn1 differs from xmn0 in w"),
-    ("nbm  pdi  vss  vss  sg13_lv_nmos", "nbm  pdi  vss  vss  sg13_lv_pmos", "xsw2 is a sg13_lv_pmos"),
+    ("nb1  pdi  vss  vss  sg13_lv_nmos", "nb1  pdi  vss  vss  sg13_lv_pmos", "xsw2 is a sg13_lv_pmos"),
     ("vbp  pdb  vdd  vdd", "vbp  pdb  vdd  vss", "xsw3 has its bulk on vss, not vdd"),
-    ("nbm  pdi  vss  vss", "nbm  vss  vss  vss", "xsw2 has its gate on vss"),
-    ("nbm  pdi  vss  vss", "nbm  pdi  vdd  vss", "xsw2 has a strip on vdd"),
-    ("ibias pdi pdb vbp", "ibias pdi vbp", "pdb not among the ports"),
-    ("ibias pdi pdb vbp", "ibias pdi pdb vbp nbm", "gives nbm no edge"),
-    ("xmp0  vbp  vbp  vdd", "xmp0  vbp  pdi  vdd", "gates on pdb, pdi"),
+    ("nb1  pdi  vss  vss", "nb1  vss  vss  vss", "xsw2 has its gate on vss"),
+    ("nb1  pdi  vss  vss", "nb1  pdi  vdd  vss", "xsw2 has a strip on vdd"),
+    ("nbias pdi pdb vbp", "nbias pdi vbp", "pdb not among the ports"),
+    ("nbias pdi pdb vbp", "nbias pdi pdb vbp nb1", "gives nb1 no edge"),
+    ("XMP0  vbp  vbp  vdd", "XMP0  vbp  pdi  vdd", "gates on pdb, pdi"),
 ])
 def test_floorplan_refuses(old, new, message):
     with pytest.raises(layout.LayoutError, match=message):
         checked(with_line(old, new))
 
 
+def test_matched_pair_must_agree(monkeypatch):
+    monkeypatch.setattr(layout, "MATCHED", ["mn1", "sw2"])
+    with pytest.raises(layout.LayoutError, match="xsw2 differs from xmn1 in w"):
+        checked(SAMPLE)
+
+
 def test_dummy_takes_the_matched_model(monkeypatch):
-    monkeypatch.setattr(layout, "BANDS", [("nmos", "vss", ["mn0", "mn1", "sw1", "sw2"]),
+    monkeypatch.setattr(layout, "BANDS", [("nmos", "vss", ["mn1", "sw1", "sw2"]),
                                           ("pmos", "vdd", ["+", "mp0", "sw3"])])
     with pytest.raises(layout.LayoutError, match="the dummy is a sg13_lv_nmos in the pmos band"):
         checked(SAMPLE)
@@ -152,13 +155,13 @@ def test_every_port_is_labelled(drawn):
     _, labels = drawn
     assert set(labels) == set(PORTS)
     assert {labels[net].layer for net in ("vdd", "vss")} == {8}
-    assert {labels[net].layer for net in ("ibias", "pdi", "pdb", "vbp")} == {10}
+    assert {labels[net].layer for net in ("nbias", "pdi", "pdb", "vbp")} == {10}
 
 
 def test_stubs_and_rails_reach_the_edges(drawn):
     cell, labels = drawn
     (left, bottom), (right, top) = cell.bounding_box()
-    for net in ("ibias", "pdi", "pdb"):
+    for net in ("nbias", "pdi", "pdb"):
         assert labels[net].origin[0] - left < 0.2
     assert right - labels["vbp"].origin[0] < 0.2
     assert labels["vss"].origin[1] - bottom < 1.0 and top - labels["vdd"].origin[1] < 1.0
@@ -170,14 +173,20 @@ def test_stubs_and_rails_reach_the_edges(drawn):
 
 def test_mirror_has_one_orientation_and_dummies(drawn):
     cell, _ = drawn
-    units = [ref for ref in cell.references
-             if [round(v, 3) for corner in ref.cell.bounding_box() for v in corner] ==
-             [0.0, -0.18, 2.68, 4.18]]
-    assert len(units) == 4
-    assert {(ref.rotation, ref.x_reflection, ref.origin[1]) for ref in units} == \
-        {(0, False, units[0].origin[1])}
-    xs = sorted(ref.origin[0] for ref in units)
-    assert len({round(b - a, 3) for a, b in zip(xs, xs[1:])}) == 1
+
+    def sized(width):
+        return [ref for ref in cell.references
+                if [round(v, 3) for corner in ref.cell.bounding_box() for v in corner] ==
+                [0.0, -0.18, width, 5.88]]
+
+    mirror, dummies = sized(49.82), sized(12.68)
+    assert len(mirror) == 1 and len(dummies) == 2
+    assert {(ref.rotation, ref.x_reflection, ref.origin[1]) for ref in mirror + dummies} == \
+        {(0, False, mirror[0].origin[1])}
+    left, right = sorted(ref.origin[0] for ref in dummies)
+    x = mirror[0].origin[0]
+    assert left < x < right
+    assert round(x - (left + 12.68), 3) == round(right - (x + 49.82), 3)
 
 
 def test_script_fails_without_writing(tmp_path):

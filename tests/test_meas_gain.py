@@ -395,3 +395,24 @@ def test_nan_fails(tmp_path):
 def test_garbled_file_fails():
     with pytest.raises(MeasError, match="gain.dat:42: 4 values, expected 7"):
         gain.figures(CASES / "garbled")
+
+
+# ----------------------------------------------------------------------------
+# a record of the test pin under its own name
+# ----------------------------------------------------------------------------
+
+def test_named_table_from_the_command_line(tmp_path, capsys):
+    change = Change(1.5e-6, fall=1.52e-6, rise=2.34e-6)
+    levels = record(tmp_path, [change])
+    (tmp_path / "gain.dat").rename(tmp_path / "test_change.dat")
+    settle, ready, _ = answer(change, *levels[0])
+    assert gain.main([str(tmp_path), "--table", "test_change.dat"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["change_settle_us"]) == pytest.approx(settle * 1e6, abs=1e-4)
+    assert float(printed["change_ready_us"]) == pytest.approx(ready * 1e6, abs=1e-5)
+
+
+def test_named_table_missing_fails(tmp_path, capsys):
+    record(tmp_path, ONE)
+    assert gain.main([str(tmp_path), "--table", "test_change.dat"]) == 1
+    assert "test_change.dat is missing" in capsys.readouterr().err

@@ -7,6 +7,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,6 +24,7 @@ PLAN = logic.plans()[0]
 FIRST, SECOND, FOURTH = PLAN.releases[0], PLAN.releases[1], PLAN.releases[-1]
 FIRST_SLEEP = PLAN.sleeps[0]
 UP = PLAN.gains[0][0]
+TEST_UP = PLAN.tests[0][0]
 VDD = records.VDD
 
 
@@ -67,16 +69,18 @@ def test_known_answer_passes_at_every_run(item):
 
 
 # Each plan has four releases (the third cut short by a pd pulse, the fourth with the clock
-# stopped), and awake gain changes up and down, a pulse of the pin that holds a clk edge, and a
-# change taken back during its count, which restarts it.
+# stopped). The first has gain changes up and down, a pulse of the gain pin that holds a clk
+# edge, the test current switched on and off, a gain change under it, and changes of both pins
+# at once and a period apart, so ready rises eight times after a change. The second has a gain
+# change taken back during its count and a test change in the same count, which restart it.
 FAULTS = {
     "ready_at_edge_50":     ({"edge": 50},                      {"early": 2, "count": 3}),
     "ready_at_edge_53":     ({"edge": 53},                      {"count": 3}),
     "ready_at_edge_55":     ({"edge": 55},                      {"count": 3}),
     "slow_clock":           ({"item": logic.plan(1 / 23e-9, 1e-6, 0)}, {"late": 2}),
-    "ready_behind_edge":    ({"rise_delay": 4e-9},              {"count": 7}),
+    "ready_behind_edge":    ({"rise_delay": 4e-9},              {"count": 12}),
     "ready_behind_pd":      ({"fall_delay": 4e-9},              {"fall": 2}),
-    "out_slow":             ({"tau": 300e-9},                   {"settle": 5}),
+    "out_slow":             ({"tau": 300e-9},                   {"settle": 6}),
     "count_kept_by_pulse":  ({"restart": False},                {"early": 1, "count": 1}),
     "ready_by_time":        ({"timer": True},                   {"stop": 1, "count": 1}),
     "ready_glitch":         ({"extra": [(FIRST + 1.25e-6, 0.0), (FIRST + 1.26e-6, VDD)]},
@@ -88,16 +92,26 @@ FAULTS = {
 
     # gain path
     "gain_ready_early":     ({"extra": [(UP + 0.4e-6, VDD)]},   {"early": 1, "count": 1}),
-    "gain_edge_39":         ({"gain_edge": logic.GAIN_EDGES - 1}, {"count": 4}),
-    "gain_edge_41":         ({"gain_edge": logic.GAIN_EDGES + 1}, {"count": 4}),
-    "gain_edge_doubled":    ({"gain_edge": 2 * logic.GAIN_EDGES}, {"count": 4, "late": 4}),
-    "select_on_clear":      ({"select_on_clear": True},         {"lead": 4}),
-    "select_before_clear":  ({"clear_late": True},              {"lead": 5, "hold": 3, "settle": 4}),
-    "pin_ignored":          ({"ignore_pin": True},              {"select": 2}),
+    "gain_edge_39":         ({"gain_edge": logic.GAIN_EDGES - 1}, {"count": 9}),
+    "gain_edge_41":         ({"gain_edge": logic.GAIN_EDGES + 1}, {"count": 9}),
+    "gain_edge_doubled":    ({"gain_edge": 2 * logic.GAIN_EDGES}, {"count": 9, "late": 8}),
+    "select_on_clear":      ({"select_on_clear": True},         {"lead": 6}),
+    "select_before_clear":  ({"clear_late": True},              {"lead": 12, "hold": 7, "settle": 9}),
+    "pin_ignored":          ({"ignore_pin": True},              {"select": 4}),
     "select_kept_in_sleep": ({"keep_in_sleep": True},           {"sleep": 2, "select": 2}),
     "g20_behind_g80":       ({"g20_delay": 5e-9},               {"sleep": 2, "select": 3}),
     "select_glitch":        ({"extra_select": [(FIRST + 0.6e-6, 1), (FIRST + 0.62e-6, 0)]},
                              {"select": 2}),
+
+    # test path
+    "test_ready_early":     ({"extra": [(TEST_UP + 0.4e-6, VDD)]}, {"early": 1, "count": 1}),
+    "test_on_clear":        ({"test_on_clear": True},           {"lead": 4}),
+    "test_pin_ignored":     ({"ignore_test": True},             {"test": 3}),
+    "test_kept_in_sleep":   ({"test_in_sleep": True},           {"sleep": 1, "test": 1}),
+    "test_lines_swapped":   ({"swap_tests": True},              {"test": 3}),
+    "t20_behind_t80":       ({"test_delay": 5e-9},              {"sleep": 1, "test": 10, "count": 1}),
+    "test_glitch":          ({"extra_test": [(FIRST + 0.6e-6, 1), (FIRST + 0.62e-6, 0)]},
+                             {"test": 2}),
 }
 
 
@@ -121,8 +135,9 @@ def test_every_check_has_a_failing_case():
     {"fall_delay": 1e-9},
     {"tau": 150e-9},
     {"g20_delay": 1e-9},
+    {"test_delay": 1e-9},
 ], ids=["clock_22ns", "ready_1ns_behind_edge", "ready_1ns_behind_pd", "out_tau_150ns",
-        "g20_1ns_behind_g80"])
+        "g20_1ns_behind_g80", "t20_1ns_behind_t80"])
 def test_margin_inside_bound_passes(options):
     assert checks(**options) == {}
 
@@ -163,11 +178,17 @@ def test_settle_reports_the_larger_error_in_either_order(order):
     # two spikes on out while ready is high after the first release, 1.5 % and 3 % of its final
     rise = FIRST + logic.RELEASE_EDGE * PLAN.period
     sizes = (0.015, 0.03) if order == "small_first" else (0.03, 0.015)
-    spikes = [(rise + 0.05e-6, sizes[0] * records.FINALS[0]),
-              (rise + 0.2e-6, sizes[1] * records.FINALS[0])]
+    final = records.final(PLAN.current, 0, 0)
+    spikes = [(rise + 0.05e-6, sizes[0] * final), (rise + 0.2e-6, sizes[1] * final)]
     failures = logic.check_record("case", records.record(spikes=spikes))
     assert [failure.check for failure in failures] == ["settle"]
     assert "out is 3% from" in failures[0].message
+
+
+def test_lasting_drops_short_pulses_only():
+    assert list(logic.lasting(np.array([1.0, 5.0, 5.0 + 1e-9, 9.0]) * 1e-6)) == \
+        pytest.approx([1e-6, 9e-6])
+    assert list(logic.lasting(np.array([1e-6, 1e-6 + 3e-9]))) == pytest.approx([1e-6, 1e-6 + 3e-9])
 
 
 # ----------------------------------------------------------------------------
@@ -197,11 +218,12 @@ def test_known_runs_give_no_failures(tmp_path):
     assert result.stdout == "failures = 0\n"
 
 
-def test_select_fault_counted_from_the_command(tmp_path):
-    write_runs(tmp_path, logic.plans()[2].name, select_on_clear=True)
+@pytest.mark.parametrize("fault, count", [("select_on_clear", 6), ("test_on_clear", 4)])
+def test_select_fault_counted_from_the_command(tmp_path, fault, count):
+    write_runs(tmp_path, logic.plans()[2].name, **{fault: True})
     result = post("logic", "--tables", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "failures = 4\n"
+    assert result.stdout == f"failures = {count}\n"
 
 
 # ----------------------------------------------------------------------------
@@ -222,7 +244,7 @@ GARBLED = {
     "header_only.dat":    "no data rows",
     "no_names.dat":       "no line of vector names",
     "not_a_number.dat":   "not finite",
-    "short_row.dat":      "8 values, expected 9",
+    "short_row.dat":      "11 values, expected 12",
     "time_backwards.dat": "does not increase",
 }
 
@@ -262,14 +284,15 @@ def test_other_stimulus_fails(tmp_path):
     assert "not as planned" in result.stderr
 
 
-def test_gain_pin_left_out_fails(tmp_path):
+@pytest.mark.parametrize("pin", ["gain", "test"])
+def test_pin_left_out_fails(tmp_path, pin):
     write_runs(tmp_path)
     columns = records.record(item=logic.plans()[1])
-    columns["gain"] = 0 * columns["gain"]
+    columns[pin] = 0 * columns[pin]
     records.write(tmp_path / logic.plans()[1].name / logic.TABLE, columns)
     result = post("logic", "--tables", str(tmp_path))
     assert result.returncode != 0
-    assert "gain changes 0 times" in result.stderr
+    assert f"{pin} changes 0 times" in result.stderr
 
 
 def test_record_awake_from_start_fails():
@@ -307,9 +330,9 @@ def test_run_folder_reaches_the_image_through_a_lower_case_link(tmp_path):
     assert link.is_symlink() and link.resolve() == logic.COSIM.resolve()
 
 
-def test_stimulus_drives_the_gain_pin():
+def test_stimulus_drives_the_gain_and_test_pins():
     text = logic.stimulus(PLAN)
-    assert "vgains gains  0      pwl(" in text
+    assert "vgains gains  0      pwl(" in text and "vtests tests  0      pwl(" in text
     assert text.count("{vdd}") > 2 * len(PLAN.clock)
 
 
@@ -376,12 +399,14 @@ def test_reset_test_counts_unreset_ready(tmp_path, monkeypatch):
     assert logic.reset_test(tmp_path) > 0
 
 
-def test_reset_test_counts_unreset_select(tmp_path, monkeypatch):
-    # the select left out of the sleep reset keeps its unknown start in sleep
-    broken = broken_rtl(tmp_path, "        if (pd)\n            select <= 1'b0;\n        else if",
+@pytest.mark.parametrize("register", ["select", "test_select"])
+def test_reset_test_counts_unreset_select(tmp_path, monkeypatch, register):
+    # a select left out of the sleep reset keeps its unknown start in sleep
+    broken = broken_rtl(tmp_path, f"        if (pd)\n            {register} <= 1'b0;\n        else if",
                         "        if (pd)\n            ;\n        else if")
     monkeypatch.setattr(logic, "RTL", broken)
     assert logic.reset_test(tmp_path) > 0
+
 
 
 def test_unfinished_reset_test_fails(tmp_path, monkeypatch):

@@ -267,15 +267,16 @@ def test_decks_write_every_table():
 
 def test_sequencer_ports_in_order(tmp_path):
     view = tmp_path / "seq.sp"
-    view.write_text(".subckt lectia_seq clk pd gain ready g20 g80 vdd vss\n.ends\n")
+    view.write_text(".subckt lectia_seq clk pd gain test ready g20 g80 t20 t80 vdd vss\n.ends\n")
     model.check_ports(view)
-    view.write_text(".subckt lectia_seq clk g20 g80 gain pd ready vdd vss\n.ends\n")
-    with pytest.raises(MeasError, match="wires"):
-        model.check_ports(view)
-    view.write_text(".subckt lectia_seq clk pd ready vdd vss\n.ends\n")
-    with pytest.raises(MeasError, match="wires"):
-        model.check_ports(view)
-    view.write_text(".subckt other clk pd gain ready g20 g80 vdd vss\n.ends\n")
+    # the test lines swapped, the ports before the test pin, and the flow's alphabetical order
+    for ports in ("clk pd gain test ready g20 g80 t80 t20 vdd vss",
+                  "clk pd gain ready g20 g80 vdd vss",
+                  "clk g20 g80 gain pd ready t20 t80 test vdd vss"):
+        view.write_text(f".subckt lectia_seq {ports}\n.ends\n")
+        with pytest.raises(MeasError, match="wires"):
+            model.check_ports(view)
+    view.write_text(".subckt other clk pd gain test ready g20 g80 t20 t80 vdd vss\n.ends\n")
     with pytest.raises(MeasError, match="no lectia_seq"):
         model.check_ports(view)
     with pytest.raises(MeasError, match="missing"):
@@ -284,7 +285,7 @@ def test_sequencer_ports_in_order(tmp_path):
 
 def test_cosim_view_senses_the_selects(tmp_path):
     view = model.cosim_view(tmp_path).read_text()
-    assert "[ready g20_bridge g80_bridge]" in view
+    assert "[ready g20_bridge g80_bridge t20_bridge t80_bridge]" in view
     for line in model.SELECTS:
         assert f"vsense_{line} {line}_bridge {line} 0" in view
         # the wake deck reads the same sources
@@ -310,9 +311,11 @@ vdd    vdd    0      1.2
 vpd    pd     0      0
 vref   vref   0      0.3
 vsel   g80    0      {select}
+vt20   t20    0      {test20}
+vt80   t80    0      {test80}
 iin    iin    0      3.1u
 cline  iin    0      1p
-nmacro vdd 0 pd vref iin out g80 lectia_fit
+nmacro vdd 0 pd vref iin out g80 t20 t80 lectia_fit
 cload  out    0      2p
 .control
 pre_osdi {osdi}
@@ -323,11 +326,12 @@ print v(out)
 """
 
 
-def model_output(folder, card, select):
+def model_output(folder, card, select, test20=0, test80=0):
     osdi = ROOT / "build" / "model" / "lectia.osdi"
     assert osdi.is_file(), f"{osdi} is missing (make model)"
     (folder / "card.inc").write_text(card)
-    (folder / "select.sp").write_text(SELECT_DECK.format(select=select, osdi=osdi))
+    (folder / "select.sp").write_text(SELECT_DECK.format(select=select, test20=test20,
+                                                         test80=test80, osdi=osdi))
     done = subprocess.run(["ngspice", "-b", "select.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -347,15 +351,63 @@ def test_model_loads_a_card_of_the_base_gain_alone(tmp_path):
         pytest.approx(0.3 + 3.1e-6 * 80e3, rel=2e-3)
 
 
+# ---------------------------------------------------------------- the model's test current
+
+CARD = (".model lectia_fit lectia_va (\n+ a0 = 1000\n+ f1 = 20e3\n+ rf = 20e3\n"
+        "+ rf_high = 80e3\n+ f1_high = 40e3\n+ cf_high = 0.44e-12\n+ )\n")
+
+
+@pytest.mark.parametrize("select, test20, test80, current, resistor", [
+    (0,   1.2, 0,   10e-6,  20e3),
+    (1.2, 0,   1.2, 2.5e-6, 80e3),
+    # each line draws its own current whatever the gain select
+    (0,   0,   1.2, 2.5e-6, 20e3),
+], ids=["t20_base", "t80_second", "t80_base"])
+def test_model_test_current_known_answer(tmp_path, select, test20, test80, current, resistor):
+    # drawn out of the pin like the input, so out rises by the current times the network
+    assert model_output(tmp_path, CARD, select, test20, test80) == \
+        pytest.approx(0.3 + (3.1e-6 + current) * resistor, rel=2e-3)
+
+
+def test_model_test_current_from_the_card(tmp_path):
+    # a card that sets the base current alone takes a quarter of it at the second gain
+    card = CARD.replace("+ )", "+ itest = 8e-6\n+ )")
+    assert model_output(tmp_path, card, 0, 1.2, 0) == pytest.approx(0.3 + 11.1e-6 * 20e3, rel=2e-3)
+    assert model_output(tmp_path, card, 1.2, 0, 1.2) == pytest.approx(0.3 + 5.1e-6 * 80e3, rel=2e-3)
+    card = CARD.replace("+ )", "+ itest = 8e-6\n+ itest_high = 3e-6\n+ )")
+    assert model_output(tmp_path, card, 1.2, 0, 1.2) == pytest.approx(0.3 + 6.1e-6 * 80e3, rel=2e-3)
+
+
+def test_model_test_current_off_in_sleep(tmp_path):
+    # In sleep the hold keeps out near vss, and 3.1 uA drawn through the base network and the
+    # 1 kOhm hold pulls it 3.1 mV under. The test current would take it 12.5 mV further.
+    osdi = ROOT / "build" / "model" / "lectia.osdi"
+    assert osdi.is_file(), f"{osdi} is missing (make model)"
+    (tmp_path / "card.inc").write_text(CARD)
+    outputs = []
+    for test in (0, 1.2):
+        deck = SELECT_DECK.replace("vpd    pd     0      0", "vpd    pd     0      1.2")
+        (tmp_path / "sleep.sp").write_text(deck.format(select=0, test20=test, test80=test, osdi=osdi))
+        done = subprocess.run(["ngspice", "-b", "sleep.sp"], cwd=tmp_path, capture_output=True,
+                              text=True, timeout=60)
+        assert done.returncode == 0, done.stdout + done.stderr
+        outputs.append(float(next(line for line in done.stdout.splitlines()
+                                  if line.startswith("v(out)")).split()[-1]))
+    assert outputs[0] == pytest.approx(-3.1e-3, rel=0.05)
+    assert outputs[1] == pytest.approx(outputs[0], abs=1e-5)
+
+
 CHANGE_DECK = """* model gain change
 .include card.inc
 vdd    vdd    0      1.2
 vpd    pd     0      0
 vref   vref   0      0.3
 vsel   g80    0      pwl(0 0 1u 0 1.0002u 1.2)
+vt20   t20    0      0
+vt80   t80    0      0
 iin    iin    0      3.1u
 cline  iin    0      1p
-nmacro vdd 0 pd vref iin out g80 lectia_fit
+nmacro vdd 0 pd vref iin out g80 t20 t80 lectia_fit
 cload  out    0      2p
 .control
 pre_osdi {osdi}

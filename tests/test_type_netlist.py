@@ -132,7 +132,7 @@ def test_ports_other_than_the_module_fail(tmp_path, ports):
 
 # Every SPICE view of the sequencer has the macro's port order. The gate and routed views are
 # built by make test before the tests run.
-SEQ_PORTS = ".subckt lectia_seq clk pd gain ready g20 g80 vdd vss"
+SEQ_PORTS = ".subckt lectia_seq clk pd gain test ready g20 g80 t20 t80 vdd vss"
 
 
 @pytest.mark.parametrize("view", ["sim/lectia_seq_cosim.sp", "build/seq/lectia_seq_gates.sp",
@@ -142,3 +142,18 @@ def test_sequencer_views_keep_the_port_order(view):
     assert path.is_file(), f"{view} is missing; build it with make seq flow-netlist"
     lines = [line for line in path.read_text().splitlines() if line.lower().startswith(".subckt")]
     assert lines == [SEQ_PORTS]
+
+
+def test_macro_wires_the_sequencer_by_its_port_names():
+    # the macro's nets carry the port names, so its instance line is the port list
+    lines = [line.split() for line in (ROOT / "cells" / "lectia.sp").read_text().splitlines()
+             if line.split()[:1] == ["xseq"]]
+    assert len(lines) == 1
+    assert lines[0][1:] == SEQ_PORTS.split()[2:] + ["lectia_seq"]
+
+
+def test_rtl_declares_the_ports_in_the_same_order():
+    text = (ROOT / "rtl" / "lectia_seq.sv").read_text()
+    header = text[text.index("module lectia_seq ("):text.index(");", text.index("module lectia_seq ("))]
+    declared = [line.split()[-1].rstrip(",") for line in header.splitlines()[1:] if line.strip()]
+    assert declared == SEQ_PORTS.split()[2:-2]

@@ -24,9 +24,9 @@ RESULTS = ROOT / "build" / "flow" / "work" / "results" / "ihp-sg13g2" / "lectia_
 sys.path.insert(0, str(ROOT / "flow"))
 import liberty  # noqa: E402
 
-PORTS = ["vdd", "vss", "pd", "gain", "clk", "vref", "ibias", "iin", "out", "ready"]
-DIRECTIONS = {"vdd": "inout", "vss": "inout", "pd": "input", "gain": "input", "clk": "input",
-              "vref": "input", "ibias": "input", "iin": "inout", "out": "output",
+PORTS = ["vdd", "vss", "pd", "gain", "test", "clk", "vref", "ibias", "iin", "out", "ready"]
+DIRECTIONS = {"vdd": "inout", "vss": "inout", "pd": "input", "gain": "input", "test": "input",
+              "clk": "input", "vref": "input", "ibias": "input", "iin": "inout", "out": "output",
               "ready": "output"}
 
 # the SDC's own point on the grid
@@ -189,7 +189,21 @@ def test_liberty_directions_match_the_stub(built):
 def test_liberty_has_no_internal_select(built):
     for view in built.values():
         text = view["lib"].read_text()
-        assert not re.search(r"\b(g20|g80)\b", text)
+        assert not re.search(r"\b(g20|g80|t20|t80)\b", text)
+
+
+def test_liberty_gives_test_no_arc_or_check(built):
+    for view in built.values():
+        text = view["lib"].read_text()
+        cell = re.search(r"^\s*cell\s*\(\s*lectia\s*\)\s*\{", text, re.M)
+        body = liberty.block(text, cell.start(), str(view["lib"]))
+        pin = re.search(r"^\s*pin\s*\(\s*test\s*\)\s*\{", body, re.M)
+        assert pin, "no pin test"
+        group = liberty.block(body, pin.start(), str(view["lib"]))
+        assert "timing" not in group
+        assert 0.0005 < float(re.search(r"capacitance : (\S+);", group).group(1)) < 0.01
+        assert not re.search(r'related_pin : "(test|gain)"', text)
+        assert not re.search(r"timing_type : (setup|hold)", text)
 
 
 # ---------------------------------------------------------------- macro ports
@@ -230,10 +244,12 @@ def test_missing_subcircuit_file_is_refused(tmp_path):
 
 def test_small_netlist_capacitance_known_answer():
     # pd: or2/B 2.5 fF + inv/A 2.0 fF + wire 1.5 fF; clk: or2/A 1.5 fF + wire 2.0 fF;
-    # gain: dff/D 1.0 fF + wire 0.5 fF, the SPEF in fF
+    # gain: dff/D 1.0 fF + wire 0.5 fF; test: dff/D 1.0 fF + wire 0.3 fF, the SPEF in fF
     _, totals, cells, wires = liberty.pin_capacitances(
         CASES / "small.v", CASES / "small.spef", CASES / "small.lib")
-    assert totals == pytest.approx({"clk": 0.0035, "pd": 0.0060, "gain": 0.0015}, rel=1e-6)
+    assert totals == pytest.approx({"clk": 0.0035, "pd": 0.0060, "gain": 0.0015,
+                                    "test": 0.0013}, rel=1e-6)
+    assert cells["test"] == ["small_dff/D"]
     assert sorted(cells["pd"]) == ["small_inv/A", "small_or2/B"]
     assert wires["pd"] == pytest.approx(0.0015)
 
@@ -247,6 +263,10 @@ def test_small_netlist_capacitance_known_answer():
     ("small.spef", lambda text: text.replace("*D_NET *3 1.5", "*D_NET *3 1,5"), "not a number"),
     ("small.spef", lambda text: text.replace("*C_UNIT 1 FF", "*C_UNIT 1 XF"), "capacitance unit"),
     ("small.spef", lambda text: text.replace("*D_NET *2 0.5", "*D_NOT *2 0.5"), "no \\*D_NET for gain"),
+    ("small.spef", lambda text: text.replace("*D_NET *6 0.3", "*D_NOT *6 0.3"),
+     "no \\*D_NET for test"),
+    ("small.v", lambda text: text.replace(".D(test)", ".D(\\tsync[0] )"),
+     "test reaches no cell"),
     ("small.spef", lambda text: text.replace("*SPEF", "SPEF"), "not a SPEF"),
     ("small.lib", lambda text: text.replace("capacitive_load_unit (1,pf)",
                                             "capacitive_load_unit (1,ff)"), "not 1 pf"),
@@ -279,12 +299,12 @@ def test_routed_capacitance_agrees_with_opensta(tmp_path):
         script = (f"read_liberty {kit_lib(corner)}\n"
                   f"read_db {RESULTS / '6_final.odb'}\n"
                   f"read_spef {RESULTS / '6_final.spef'}\n"
-                  "foreach net {clk pd gain} { report_net -digits 6 $net }\n")
+                  "foreach net {clk pd gain test} { report_net -digits 6 $net }\n")
         result, log = run_tcl("openroad", script, tmp_path)
         assert result.returncode == 0, log
         found = dict(zip(re.findall(r"^Net (\w+)$", result.stdout, re.M),
                          re.findall(r"^\s*Total capacitance:\s*(\S+)", result.stdout, re.M)))
-        assert set(found) == {"clk", "pd", "gain"}, log
+        assert set(found) == {"clk", "pd", "gain", "test"}, log
         for net, total in found.items():
             low, _, high = total.partition("-")
             low, high = float(low), float(high or low)
@@ -477,12 +497,12 @@ def test_yosys_reads_stub(tmp_path):
 
 # ---------------------------------------------------------------- arcs through the macro
 
-TOP = """module top (clk, pd, gain, ready, vref, ibias, iin, out);
-  input clk, pd, gain, vref, ibias;
+TOP = """module top (clk, pd, gain, test, ready, vref, ibias, iin, out);
+  input clk, pd, gain, test, vref, ibias;
   inout iin;
   output ready, out;
-  lectia macro (.vdd(), .vss(), .pd(pd), .gain(gain), .clk(clk), .vref(vref), .ibias(ibias),
-                .iin(iin), .out(out), .ready(ready));
+  lectia macro (.vdd(), .vss(), .pd(pd), .gain(gain), .test(test), .clk(clk), .vref(vref),
+                .ibias(ibias), .iin(iin), .out(out), .ready(ready));
 endmodule
 """
 
@@ -491,7 +511,7 @@ read_verilog top.v
 link_design top
 create_clock -name clk -period 18 [get_ports clk]
 set_propagated_clock [all_clocks]
-set_input_transition {slew} [get_ports {{clk pd gain}}]
+set_input_transition {slew} [get_ports {{clk pd gain test}}]
 set_load {load} [get_ports ready]
 set sta_preset_clear_arcs_enabled 1
 foreach edge {{rise fall}} {{
@@ -499,6 +519,8 @@ foreach edge {{rise fall}} {{
     report_checks -unconstrained -from [get_clocks clk] -${{edge}}_to [get_ports ready] -fields {{slew}} -digits 4
     puts "lectia-check pd $edge"
     report_checks -unconstrained -rise_from [get_ports pd] -${{edge}}_to [get_ports ready] -fields {{slew}} -digits 4
+    puts "lectia-check test $edge"
+    report_checks -unconstrained -from [get_ports test] -${{edge}}_to [get_ports ready] -fields {{slew}} -digits 4
 }}
 puts "lectia-check end"
 """
@@ -526,7 +548,8 @@ def test_opensta_times_both_arcs_through_the_macro(built, tmp_path, corner, slew
     result, log = run_tcl(sta_binary(), script, tmp_path)
     assert result.returncode == 0, log
     found = macro_arcs(result.stdout)
-    assert set(found) == {"clk rise", "clk fall", "pd rise", "pd fall"}, log
+    assert set(found) == {"clk rise", "clk fall", "pd rise", "pd fall", "test rise",
+                          "test fall"}, log
 
     # the routed sequencer's own paths, taken straight from its report
     _, _, direct = liberty.read_timing(built[corner]["report"], corner, liberty.CORNERS[corner])
@@ -538,5 +561,6 @@ def test_opensta_times_both_arcs_through_the_macro(built, tmp_path, corner, slew
         assert delay == pytest.approx(direct[arc][(slew, load)][0], rel=0.01), key
         assert transition == pytest.approx(direct[arc][(slew, load)][1], rel=0.01), key
 
-    # ready only falls on the rise of pd
+    # ready only falls on the rise of pd, and test reaches it through no arc
     assert found["pd rise"] is None, log
+    assert found["test rise"] is None and found["test fall"] is None, log

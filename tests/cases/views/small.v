@@ -1,14 +1,17 @@
 module small_seq (clk,
     gain,
     pd,
-    ready);
+    ready,
+    test);
  input clk;
  input gain;
  input pd;
  output ready;
+ input test;
 
  wire gated;
  wire \sync[0] ;
+ wire \tsync[0] ;
  wire pd_n;
 
  small_or2 gate (.A(clk),
@@ -24,4 +27,8 @@ module small_seq (clk,
     .D(\sync[0] ),
     .RESET_B(pd_n),
     .Q(ready));
+ small_dff \tsync[0]$_DFF_  (.CLK(gated),
+    .D(test),
+    .RESET_B(pd_n),
+    .Q(\tsync[0] ));
 endmodule
