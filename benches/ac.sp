@@ -1,9 +1,8 @@
 * lectia closed-loop transimpedance response at the selected gain
 .param iin_prog=1u
 .include $ROOT/build/macro/lectia_wired.sp
-.include $ROOT/build/seq/lectia_seq_gates.sp
-.include $ROOT/benches/seq_nodeset.inc
-.include $ROOT/benches/gain_static.inc
+.include $ROOT/benches/seq_static.inc
+.include $ROOT/benches/gain_pin.inc
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc

@@ -1,8 +1,7 @@
 * lectia input-referred noise current at the selected gain
 .include $ROOT/build/macro/lectia_wired.sp
-.include $ROOT/build/seq/lectia_seq_gates.sp
-.include $ROOT/benches/seq_nodeset.inc
-.include $ROOT/benches/gain_static.inc
+.include $ROOT/benches/seq_static.inc
+.include $ROOT/benches/gain_pin.inc
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc
 

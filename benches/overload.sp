@@ -1,12 +1,11 @@
 * lectia recovery from a 50 uA input overload
 .param iin_prog=0 t_step=0.5u t_hold=2u t_edge=5n
 .include $ROOT/build/macro/lectia_wired.sp
-.include $ROOT/build/seq/lectia_seq_gates.sp
-.include $ROOT/benches/seq_nodeset.inc
+.include $ROOT/benches/seq_static.inc
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/steady_bias.inc
 .include $ROOT/benches/input_mirror.inc
-.include $ROOT/benches/gain_static.inc
+.include $ROOT/benches/gain_pin.inc
 
 * ---- 12 uA, 50 uA for 2 us, then 12 uA again
 * The step is a voltage in amperes so that the record carries the programmed current.

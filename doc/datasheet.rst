@@ -11,9 +11,10 @@ sequencer once the output has settled.
 
 The tables marked as generated are written by ``doc/datasheet_tables.py`` from the run folder of
 ``signoff run signoff/lectia.toml`` (build/signoff/lectia). In that run every bench simulates all
-seven analog blocks drawn and extracted (capacitance only), with the straps of the drawn macro as
-capacitances from its extraction, and the sequencer as its netlist or under d_cosim. The source of
-each figure is named beside it.
+eight analog blocks drawn and extracted (capacitance only), with the straps of the drawn macro as
+capacitances from its extraction, and the sequencer as its netlist or under d_cosim, or, in the
+static benches where no clock runs, as a stand-in that holds its selects as the pins would load
+them. The source of each figure is named beside it.
 
 1 Function
 ==========
@@ -23,19 +24,21 @@ cap_cmim capacitor (Cf). The second stage is an NMOS common source (M6) under a 
 nulling resistor in series with the Miller capacitor is a triode NMOS (M6d) that carries no drain
 current. A replica of the second stage sets its gate, so that it conducts like 1/(n gm6) and
 tracks M6 over process, supply and temperature. A gated bias mirror, a wake-up kick on the bias
-node, a power-down controller and an output clamp complete the analog part. Each gain has its own
+node, a power-down controller, an output clamp and the self-test current's mirror (section 10)
+complete the analog part. Each gain has its own
 network from out to its own end (x20 or x80), and NMOS switches at the virtual-ground end select
 one of them (section 9). The blocks are shown in the following diagram.
 
 ::
 
-    ibias ──► [bias] ──vbp─────────────┐
+    ibias ──► [test] ──nbias──► [bias] ──vbp─┐   [test] steers I_t to iin on t20 or t80
     pd ─────► [pdctl] ──pdi/pdb──► all │        ┌─ R20 ∥ C20 ─ x20 ─┐
               [kick] ──► vbp           ▼        ├─ R80 ∥ C80 ─ x80 ─┤ [feedback]
     vref ───────────────────► inp [ota] out ────┴───────────────────┼──► out (2 pF)
                                   inn ◄──── sense switch ── x20|x80 ┤ [gainsw]
     iin ──(1 pF line)─────────────────────── force switch ── x20|x80 ┘
-    clk, gain ──► [seq] ──► ready, g20/g80 to [gainsw] and [ota]   [clamp] holds out at vss in sleep
+    clk, gain, test ──► [seq] ──► ready, g20/g80 to [gainsw] and [ota], t20/t80 to [test]
+                                                             [clamp] holds out at vss in sleep
 
 In sleep (pd high) every bias branch is off, every node is held at a rail and the output is held
 at vss. After pd falls, the kick charges the bias node and the loop settles within about 0.2 us.
@@ -53,14 +56,17 @@ vdd    supply     1.08 to 1.32 V
 vss    ground     substrate and return
 pd     input      power-down, high is sleep, must be high while the supply ramps
 gain   input      low selects 20 kOhm, high 80 kOhm; static register bit, may change at any time
+test   input      high draws the self-test current from iin (section 10); static register bit, may
+                  change at any time, ignored in sleep
 clk    input      50 MHz +-5 %, running from release onward
 vref   input      0.3 V virtual-ground reference, gate load only, settled 0.5 us before pd falls
-ibias  input      10 uA sunk into the macro, settled 0.5 us before pd falls
+ibias  input      10 uA sunk into the macro, settled 0.5 us before pd falls; the pin sits at vref,
+                  with at most 1 pF of line
 iin    analog     input node, 0 to 25 uA (6.25 uA at 80 kOhm) drawn out through 1 pF of line
                   capacitance; up to 3 mV under vref at 25 uA and 21 mV at 6.25 uA at 80 kOhm
 out    output     vref + iin * Rf into 2 pF, Rf of the selected gain, held at vss in sleep
 ready  output     high once out is within 1 % of its final value, low in sleep and from a change
-                  of gain until out has settled
+                  of gain or test until out has settled
 =====  =========  ================================================================================
 
 The reference and the bias current may be switched off in sleep. Ready counts clock edges from the
@@ -177,12 +183,11 @@ from the block's schematic, and each is checked in a configuration of its own: t
 finds no error, LVS matches, and the block's own row is judged at every corner of that
 configuration. The project's own script measures the latch-up tie distance (LU.b) and the
 wide-metal spacing on every drawn block and on the macro with no violation. The rows of the
-specification are judged with all seven blocks extracted (capacitance only) and the straps'
+specification are judged with all eight blocks extracted (capacitance only) and the straps'
 capacitance of the drawn macro.
 
 The blocks and their own rows are listed in the following table, with the worst figures of the CI
-run on commit 94732f9, each block drawn and extracted. The bias block's row is not met and stands
-in the pending list.
+run on commit @@COMMIT@@, each block drawn and extracted.
 
 ===============  ===============  =============================================================  ============================
 Block            Size             Own row, worst figure                                          Configuration
@@ -210,15 +215,20 @@ moves the second gain's phase margin by about 0.065 degrees. The rppd model carr
 body capacitance, and the extraction leaves the body on a floating node of its own, so that
 capacitance is counted once. In the gain switch block each network's force and sense switches
 stand side by side, with the 2.4 kOhm rppd beside the second gain's force switch. In the bias
-block the diode MN0 and its mirror MN1 stand side by side in one orientation between dummies, and
-the PMOS unit beside its sleep switch. In the kick a folded rppd of about 140 kOhm discharges the
+block the mirror MN1 stands between two dummies of its finger, and the PMOS unit beside its
+sleep switch. In the test block the reference, the unit output and the quarter output are nine
+fingers of 6/12 um in one row in one orientation, turned a quarter so the row is 80 um long, in
+the order reference, unit, unit, reference, quarter, reference, unit, unit, reference, with a
+dummy finger at each end, so the reference and the unit output share a centroid and the quarter
+sits at it. In the kick a folded rppd of about 140 kOhm discharges the
 delay MIM, so the pulse follows the resistor and the capacitor rather than a transistor's current.
 The pd buffer and the clamp are single rows of gate columns.
 
 6.1 Macro
 ---------
 
-The macro is 181.05 x 214.30 um (38,800 um2). The feedback block stands at the left with its MIMs
+The macro is 181.05 x 214.30 um (38,800 um2), the same size as before the test block, since the
+feedback block's height and the OTA's width set the outline. The feedback block stands at the left with its MIMs
 at the bottom, and the OTA to its right with its inputs towards it. The gain switches lie between
 R20's descent and the OTA's inn, so x20 (15.6 um) and inn (20.6 um) stay short, and iin and out
 leave by the bottom edge with a vss pin between them. x80 and x20 leave the feedback block on
@@ -226,11 +236,16 @@ opposite sides of its strips, so x80 runs 39 um, 37.4 um of it on Metal3 under t
 and R20's descent, and iin runs 51.5 um down to the edge, under C20 with a vss shield on Metal4
 over it. Both are longer than the 30 um that the floorplan aimed at. The extraction gives x80
 3.0 fF and iin 4.7 fF to vss, 0.28 fF from x80 to out and 0.64 fF from iin to out, and the macro's
-ac rows hold at both gains. The bias and the kick sit over the OTA's vbp track. The sequencer, routed on a
+ac rows hold at both gains. The test block stands over the OTA with its iin pin over the gain
+switches' iin, reached by a vss-shielded Metal3 extension of 34.9 um that crosses x20's strap at a
+right angle, which raises iin to 9.8 fF to vss and 1.9 fF to x20. t20 and t80 run from the
+sequencer's bottom edge on Metal4, at least 10 um from inn, x80 and nz. The bias and the kick sit
+over the test block, and vbp drops between them to the OTA's vbp track with vss on each side.
+nbias runs about 120 um from the test block's right edge to the bias block. The sequencer, routed on a
 die of its own (40.32 x 43.26 um, supply pins on Metal5, nothing on TopMetal1 or TopMetal2), and
 the pd buffer take the top right corner inside a ptap ring, more than 100 um from inn, x80 and nz.
-vdd and vss come in on two TopMetal1 straps over the OTA and the bias, clear of the feedback block
-and every MIM, and branch to the sequencer's supply stripes. Figures of this section come from the
+vdd and vss come in on two TopMetal1 straps over the OTA, right of the test block's MIM, clear of
+the feedback block and every MIM, and branch to the sequencer's supply stripes. Figures of this section come from the
 extracted macro (``signoff run signoff/lectia_macro.toml``).
 
 .. image:: img/lectia_layout.png
@@ -243,19 +258,20 @@ Pin    Layer      Edge        x of the pin (um)    Gate area (um2)       Diffusi
 =====  =========  ==========  ===================  ====================  ====================
 out    Metal2     bottom      20.64                0                     58.78
 vss    Metal2     bottom      24.48                ground                ground
-iin    Metal2     bottom      35.04                0                     5.30
-vref   Metal2     top         76.80                60.00                 0
-ibias  Metal2     top         86.88                8.00                  1.53
-gain   Metal2     top         138.24               0.11                  0
+iin    Metal2     bottom      35.04                0                     6.15
+vref   Metal2     top         32.64                63.00                 0
+ibias  Metal2     top         33.60                4.00                  0.85
+test   Metal2     top         138.24               0.11                  0
+gain   Metal2     top         139.20               0.11                  0
 clk    Metal2     top         143.04               0.18                  0
 pd     Metal2     top         144.00               0.62                  0
-ready  Metal2     top         171.84               0.97                  0.63
-vdd    TopMetal1  strap       100.96, y 72 to 214  supply                supply
-vss    TopMetal1  strap       106.96, y 3 to 172   ground                ground
+ready  Metal2     top         172.80               0.63                  0.63
+vdd    TopMetal1  strap       113.41, y 72 to 214  supply                supply
+vss    TopMetal1  strap       117.15, y 3 to 172   ground                ground
 =====  =========  ==========  ===================  ====================  ====================
 
 The LEF blocks every layer up to TopMetal1 outside the pins. It blocks TopMetal2 over the feedback
-block, the gain switches, the OTA, the bias and the kick, and over the span from the feedback block
+block, the gain switches, the OTA, the test block, the bias and the kick, and over the span from the feedback block
 to the OTA down to the bottom edge, because one 2 um TopMetal2 wire across C80 puts about 2 fF onto
 x80. The SoC may run TopMetal2 over the rest of the macro, the area above the bias and the kick,
 which holds the sequencer's corner. With a capacitor from out to iin outside the macro, every ac and loop row of both gains
@@ -273,19 +289,20 @@ the following table.
 =======================  ============================  ==================================================
 View                     File                          Made from
 =======================  ============================  ==================================================
-GDS                      build/layout/lectia.gds       the seven blocks' GDS and the routed sequencer
+GDS                      build/layout/lectia.gds       the eight blocks' GDS and the routed sequencer
 LEF, CLASS BLOCK         build/layout/lectia.lef       the same GDS, with antenna areas from its extraction
 Liberty, slow and fast   build/views/lectia_slow.lib,  the macro's pin list and OpenSTA runs on the
                          build/views/lectia_fast.lib   routed sequencer with its parasitics
 Verilog stub             rtl/lectia.v                  the macro's ports, written by hand
 =======================  ============================  ==================================================
 
-The Liberty times the arc from clk to ready (0.829 ns at slow_1p08V_125C, 0.371 ns at
+The Liberty times the arc from clk to ready (0.888 ns at slow_1p08V_125C, 0.394 ns at
 fast_1p32V_m40C, at 0.2 ns input transition and 0.01 pF) and the clear arc from pd to ready
-(1.049 and 0.483 ns). It gives pd and gain no setup or hold check, because each passes two
+(0.760 and 0.372 ns). The pin capacitances at the slow corner are 6.4 fF (clk), 9.9 fF (pd),
+2.4 fF (gain) and 2.0 fF (test). It gives pd, gain and test no setup or hold check, because each passes two
 registers on the gated clock inside the macro, so the SoC may change them at any time. OpenSTA
 times a clear arc only with ``sta_preset_clear_arcs_enabled`` set. The analog and supply pins
-have no arcs, and the gain selects are internal.
+have no arcs, and the gain and test selects are internal.
 
 7 Model
 =======

@@ -29,7 +29,6 @@ CORE   = "{core}"
 ROUTED = "{core}, routed sequencer in transistors"
 MODEL  = "model against {core}"
 COSIM  = "{core}, sequencer's RTL under d_cosim"
-HELD   = "{core}, selects held from the pins"
 
 ELECTRICAL = [
     # row, parameter, decimals
@@ -76,10 +75,10 @@ SECOND_GAIN = [
 
 SELF_TEST = [
     # row, parameter, decimals, source
-    ("test_step_error",                         "Step error, 20 kOhm, 5 uA in", 2, HELD),
-    ("test_step_error_high_gain",               "Step error, 80 kOhm, 1.25 uA in", 2, HELD),
-    ("test_step_sigma",                         "Step error, sigma of 30 samples, 20 kOhm", 2, HELD),
-    ("test_step_sigma_high_gain",               "Step error, sigma of 30 samples, 80 kOhm", 2, HELD),
+    ("test_step_error",                         "Step error, 20 kOhm, 5 uA in", 2, CORE),
+    ("test_step_error_high_gain",               "Step error, 80 kOhm, 1.25 uA in", 2, CORE),
+    ("test_step_sigma",                         "Step error, sigma of 30 samples, 20 kOhm", 2, CORE),
+    ("test_step_sigma_high_gain",               "Step error, sigma of 30 samples, 80 kOhm", 2, CORE),
     ("test_change_settle",                      "Output within 1 % after a change of test, 20 kOhm", 3, COSIM),
     ("test_change_settle_high_gain",            "Output within 1 % after a change of test, 80 kOhm", 3, COSIM),
     ("test_change_ready",                       "ready after a change of test, 20 kOhm", 3, COSIM),

@@ -361,8 +361,8 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        either top metal.
      - the flow's violation and slack rows; the macro's DRC, LVS and lef checks; a test of the
        refusal
-     - run: 0 route violations; setup and hold slack 4.111 and 0.286 ns (slow), 4.588 and
-       0.091 ns (fast)
+     - run: 0 route violations; with the test path (49 cells) setup and hold slack 4.013 and
+       0.276 ns (slow), 4.533 and 0.088 ns (fast) on the same die
    * - 34
      - The macro's cell held the estimated wire loads cw1 to cw9 as plain capacitors, and
        signoff's LVS refuses a schematic with ideal elements.
@@ -403,8 +403,8 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        supply pins, no g20 or g80.
      - tests that OpenSTA and Yosys read the Liberty, that OpenSTA reports both arcs at both
        corners, and that the pin lists of the Liberty, the LEF, the stub and the macro's cell agree
-     - run: clk to ready 0.829 and 0.371 ns, pd to ready 1.049 and 0.483 ns (slow and fast, at
-       0.2 ns input transition and 0.01 pF)
+     - run: clk to ready 0.888 and 0.394 ns, pd to ready 0.760 and 0.372 ns (slow and fast, at
+       0.2 ns input transition and 0.01 pF), with the test pin
    * - 37
      - The feedback block's x20 descent and the top plates of C20 and C80 are TopMetal1, so a
        supply strap on TopMetal1 across the block lands on x20 or x80, and one 2 um TopMetal2 wire

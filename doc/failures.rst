@@ -381,3 +381,32 @@ macro's ac bench then found no operating point at all at slow_1p08V_m40C with gm
 stepping, and the static benches now start the mirror gate and the pin at their working levels
 with a nodeset.
 
+1.34 The sequencer's test path in sleep
+---------------------------------------
+
+The test path adds three registers and the selects' gates, and every cell leaks in sleep. With the
+flow's default cell choice the routed sequencer had 42 cells and drew 1.535 uA at fast_1p32V_125C
+with pd high and the clock running, against 1.185 uA without the test path, which took most of
+the 0.28 uA of room under the 2 uA sleep row. Synthesis and the flow now leave out mux2, nand2b
+and xor2, which leak 25 to 47 nA each in the sleep state, and hold the clock tree to buf_1. The
+routed netlist has 49 cells and draws 1.438 uA, and the macro 1.90 uA.
+
+1.35 The test amplifier's tail left floating in sleep
+-----------------------------------------------------
+
+The first pd run with the test block found one node between the rails after 10 us of sleep, the
+amplifier's tail at 0.17 V, held by nothing once vbp rises to vdd and both input gates fall to
+vss. A minimum NMOS on pdi now holds the tail at vss, which keeps the pair off.
+
+1.36 The static benches' operating points
+-----------------------------------------
+
+The step bench needs four operating points a run (each gain with the test current off and on),
+and its sigma rows 30 samples at two corners. With the sequencer's gate netlist each operating
+point took about 4 s, nine tenths of it in the 49 cells, which would have added about 17
+CPU-minutes to CI. The static benches (dc, ac, noise, offset, overload and the step bench), where no clock
+runs and the sequencer only holds its selects, now take a stand-in that drives the selects from
+the pins as the select registers would hold them. It gave the same figures to the last printed
+digit in the dc, ac, noise, offset, overload and step benches at typ_1p20V_27C, in a fifth of the
+time (dc: 6 and 9 s against 33 and 42 s a run). The logic bench, the change bench and the
+transient benches run the sequencer itself.

@@ -378,6 +378,20 @@ class Frame:
         else:
             self.draw.place(cell, x, self.y(y), rotation)
 
+    def strips(self, item, x, shift, rail, rail_top, rows, track):
+        """A placed device's source and drain strips: down to the rail on Metal1, or up to
+        their net's track with a via onto Metal2, which track() records."""
+        for box, net in zip(item["strips"], item["nets"]):
+            center, half = x + (box[0] + box[2]) / 2, (box[2] - box[0]) / 2
+            middle = shift + (box[1] + box[3]) / 2
+            if net == rail:
+                self.rect(METAL1, center - half, rail_top, center + half, middle)
+                continue
+            row = rows[net]
+            self.rect(METAL1, center - half, row, center + half, middle)
+            self.via(center, row)
+            track(net, self.y(row), center)
+
 
 def write(library, out, top):
     out = Path(out)

@@ -253,16 +253,7 @@ def build(kit, schematic):
         for item in band["items"]:
             x, shift = item["x"], base - item["activ"][1]
             frame.place(item["cell"], x, shift)
-            for box, net in zip(item["strips"], item["nets"]):
-                center, half = x + (box[0] + box[2]) / 2, (box[2] - box[0]) / 2
-                middle = shift + (box[1] + box[3]) / 2
-                if net == band["rail"]:
-                    frame.rect(METAL1, center - half, band_rail_top, center + half, middle)
-                    continue
-                ty = band["sd_y"][net]
-                frame.rect(METAL1, center - half, ty, center + half, middle)
-                frame.via(center, ty)
-                track(net, frame.y(ty), center)
+            frame.strips(item, x, shift, band["rail"], band_rail_top, band["sd_y"], track)
 
             for box in item["fingers"]:
                 center = x + (box[0] + box[2]) / 2

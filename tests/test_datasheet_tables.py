@@ -206,7 +206,7 @@ def test_second_gain_table_known_answer(whole_run):
 def test_self_test_table_known_answer(whole_run):
     generated = tables.tables(whole_run)["self_test"]
     step = cells(line_of(generated, "Step error, 80 kOhm, 1.25 uA in"))
-    assert step[4:7] == ["%", "-3 to 3", "extracted signal path, selects held from the pins"]
+    assert step[4:7] == ["%", "-3 to 3", "extracted signal path"]
     # the made-up run gives each row's corners 0.1 apart, the typical corner first
     assert float(step[2]) == float(step[1])
     assert float(step[3]) - float(step[1]) == pytest.approx(0.4)

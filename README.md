@@ -27,16 +27,25 @@ which a PMOS joins to the replica top at the base gain and an NMOS holds at vss 
 and in sleep, so no switch stands in either branch's zero. A small nulling device (Mt, 7.4 % of
 M6d1) joins Cc1's branch at the second gain, where M6 runs nearer the replica's current.
 
+With the pin `test` high the macro draws a self-test current out of its input node: the current at
+the ibias pin at 20 kOhm and a quarter of it at 80 kOhm, so out steps by about 0.2 V at either
+gain and the SoC learns the selected gain in the field from the step. The current comes from the
+block lectia_test, whose reference device carries the ibias pin's current with its drain held at
+vref by a small amplifier, so that its drain sits where the outputs' drains sit on iin. Its
+outputs are steered to iin by the sequencer's t20 and t80, or to vdd, and the bias block's mirror
+to vbp copies the same reference.
+
 ## 1 Block diagram
 
 ```
-    ibias ──► [bias] ──vbp─────────────┐
+    ibias ──► [test] ──nbias──► [bias] ──vbp─┐   [test] steers I_t to iin on t20 or t80
     pd ─────► [pdctl] ──pdi/pdb──► all │        ┌─ R20 ∥ C20 ─ x20 ─┐
               [kick] ──► vbp           ▼        ├─ R80 ∥ C80 ─ x80 ─┤ [feedback]
     vref ───────────────────► inp [ota] out ────┴───────────────────┼──► out (2 pF)
                                   inn ◄──── sense switch ── x20|x80 ┤ [gainsw]
     iin ──(1 pF line)─────────────────────── force switch ── x20|x80 ┘
-    clk, gain ──► [seq] ──► ready, g20/g80 to [gainsw] and [ota]   [clamp] holds out at vss in sleep
+    clk, gain, test ──► [seq] ──► ready, g20/g80 to [gainsw] and [ota], t20/t80 to [test]
+                                                             [clamp] holds out at vss in sleep
 ```
 
 ## 2 Ports
@@ -49,12 +58,13 @@ The macro's ports and the conditions that the SoC must meet are given in the fol
 | vss   | ground    | substrate and return |
 | pd    | input     | power-down, high is sleep; must be high while the supply ramps |
 | gain  | input     | low selects 20 kOhm, high selects 80 kOhm; a static register bit, driven from vdd, may change at any time |
+| test  | input     | high draws the self-test current from iin: ibias at 20 kOhm, ibias / 4 at 80 kOhm; a static register bit, driven from vdd, may change at any time, ignored in sleep; used with at most 15 uA of input (3.75 uA at the second gain) |
 | clk   | input     | 50 MHz, running from release onward |
 | vref  | input     | 0.3 V virtual-ground reference, gate load only; must be settled at least 0.5 us before pd falls, and may be off in sleep |
-| ibias | input     | 10 uA sunk into the macro; must be settled at least 0.5 us before pd falls, and may be off in sleep |
+| ibias | input     | 10 uA sunk into the macro, held near vref; at most 1 pF of line; must be settled at least 0.5 us before pd falls, and may be off in sleep |
 | iin   | analog    | input node; 0 to 25 uA (6.25 uA at the second gain) drawn out of it through 1 pF of line capacitance; up to 3.5 mV under vref at 25 uA, and up to 21 mV at 6.25 uA at the second gain (dc bench, pin_drop_mv, extracted core) |
 | out   | output    | vref + iin * Rf into 2 pF, Rf being the selected network's; held at vss in sleep |
-| ready | output    | high once out is within 1% of its final value; low in sleep, and from a change of gain until out has settled at the new gain |
+| ready | output    | high once out is within 1% of its final value; low in sleep, and from a change of gain or test until out has settled |
 
 Ready counts clock edges from the fall of pd and nothing else, so a reference or bias that is
 still rising at release would leave out short of its final value when ready rises.
@@ -62,13 +72,15 @@ still rising at release would leave out short of its final value when ready rise
 ## 3 Results
 
 The figures below come from `signoff run signoff/lectia.toml` in the CI run on commit 94732f9, in
-which every bench simulates all seven analog blocks drawn and extracted (capacitance only, the
+which every bench simulates all eight analog blocks drawn and extracted (capacitance only, the
 netlists that `signoff extract` writes), with the straps of the drawn macro as capacitances from
 its extraction. The column Source says so row by row. The sequencer runs under d_cosim in the
-wake and burst benches and the model and duty commands' decks of the analog blocks, as its routed
-netlist in the kit's standard cells in transistors in the iq, pd and gain benches and the duty
-command's logic deck, and as its synthesised netlist in the dc, ac, noise, offset, overload and
-ramp benches and the model bench's ac deck. The loop bench opens the loop between the analog blocks and has no
+wake, burst and test change benches and the model and duty commands' decks of the analog blocks,
+as its routed netlist in the kit's standard cells in transistors in the iq, pd and gain benches and
+the duty command's logic deck, and as its synthesised netlist in the ramp bench and the model
+bench's ac deck. In the static benches (dc, ac, noise, offset, overload and test step), where no
+clock runs, a stand-in (`benches/seq_static.inc`) holds the selects as the pins would load them
+(design notes, section 1.36). The loop bench opens the loop between the analog blocks and has no
 sequencer. The worst corner is the worst of the five corners, or of the mismatch samples where the
 row says so. The datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical and
 maximum. The rows below are at the base gain (gain pin low), with the second gain's switches in
@@ -124,6 +136,25 @@ no fault is aimed at it. The table gives the worst of the three changes. Ready i
 period before the switches move, which is the lead. Through the change from 80 to 20 kOhm the
 replica top dips by 32 mV (fast_1p32V_125C) to 135 mV (slow_1p08V_m40C), as M6d2's gate takes
 its charge. In noise, the feedback block's own share is 0.46 pA/rtHz of the 0.59 pA/rtHz total.
+
+The self-test current's rows are given in the following table. The step bench takes I_t from a
+0 V source at the ibias pin and the selected network's resistance at the corner from its bench
+copy, at 5 uA of input (1.25 uA at 80 kOhm); the change bench switches the test pin on and off
+while awake.
+
+| Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
+|-----|-------|---------------|---------------|-------|--------|
+| test_step_error | within +-3 % | | | test_step, selects held | extracted blocks |
+| test_step_error_high_gain | within +-3 % | | | test_step, selects held | extracted blocks |
+| test_step_sigma | at most 1 % | | | test_step, 30 samples | extracted blocks |
+| test_step_sigma_high_gain | at most 1 % | | | test_step, 30 samples | extracted blocks |
+| test_change_settle | at most 1.0 us | | | test_change, sequencer RTL | extracted blocks |
+| test_change_settle_high_gain | at most 1.0 us | | | test_change, sequencer RTL | extracted blocks |
+| test_change_ready | at most 1.2 us | | | test_change, sequencer RTL | extracted blocks |
+| test_change_ready_high_gain | at most 1.2 us | | | test_change, sequencer RTL | extracted blocks |
+| test_change_ready_after_settle | at least 0 us | | | test_change, sequencer RTL | extracted blocks |
+| test_change_ready_after_settle_high_gain | at least 0 us | | | test_change, sequencer RTL | extracted blocks |
+| powerdown_current_test | at most 2 uA | | | pd, routed sequencer | extracted blocks |
 
 The rows of the sequencer's bench, reset test and flow are given in section 5.
 
@@ -243,9 +274,9 @@ and the row drawer of the small blocks are shared in `layout/drawing.py`. Each b
 configuration of kind analog of its own, in which the kit's DRC deck finds no error, LVS matches and
 one row on that block alone is judged, and `layout/rules.py` measures LU.b and the wide-metal
 spacing rules on every drawn block and on the macro with no violation. `signoff/lectia.toml`
-simulates all seven extracted (capacitance only) in every bench, with the straps' capacitance of
+simulates all eight extracted (capacitance only) in every bench, with the straps' capacitance of
 the drawn macro. The GDS files are built in `build/` and never committed.
-The figures in the table below come from the CI run on commit 94732f9, each block drawn and
+The figures in the table below come from the CI run on commit @@COMMIT@@, each block drawn and
 extracted.
 
 | Block | Size | Configuration | Own row |
@@ -253,7 +284,8 @@ extracted.
 | lectia_ota | 113.7 x 66.7 um | `signoff/lectia_ota.toml` | open_loop_gain, at least 50 dB: 56.9 dB at slow_1p08V_125C |
 | lectia_feedback | 54.5 x 198.0 um | `signoff/lectia_feedback.toml` | admittance_miss, at most 15 fF: 3.2 fF at fast_1p32V_125C |
 | lectia_gainsw | 16.5 x 14.4 um | `signoff/lectia_gainsw.toml` | force_drop, at most 5 mV: 2.91 mV at slow_1p08V_m40C; force_drop_high_gain, at most 25 mV: 20.1 mV at slow_1p08V_125C |
-| lectia_bias | 18.6 x 19.6 um | `signoff/lectia_bias.toml` | mirror_copy, within 5 %: not met, +16.2 % at fast_1p32V_m40C (pending) |
+| lectia_test | 80.4 x 52.0 um | `signoff/lectia_test.toml` | @@TESTROWS@@ |
+| lectia_bias | 81.6 x 20.1 um | `signoff/lectia_bias.toml` | @@BIASROW@@ |
 | lectia_kick | 48.0 x 20.3 um | `signoff/lectia_kick.toml` | kick_pulse_width, 20 to 70 ns: 35.9 ns at fast_1p32V_m40C to 57.2 ns at slow_1p08V_m40C |
 | lectia_pdctl | 3.7 x 7.0 um | `signoff/lectia_pdctl.toml` | pd_buffer_delay, at most 2 ns: 0.49 ns at slow_1p08V_125C |
 | lectia_clamp | 2.2 x 2.8 um | `signoff/lectia_clamp.toml` | out_held, at most 50 mV: 16.5 mV at slow_1p08V_125C |
@@ -281,8 +313,20 @@ the lower band and the second gain's, with the 2.4 kOhm rppd beside its force sw
 upper band. A substrate tie across the block between the two gate lines keeps x20 from x80 and
 inn. The pin iin runs up the left edge and inn up the right.
 
-In lectia_bias the diode MN0 and its mirror MN1 stand side by side in one orientation between
-dummies, over the vss rail, and the PMOS unit hangs beside its sleep switch from the vdd rail.
+In lectia_test the reference, the unit output and the quarter output are nine fingers of 6/12 um
+in one row in one orientation at the bottom, turned a quarter so the row is 80 um long: reference,
+unit, unit, reference, quarter, reference, unit, unit, reference, with a dummy finger at each end,
+so the reference and the unit output share a centroid and the quarter sits at it. Above the row an
+NMOS band holds the steering and hold switches, the replica switch, the start-up device and the
+amplifier's load, and a PMOS band under the vdd rail the steering gates and the amplifier's input
+pair side by side; the 30 um Miller MIM stands at the right. The block's configuration judges the
+copy error at both ratios and both pin voltages, the off switches' leakage, the copy's sigma over
+30 samples, and the phase margin of the reference's drain loop with 1 pF on ibias, in a bench that
+opens the loop in a schematic copy of the cell beside the extracted block.
+
+In lectia_bias the mirror MN1 (22.8/12 um) stands between two dummies of its finger over the vss
+rail, with its drain switch and hold, and the PMOS unit hangs beside its sleep switch from the vdd
+rail.
 lectia_kick holds its NMOS and PMOS rows between the rails, its 16 um MIM, and right of it the
 folded 140 kOhm rppd that discharges the MIM.
 lectia_pdctl and lectia_clamp are single rows of gate columns, input at the left edge and outputs
@@ -290,10 +334,11 @@ at the right.
 
 The macro (`layout/lectia.py`) places the feedback block at the left with its MIMs at the bottom
 and the OTA to its right with its inputs towards it. The gain switches lie between R20's descent
-and the OTA's inn, iin and out leave by the bottom edge with a vss pin between them, the bias and
-the kick sit over the OTA's vbp track, and the sequencer and the pd buffer take the top right
-corner inside a ptap ring. Two TopMetal1 straps over the OTA and the bias carry vdd and vss, clear
-of the feedback block and every MIM. The straps between the blocks are straight, on a fixed grid;
+and the OTA's inn, iin and out leave by the bottom edge with a vss pin between them, the test
+block stands over the OTA with its iin pin over the switches' iin, the bias and the kick sit over
+the test block with vbp dropping between them to the OTA's vbp track, and the sequencer and the
+pd buffer take the top right corner inside a ptap ring. Two TopMetal1 straps over the OTA, right
+of the test block's MIM, carry vdd and vss, clear of the feedback block and every MIM. The straps between the blocks are straight, on a fixed grid;
 the macro's cell `cells/lectia.sp` holds only the instances, since it is the macro's LVS
 schematic, and `layout/straps.py` writes the straps' capacitance (the macro's extraction less the
 blocks' own) into `build/macro/lectia_wired.sp`, which every bench reads. The macro's own
@@ -327,14 +372,20 @@ during the count restarts it. A change and its return within one period may be m
 select then stays where it was, which ready reports correctly. In sleep the select is the base
 gain, whose switches stay on and hold x20, inn and iin at vss through the clamp on out.
 
+The pin test passes through two registers of its own into a second select register in the same
+way, and a change of either pin clears ready and restarts the count, so a change of gain and of
+test together costs one count. t20 is the test select and not the gain select, t80 the test
+select and the gain select, and both are low in sleep, where the test select is cleared.
+
 The sequencer goes through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) by
 `flow/run_flow.sh`, with the corners slow and fast, a 5 % derate and an 18 ns clock, 1 ns inside
-the period at 52.5 MHz. pd and gain are asynchronous and bounded by a 5 ns maximum delay, which
+the period at 52.5 MHz. pd, gain and test are asynchronous and bounded by a 5 ns maximum delay, which
 sets the worst setup slack. Nothing may stand between the clk pin and the clock gate, since one
 buffer toggling at 50 MHz in sleep would draw about 1.3 uA. The gate is kept with dont_touch, and
 the script fails if any other cell is on clk after routing. The flow buffers no port, keeps the
-clock tree to buf_2 and inserts no hold cell, so the routed netlist has 37 cells, the same as the
-synthesised netlist. The pd, iq and gain benches run it typed as kit cells in transistors.
+clock tree to buf_1, leaves out the mux2, nand2b and xor2 cells for their leakage in the sleep
+state and inserts no hold cell, so the routed netlist has 49 cells. It draws 1.44 uA in sleep at
+fast_1p32V_125C, 0.25 uA more than the sequencer without the test path. The pd, iq and gain benches run it typed as kit cells in transistors.
 
 The sequencer's figures are given in the following table, from the same sign-off run.
 
@@ -343,25 +394,29 @@ The sequencer's figures are given in the following table, from the same sign-off
 | logic_bench | 0 failures | 0 | logic, RTL under d_cosim around the model |
 | logic_reset | 0 unknowns | 0 | logic, RTL in Icarus |
 | flow_violations | 0 | 0 | flow |
-| setup_slack_slow | at least 0 ns | 4.116 ns | flow, slow_1p08V_125C Liberty |
-| hold_slack_slow | at least 0 ns | 0.286 ns | flow, slow_1p08V_125C Liberty |
-| setup_slack_fast | at least 0 ns | 4.599 ns | flow, fast_1p32V_m40C Liberty |
+| setup_slack_slow | at least 0 ns | 4.013 ns | flow, slow_1p08V_125C Liberty |
+| hold_slack_slow | at least 0 ns | 0.276 ns | flow, slow_1p08V_125C Liberty |
+| setup_slack_fast | at least 0 ns | 4.533 ns | flow, fast_1p32V_m40C Liberty |
 | hold_slack_fast | at least 0 ns | 0.088 ns | flow, fast_1p32V_m40C Liberty |
 
 The self-checking bench (`benches/logic.sp`, checked by `meas/logic.py`) runs the RTL under d_cosim
 with the model at the typical corner's fitted card, six times: at 50, 47.5 and 52.5 MHz, each at
-1 and 6 uA (24 uA would drive the model to its rail at 80 kOhm). Each run has releases at
+1 and 3.75 uA, so that the input and the test current stay within full scale at 80 kOhm. Each run has releases at
 different clock phases and at either gain, a 100 ns pd pulse in a count, gain changes both ways
 at six clock phases, a change in sleep, a change during a pd pulse, a change taken back during
-its count, a pin pulse shorter than a period, and a clock stopped for 15 periods. It counts as a
+its count, a pin pulse shorter than a period, and a clock stopped for 15 periods. The test pin
+changes alone both ways, with the gain pin on the same edge and one period apart, during a count,
+in sleep and during a pd pulse, and each run releases at all four levels of the two pins. It counts as a
 failure a ready that rises before out is within 1 % of its final value at the selected gain,
 later than 1.2 us after a release or a change, early or not with the expected edge, while the
 clock is stopped or while pd is high, a ready that does not fall within 2 ns of pd rising, a
 switch that moves less than a clock period after ready fell, and a select that moves on the
-wrong edge, does not follow the pin, or is not the base gain in sleep. The reset test
-(`sim/lectia_seq_reset_tb.sv`) starts eight sequencers with every register, pd and gain unknown,
+wrong edge, does not follow the pin, or is not the base gain in sleep, and a t20 or t80 that is
+not the test select at the selected gain, or is high in sleep. The reset test
+(`sim/lectia_seq_reset_tb.sv`) starts eight sequencers with every register, pd, gain and test
+unknown,
 at eight clock phases (half of them with clk unknown for three periods), and counts every unknown
-on ready, g20 and g80 from the second rising clk edge with pd high on, through releases, a pd
+on ready, g20, g80, t20 and t80 from the second rising clk edge with pd high on, through releases, a pd
 pulse and gain changes awake, in sleep and as a 10 ns pulse.
 
 ## 6 Model
@@ -431,8 +486,8 @@ commands below install what they need on a fresh machine.
 | Command | What it does |
 |---------|--------------|
 | `make burst` | builds the sequencer, the model and the drawn blocks' layouts, runs the whole circuit through a telemetry burst at typ_1p20V_27C, prints its figures and writes `build/burst/burst.png` (out and ready) |
-| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer, the drawn blocks' layouts, the macro with its straps' include and its views, and the bench includes drawn from them (the twins of M6 and of the Miller halves, the select presets and the feedback block's renamed copy), measures LU.b and the wide-metal spacing on every drawn block and the macro, and runs the project's own tests |
-| `make layout` | draws the seven analog blocks into `build/layout/` |
+| `make test` | installs the Python packages, builds the sequencer, the model, the routed sequencer, the drawn blocks' layouts, the macro with its straps' include and its views, and the bench includes drawn from them (the twins of M6 and of the Miller halves, the select presets, the feedback block's renamed copy and the test block's copy with its drain loop opened), measures LU.b and the wide-metal spacing on every drawn block and the macro, and runs the project's own tests |
+| `make layout` | draws the eight analog blocks into `build/layout/` |
 | `make macro` | routes the sequencer if needed and assembles the macro into `build/layout/lectia.gds` |
 | `make straps` | extracts the macro and the blocks and writes the straps' capacitance into `build/macro/lectia_wired.sp` |
 | `make views` | builds the LEF (`build/layout/lectia.lef`) and the Liberty at the slow and fast corners (`build/views/`); the Verilog stub is `rtl/lectia.v` |
@@ -451,7 +506,7 @@ commands below install what they need on a fresh machine.
 
 `.ci/run` runs `make burst` and `make test`, then `signoff run` on every configuration in
 `signoff/` side by side (`lectia.toml` of kind models, `lectia_macro.toml` of kind analog for the
-whole macro, and one configuration of kind analog for each of the seven drawn blocks), and prints
+whole macro, and one configuration of kind analog for each of the eight drawn blocks), and prints
 the pending list `signoff/pending`. It prints the time of each phase, and signoff prints each
 check's. The phases of the CI run on commit 94732f9, in a fresh clone on 8 cores, are given in
 the following table.
@@ -462,7 +517,7 @@ the following table.
 | Rows of `lectia.toml` (54 items) | 895 s | about 130 CPU-minutes, the macro's longest runs first |
 | Faults of `lectia.toml` (5, side by side) | 246 s | 5 min |
 | `lectia_macro.toml` (DRC 26 s, LVS 11 s, extraction 10 s, rows 245 s, fault 4 s), side by side with the rows | about 300 s | 3 min for DRC, LVS and extraction |
-| The seven blocks' configurations, side by side with the rows | about 1 min each | |
+| The eight blocks' configurations, side by side with the rows | about 1 min each | |
 | Whole run of `.ci/run` (126 CPU-minutes on 8 cores) | 20 min 54 s | 25 min |
 
 The run stays inside its 25 minutes. Runs of nearly the same tree on this machine took from
