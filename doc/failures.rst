@@ -410,3 +410,14 @@ the pins as the select registers would hold them. It gave the same figures to th
 digit in the dc, ac, noise, offset, overload and step benches at typ_1p20V_27C, in a fifth of the
 time (dc: 6 and 9 s against 33 and 42 s a run). The logic bench, the change bench and the
 transient benches run the sequencer itself.
+
+1.37 The mirror gates left at 85 mV in sleep
+--------------------------------------------
+
+The first whole run with the test block missed sleep_nodes_held at slow_1p08V_m40C at both gains:
+after 10 us of sleep with the bias current off, nbias, the reference's drain and a node inside the
+replica switch sat at 85 mV. In sleep the reference is a diode, so that a bias current that is on
+before release charges nbias, and with the bias off the diode's own current, at -40 C, drains
+nbias and its 1.35 pF Miller capacitor too slowly. A weak NMOS (0.15/4 um) on pdi now pulls nbias
+to vss in sleep. It stands in the bias block, since in the test block it lengthened the device
+band and moved the Miller capacitor under the macro's supply straps.

@@ -30,7 +30,7 @@ def read_cell(text, source="schematic"):
 # with every terminal on the rail. Nets on more than one track meet on Metal3
 # spines at the right.
 BANDS = [
-    ("nmos", "vss", ["+", "mn1", "+", "sw1", "sw2"]),
+    ("nmos", "vss", ["+", "mn1", "+", "sw1", "sw2", "hdn"]),
     ("pmos", "vdd", ["mp0", "sw3"]),
 ]
 MATCHED = ["mn1"]

@@ -31,6 +31,7 @@ xmn1  nb1  nbias vss  vss  sg13_lv_nmos w=22.8u l=12u ng=4 as=6.04p ad=4.33p
 * ---- drain switch
 xsw1  vbp  pdb  nb1  vss  sg13_lv_nmos w=2u   l=130n  ng=1
 xsw2  nb1  pdi  vss  vss  sg13_lv_nmos w=5e-7 l=0.13u ng=1
+xhdn  nbias pdi vss  vss  sg13_lv_nmos w=0.15u l=4u ng=1
 XMP0  vbp  vbp  vdd  vdd  sg13_lv_pmos w=11.2u l=0.7u ng=2
 xsw3  vbp  pdb  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 .ends lectia_bias
@@ -40,6 +41,7 @@ DEVICES = {
     "mn1": dict(model="sg13_lv_nmos", w=22.8, l=12.0, ng=4, d="nb1", g="nbias", s="vss", b="vss"),
     "sw1": dict(model="sg13_lv_nmos", w=2.0, l=0.13, ng=1, d="vbp", g="pdb", s="nb1", b="vss"),
     "sw2": dict(model="sg13_lv_nmos", w=0.5, l=0.13, ng=1, d="nb1", g="pdi", s="vss", b="vss"),
+    "hdn": dict(model="sg13_lv_nmos", w=0.15, l=4.0, ng=1, d="nbias", g="pdi", s="vss", b="vss"),
     "mp0": dict(model="sg13_lv_pmos", w=11.2, l=0.7, ng=2, d="vbp", g="vbp", s="vdd", b="vdd"),
     "sw3": dict(model="sg13_lv_pmos", w=1.0, l=0.13, ng=1, d="vbp", g="pdb", s="vdd", b="vdd"),
 }
@@ -93,7 +95,7 @@ def test_garbled_line_fails(old, new, message):
 
 
 def test_error_names_the_line():
-    with pytest.raises(layout.LayoutError, match=r"^sample.sp:15: can't read ng=0$"):
+    with pytest.raises(layout.LayoutError, match=r"^sample.sp:16: can't read ng=0$"):
         layout.read_cell(with_line("w=11.2u l=0.7u ng=2", "w=11.2u l=0.7u ng=0"), "sample.sp")
 
 
@@ -132,7 +134,7 @@ def test_matched_pair_must_agree(monkeypatch):
 
 
 def test_dummy_takes_the_matched_model(monkeypatch):
-    monkeypatch.setattr(layout, "BANDS", [("nmos", "vss", ["mn1", "sw1", "sw2"]),
+    monkeypatch.setattr(layout, "BANDS", [("nmos", "vss", ["mn1", "sw1", "sw2", "hdn"]),
                                           ("pmos", "vdd", ["+", "mp0", "sw3"])])
     with pytest.raises(layout.LayoutError, match="the dummy is a sg13_lv_nmos in the pmos band"):
         checked(SAMPLE)
