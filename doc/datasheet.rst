@@ -89,22 +89,22 @@ that branch's resistance against 1/(n gm6); it reads 1 where the branch tracks M
 ================================================  ======  ======  ======  ===============  ============  ==============================
 Parameter                                         Min     Typ     Max     Unit             Limit         Only at
 ================================================  ======  ======  ======  ===============  ============  ==============================
-DC transimpedance error, 1 to 24 uA, against Rf   -0.130  -0.084  -0.068  %                -0.3 to 0.3
--3 dB bandwidth, 1 pF line, 2 pF load             5.03    6.30    8.02    MHz              at least 4
+DC transimpedance error, 1 to 24 uA, against Rf   -0.138  -0.088  -0.072  %                -0.3 to 0.3
+-3 dB bandwidth, 1 pF line, 2 pF load             5.03    6.33    8.09    MHz              at least 4
 Peaking                                           0.00    0.00    0.00    dB               at most 1
-Phase margin of the TIA loop                      60.2    65.3    68.3    deg              at least 55
-n gm6 R1 C1 / Cc, Cc1's branch, 12.5 uA           0.922   1.036   1.054                    0.9 to 1.1
-n gm6 R2 C2 / Cc, Cc2's branch, 12.5 uA           0.925   1.040   1.059                    0.9 to 1.1
-Systematic output offset                          -0.61   0.18    0.58    mV               -1 to 1
-Output offset, sigma of 30 mismatch samples       1.85    1.85    1.86    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
-Input noise current at 100 kHz (.noise estimate)          1.76            pA/rtHz          at most 2     typ_1p20V_27C
-Output within 1 % after release                   0.117   0.142   0.172   us               at most 1
+Phase margin of the TIA loop                      59.6    64.9    68.0    deg              at least 55
+n gm6 R1 C1 / Cc, Cc1's branch, 12.5 uA           0.910   1.030   1.045                    0.9 to 1.1
+n gm6 R2 C2 / Cc, Cc2's branch, 12.5 uA           0.912   1.034   1.050                    0.9 to 1.1
+Systematic output offset                          -0.56   0.21    0.59    mV               -1 to 1
+Output offset, sigma of 30 mismatch samples       1.75    1.75    1.76    mV               at most 4     typ_1p20V_27C, slow_1p08V_m40C
+Input noise current at 100 kHz (.noise estimate)          1.77            pA/rtHz          at most 2     typ_1p20V_27C
+Output within 1 % after release                   0.117   0.141   0.167   us               at most 1
 ready after release                               1.065   1.065   1.065   us               at most 1.2
-ready after the output has settled                0.893   0.923   0.949   us               at least 0
-Burst error, whole circuit                        0.042   0.042   0.258   % of full scale  at most 1
-Recovery from 2 us at 50 uA                       0.089   0.167   0.213   us               at most 0.5
-Supply current in sleep                                   1.71            uA               at most 2     fast_1p32V_125C
-Supply current awake, 24 uA in                            298             uA               at most 1200  typ_1p20V_27C
+ready after the output has settled                0.898   0.924   0.949   us               at least 0
+Burst error, whole circuit                        0.040   0.040   0.254   % of full scale  at most 1
+Recovery from 2 us at 50 uA                       0.077   0.178   0.222   us               at most 0.5
+Supply current in sleep                                   1.91            uA               at most 2     fast_1p32V_125C
+Supply current awake, 24 uA in                            288             uA               at most 1200  typ_1p20V_27C
 Nodes left floating in sleep                      0       0       0                        at most 0
 ================================================  ======  ======  ======  ===============  ============  ==============================
 
@@ -161,11 +161,11 @@ model's figure is slightly high.
 ===============  ==========  ========================  ===============================  =========================  ====================
 Corner           sleep (uA)  awake, in the count (uA)  1.1 us window, transistors (uA)  1.1 us window, model (uA)  1 % duty, model (uA)
 ===============  ==========  ========================  ===============================  =========================  ====================
-typ_1p20V_27C    0.016       295.8                     225.0                            223.7                      3.22
-slow_1p08V_m40C  0.00174     269.8                     206.0                            204.6                      2.95
-slow_1p08V_125C  0.136       277.6                     207.2                            210.4                      3.16
-fast_1p32V_125C  1.71        318.0                     241.1                            240.5                      5.13
-fast_1p32V_m40C  0.0299      322.0                     249.7                            243.0                      3.50
+typ_1p20V_27C    0.017       285.6                     222.2                            216.3                      3.12
+slow_1p08V_m40C  0.00271     272.8                     209.7                            206.8                      2.98
+slow_1p08V_125C  0.128       271.9                     211.9                            206.4                      3.10
+fast_1p32V_125C  1.91        298.5                     236.5                            226.4                      5.12
+fast_1p32V_m40C  0.0354      303.3                     238.7                            229.4                      3.32
 ===============  ==========  ========================  ===============================  =========================  ====================
 
 .. end generated: supply
@@ -187,7 +187,7 @@ specification are judged with all eight blocks extracted (capacitance only) and 
 capacitance of the drawn macro.
 
 The blocks and their own rows are listed in the following table, with the worst figures of the CI
-run on commit @@COMMIT@@, each block drawn and extracted.
+run on commit 47874bf, each block drawn and extracted.
 
 ===============  ===============  =============================================================  ============================
 Block            Size             Own row, worst figure                                          Configuration
@@ -195,8 +195,12 @@ Block            Size             Own row, worst figure                         
 lectia_ota       113.7 x 66.7 um  open-loop gain at 10 Hz, 56.9 dB at slow_1p08V_125C            signoff/lectia_ota.toml
 lectia_feedback  54.5 x 198.0 um  admittance against the schematic, 3.2 fF at fast_1p32V_125C    signoff/lectia_feedback.toml
 lectia_gainsw    16.5 x 14.4 um   force path drop, 2.91 mV at 25 uA, 20.1 mV at 6.25 uA          signoff/lectia_gainsw.toml
-lectia_bias      18.6 x 19.6 um   mirror copy of 10 uA within 5 %, not met: +16.2 % at           signoff/lectia_bias.toml
-                                  fast_1p32V_m40C (+3.5 % at slow_1p08V_m40C)
+lectia_test      80.4 x 52.0 um   copy error within 1 % at both ratios and both pin voltages,     signoff/lectia_test.toml
+                                  -0.68 % at slow_1p08V_125C; off leakage 0.006 nA at
+                                  fast_1p32V_125C; drain loop phase margin 58.8 deg at
+                                  fast_1p32V_m40C
+lectia_bias      87.9 x 20.7 um   mirror copy of 10 uA within 5 %, -3.3 % at slow_1p08V_m40C to   signoff/lectia_bias.toml
+                                  +2.4 % at fast_1p32V_m40C
 lectia_kick      48.0 x 20.3 um   pulse width 20 to 70 ns, 35.9 ns at fast_1p32V_m40C to         signoff/lectia_kick.toml
                                   57.2 ns at slow_1p08V_m40C
 lectia_pdctl     3.7 x 7.0 um     pd to pdi and pdb delay into their gates, 0.49 ns at           signoff/lectia_pdctl.toml
@@ -220,7 +224,8 @@ sleep switch. In the test block the reference, the unit output and the quarter o
 fingers of 6/12 um in one row in one orientation, turned a quarter so the row is 80 um long, in
 the order reference, unit, unit, reference, quarter, reference, unit, unit, reference, with a
 dummy finger at each end, so the reference and the unit output share a centroid and the quarter
-sits at it. In the kick a folded rppd of about 140 kOhm discharges the
+sits at it. The bias block also holds the weak NMOS that pulls the mirror gates to vss in
+sleep. In the kick a folded rppd of about 140 kOhm discharges the
 delay MIM, so the pulse follows the resistor and the capacitor rather than a transistor's current.
 The pd buffer and the clamp are single rows of gate columns.
 
@@ -274,11 +279,11 @@ The LEF blocks every layer up to TopMetal1 outside the pins. It blocks TopMetal2
 block, the gain switches, the OTA, the test block, the bias and the kick, and over the span from the feedback block
 to the OTA down to the bottom edge, because one 2 um TopMetal2 wire across C80 puts about 2 fF onto
 x80. The SoC may run TopMetal2 over the rest of the macro, the area above the bias and the kick,
-which holds the sequencer's corner. With a capacitor from out to iin outside the macro, every ac and loop row of both gains
-holds at every corner up to 40 fF; the second gain's bandwidth at slow_1p08V_m40C is then
-4.02 MHz, and 45 fF takes it to 3.97 MHz (``make coupling`` on the tree that became commit 9c7725f, before
-the kick's delay resistor, on the models configuration with every block extracted and the straps'
-include; it was not run again after that change). The macro is delivered without metal fill; the SoC fills around it.
+which holds the sequencer's corner. With a capacitor of 40 fF from out to iin outside the macro,
+every ac and loop row of both gains holds at every corner; the second gain's bandwidth at
+slow_1p08V_m40C is then 4.05 MHz and its phase margin at fast_1p32V_125C 59.5 deg (``make coupling``
+on commit 47874bf, on the models configuration with every block extracted and the straps' include;
+larger capacitors were not run). The macro is delivered without metal fill; the SoC fills around it.
 
 6.2 Views
 ---------
@@ -330,11 +335,11 @@ wake constant and vlin are fitted to the output's rise after release. The fitted
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 Corner           A0 (dB)  p1 (kHz)  p2 (MHz)  zero (MHz)  Rf (kOhm)  Cf (pF)  Cin (pF)  wake (ns)  vlin (mV)
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
-typ_1p20V_27C    61.1     18.9      92.8      -83.0       20.000     1.506    0.366     2.53       154
-slow_1p08V_m40C  62.4     16.6      112.4     -85.0       21.788     1.655    0.369     3.32       144
-slow_1p08V_125C  56.2     22.5      90.2      -52.8       22.444     1.656    0.354     3.31       153
-fast_1p32V_125C  56.1     30.8      65.8      -78.2       18.369     1.357    0.361     1.27       114
-fast_1p32V_m40C  63.1     21.1      92.5      -128.7      17.834     1.356    0.380     1.84       164
+typ_1p20V_27C    60.8     18.3      90.2      -76.6       20.000     1.506    0.374     2.14       225
+slow_1p08V_m40C  62.3     16.1      109.7     -80.7       21.788     1.655    0.379     3.01       180
+slow_1p08V_125C  56.2     21.3      90.4      -49.3       22.444     1.656    0.364     2.22       299
+fast_1p32V_125C  55.9     28.9      64.3      -69.5       18.369     1.357    0.369     0.86       273
+fast_1p32V_m40C  62.7     20.2      87.6      -116.7      17.834     1.356    0.387     1.61       208
 ===============  =======  ========  ========  ==========  =========  =======  ========  =========  =========
 
 .. end generated: model
@@ -349,11 +354,11 @@ bench).
 ===============  ====================  ==============  =========  =======================  =================
 Corner           bw transistors (MHz)  bw model (MHz)  error (%)  settle transistors (us)  settle model (us)
 ===============  ====================  ==============  =========  =======================  =================
-typ_1p20V_27C    6.304                 6.262           -0.68      0.115                    0.115
-slow_1p08V_m40C  5.072                 5.049           -0.45      0.089                    0.109
-slow_1p08V_125C  5.029                 4.978           -1.02      0.089                    0.141
-fast_1p32V_125C  7.972                 7.895           -0.96      0.118                    0.119
-fast_1p32V_m40C  8.019                 7.966           -0.65      0.100                    0.094
+typ_1p20V_27C    6.330                 6.285           -0.71      0.116                    0.112
+slow_1p08V_m40C  5.095                 5.069           -0.50      0.088                    0.105
+slow_1p08V_125C  5.033                 4.978           -1.10      0.086                    0.132
+fast_1p32V_125C  7.939                 7.859           -1.01      0.113                    0.107
+fast_1p32V_m40C  8.086                 8.030           -0.69      0.103                    0.093
 ===============  ====================  ==============  =========  =======================  =================
 
 .. end generated: agreement
@@ -384,10 +389,10 @@ Figure                                    Value  Limit
 Failed checks of the self-checking bench  0      at most 0
 Unknown outputs in the reset test         0      at most 0
 Detailed-route violations                 0      at most 0
-Setup slack, slow corner, 5 % derate      4.111  at least 0
-Hold slack, slow corner, 5 % derate       0.286  at least 0
-Setup slack, fast corner, 5 % derate      4.588  at least 0
-Hold slack, fast corner, 5 % derate       0.091  at least 0
+Setup slack, slow corner, 5 % derate      4.013  at least 0
+Hold slack, slow corner, 5 % derate       0.276  at least 0
+Setup slack, fast corner, 5 % derate      4.533  at least 0
+Hold slack, fast corner, 5 % derate       0.088  at least 0
 ========================================  =====  ==========
 
 .. end generated: logic
@@ -425,23 +430,23 @@ are listed in the following table (generated).
 Parameter                                           Min     Typ     Max     Unit             Limit        Source                                                  Only at
 ==================================================  ======  ======  ======  ===============  ===========  ======================================================  ===============
 DC transimpedance error, 0.25 to 6 uA, against R80  -0.067  -0.044  -0.035  %                -0.3 to 0.3  extracted signal path
--3 dB bandwidth, 1 pF line, 2 pF load               4.48    5.72    7.45    MHz              at least 4   extracted signal path
+-3 dB bandwidth, 1 pF line, 2 pF load               4.51    5.78    7.47    MHz              at least 4   extracted signal path
 Peaking                                             0.00    0.00    0.00    dB               at most 1    extracted signal path
-Phase margin of the TIA loop                        59.0    67.4    73.0    deg              at least 55  extracted signal path
-n gm6 R1 C1 / Cc, Cc1's branch, 3.1 uA              0.917   1.040   1.052                    0.9 to 1.1   extracted signal path
-Systematic output offset                            -0.62   0.19    0.60    mV               -1 to 1      extracted signal path
+Phase margin of the TIA loop                        57.7    66.4    72.4    deg              at least 55  extracted signal path
+n gm6 R1 C1 / Cc, Cc1's branch, 3.1 uA              0.913   1.042   1.053                    0.9 to 1.1   extracted signal path
+Systematic output offset                            -0.58   0.22    0.61    mV               -1 to 1      extracted signal path
 Input noise current at 100 kHz (.noise estimate)            0.59            pA/rtHz          at most 1    extracted signal path                                   typ_1p20V_27C
-Output within 1 % after release                     0.126   0.152   0.208   us               at most 1    extracted signal path
+Output within 1 % after release                     0.125   0.145   0.193   us               at most 1    extracted signal path
 ready after release                                 1.065   1.065   1.065   us               at most 1.2  extracted signal path
-ready after the output has settled                  0.858   0.913   0.940   us               at least 0   extracted signal path
-Burst error, whole circuit                          0.032   0.032   0.209   % of full scale  at most 1    extracted signal path
-Output within 1 % after a change of gain            0.158   0.194   0.220   us               at most 1    extracted signal path, routed sequencer in transistors
+ready after the output has settled                  0.872   0.921   0.940   us               at least 0   extracted signal path
+Burst error, whole circuit                          0.038   0.038   0.200   % of full scale  at most 1    extracted signal path
+Output within 1 % after a change of gain            0.162   0.195   0.222   us               at most 1    extracted signal path, routed sequencer in transistors
 ready after a change of gain                        0.865   0.865   0.866   us               at most 1.2  extracted signal path, routed sequencer in transistors
-ready after the output has settled, gain changed    0.646   0.671   0.707   us               at least 0   extracted signal path, routed sequencer in transistors
-ready low before the output leaves 1 %              20.3    20.5    20.9    ns               at least 0   extracted signal path, routed sequencer in transistors
-Supply current in sleep                                     1.71            uA               at most 2    extracted signal path, routed sequencer in transistors  fast_1p32V_125C
+ready after the output has settled, gain changed    0.644   0.670   0.703   us               at least 0   extracted signal path, routed sequencer in transistors
+ready low before the output leaves 1 %              20.3    20.5    20.8    ns               at least 0   extracted signal path, routed sequencer in transistors
+Supply current in sleep                                     1.91            uA               at most 2    extracted signal path, routed sequencer in transistors  fast_1p32V_125C
 Nodes left floating in sleep                        0       0       0                        at most 0    extracted signal path, routed sequencer in transistors
-Model's -3 dB bandwidth against the transistors'    0.46    1.05    1.35    %                -10 to 10    model against extracted signal path
+Model's -3 dB bandwidth against the transistors'    0.52    1.09    1.47    %                -10 to 10    model against extracted signal path
 ==================================================  ======  ======  ======  ===============  ===========  ======================================================  ===============
 
 .. end generated: second_gain
@@ -454,20 +459,20 @@ The timing of each change of the gain pin in the gain bench is listed in the fol
 ======================  ===============  ===========  ==========  =======================  ==================
 Change                  Corner           settle (us)  ready (us)  ready after settle (us)  lead of ready (ns)
 ======================  ===============  ===========  ==========  =======================  ==================
-1: to 20 kOhm at 5 uA   typ_1p20V_27C    0.169        0.865       0.696                    20.9
-1: to 20 kOhm at 5 uA   slow_1p08V_m40C  0.198        0.866       0.668                    21.6
-1: to 20 kOhm at 5 uA   slow_1p08V_125C  0.196        0.866       0.669                    21.5
-1: to 20 kOhm at 5 uA   fast_1p32V_125C  0.139        0.865       0.726                    20.6
-1: to 20 kOhm at 5 uA   fast_1p32V_m40C  0.146        0.865       0.719                    20.5
-2: to 80 kOhm at 5 uA   typ_1p20V_27C    0.177        0.865       0.688                    20.5
-2: to 80 kOhm at 5 uA   slow_1p08V_m40C  0.218        0.866       0.648                    20.9
-2: to 80 kOhm at 5 uA   slow_1p08V_125C  0.205        0.866       0.661                    20.9
-2: to 80 kOhm at 5 uA   fast_1p32V_125C  0.146        0.865       0.719                    20.3
-2: to 80 kOhm at 5 uA   fast_1p32V_m40C  0.153        0.865       0.713                    20.3
-3: to 20 kOhm at 12 uA  typ_1p20V_27C    0.194        0.865       0.671                    20.8
-3: to 20 kOhm at 12 uA  slow_1p08V_m40C  0.220        0.866       0.646                    21.3
-3: to 20 kOhm at 12 uA  slow_1p08V_125C  0.218        0.866       0.647                    21.3
-3: to 20 kOhm at 12 uA  fast_1p32V_125C  0.158        0.865       0.707                    20.6
+1: to 20 kOhm at 5 uA   typ_1p20V_27C    0.169        0.865       0.696                    20.8
+1: to 20 kOhm at 5 uA   slow_1p08V_m40C  0.198        0.866       0.668                    21.4
+1: to 20 kOhm at 5 uA   slow_1p08V_125C  0.196        0.866       0.669                    21.3
+1: to 20 kOhm at 5 uA   fast_1p32V_125C  0.181        0.865       0.684                    20.4
+1: to 20 kOhm at 5 uA   fast_1p32V_m40C  0.146        0.865       0.720                    20.5
+2: to 80 kOhm at 5 uA   typ_1p20V_27C    0.175        0.865       0.691                    20.5
+2: to 80 kOhm at 5 uA   slow_1p08V_m40C  0.216        0.866       0.649                    20.8
+2: to 80 kOhm at 5 uA   slow_1p08V_125C  0.203        0.866       0.663                    20.8
+2: to 80 kOhm at 5 uA   fast_1p32V_125C  0.190        0.865       0.675                    20.3
+2: to 80 kOhm at 5 uA   fast_1p32V_m40C  0.150        0.865       0.715                    20.3
+3: to 20 kOhm at 12 uA  typ_1p20V_27C    0.195        0.865       0.670                    20.8
+3: to 20 kOhm at 12 uA  slow_1p08V_m40C  0.222        0.866       0.644                    21.2
+3: to 20 kOhm at 12 uA  slow_1p08V_125C  0.220        0.866       0.646                    21.1
+3: to 20 kOhm at 12 uA  fast_1p32V_125C  0.160        0.865       0.705                    20.4
 3: to 20 kOhm at 12 uA  fast_1p32V_m40C  0.162        0.865       0.703                    20.5
 ======================  ===============  ===========  ==========  =======================  ==================
 
@@ -518,9 +523,33 @@ of the changes are listed in the following table (generated).
 
 .. generated: self_test
 
+=================================================  =====  =====  =====  ====  ===========  ======================================================  ==============================
+Parameter                                          Min    Typ    Max    Unit  Limit        Source                                                  Only at
+=================================================  =====  =====  =====  ====  ===========  ======================================================  ==============================
+Step error, 20 kOhm, 5 uA in                       -0.30  -0.19  -0.15  %     -3 to 3      extracted signal path
+Step error, 80 kOhm, 1.25 uA in                    -0.80  -0.60  -0.55  %     -3 to 3      extracted signal path
+Step error, sigma of 30 samples, 20 kOhm           0.31   0.31   0.38   %     at most 1    extracted signal path                                   typ_1p20V_27C, slow_1p08V_m40C
+Step error, sigma of 30 samples, 80 kOhm           0.52   0.52   0.62   %     at most 1    extracted signal path                                   typ_1p20V_27C, slow_1p08V_m40C
+Output within 1 % after a change of test, 20 kOhm  0.140  0.162  0.194  us    at most 1    extracted signal path, sequencer's RTL under d_cosim
+Output within 1 % after a change of test, 80 kOhm  0.145  0.167  0.207  us    at most 1    extracted signal path, sequencer's RTL under d_cosim
+ready after a change of test, 20 kOhm              0.865  0.865  0.865  us    at most 1.2  extracted signal path, sequencer's RTL under d_cosim
+ready after a change of test, 80 kOhm              0.865  0.865  0.865  us    at most 1.2  extracted signal path, sequencer's RTL under d_cosim
+ready after the output has settled, 20 kOhm        0.671  0.703  0.726  us    at least 0   extracted signal path, sequencer's RTL under d_cosim
+ready after the output has settled, 80 kOhm        0.658  0.698  0.720  us    at least 0   extracted signal path, sequencer's RTL under d_cosim
+Supply current in sleep, test pin high                    1.91          uA    at most 2    extracted signal path, routed sequencer in transistors  fast_1p32V_125C
+=================================================  =====  =====  =====  ====  ===========  ======================================================  ==============================
+
 .. end generated: self_test
 
-@@TESTBLOCK@@
+The block's own configuration (``signoff run signoff/lectia_test.toml``, block drawn and
+extracted, CI run on commit 47874bf) holds the copy error with each output at the pin's voltage
+(25 uA through the base gain's force switch, or 6.25 uA through the second gain's): -0.43 to
+-0.68 % over the corners, the worst at the quarter output and the second gain's pin voltage. Over
+30 mismatch samples its sigma is 0.34 % (unit output) and 0.61 % (quarter output) at
+typ_1p20V_27C, and 0.41 % and 0.75 % at slow_1p08V_m40C. The off switches leak 0.006 nA into iin
+at fast_1p32V_125C, and the reference's drain loop keeps 58.8 to 67.1 degrees of phase margin with
+1 pF on ibias. The step's own error comes mostly from iin sitting 3 to 20 mV under vref, where the
+reference's drain is held, since the outputs copy about 0.3 % less per 10 mV of drain voltage.
 
 11 Verification and CI
 ======================
@@ -532,21 +561,30 @@ one burst, and then runs ``signoff run`` on every configuration in ``signoff/`` 
 five corners, ``lectia_macro.toml`` with the whole extracted macro, and one configuration of kind
 analog for each drawn block. The transient benches run with ngspice's KLU solver, which gave the
 same figures as the sparse solver at their worst corners. The phases of the CI run on commit
-94732f9, in a fresh clone on 8 cores, are listed in the following table.
+47874bf, in a fresh clone on 8 cores with an empty HOME and nothing else running, are listed in
+the following table.
 
 =====================================================  ===========  ====================
 Phase                                                  Time         Budget
 =====================================================  ===========  ====================
-Build and tests (956 tests)                            112 s        3 min
-Rows of lectia.toml (54 items)                         895 s        about 130 CPU-min
-Faults of lectia.toml (5, side by side)                246 s        5 min
-lectia_macro.toml, side by side with the rows          about 300 s  3 min for DRC, LVS
+Build and tests (1033 tests)                           253 s        3 min
+Rows of lectia.toml (65 items)                         2402 s       about 130 CPU-min
+Faults of lectia.toml (7, side by side)                610 s        5 min
+lectia_macro.toml, side by side with the rows          about 820 s  3 min for DRC, LVS
                                                                     and extraction
-The drawn blocks' configurations, each                 about 1 min
-Whole run (126 CPU-minutes)                            20 min 54 s  25 min
+The drawn blocks' configurations, each                 1 to 3 min
+Whole run (332 CPU-minutes)                            54 min 28 s  25 min
 =====================================================  ===========  ====================
 
-The whole run stays inside its 25-minute budget. In the macro's configuration DRC took 26 s, LVS
-11 s, the extraction 10 s, its rows 245 s and its planted fault 4 s. Runs of nearly the same tree
-on this machine took from 20 min 54 s to 26 min 25 s, so the margin depends on the machine's load.
-No row, corner, sample count, level or load was eased to shorten a run.
+The whole run is more than twice its 25-minute budget on this machine, and the budget is not met.
+The tree before the self-test current (commit 37a6b9e) took 34 min 53 s on the same machine with
+other runs beside it, against 20 min 54 s for the same tree on the machine that set the budget, so
+this machine takes about 1.5 to 1.7 times as long for the same work. The self-test current added
+about 40 % of CPU time on top. The sequencer grew from 37 to 49 cells, which lengthens every
+bench that runs it in transistors: a pd run took 605 s, a ramp run 829 s and a gain run 573 s
+(against 398, 554 and 324 s in the run of commit 37a6b9e), and the bias fault's duty runs make
+the faults phase 610 s. The eleventh pd run, with the test pin high, adds about 10 minutes of run
+time, and the step and change rows about 11 (5 and 33 s a run). In the macro's configuration DRC
+took 75 s, LVS 24 s, the extraction 24 s, its rows 685 s and its planted fault 8 s. The static
+benches take a stand-in of the sequencer, which cut a dc run at typ_1p20V_27C from 33 and 42 s to
+6 and 9 s (design notes, section 1.36). No row, corner, sample count, level or load was eased to shorten a run.

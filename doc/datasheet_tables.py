@@ -269,6 +269,9 @@ def source(run, name, places, bench, pattern):
     tell whether the drawn blocks were extracted."""
     found = set()
     for where in places:
+        # a statistic over samples reads the netlists of its first sample's run
+        if ", " in where:
+            where = where.split(",")[0] + " sample 1"
         path = Path(run) / "spec" / bench / re.sub(r"[^\w.+-]", "_", where) / "cells.spice"
         found.add(signal_path_source(path))
     if len(found) != 1:

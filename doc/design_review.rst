@@ -13,12 +13,14 @@ made with the as-built circuit and the model's fitted cards of each corner. Find
 from the review of the landed second gain and of the plan to draw the signal path, read with the
 sign-off logs of every corner and single kit devices at the stated bias. Findings 33 to 38 come
 from the review of the plan to draw the remaining blocks and assemble the macro with its views,
-and findings 39 to 42 from the review of the plan for the self-test current. Each finding is listed
+findings 39 to 42 from the review of the plan for the self-test current, and finding 43 from CI's
+run of the landed self-test current. Each finding is listed
 below with its failing case, severity, fix and the test or run that covers it. The status column
 says whether that run has been made on the current design, and where. The status of findings 1 to
 26 gives the figures of the run that closed each one. Figures of findings 27 to 32 come from
 ``signoff run signoff/lectia.toml`` with the OTA, the feedback networks and the gain switches drawn
-and extracted (capacitance only) and the other blocks as schematic netlists.
+and extracted (capacitance only) and the other blocks as schematic netlists. Figures of findings
+39 to 42 come from the CI run on commit 47874bf, every block drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -425,9 +427,9 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
      - Bursts at typ_1p20V_27C only, at both gains; ac runs at three corners; the bursts' rows
        come first in the macro's configuration, so they start first.
      - CI's phase times in the README and the datasheet
-     - run: 20 min 54 s in a fresh clone on commit 94732f9 (build and tests 112 s, the rows of
-       lectia.toml 895 s, its faults 246 s, the macro's configuration about 300 s beside them);
-       runs of nearly the same tree took up to 26 min 25 s
+     - run: 20 min 54 s in a fresh clone of the macro's tree on the machine that set the budget
+       (build and tests 112 s, the rows of lectia.toml 895 s, its faults 246 s); the same tree,
+       commit 37a6b9e, took 34 min 53 s on the machine of finding 43 with other runs beside it
    * - 39
      - A diode cannot keep its V_DS near the output's. An equal copy of MN0 (4/2 um, V_GS 0.32 to
        0.44 V) with its output at the pin (vref less 3.5 mV, or 21 mV at 80 kOhm) reads -0.9 to
@@ -440,7 +442,8 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        vref is budgeted in the row.
      - test_current_error on lectia_test alone, at both ratios and both pin voltages, every
        corner; test_step_error at both gains
-     - @@F39@@
+     - run: the block's copy error -0.43 to -0.68 % over the corners; the step error -0.15 to
+       -0.29 % at 20 kOhm and -0.54 to -0.79 % at 80 kOhm, macro extracted, every corner
    * - 40
      - MN0 as drawn (8 um2) and an equal output give 2.1 % of sigma at typ_1p20V_27C and 2.5 % at
        slow_1p08V_m40C, and a 1/2 um quarter output up to 4 %, against 1 %.
@@ -450,7 +453,9 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        dummies. MN1 in the bias block copies the same reference at 22.8/12 um, 5 % narrower
        because its drain sits at vbp, so vbp keeps its 10 uA within the mirror row's 5 %.
      - test_step_sigma at both gains, the block's sigma rows, mirror_copy
-     - @@F40@@
+     - run: step sigma 0.39 and 0.51 % at typ_1p20V_27C, 0.46 and 0.62 % at slow_1p08V_m40C
+       (20 and 80 kOhm); the block's sigma 0.41 % (unit) and 0.75 % (quarter) at
+       slow_1p08V_m40C; mirror_copy -3.3 to +2.4 %
    * - 41
      - An off switch with its far end held at vss by a biased output in triode leaks 15.5 to
        19.4 nA at fast_1p32V_125C, +1.4 mV at out at 80 kOhm against 1 mV of offset.
@@ -459,7 +464,8 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        to iin has both ends at 0.3 V or more; in sleep the steering gates fall, the drains are
        held at vss and the outputs carry nothing.
      - test_leakage; offset_nominal and offset_nominal_high_gain
-     - @@F41@@
+     - run: 0.006 nA at fast_1p32V_125C; offset_nominal -0.56 to +0.59 mV and
+       offset_nominal_high_gain -0.58 to +0.61 mV over the corners
    * - 42
      - The benches' 10 MOhm across the ibias source takes 0.3 to 0.4 % of the current, a reversed
        I_t gives a step of the same size, and about seven more cells take the sleep current from
@@ -469,5 +475,21 @@ and extracted (capacitance only) and the other blocks as schematic netlists.
        The sequencer's cells are counted from the routed netlist and chosen for their leakage in
        the sleep state; the test block's steering and hold devices are minimum NMOS.
      - test_step_error; powerdown_current and powerdown_current_test
-     - @@F42@@
+     - run: the quarter output drawn at a half reads +97.1 to +98.3 %, the sign kept; 49 cells,
+       sleep current 1.91 uA at fast_1p32V_125C with the test pin high
+   * - 43
+     - CI with the self-test current took 54 min 28 s in a fresh clone on 8 cores (build and
+       tests 253 s, rows 2402 s, faults 610 s), against 25 minutes. The machine runs the tree
+       before the self-test current about 1.5 to 1.7 times slower than the one that set the
+       budget, and the self-test current added about 40 % of CPU time: the sequencer's 49 cells
+       in every transistor-level transient, an eleventh pd run with the test pin high, and the
+       step and change rows.
+     - serious
+     - Not fixed. The static benches now hold the selects through a stand-in of the sequencer
+       (a dc run 33 s to 6 s), the step bench takes both gains in one run, and the pd run with
+       the test pin high starts with the other long runs. No row, corner, sample count, level or
+       load was eased. A sequencer with fewer cells would shorten the transients but draws more
+       in sleep (design notes, section 1.34).
+     - CI's phase times in the README and the datasheet
+     - open: 54 min 28 s on commit 47874bf
 

@@ -421,3 +421,20 @@ before release charges nbias, and with the bias off the diode's own current, at 
 nbias and its 1.35 pF Miller capacitor too slowly. A weak NMOS (0.15/4 um) on pdi now pulls nbias
 to vss in sleep. It stands in the bias block, since in the test block it lengthened the device
 band and moved the Miller capacitor under the macro's supply straps.
+
+1.38 The crossings after the self-test current
+----------------------------------------------
+
+The crossing run on commit 47874bf (``make crossings`` with the dc, ac, loop, offset, wake, test
+step and test change benches, outside CI) found rows that held at the crossings before the bias was
+copied from the self-test block's reference. The tracking ratios read 0.893, 0.896 and 0.898 with
+fast transistors and slow passives at 1.08 V and 125 C and 1.104 at the second gain with slow
+transistors and fast passives at 1.32 V and -40 C, and the slope error -0.155 % with fast
+transistors and passives at 1.08 V and 125 C. The vbp copy now runs within -3.3 to +2.4 % of
+10 uA instead of +3.5 to +16.2 %, which moves M6's current against the replica's at the corners
+where the nulling device's margin was smallest. The ac bench at the second gain found no operating
+point with slow transistors and slow passives at 1.32 V and -40 C, and the step error at the base
+gain read +9.4 % with slow transistors and fast passives at 1.32 V and -40 C, against -0.12 to
+-0.33 % at every other crossing; neither cause has been found. None of these is mended yet, and
+each stands in the crossing table.
+

@@ -135,7 +135,8 @@ def write_values(run, rows, change=None):
                 if change:
                     where, value = change(row["name"], where, value)
                 writer.writerow([row["name"], where, value, row.get("unit", ""), "schematic"])
-                folder = run / "spec" / row["figure"].split(".")[0] / re.sub(r"[^\w.+-]", "_", where)
+                run_where = where.split(",")[0] + " sample 1" if ", " in where else where
+                folder = run / "spec" / row["figure"].split(".")[0] / re.sub(r"[^\w.+-]", "_", run_where)
                 folder.mkdir(parents=True, exist_ok=True)
                 (folder / "cells.spice").write_text(EXTRACTED)
 

@@ -1,25 +1,25 @@
-* from build/signoff/lectia/spec/model (signoff run signoff/lectia.toml in the CI run in a fresh clone) on commit 94732f9
+* from build/signoff/lectia/spec/model (signoff run signoff/lectia.toml in the CI run in a fresh clone) on commit 47874bf
 * lectia model parameters at slow_1p08V_125C, written by meas/model.py from that corner's
 * transistor runs (the signal path extracted)
 .model lectia_fit lectia_va (
-+ a0          = 645.782
-+ f1          = 22543.9
-+ f2          = 9.02047e+07
-+ fz          = -5.28106e+07
-+ a0_high     = 1143.14
-+ f1_high     = 29022.7
-+ f2_high     = 4.74316e+07
-+ fz_high     = -2.18958e+08
++ a0          = 647.543
++ f1          = 21301.6
++ f2          = 9.04288e+07
++ fz          = -4.92882e+07
++ a0_high     = 1172.69
++ f1_high     = 26838.7
++ f2_high     = 4.60716e+07
++ fz_high     = -2.02334e+08
 + rf          = 22443.8
 + cf          = 1.65645e-12
-+ cin         = 3.54395e-13
++ cin         = 3.64197e-13
 + rf_high     = 89775
 + cf_high     = 4.875e-13
-+ cin_high    = 3.86067e-13
-+ rforce      = 101.886
-+ rforce_high = 3196.85
-+ twake       = 3.31028e-09
-+ isleep      = 1.35885e-07
-+ iactive     = 0.000277566
-+ vlin        = 0.153445
++ cin_high    = 3.97088e-13
++ rforce      = 101.527
++ rforce_high = 3197.47
++ twake       = 2.22093e-09
++ isleep      = 1.28296e-07
++ iactive     = 0.000271946
++ vlin        = 0.299369
 + )

@@ -71,7 +71,7 @@ still rising at release would leave out short of its final value when ready rise
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/lectia.toml` in the CI run on commit 94732f9, in
+The figures below come from `signoff run signoff/lectia.toml` in the CI run on commit 47874bf, in
 which every bench simulates all eight analog blocks drawn and extracted (capacitance only, the
 netlists that `signoff extract` writes), with the straps of the drawn macro as capacitances from
 its extraction. The column Source says so row by row. The sequencer runs under d_cosim in the
@@ -88,21 +88,21 @@ the circuit.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error | within +-0.3 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted blocks |
-| bandwidth | at least 4 MHz | 6.30 MHz | 5.03 MHz, slow_1p08V_125C | ac | extracted blocks |
+| transimpedance_error | within +-0.3 % | -0.088 % | -0.138 %, fast_1p32V_125C | dc | extracted blocks |
+| bandwidth | at least 4 MHz | 6.33 MHz | 5.03 MHz, slow_1p08V_125C | ac | extracted blocks |
 | peaking | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted blocks |
-| phase_margin | at least 55 deg | 65.3 deg | 60.2 deg, fast_1p32V_125C | loop | extracted blocks |
-| wake_settle | at most 1.0 us | 0.142 us | 0.172 us, slow_1p08V_125C | wake | extracted blocks |
+| phase_margin | at least 55 deg | 64.9 deg | 59.6 deg, fast_1p32V_125C | loop | extracted blocks |
+| wake_settle | at most 1.0 us | 0.141 us | 0.167 us, slow_1p08V_125C | wake | extracted blocks |
 | ready_time | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted blocks |
-| ready_after_settle | at least 0 us | 0.923 us | 0.893 us, slow_1p08V_125C | wake | extracted blocks |
-| function_typical | at most 1 % of full scale | 0.042 % | typical corner only | burst | extracted blocks |
-| function | at most 1 % of full scale | 0.042 % | 0.258 %, fast_1p32V_125C | burst | extracted blocks |
-| powerdown_current | at most 2 uA | | 1.71 uA, fast_1p32V_125C | pd, routed sequencer | extracted blocks |
+| ready_after_settle | at least 0 us | 0.924 us | 0.898 us, slow_1p08V_125C | wake | extracted blocks |
+| function_typical | at most 1 % of full scale | 0.040 % | typical corner only | burst | extracted blocks |
+| function | at most 1 % of full scale | 0.040 % | 0.254 %, fast_1p32V_125C | burst | extracted blocks |
+| powerdown_current | at most 2 uA | | 1.91 uA, fast_1p32V_125C | pd, routed sequencer | extracted blocks |
 | sleep_nodes_held | 0 | 0 | 0, every corner | pd | extracted blocks |
-| active_current | at most 1200 uA | 298 uA | typical corner only | iq, routed sequencer | extracted blocks |
-| offset_sigma | at most 4 mV | 1.85 mV | 1.86 mV, slow_1p08V_m40C | offset, 30 samples | extracted blocks |
-| input_noise (stretch) | at most 2 pA/rtHz | 1.76 pA/rtHz | typical corner only | noise | extracted blocks |
-| model_bandwidth | within +-10 % | -0.68 % | -1.02 %, slow_1p08V_125C | model | model against extracted blocks |
+| active_current | at most 1200 uA | 288 uA | typical corner only | iq, routed sequencer | extracted blocks |
+| offset_sigma | at most 4 mV | 1.75 mV | 1.76 mV, slow_1p08V_m40C | offset, 30 samples | extracted blocks |
+| input_noise (stretch) | at most 2 pA/rtHz | 1.77 pA/rtHz | typical corner only | noise | extracted blocks |
+| model_bandwidth | within +-10 % | -0.71 % | -1.10 %, slow_1p08V_125C | model | model against extracted blocks |
 
 The bandwidth, peaking and phase margin rows are the worst of 1, 12.5 and 24 uA. The second gain's
 rows, from the same benches with the gain pin high (`gain_high = 1`) and from the gain bench, are
@@ -111,22 +111,22 @@ given in the following table.
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
 | transimpedance_error_high_gain | within +-0.3 % | -0.044 % | -0.067 %, slow_1p08V_125C | dc | extracted blocks |
-| bandwidth_high_gain | at least 4 MHz | 5.72 MHz | 4.48 MHz, slow_1p08V_m40C | ac | extracted blocks |
+| bandwidth_high_gain | at least 4 MHz | 5.78 MHz | 4.51 MHz, slow_1p08V_m40C | ac | extracted blocks |
 | peaking_high_gain | at most 1 dB | 0 dB | 0 dB, every corner | ac | extracted blocks |
-| phase_margin_high_gain | at least 55 deg | 67.4 deg | 59.0 deg, fast_1p32V_125C | loop | extracted blocks |
-| offset_nominal_high_gain | within +-1 mV | +0.19 mV | -0.62 mV, fast_1p32V_125C | offset, no mismatch | extracted blocks |
-| function_high_gain | at most 1 % of 0.5 V | 0.032 % | 0.209 %, fast_1p32V_125C | burst | extracted blocks |
-| wake_settle_high_gain | at most 1.0 us | 0.152 us | 0.208 us, slow_1p08V_m40C | wake | extracted blocks |
+| phase_margin_high_gain | at least 55 deg | 66.4 deg | 57.7 deg, fast_1p32V_125C | loop | extracted blocks |
+| offset_nominal_high_gain | within +-1 mV | +0.22 mV | -0.58 mV, fast_1p32V_125C; +0.61 mV, slow_1p08V_m40C | offset, no mismatch | extracted blocks |
+| function_high_gain | at most 1 % of 0.5 V | 0.038 % | 0.200 %, fast_1p32V_125C | burst | extracted blocks |
+| wake_settle_high_gain | at most 1.0 us | 0.145 us | 0.193 us, slow_1p08V_m40C | wake | extracted blocks |
 | ready_high_gain | at most 1.2 us | 1.065 us | 1.065 us, every corner | wake | extracted blocks |
-| ready_after_settle_high_gain | at least 0 us | 0.913 us | 0.858 us, slow_1p08V_m40C | wake | extracted blocks |
-| gain_change_settle | at most 1.0 us | 0.194 us | 0.220 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
+| ready_after_settle_high_gain | at least 0 us | 0.921 us | 0.872 us, slow_1p08V_m40C | wake | extracted blocks |
+| gain_change_settle | at most 1.0 us | 0.195 us | 0.222 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
 | gain_change_ready | at most 1.2 us | 0.865 us | 0.866 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
-| gain_change_ready_after_settle | at least 0 us | 0.671 us | 0.646 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
+| gain_change_ready_after_settle | at least 0 us | 0.670 us | 0.644 us, slow_1p08V_m40C | gain, routed sequencer | extracted blocks |
 | gain_change_ready_lead | at least 0 ns | 20.5 ns | 20.3 ns, fast_1p32V_m40C | gain, routed sequencer | extracted blocks |
-| powerdown_current_high_gain | at most 2 uA | | 1.71 uA, fast_1p32V_125C | pd, routed sequencer | extracted blocks |
+| powerdown_current_high_gain | at most 2 uA | | 1.91 uA, fast_1p32V_125C | pd, routed sequencer | extracted blocks |
 | sleep_nodes_held_high_gain | 0 | 0 | 0, every corner | pd | extracted blocks |
 | input_noise_high_gain (stretch) | at most 1 pA/rtHz | 0.59 pA/rtHz | typical corner only | noise, 3.1 uA | extracted blocks |
-| model_bandwidth_high_gain | within +-10 % | 1.05 % | 1.35 %, slow_1p08V_m40C | model | model against extracted blocks |
+| model_bandwidth_high_gain | within +-10 % | 1.09 % | 1.47 %, slow_1p08V_m40C | model | model against extracted blocks |
 
 The bandwidth, peaking and phase margin rows of the second gain are the worst of 0.25, 3.1 and
 6 uA. The gain bench releases at the second gain at 0.7 us with 5 uA in, changes to the base gain
@@ -134,7 +134,7 @@ at 1.9 us, back at 2.9 us, steps the input to 12 uA (where 80 kOhm overloads) at
 changes to the base gain from there at 4.3 us. It takes 3 to 4 minutes a corner on one thread, so
 no fault is aimed at it. The table gives the worst of the three changes. Ready is low one clock
 period before the switches move, which is the lead. Through the change from 80 to 20 kOhm the
-replica top dips by 32 mV (fast_1p32V_125C) to 135 mV (slow_1p08V_m40C), as M6d2's gate takes
+replica top dips by 31 mV (fast_1p32V_125C) to 135 mV (slow_1p08V_m40C), as M6d2's gate takes
 its charge. In noise, the feedback block's own share is 0.46 pA/rtHz of the 0.59 pA/rtHz total.
 
 The self-test current's rows are given in the following table. The step bench takes I_t from a
@@ -144,17 +144,17 @@ while awake.
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| test_step_error | within +-3 % | | | test_step, selects held | extracted blocks |
-| test_step_error_high_gain | within +-3 % | | | test_step, selects held | extracted blocks |
-| test_step_sigma | at most 1 % | | | test_step, 30 samples | extracted blocks |
-| test_step_sigma_high_gain | at most 1 % | | | test_step, 30 samples | extracted blocks |
-| test_change_settle | at most 1.0 us | | | test_change, sequencer RTL | extracted blocks |
-| test_change_settle_high_gain | at most 1.0 us | | | test_change, sequencer RTL | extracted blocks |
-| test_change_ready | at most 1.2 us | | | test_change, sequencer RTL | extracted blocks |
-| test_change_ready_high_gain | at most 1.2 us | | | test_change, sequencer RTL | extracted blocks |
-| test_change_ready_after_settle | at least 0 us | | | test_change, sequencer RTL | extracted blocks |
-| test_change_ready_after_settle_high_gain | at least 0 us | | | test_change, sequencer RTL | extracted blocks |
-| powerdown_current_test | at most 2 uA | | | pd, routed sequencer | extracted blocks |
+| test_step_error | within +-3 % | -0.188 % | -0.296 %, slow_1p08V_125C | test_step, selects held | extracted blocks |
+| test_step_error_high_gain | within +-3 % | -0.604 % | -0.795 %, slow_1p08V_125C | test_step, selects held | extracted blocks |
+| test_step_sigma | at most 1 % | 0.311 % | 0.377 %, slow_1p08V_m40C | test_step, 30 samples | extracted blocks |
+| test_step_sigma_high_gain | at most 1 % | 0.516 % | 0.622 %, slow_1p08V_m40C | test_step, 30 samples | extracted blocks |
+| test_change_settle | at most 1.0 us | 0.162 us | 0.194 us, slow_1p08V_m40C | test_change, sequencer RTL | extracted blocks |
+| test_change_settle_high_gain | at most 1.0 us | 0.167 us | 0.207 us, slow_1p08V_m40C | test_change, sequencer RTL | extracted blocks |
+| test_change_ready | at most 1.2 us | 0.865 us | 0.865 us, typ_1p20V_27C | test_change, sequencer RTL | extracted blocks |
+| test_change_ready_high_gain | at most 1.2 us | 0.865 us | 0.865 us, typ_1p20V_27C | test_change, sequencer RTL | extracted blocks |
+| test_change_ready_after_settle | at least 0 us | 0.703 us | 0.671 us, slow_1p08V_m40C | test_change, sequencer RTL | extracted blocks |
+| test_change_ready_after_settle_high_gain | at least 0 us | 0.698 us | 0.658 us, slow_1p08V_m40C | test_change, sequencer RTL | extracted blocks |
+| powerdown_current_test | at most 2 uA | | 1.91 uA, fast_1p32V_125C | pd, routed sequencer | extracted blocks |
 
 The rows of the sequencer's bench, reset test and flow are given in section 5.
 
@@ -164,41 +164,43 @@ at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C together with DRC and LVS 
 
 | Row | Limit | typ_1p20V_27C | Worst, corner | Bench | Source |
 |-----|-------|---------------|---------------|-------|--------|
-| transimpedance_error_margin | within +-0.15 % | -0.084 % | -0.130 %, fast_1p32V_125C | dc | extracted blocks |
-| rz_tracking | 0.9 to 1.1 | 1.036 | 0.922, fast_1p32V_125C; 1.054, fast_1p32V_m40C | dc | extracted blocks |
-| rz_tracking_cc2 | 0.9 to 1.1 | 1.040 | 0.925, fast_1p32V_125C; 1.059, fast_1p32V_m40C | dc | extracted blocks |
-| rz_tracking_high_gain | 0.9 to 1.1 | 1.040 | 0.917, fast_1p32V_125C; 1.052, fast_1p32V_m40C | dc, 3.1 uA | extracted blocks |
-| offset_nominal | within +-1 mV | +0.18 mV | -0.61 mV, fast_1p32V_125C; +0.58 mV, slow_1p08V_m40C | offset, no mismatch | extracted blocks |
-| offset_nominal_typical | within +-0.3 mV | +0.18 mV | typical corner only | offset, no mismatch | extracted blocks |
-| phase_margin_mismatch | at least 55 deg | | 60.0 deg, fast_1p32V_125C, 10 samples | loop | extracted blocks |
+| transimpedance_error_margin | within +-0.15 % | -0.088 % | -0.138 %, fast_1p32V_125C | dc | extracted blocks |
+| rz_tracking | 0.9 to 1.1 | 1.030 | 0.910, fast_1p32V_125C; 1.045, fast_1p32V_m40C | dc | extracted blocks |
+| rz_tracking_cc2 | 0.9 to 1.1 | 1.034 | 0.912, fast_1p32V_125C; 1.050, fast_1p32V_m40C | dc | extracted blocks |
+| rz_tracking_high_gain | 0.9 to 1.1 | 1.042 | 0.913, fast_1p32V_125C; 1.053, fast_1p32V_m40C | dc, 3.1 uA | extracted blocks |
+| offset_nominal | within +-1 mV | +0.21 mV | -0.56 mV, fast_1p32V_125C; +0.59 mV, slow_1p08V_m40C | offset, no mismatch | extracted blocks |
+| offset_nominal_typical | within +-0.3 mV | +0.21 mV | typical corner only | offset, no mismatch | extracted blocks |
+| phase_margin_mismatch | at least 55 deg | | 59.2 deg, fast_1p32V_125C, 10 samples | loop | extracted blocks |
 | open_loop_gain | at least 50 dB | 65.2 dB | 56.9 dB, slow_1p08V_125C | loop | extracted core |
-| ramp_ready_low | at most 30 % of vdd | 12.7 % | 21.1 %, slow_1p08V_m40C | ramp | extracted blocks |
-| ramp_out_held | at most 50 mV | 18.1 mV | 29.0 mV, slow_1p08V_m40C | ramp | extracted blocks |
-| pulse_ready_low | at most 5 % of vdd | 0.07 % | 0.08 %, fast_1p32V_125C | ramp | extracted blocks |
+| ramp_ready_low | at most 30 % of vdd | 12.1 % | 20.9 %, slow_1p08V_m40C | ramp | extracted blocks |
+| ramp_out_held | at most 50 mV | 19.6 mV | 30.6 mV, slow_1p08V_m40C | ramp | extracted blocks |
+| pulse_ready_low | at most 5 % of vdd | 0.03 % | 0.04 %, fast_1p32V_125C | ramp | extracted blocks |
 | pulse_out_held | at most 50 mV | 0.02 mV | 0.18 mV, fast_1p32V_125C | ramp | extracted blocks |
-| ramp_settle | at most 1.0 us | 0.115 us | 0.118 us, fast_1p32V_125C | ramp | extracted blocks |
+| ramp_settle | at most 1.0 us | 0.116 us | 0.116 us, typ_1p20V_27C | ramp | extracted blocks |
 | ramp_ready_restart | 1.0 to 1.2 us | 1.065 us | 1.065 us, fast_1p32V_m40C | ramp | extracted blocks |
-| ramp_ready_after_settle | at least 0 us | 0.951 us | 0.947 us, fast_1p32V_125C | ramp | extracted blocks |
-| overload_recovery (stretch) | at most 0.5 us | 0.167 us | 0.213 us, slow_1p08V_m40C | overload | extracted blocks |
-| model_duty_average | at most 13.98 uA | 3.22 uA | 5.13 uA, fast_1p32V_125C | duty | model, currents of the extracted blocks and the routed sequencer |
-| model_gain_fit | at most 0.05 | 0.0047 | 0.0074, fast_1p32V_125C | model | fit to extracted blocks |
-| model_gain_fit_high_gain | at most 0.05 | 0.0022 | 0.0104, fast_1p32V_125C | model | fit to extracted blocks |
-| ready_after_settle_high_gain | at least 0 us | 0.913 us | 0.858 us, slow_1p08V_m40C | wake | extracted blocks |
+| ramp_ready_after_settle | at least 0 us | 0.949 us | 0.949 us, typ_1p20V_27C | ramp | extracted blocks |
+| overload_recovery (stretch) | at most 0.5 us | 0.178 us | 0.222 us, slow_1p08V_m40C | overload | extracted blocks |
+| model_duty_average | at most 13.98 uA | 3.12 uA | 5.12 uA, fast_1p32V_125C | duty | model, currents of the extracted blocks and the routed sequencer |
+| model_gain_fit | at most 0.05 | 0.0054 | 0.0071, slow_1p08V_125C | model | fit to extracted blocks |
+| model_gain_fit_high_gain | at most 0.05 | 0.0025 | 0.0079, fast_1p32V_125C | model | fit to extracted blocks |
+| ready_after_settle_high_gain | at least 0 us | 0.921 us | 0.872 us, slow_1p08V_m40C | wake | extracted blocks |
 
 The loop bench prints the DC loop gain, read at 10 Hz, the lowest of 1, 12.5 and 24 uA: 65.2 dB at
-typ_1p20V_27C, 63.4 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 60.2 dB at
+typ_1p20V_27C, 63.5 dB at slow_1p08V_m40C, 56.9 dB at slow_1p08V_125C, 61.5 dB at
 fast_1p32V_125C and 68.4 dB at fast_1p32V_m40C. The lowest figure is at 24 uA, where M7 has least
-headroom. At the second gain it is 58.4 dB at slow_1p08V_125C and higher elsewhere. The dc bench
+headroom. At the second gain it is 58.7 dB at slow_1p08V_125C and higher elsewhere. The dc bench
 reads each nulling branch's R from a 10 Hz test current into its own node (nz for M6d1, nz2 for
 M6d2), n gm6 from a twin of M6 held at the core's node-1 and cascode-node voltages, and each
 half's share of Cc from twins of both halves, since the extracted core has no device names to
-probe. At typ_1p20V_27C M6d1 reads 615.8 Ohm and M6d2 489.9 Ohm against 1/(n gm6) = 262.7 Ohm,
-with Cc1's share 0.442, so n gm6 R_i C_i / Cc reads 1.036 and 1.040. The twins are written from
+probe. At typ_1p20V_27C M6d1 reads 656.2 Ohm and M6d2 522.2 Ohm against 1/(n gm6) = 281.7 Ohm,
+with Cc1's share 0.442, so n gm6 R_i C_i / Cc reads 1.030 and 1.034. The twins are written from
 the cell's own lines by `sim/bench_inputs.py`, so a resize reaches them. At the second gain M6
 carries 197 uA at mid-scale against 187.5 uA at the base gain, which would put Cc1's branch 6 %
-higher, so Mt joins it there and it reads 1.040. At 25 uA the output reaches 0.80 V at
+higher, so Mt joins it there and it reads 1.042. At 25 uA the output reaches 0.80 V at
 typ_1p20V_27C and 0.86 V at slow_1p08V_125C. In the noise bench the feedback block's own share,
-summed over its resistors, is 0.91 pA/rtHz of the 1.76 pA/rtHz total.
+summed over its resistors, is 0.91 pA/rtHz of the 1.77 pA/rtHz total. The figures of M6's current
+at mid-scale come from a run before the self-test block, whose bias copy put vbp's current within
+-3.3 to +2.4 % of 10 uA instead of +3.5 to +16.2 %; they were not measured again.
 
 Both branches' ratios and the phase margin over temperature are plotted below at tt (1.20 V),
 ss (1.08 V) and ff (1.32 V), from `make tracking` with the signal path extracted.
@@ -209,19 +211,21 @@ The ramp bench ramps vdd from 0 to the corner's supply in 10 us with pd high and
 transistors, releases pd, pulses it high for 100 ns half a microsecond into the count and releases
 it again. While the supply is below the logic's threshold voltage ready is not driven and follows
 about 0.6 vdd, which at slow_1p08V_m40C lasts until vdd reaches about 0.5 V. Ready then stays low,
-and rises 1.065 us after the second release, so the pulse restarts the count. Out rises to 18.1 to
-29.0 mV while the supply is between 0.1 and 0.4 V, where the pdctl inverters cannot yet turn the
+and rises 1.065 us after the second release, so the pulse restarts the count. Out rises to 10.7 to
+30.6 mV while the supply is between 0.1 and 0.4 V, where the pdctl inverters cannot yet turn the
 clamp fully on, against 0.75 to 10.9 mV before the gain switches were added. The overload bench
-holds iin at 50 uA for 2 us, where out rises to between 1.08 and 1.20 V, and then steps back to
-12 uA. Out is within 1 % of its final value 0.09 to 0.21 us after the step back.
+holds iin at 50 uA for 2 us, where out rises to between 1.07 and 1.20 V, and then steps back to
+12 uA. Out is within 1 % of its final value 0.08 to 0.22 us after the step back.
 
 The pd bench releases the macro, runs a burst at full scale (25 uA, or 6.25 uA with the gain pin
 high) for 1.2 us with reference, bias and input on, and then holds it asleep for 10 us with all
 three off, so that a node that only leaks down after a burst is seen at the end. In sleep it draws
-1.71 uA at fast_1p32V_125C with the routed sequencer, and 1.71 uA with the gain pin high, which
-leaves 0.29 uA of the 2 uA row. Before the second gain it drew 1.62 uA. A run of the routed sequencer alone at that corner, with the clock running, drew 1.18 uA,
-0.10 uA more than the sequencer without the gain path. The rest is the analog blocks, whose sleep
-leakage was traced, before the second gain, in a schematic run with the device currents printed:
+1.91 uA at fast_1p32V_125C with the routed sequencer, about the same with the gain or the test pin
+high, which leaves 0.09 uA of the 2 uA row. Before the self-test current it drew 1.71 uA, and
+before the second gain 1.62 uA. The duty command's logic deck gives the routed sequencer 1.44 uA
+of it at that corner with the clock running, 0.25 uA more than the sequencer without the test
+path, and the analog blocks 0.46 uA. The analog blocks' sleep leakage was traced, before the
+second gain, in a schematic run with the device currents printed:
 M7, the 224 um PMOS source of the second stage, leaks 0.19 uA with its gate at vdd, the bias
 block's switch that holds vbp at vdd carries 0.14 uA into the two NMOS devices that hang from vbp
 (the bias mirror's output and the kick's pull-down), and M5, M8, M9, the bias diode and the pdctl
@@ -229,36 +233,40 @@ and kick inverters leak 0.09 uA together. The gain switches add the gate leakage
 gain's switches, which stay on in sleep.
 The pd bench counts every node of the analog blocks and every net of
 the sequencer, but not the nodes inside the kit's standard cells (between series transistors),
-which it reports apart as `cell_internal_nodes`. Up to 70 of those, depending on the corner, sit
+which it reports apart as `cell_internal_nodes`. Up to 84 of those, depending on the corner, sit
 more than 50 mV from both rails, held by leakage alone.
 
 The crossing corners (slow transistors with fast passives and the reverse, at both ends of supply
 and temperature, fast transistors at 1.08 V and 125 C, slow ones at 1.32 V and -40 C) are run by
-`make crossings` outside CI, and their figures stand in `doc/crossings.rst`. The last run took
-the dc, ac, loop, offset and wake benches at both gains to every crossing corner with the signal
-path extracted; the pd bench was left out of it, since its ten runs a corner would take about
-35 CPU-minutes more. Every limit of the specification and every second-gain row is met there. A
-first run read the second gain's tracking at 1.109 with slow transistors and fast passives at
-1.32 V and -40 C, and Mt was widened from 2.2 to 2.7 um (design notes, section 1.24). The closest
-figures now are a slope error of -0.147 % with fast transistors and passives at 1.08 V and 125 C,
-tracking ratios of 0.904 (base gain) and 0.902 (second gain) with fast transistors and slow
-passives at 1.08 V and 125 C and 1.095 for Cc2's branch with slow transistors and fast passives at
-1.32 V and -40 C, and at the second gain a phase margin of 57.8 deg with slow transistors and fast
-passives at 1.08 V and 125 C and a bandwidth of 4.47 MHz with fast transistors and slow passives at
-1.32 V and -40 C. The typical-corner row offset_nominal_typical (+-0.3 mV) is missed at 7 of the
-10 crossings, by up to -0.61 mV; offset_nominal (+-1 mV) holds at all of them.
+`make crossings` outside CI, and their figures stand in `doc/crossings.rst`. The last run, on commit
+47874bf, took the dc, ac, loop, offset, wake, test step and test change benches at both gains to
+every crossing corner with the signal path extracted; the pd bench was left out of it, since its
+eleven runs a corner would take about 100 CPU-minutes more. With the bias copied from the self-test
+block, several rows that held at the crossings before now miss there, and these are not mended yet.
+The tracking ratio reads 0.893 (Cc1's branch), 0.896 (Cc2's) and 0.898 (second gain) with fast
+transistors and slow passives at 1.08 V and 125 C, and 1.104 at the second gain with slow
+transistors and fast passives at 1.32 V and -40 C, against 0.9 to 1.1. The slope error reads -0.155
+% against +-0.15 % with fast transistors and passives at 1.08 V and 125 C. The ac bench at the
+second gain found no operating point with slow transistors and slow passives at 1.32 V and -40 C, so
+that case gave no figure. The step error at the base gain reads +9.4 % with slow transistors and
+fast passives at 1.32 V and -40 C, while the second gain's reads -0.54 % there and every other
+crossing stays within -0.35 %; the cause has not been found. The typical-corner row
+offset_nominal_typical (+-0.3 mV) is missed at 7 of the 10 crossings, by up to +0.59 mV, as before;
+offset_nominal (+-1 mV) holds at all of them, and the bandwidth, peaking, phase margin, wake and
+test change rows hold wherever they gave a figure (design notes, section 1.38).
 
-Every row of `signoff/lectia.toml` is met and its five planted faults are caught. The macro's
-configuration and those of six drawn blocks end SIGNOFF PASS, three of them with a planted layout
-fault caught, and the bias block's ends SIGNOFF OPEN on its own row, which stands in the pending
-list. The faults are given in the following table.
+Every row of `signoff/lectia.toml` is met and its seven planted faults are caught. The macro's
+configuration and those of the eight drawn blocks end SIGNOFF PASS, three of them with a planted
+layout fault caught. The faults are given in the following table.
 
 | Fault | Slip | Caught by |
 |-------|------|-----------|
-| m6d_gate_from_replica_mid | every nulling gate (M6d1's, and M6d2's and Mt's through their switches) from the middle of the replica stack | phase_margin, -24.3 deg at slow_1p08V_m40C |
-| bias_unit_width_slip | a PMOS bias unit ten times too narrow, drawn as the cell says | model_duty_average (duty command), 19.1 to 24.4 uA |
-| seq_count_clear_on_gated_clock | the count cleared by pd on the gated clock | logic_bench, 36 failures |
-| seq_select_on_clear_edge | the select loaded on the edge that clears ready | logic_bench, 33 failures |
+| m6d_gate_from_replica_mid | every nulling gate (M6d1's, and M6d2's and Mt's through their switches) from the middle of the replica stack | phase_margin, -23.9 deg at slow_1p08V_m40C |
+| bias_unit_width_slip | a PMOS bias unit ten times too narrow, drawn as the cell says | model_duty_average (duty command), 19.1 to 23.2 uA |
+| seq_count_clear_on_gated_clock | the count cleared by pd on the gated clock | logic_bench, 54 failures |
+| seq_select_on_clear_edge | the gain select loaded on the edge that clears ready | logic_bench, 54 failures |
+| seq_test_select_on_clear_edge | the test select loaded on the edge that clears ready | logic_bench, 24 failures |
+| test_quarter_at_half | the self-test mirror's quarter output sized and drawn at a half | test_step_error_high_gain, +97.1 to +98.3 % |
 | sense_switch_on_force_side | the OTA's inverting input wired to the pin iin instead of inn, so the loop senses on the force side | transimpedance_error_margin, +0.47 % at slow_1p08V_m40C |
 | layout_mim_top_via_missing | the TopVia1 of Cc2's top plate left out | LVS of `signoff/lectia_ota.toml` |
 | layout_feedback_link_on_metal1 | the link from R80b to R80c, which passes R20's pad, drawn on Metal1 | LVS of `signoff/lectia_feedback.toml` |
@@ -276,7 +284,7 @@ one row on that block alone is judged, and `layout/rules.py` measures LU.b and t
 spacing rules on every drawn block and on the macro with no violation. `signoff/lectia.toml`
 simulates all eight extracted (capacitance only) in every bench, with the straps' capacitance of
 the drawn macro. The GDS files are built in `build/` and never committed.
-The figures in the table below come from the CI run on commit @@COMMIT@@, each block drawn and
+The figures in the table below come from the CI run on commit 47874bf, each block drawn and
 extracted.
 
 | Block | Size | Configuration | Own row |
@@ -284,8 +292,8 @@ extracted.
 | lectia_ota | 113.7 x 66.7 um | `signoff/lectia_ota.toml` | open_loop_gain, at least 50 dB: 56.9 dB at slow_1p08V_125C |
 | lectia_feedback | 54.5 x 198.0 um | `signoff/lectia_feedback.toml` | admittance_miss, at most 15 fF: 3.2 fF at fast_1p32V_125C |
 | lectia_gainsw | 16.5 x 14.4 um | `signoff/lectia_gainsw.toml` | force_drop, at most 5 mV: 2.91 mV at slow_1p08V_m40C; force_drop_high_gain, at most 25 mV: 20.1 mV at slow_1p08V_125C |
-| lectia_test | 80.4 x 52.0 um | `signoff/lectia_test.toml` | @@TESTROWS@@ |
-| lectia_bias | 81.6 x 20.1 um | `signoff/lectia_bias.toml` | @@BIASROW@@ |
+| lectia_test | 80.4 x 52.0 um | `signoff/lectia_test.toml` | test_current_error, within 1 %: -0.68 % at slow_1p08V_125C; test_leakage, at most 1 nA: 0.006 nA at fast_1p32V_125C; test_current_sigma and _quarter, at most 1 %: 0.41 and 0.75 % at slow_1p08V_m40C; test_loop_phase_margin, at least 55 deg: 58.8 deg at fast_1p32V_m40C |
+| lectia_bias | 87.9 x 20.7 um | `signoff/lectia_bias.toml` | mirror_copy, within 5 %: -3.3 % at slow_1p08V_m40C to +2.4 % at fast_1p32V_m40C |
 | lectia_kick | 48.0 x 20.3 um | `signoff/lectia_kick.toml` | kick_pulse_width, 20 to 70 ns: 35.9 ns at fast_1p32V_m40C to 57.2 ns at slow_1p08V_m40C |
 | lectia_pdctl | 3.7 x 7.0 um | `signoff/lectia_pdctl.toml` | pd_buffer_delay, at most 2 ns: 0.49 ns at slow_1p08V_125C |
 | lectia_clamp | 2.2 x 2.8 um | `signoff/lectia_clamp.toml` | out_held, at most 50 mV: 16.5 mV at slow_1p08V_125C |
@@ -325,8 +333,8 @@ copy error at both ratios and both pin voltages, the off switches' leakage, the 
 opens the loop in a schematic copy of the cell beside the extracted block.
 
 In lectia_bias the mirror MN1 (22.8/12 um) stands between two dummies of its finger over the vss
-rail, with its drain switch and hold, and the PMOS unit hangs beside its sleep switch from the vdd
-rail.
+rail, with its drain switch and hold and the weak pull-down of nbias in sleep, and the PMOS unit
+hangs beside its sleep switch from the vdd rail.
 lectia_kick holds its NMOS and PMOS rows between the rails, its 16 um MIM, and right of it the
 folded 140 kOhm rppd that discharges the MIM.
 lectia_pdctl and lectia_clamp are single rows of gate columns, input at the left edge and outputs
@@ -431,7 +439,8 @@ own network with its end, force resistance to the pin and sense path to the OTA,
 p1, p2, zero and input capacitance, because the 80 kOhm load and the switched Miller capacitor
 move all four. A smooth function of the select input (g80) scales the conductances between the two
 sets. The 1 pF line and the 2 pF load stay outside. `model/lectia_model.sp` puts the model and the
-RTL sequencer behind the ports of `lectia`, with the select on the sequencer's g80.
+RTL sequencer behind the ports of `lectia`, with the gain select on the sequencer's g80 and the
+test current, drawn from iin, on its t20 and t80.
 
 The model bench (`meas/model.py`, a command bench of `signoff/lectia.toml`) fits every parameter
 at each corner from the transistor blocks, the signal path extracted. Each network's R and C come
@@ -458,21 +467,22 @@ extracted).
 
 | Corner | bw error, 20 kOhm | bw error, 80 kOhm | bw 80 kOhm, transistors / model | 1 % duty average |
 |--------|-------------------|-------------------|---------------------------------|------------------|
-| typ_1p20V_27C | -0.74 % | +0.34 % | 5.785 / 5.805 MHz | 3.22 uA |
-| slow_1p08V_m40C | -0.53 % | +0.72 % | 4.528 / 4.561 MHz | 2.95 uA |
-| slow_1p08V_125C | -1.07 % | +0.24 % | 4.670 / 4.681 MHz | 3.16 uA |
-| fast_1p32V_125C | -1.00 % | -0.11 % | 7.511 / 7.502 MHz | 5.13 uA |
-| fast_1p32V_m40C | -0.74 % | +0.32 % | 7.306 / 7.330 MHz | 3.50 uA |
+| typ_1p20V_27C | -0.71 % | +1.09 % | 5.782 / 5.845 MHz | 3.12 uA |
+| slow_1p08V_m40C | -0.50 % | +1.47 % | 4.515 / 4.581 MHz | 2.98 uA |
+| slow_1p08V_125C | -1.10 % | +0.85 % | 4.659 / 4.698 MHz | 3.10 uA |
+| fast_1p32V_125C | -1.01 % | +0.52 % | 7.471 / 7.510 MHz | 5.13 uA |
+| fast_1p32V_m40C | -0.69 % | +1.15 % | 7.327 / 7.411 MHz | 3.32 uA |
 
-The fitted card at typ_1p20V_27C gives A0 61.1 dB, p1 18.9 kHz, p2 92.6 MHz and a zero at
--83.1 MHz (right half-plane) at the base gain, and A0 66.8 dB, p1 22.3 kHz, p2 58.5 MHz and a zero
-at -331 MHz at the second gain, with 20.000 kOhm and 1.506 pF, and 80.001 kOhm and 0.441 pF.
+The fitted card at typ_1p20V_27C gives A0 60.8 dB, p1 18.3 kHz, p2 90.2 MHz and a zero at
+-76.6 MHz (right half-plane) at the base gain, and A0 66.8 dB, p1 20.9 kHz, p2 55.8 MHz and a zero
+at -309 MHz at the second gain, with 20.000 kOhm and 1.506 pF, and 80.001 kOhm and 0.441 pF. The
+card's test current is the nominal ibias (10 uA, a quarter at 80 kOhm); the transistors' step
+error is in the self-test table of section 3.
 
 The burst-duty average is held under 13.98 uA at every corner by the row model_duty_average,
 which is what 2 uA asleep and 1.2 mA awake give at 1 % duty. The fitted cards are kept in
 `model/params/`, one a corner, copied from a sign-off run by `make model-params`; the cards in
-the tree come from the run on commit 7ea67c2, before Mt was widened, which moved the second gain's
-fitted p2 and zero by under 1 % and left the base gain's as they were. The logic bench uses the
+the tree come from the CI run on commit 47874bf. The logic bench uses the
 typical corner's card. `make model-records` runs the linearity sweep (0 to 25 uA in
 0.1 uA steps at the base gain and 0 to 6.25 uA in 0.025 uA steps at the second) and 100 periods of the burst-duty run on the model at every corner, outside CI, and
 writes `doc/model_records.rst`, failures included.
@@ -508,25 +518,26 @@ commands below install what they need on a fresh machine.
 `signoff/` side by side (`lectia.toml` of kind models, `lectia_macro.toml` of kind analog for the
 whole macro, and one configuration of kind analog for each of the eight drawn blocks), and prints
 the pending list `signoff/pending`. It prints the time of each phase, and signoff prints each
-check's. The phases of the CI run on commit 94732f9, in a fresh clone on 8 cores, are given in
-the following table.
+check's. The phases of the CI run on commit 47874bf, in a fresh clone on 8 cores with an empty
+HOME, are given in the following table.
 
 | Phase | Time | Budget (plan, section 6) |
 |-------|------|--------------------------|
-| Build and tests (`make burst`, `make test`, 956 tests) | 112 s | 3 min |
-| Rows of `lectia.toml` (54 items) | 895 s | about 130 CPU-minutes, the macro's longest runs first |
-| Faults of `lectia.toml` (5, side by side) | 246 s | 5 min |
-| `lectia_macro.toml` (DRC 26 s, LVS 11 s, extraction 10 s, rows 245 s, fault 4 s), side by side with the rows | about 300 s | 3 min for DRC, LVS and extraction |
-| The eight blocks' configurations, side by side with the rows | about 1 min each | |
-| Whole run of `.ci/run` (126 CPU-minutes on 8 cores) | 20 min 54 s | 25 min |
+| Build and tests (`make burst`, `make test`, 1033 tests) | 253 s | 3 min |
+| Rows of `lectia.toml` (65 items) | 2402 s | about 130 CPU-minutes, the macro's longest runs first |
+| Faults of `lectia.toml` (7, side by side) | 610 s | 5 min |
+| `lectia_macro.toml` (DRC 75 s, LVS 24 s, extraction 24 s, rows 685 s, fault 8 s), side by side with the rows | about 820 s | 3 min for DRC, LVS and extraction |
+| The eight blocks' configurations, side by side with the rows | 1 to 3 min each | |
+| Whole run of `.ci/run` (332 CPU-minutes on 8 cores) | 54 min 28 s | 25 min |
 
-The run stays inside its 25 minutes. Runs of nearly the same tree on this machine took from
-20 min 54 s to 26 min 25 s, the rows from 895 to 1238 s, so the margin depends on the machine's
-load. No row, corner, sample count, level or load was eased.
+The run does not meet its 25-minute budget on this machine. The tree before the self-test
+current (commit 37a6b9e) took 34 min 53 s here with other runs beside it, against 20 min 54 s on
+the machine that set the budget, and the self-test current added about 40 % of CPU time: the
+sequencer's 49 cells lengthen every bench that runs it in transistors, a pd run with the test pin
+high was added, and so were the step and change rows (datasheet, section 11). No row, corner,
+sample count, level or load was eased.
 
-The pending list holds one row of a block's own, the bias mirror's copy, with its best figure and
-its reason (design notes, section 1.26); that configuration ends SIGNOFF OPEN. Every other
-configuration ends SIGNOFF PASS.
+The pending list is empty, and every configuration ends SIGNOFF PASS.
 
 ## 8 Layout of the repository
 
