@@ -42,6 +42,9 @@ CUTS   = [VIA1, VIA2, VIA3, VIA4]
 STACK_PAD = 0.4      # a stack's pads on Metal2 to Metal4 hold Mn.d's 0.144 um2
 TOP_CUT   = 0.42     # TopVia1, TV1.a
 TOP_WIDTH = 1.64     # TopMetal1, TM1.a; also encloses TopVia1 by 0.42 (TV1.d)
+STUB      = 0.2      # gate Metal1
+CONTACT   = 0.16
+POLY_HEAD = 0.3
 TOP_ISLAND = 1.0     # Metal5 under TopVia1, at least 0.1 around it (TV1.c)
 TAP_GAP   = 0.4      # between tap pieces, for pSD.b
 
@@ -391,6 +394,18 @@ class Frame:
             self.rect(METAL1, center - half, row, center + half, middle)
             self.via(center, row)
             track(net, self.y(row), center)
+
+    def gate(self, x, shift, box, contact, row, net, track):
+        """A finger's gate: poly up to a contact at height contact, then a Metal1 stub to its
+        net's track at height row with a via onto Metal2, which track() records."""
+        center = x + (box[0] + box[2]) / 2
+        head = max(box[2] - box[0], POLY_HEAD) / 2
+        self.rect(GATPOLY, x + box[0], shift + box[3] - 0.01, x + box[2], contact)
+        self.rect(GATPOLY, center - head, contact - 0.07, center + head, contact + CONTACT + 0.07)
+        self.rect(CONT, center - CONTACT / 2, contact, center + CONTACT / 2, contact + CONTACT)
+        self.rect(METAL1, center - STUB / 2, contact - 0.05, center + STUB / 2, row)
+        self.via(center, row)
+        track(net, self.y(row), center)
 
 
 def write(library, out, top):

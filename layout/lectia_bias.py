@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (CONT, GATPOLY, METAL1, METAL2, METAL3, MOS_MODELS, NWELL, VIA1, VIA2,  # noqa: E402
+from drawing import (CONT, CONTACT, GATPOLY, POLY_HEAD, STUB, METAL1, METAL2, METAL3, MOS_MODELS, NWELL, VIA1, VIA2,  # noqa: E402
                      Drawing, LayoutError, snap, um, unique)
 import drawing  # noqa: E402
 
@@ -93,9 +93,6 @@ TAP_MARGIN  = {"nmos": 0.03, "pmos": 0.5}   # pSD and NWell beyond the tap
 WIRE        = 0.3     # Metal2 tracks, Metal3 spines
 PITCH       = 0.6
 MIN_TRACK   = 0.6     # Metal2 track length, 0.144 um2 at least
-STUB        = 0.2     # gate Metal1
-CONTACT     = 0.16
-POLY_HEAD   = 0.3
 GATE_RISE   = 0.3     # active to gate contact
 TRACK_GAP   = 0.5
 DEVICE_GAP  = 1.0

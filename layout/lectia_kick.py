@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, MOS_MODELS, NWELL, PAD,  # noqa: E402
+from drawing import (CONTACT, METAL1, METAL2, METAL3, METAL5, MOS_MODELS, NWELL, PAD,  # noqa: E402
                      TOP_WIDTH, TOPMETAL1, VIA1, VIA2, Drawing, LayoutError, largest, snap,
                      um, unique)
 import drawing  # noqa: E402
@@ -93,9 +93,6 @@ WIRE       = 0.3     # Metal2 tracks and Metal3 spines
 PITCH      = 0.6
 MIN_TRACK  = 0.6     # Metal2 track length, 0.144 um2 at least
 TRACK_GAP  = 0.5     # rail to the first track
-STUB       = 0.2     # gate Metal1
-CONTACT    = 0.16
-POLY_HEAD  = 0.3
 GATE_RISE  = 0.3     # active to gate contact
 EDGE_GAP   = 1.0     # left edge to the first device
 DEVICE_GAP = 1.0
@@ -239,16 +236,7 @@ def build(kit, schematic):
 
             contact, ty = row["contact"], row["gate_y"][item["gate"]]
             for box in item["fingers"]:
-                center = x + (box[0] + box[2]) / 2
-                head = max(box[2] - box[0], POLY_HEAD) / 2
-                frame.rect(GATPOLY, x + box[0], base + box[3] - 0.01, x + box[2], contact)
-                frame.rect(GATPOLY, center - head, contact - 0.07, center + head,
-                           contact + CONTACT + 0.07)
-                frame.rect(CONT, center - CONTACT / 2, contact, center + CONTACT / 2,
-                           contact + CONTACT)
-                frame.rect(METAL1, center - STUB / 2, contact - 0.05, center + STUB / 2, ty)
-                frame.via(center, ty)
-                track(item["gate"], frame.y(ty), center)
+                frame.gate(x, base, box, contact, ty, item["gate"], track)
 
     # ---------------------------------------------------------------- tracks and spines
     # A port's first track runs out to the left edge as its stub.

@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, MOS_MODELS, NWELL,  # noqa: E402
+from drawing import (CONT, CONTACT, GATPOLY, POLY_HEAD, STUB, METAL1, METAL2, METAL3, METAL5, MOS_MODELS, NWELL,  # noqa: E402
                      TOP_WIDTH, TOPMETAL1, VIA1, VIA2, Drawing, LayoutError, largest, snap,
                      um, unique)
 import drawing  # noqa: E402
@@ -107,9 +107,6 @@ TAP_MARGIN   = {"nmos": 0.03, "pmos": 0.5}   # pSD and NWell beyond the tap
 WIRE         = 0.3     # Metal2 tracks, Metal3 spines, drain risers
 PITCH        = 0.6
 MIN_TRACK    = 0.6     # Metal2 track length, 0.144 um2 at least
-STUB         = 0.2     # gate Metal1
-CONTACT      = 0.16
-POLY_HEAD    = 0.3
 GATE_RISE    = 0.3     # active to gate contact
 GATE_REACH   = 0.4     # turned finger's active to its gate contact's centre, Cnt.f and M1.b
 TRACK_GAP    = 0.5
@@ -256,17 +253,7 @@ def build(kit, schematic):
             frame.strips(item, x, shift, band["rail"], band_rail_top, band["sd_y"], track)
 
             for box in item["fingers"]:
-                center = x + (box[0] + box[2]) / 2
-                head = max(box[2] - box[0], POLY_HEAD) / 2
-                frame.rect(GATPOLY, x + box[0], shift + box[3] - 0.01, x + box[2], contact)
-                frame.rect(GATPOLY, center - head, contact - 0.07, center + head,
-                           contact + CONTACT + 0.07)
-                frame.rect(CONT, center - CONTACT / 2, contact, center + CONTACT / 2,
-                           contact + CONTACT)
-                ty = band["gate_y"][item["gate"]]
-                frame.rect(METAL1, center - STUB / 2, contact - 0.05, center + STUB / 2, ty)
-                frame.via(center, ty)
-                track(item["gate"], frame.y(ty), center)
+                frame.gate(x, shift, box, contact, band["gate_y"][item["gate"]], item["gate"], track)
 
     # ---------------------------------------------------------------- spines
     # A net on two tracks or more, a supply reached from the other band, a port
