@@ -63,7 +63,8 @@ vref   input      0.3 V virtual-ground reference, gate load only, settled 0.5 us
 ibias  input      10 uA sunk into the macro, settled 0.5 us before pd falls; the pin sits at vref,
                   with at most 1 pF of line
 iin    analog     input node, 0 to 25 uA (6.25 uA at 80 kOhm) drawn out through 1 pF of line
-                  capacitance; up to 3 mV under vref at 25 uA and 21 mV at 6.25 uA at 80 kOhm
+                  capacitance; up to 3.5 mV under vref at 25 uA and 21 mV at 6.25 uA at 80 kOhm
+                  (pin_drop_mv of the dc bench, worst of the corners, both at slow_1p08V_125C)
 out    output     vref + iin * Rf into 2 pF, Rf of the selected gain, held at vss in sleep
 ready  output     high once out is within 1 % of its final value, low in sleep and from a change
                   of gain or test until out has settled
@@ -303,11 +304,13 @@ Verilog stub             rtl/lectia.v                  the macro's ports, writte
 
 The Liberty times the arc from clk to ready (0.888 ns at slow_1p08V_125C, 0.394 ns at
 fast_1p32V_m40C, at 0.2 ns input transition and 0.01 pF) and the clear arc from pd to ready
-(0.760 and 0.372 ns). The pin capacitances at the slow corner are 6.4 fF (clk), 9.9 fF (pd),
-2.4 fF (gain) and 2.0 fF (test). It gives pd, gain and test no setup or hold check, because each passes two
-registers on the gated clock inside the macro, so the SoC may change them at any time. OpenSTA
-times a clear arc only with ``sta_preset_clear_arcs_enabled`` set. The analog and supply pins
-have no arcs, and the gain and test selects are internal.
+(0.760 and 0.372 ns). Its pin capacitances (6.4 fF on clk, 9.9 fF on pd, 2.4 fF on gain and
+2.0 fF on test at the slow corner) count the routed sequencer's cells and wiring alone. The
+power-down controller's input on pd and the macro's own wiring from each pin to the sequencer
+are not in them. The Liberty gives pd, gain and test no setup or hold check, because each
+passes two registers on the gated clock inside the macro, so the SoC may change them at any
+time. OpenSTA times a clear arc only with ``sta_preset_clear_arcs_enabled`` set. The analog and
+supply pins have no arcs, and the gain and test selects are internal.
 
 7 Model
 =======

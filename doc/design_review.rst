@@ -438,8 +438,8 @@ and extracted (capacitance only) and the other blocks as schematic netlists. Fig
      - The reference's drain is held at vref by an amplifier with gate loads only (vref and the
        pin), which drives the mirror gates; a replica of the unit output's switch in the
        reference's path matches the switch drop. The amplifier senses vref rather than iin, so
-       that iin's excursions in wake-up and overload never reach the bias; iin's 3 to 21 mV under
-       vref is budgeted in the row.
+       that iin's excursions in wake-up and overload never reach the bias; iin's drop under vref,
+       up to 3.5 mV (21 mV at 80 kOhm), is budgeted in the row.
      - test_current_error on lectia_test alone, at both ratios and both pin voltages, every
        corner; test_step_error at both gains
      - run: the block's copy error -0.43 to -0.68 % over the corners; the step error -0.15 to
@@ -492,4 +492,10 @@ and extracted (capacitance only) and the other blocks as schematic netlists. Fig
        in sleep (design notes, section 1.34).
      - CI's phase times in the README and the datasheet
      - open: 54 min 28 s on commit 47874bf
-
+   * - 44
+     - Datasheet gave iin's drop as 3 mV (dc bench 3.52 mV) and the routed sequencer's pin
+       capacitances as the pins'.
+     - minor
+     - 3.5 mV given; section 6.2 says what they count.
+     - dc bench
+     - run: 3.52 mV at slow_1p08V_125C, commit c43a8fb
