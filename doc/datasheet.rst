@@ -64,7 +64,7 @@ ibias  input      10 uA sunk into the macro, settled 0.5 us before pd falls; the
                   with at most 1 pF of line
 iin    analog     input node, 0 to 25 uA (6.25 uA at 80 kOhm) drawn out through 1 pF of line
                   capacitance; up to 3.5 mV under vref at 25 uA and 21 mV at 6.25 uA at 80 kOhm
-                  (pin_drop_mv of the dc bench, worst of the corners, both at slow_1p08V_125C)
+                  (dc bench's pin_drop_mv, blocks extracted, both worst at slow_1p08V_125C)
 out    output     vref + iin * Rf into 2 pF, Rf of the selected gain, held at vss in sleep
 ready  output     high once out is within 1 % of its final value, low in sleep and from a change
                   of gain or test until out has settled

@@ -498,4 +498,4 @@ and extracted (capacitance only) and the other blocks as schematic netlists. Fig
      - minor
      - 3.5 mV given; section 6.2 says what they count.
      - dc bench
-     - run: 3.52 mV at slow_1p08V_125C, commit c43a8fb
+     - run: 3.52 mV at slow_1p08V_125C, extracted, c43a8fb
